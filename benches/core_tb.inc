@@ -1,0 +1,64 @@
+* core_tb.inc: the bench around scitap_core, shared by the whole-core benches.
+* The deck supplies: the supplies vdda and vccd (Vdda, Vccd), the power-down
+* source node pd_s (at vdd_logic), .param trimp_code and trimn_code, and the
+* logic (logic_io.inc, with its stimulus model).  Bench parts only: nothing
+* here is part of the IP.
+
+* Reference current: a pfet mirror output from vdda, as the sensor chip's
+* reference would be; its drain saturates at 5 uA and its current falls to
+* leakage when the bias block opens iref in power-down, so the bench counts
+* iref in the vdda current and limits its compliance to vdda.  The mirror's
+* diode side runs from a copy of vdda so that it isn't counted.
+Erefsup vrefsup 0 vdda 0 1
+XPref1 gref gref vrefsup vrefsup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Iref0 gref 0 5u
+XPref2 iref gref vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Trim codes, 5 bits each, offset binary (16 nominal), static logic levels
+* through a 1 kOhm source impedance.
+.func trimbit(c, i) {floor(c / pow(2, i)) - 2 * floor(c / pow(2, i + 1))}
+Vtrimp0 trimp0_s 0 {vdd_logic * trimbit(trimp_code, 0)}
+Rtrimp0 trimp0_s trim_ap0 1k
+Vtrimp1 trimp1_s 0 {vdd_logic * trimbit(trimp_code, 1)}
+Rtrimp1 trimp1_s trim_ap1 1k
+Vtrimp2 trimp2_s 0 {vdd_logic * trimbit(trimp_code, 2)}
+Rtrimp2 trimp2_s trim_ap2 1k
+Vtrimp3 trimp3_s 0 {vdd_logic * trimbit(trimp_code, 3)}
+Rtrimp3 trimp3_s trim_ap3 1k
+Vtrimp4 trimp4_s 0 {vdd_logic * trimbit(trimp_code, 4)}
+Rtrimp4 trimp4_s trim_ap4 1k
+Vtrimn0 trimn0_s 0 {vdd_logic * trimbit(trimn_code, 0)}
+Rtrimn0 trimn0_s trim_an0 1k
+Vtrimn1 trimn1_s 0 {vdd_logic * trimbit(trimn_code, 1)}
+Rtrimn1 trimn1_s trim_an1 1k
+Vtrimn2 trimn2_s 0 {vdd_logic * trimbit(trimn_code, 2)}
+Rtrimn2 trimn2_s trim_an2 1k
+Vtrimn3 trimn3_s 0 {vdd_logic * trimbit(trimn_code, 3)}
+Rtrimn3 trimn3_s trim_an3 1k
+Vtrimn4 trimn4_s 0 {vdd_logic * trimbit(trimn_code, 4)}
+Rtrimn4 trimn4_s trim_an4 1k
+
+* Clock: 10 MHz, high for the first 50 ns of each chip, rising edge n at
+* n * 100 ns, 1 ns edges at vdd_logic, 1 kOhm source impedance.
+Vclk clk_s 0 PULSE(0 {vdd_logic} 0 1n 1n 49n 100n)
+Rclk clk_s clk_a 1k
+* Power-down: the deck drives pd_s.
+Rpd pd_s pd_a 1k
+
+Xcore
++ vdda 0 iref pd_a clk_a boost trim_ap0 trim_ap1 trim_ap2 trim_ap3 trim_ap4 trim_an0
++ trim_an1 trim_an2 trim_an3 trim_an4 pon0 pon1 pon2 pon3 pon4 pon5 pon6 pon7
++ pon8 pon9 pon10 pon11 pon12 pon13 pon14 pon15 pon16 pon17 pon18 pon19
++ pon20 pon21 pon22 pon23 pon24 pon25 pon26 pon27 pon28 pon29 pon30 pon31
++ pon32 pon33 pon34 pon35 pon36 pon37 pon38 pon39 pon40 pon41 pon42 pon43
++ pon44 non0 non1 non2 non3 non4 non5 non6 non7 non8 non9 non10
++ non11 non12 non13 non14 non15 non16 non17 non18 non19 non20 non21 non22
++ non23 non24 non25 non26 non27 non28 non29 non30 non31 non32 non33 non34
++ non35 non36 non37 non38 non39 non40 non41 non42 non43 non44 thr0 thr1
++ thr2 thr3 thr4 thr5 thr6 dec
++ scitap_core
+
+* Logic levels as a share of their own supply, for the measurement scripts
+* (bench-side behavioural sources; they load nothing).
+Bdecn decn 0 V = v(dec) / max(v(vdda), 0.1)
+Bflagn flagn 0 V = v(flag) / {vdd_logic}

@@ -1,0 +1,31 @@
+Scitap decisions after the single trim: thresholds 3 and 6 units from the ideal sum
+* Whole core and logic, run by scitap.trim, which finds the single trim at
+* 27 C and 1.8 V and sets trimp_code and trimn_code ahead of this deck.
+* 2 chips of reset, then 79 chips of seeded echo-like samples (tests cases:
+* decide); from the 16th, the threshold sits 3 or 6 units above or below the
+* ideal sum in turn.  scitap.measure counts wrong decisions on dec:
+* wrong_3u and wrong_6u.
+.include $ROOT/spice/scitap_bias.sp
+.include $ROOT/spice/scitap_tap.sp
+.include $ROOT/spice/scitap_array.sp
+.include $ROOT/spice/scitap_dac.sp
+.include $ROOT/spice/scitap_rgc.sp
+.include $ROOT/spice/scitap_latch.sp
+.include $ROOT/spice/scitap_core.sp
+.include $ROOT/benches/core_tb.inc
+.include $ROOT/benches/logic_io.inc
+.model logic_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/scitap_cosim.vvp"]
+.model stim d_source(input_file="$ROOT/build/stim/decide.dsrc")
+
+Vdda vdda 0 {vdd}
+Vccd vccd 0 {vdd_logic}
+Vpd pd_s 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.2n 8.15u
+wrdata wave.txt v(decn) v(flagn)
+.endc
+.end

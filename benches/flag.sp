@@ -1,0 +1,32 @@
+Scitap flag test: a full-scale echo among idle chips, threshold 64 units
+* Whole core and logic: 2 chips of reset, 25 idle chips, the echo (magnitude
+* 7, sign = its code chip, so every tap product is +7 when aligned), 35 idle
+* chips; threshold 64.  flag_errors = chips whose flag differs from one flag,
+* high during the chip after the one that holds the aligned window (tests
+* cases: flag).  Trims at mid code: the threshold is 41 units from every
+* ideal sum, so the test needs no trim.
+.include $ROOT/spice/scitap_bias.sp
+.include $ROOT/spice/scitap_tap.sp
+.include $ROOT/spice/scitap_array.sp
+.include $ROOT/spice/scitap_dac.sp
+.include $ROOT/spice/scitap_rgc.sp
+.include $ROOT/spice/scitap_latch.sp
+.include $ROOT/spice/scitap_core.sp
+.include $ROOT/benches/core_tb.inc
+.include $ROOT/benches/logic_io.inc
+.model stim d_source(input_file="$ROOT/build/stim/flag.dsrc")
+.model logic_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/scitap_cosim.vvp"]
+
+.param trimp_code=16 trimn_code=16
+Vdda vdda 0 {vdd}
+Vccd vccd 0 {vdd_logic}
+Vpd pd_s 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.2n 7.8u
+wrdata wave.txt v(decn) v(flagn)
+.endc
+.end

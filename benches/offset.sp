@@ -1,0 +1,90 @@
+* offset: input-referred offset of the comparator, by bisection (DR3, DR9)
+*
+* Input stage (scitap_rgc), latch (scitap_latch), bias (scitap_bias) and the
+* array with every cell dumped (scitap_array) as the wire's load. A DC current
+* iin_u units (1 unit = 0.5 uA) flows into the wire; trims at mid code (16).
+* Bisection: 7 trials, each sets iin_u (alterparam, reset), runs 3 clocks
+* (100 ns, high first) and reads dec 40 ns after the last falling edge; dec = 1
+* means the input exceeds the offset. Start range -8 to +8 units; after 7
+* trials the offset is the midpoint of the last range (1/8 unit steps).
+* The sample's mismatch is kept across reset, so each sample gives its own offset.
+* Prints offset_units (signed: the input current at which dec turns to 1);
+* 99 when the start range does not bracket the offset.
+
+.param iin_u=0
+
+.include $ROOT/spice/scitap_latch.sp
+.include $ROOT/spice/scitap_rgc.sp
+.include $ROOT/spice/scitap_bias.sp
+.include $ROOT/spice/scitap_array.sp
+.include $ROOT/spice/scitap_tap.sp
+
+Vdda vdda 0 {vdd}
+Iref vdda iref 5u                    $ bench reference current, fed from vdda
+
+* logic levels through 1 kOhm
+Vhi hi_s 0 {vdd_logic}
+Rhi hi_s hi 1k
+Vlo lo_s 0 0
+Rlo lo_s lo 1k
+Vclk clks 0 PULSE(0 {vdd_logic} 0 1n 1n 49n 100n)
+Rclk clks clk 1k
+
+* the DC input current into the wire, in units of 0.5 uA
+Iin 0 wire {iin_u*0.5u}
+
+* the dumps return through the array's own diode devices
+
+* pd = lo, boost = lo, trims at mid code 16 (bit 4 high)
+Xbias vdda 0 iref lo lo lo lo lo lo hi lo lo lo lo hi vbp vcp vbn vcn vbb scitap_bias
+Xrgc vdda 0 lo wire x y vbp vcp vbn vcn vbb scitap_rgc
+* every cell dumped: pon0..pon44 and non0..non44 low
+Xarr vdda 0 lo wire dump_p dump_n vbp vcp vbn vcn
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++ scitap_array
+Xlat vdda 0 lo clk x y dec scitap_latch
+Cdec dec 0 20f                       $ logic input and bridge
+
+.control
+set num_threads=1
+save v(dec) v(vdda)
+* the bisection's state lives in string variables: each tran makes a new plot
+set lov = -8
+set hiv = 8
+repeat 7
+  destroy all
+  let lo = $lov
+  let hi = $hiv
+  let mid = (lo + hi)/2
+  set midv = "$&mid"
+  alterparam iin_u = $midv
+  reset
+  tran 0.1n 300n 0 0.5n
+  let vh = v(vdda)[0]/2
+  let dv = -1
+  meas tran dv FIND v(dec) AT=290n
+  if dv > vh
+    set hiv = "$midv"
+  else
+    set lov = "$midv"
+  end
+  echo "trial iin_u $midv dec $&dv"
+end
+destroy all
+let lo = $lov
+let hi = $hiv
+let offset_units = (lo + hi)/2
+if lo < -7.99
+  let offset_units = 99
+end
+if hi > 7.99
+  let offset_units = 99
+end
+echo "offset_units = $&offset_units"
+.endc
+.end

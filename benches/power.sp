@@ -1,0 +1,30 @@
+Scitap mean analog supply current at 10 Mcps
+* Whole core and logic: 2 chips of reset, 52 chips of seeded random samples
+* (tests cases: power), threshold 64, trims at mid code.  iavg_ua = mean
+* vdda current over the last 40 chips, the bench's reference current
+* included (it is drawn from vdda through the mirror of core_tb.inc).
+.include $ROOT/spice/scitap_bias.sp
+.include $ROOT/spice/scitap_tap.sp
+.include $ROOT/spice/scitap_array.sp
+.include $ROOT/spice/scitap_dac.sp
+.include $ROOT/spice/scitap_rgc.sp
+.include $ROOT/spice/scitap_latch.sp
+.include $ROOT/spice/scitap_core.sp
+.include $ROOT/benches/core_tb.inc
+.include $ROOT/benches/logic_io.inc
+.model logic_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/scitap_cosim.vvp"]
+.model stim d_source(input_file="$ROOT/build/stim/power.dsrc")
+
+.param trimp_code=16 trimn_code=16
+Vdda vdda 0 {vdd}
+Vccd vccd 0 {vdd_logic}
+Vpd pd_s 0 0
+
+.control
+set num_threads=1
+tran 0.2n 5.4u
+meas tran iavg avg i(Vdda) from=1.4u to=5.4u
+let iavg_ua = -iavg * 1e6
+print iavg_ua
+.endc
+.end

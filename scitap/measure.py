@@ -1,0 +1,260 @@
+"""Figures of the whole-core benches, from the waveforms that a deck writes
+and the expectations that scitap.stimulus wrote for its case.
+
+A deck writes its waveforms with
+    set wr_singlescale
+    set wr_vecnames
+    wrdata wave.txt v(decn) v(flagn) ...
+where decn and flagn are dec and flag divided by their own supply, so that
+every logic level is judged at 0.5.  Parsing is strict: a missing file, a
+missing column, a short or non-numeric row, or a time outside the record is an
+error, never a zero.
+
+Chip timing (scitap.stimulus): edge n at t_n = n * 100 ns; the decision of
+chip n is read on dec at t_n + 95 ns, and on flag during chip n + 1, at
+t_(n+1) + 60 ns.
+"""
+from __future__ import annotations
+
+import argparse
+import bisect
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+PERIOD = 100e-9
+DEC_READ = 95e-9      # dec is read just before the next rising edge
+FLAG_READ = 60e-9     # flag is read mid-chip, after its register and bridge
+NONE_FOUND = 999      # the figure when no chip qualifies
+
+
+class MeasureError(ValueError):
+    """Input that can't give a figure."""
+
+
+@dataclass
+class Wave:
+    time: list[float]
+    cols: dict[str, list[float]]
+
+    def at(self, name: str, t: float) -> float:
+        if name not in self.cols:
+            raise MeasureError(f"no column {name!r} in the waveform (has {sorted(self.cols)})")
+        ts = self.time
+        if not ts[0] <= t <= ts[-1]:
+            raise MeasureError(f"time {t:.4g} s outside the record {ts[0]:.4g}..{ts[-1]:.4g} s")
+        i = bisect.bisect_right(ts, t)
+        if i >= len(ts):
+            return self.cols[name][-1]
+        t0, t1 = ts[i - 1], ts[i]
+        v0, v1 = self.cols[name][i - 1], self.cols[name][i]
+        return v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+
+    def level(self, name: str, t: float) -> int:
+        return int(self.at(name, t) > 0.5)
+
+
+def read_wave(path: str | Path) -> Wave:
+    """ngspice wrdata with wr_singlescale and wr_vecnames: a header line of
+    names, then rows of numbers, time first."""
+    path = Path(path)
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as err:
+        raise MeasureError(f"{path}: {err}") from err
+    lines = [ln for ln in lines if ln.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no waveform rows")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: header must start with 'time', got {lines[0][:60]!r}")
+    names = [_clean(n) for n in names]
+    rows = []
+    for k, ln in enumerate(lines[1:], start=2):
+        parts = ln.split()
+        if len(parts) != len(names):
+            raise MeasureError(f"{path}:{k}: {len(parts)} values, header has {len(names)}")
+        try:
+            rows.append([float(p) for p in parts])
+        except ValueError as err:
+            raise MeasureError(f"{path}:{k}: {err}") from err
+    for a, b in zip(rows, rows[1:]):
+        if b[0] < a[0]:
+            raise MeasureError(f"{path}: time runs backwards at {b[0]}")
+    cols = {n: [r[i] for r in rows] for i, n in enumerate(names)}
+    return Wave(cols.pop("time"), cols)
+
+
+def _clean(name: str) -> str:
+    """v(decn) -> decn"""
+    name = name.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        return name[2:-1]
+    return name
+
+
+@dataclass
+class Expect:
+    kind: str
+    release_edge: int
+    aligned: int
+    chips: list[tuple[int, int, int, int, str]]  # chip, sum, thresh, dec, kind
+
+
+def read_expect(path: str | Path) -> Expect:
+    path = Path(path)
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as err:
+        raise MeasureError(f"{path}: {err}") from err
+    head = {}
+    chips = []
+    for k, ln in enumerate(lines, start=1):
+        if not ln.strip():
+            continue
+        if ln.startswith("#"):
+            for word in ln[1:].split():
+                if "=" in word:
+                    key, val = word.split("=", 1)
+                    head[key] = val
+            continue
+        parts = ln.split()
+        if len(parts) != 5:
+            raise MeasureError(f"{path}:{k}: expected 'chip sum thresh dec kind'")
+        try:
+            chip, s, t, d = (int(p) for p in parts[:4])
+        except ValueError as err:
+            raise MeasureError(f"{path}:{k}: {err}") from err
+        if d not in (0, 1) or chip != len(chips):
+            raise MeasureError(f"{path}:{k}: bad chip line")
+        chips.append((chip, s, t, d, parts[4]))
+    for key in ("kind", "release_edge", "aligned"):
+        if key not in head:
+            raise MeasureError(f"{path}: header lacks {key}")
+    if not chips:
+        raise MeasureError(f"{path}: no chips")
+    return Expect(head["kind"], int(head["release_edge"]), int(head["aligned"]), chips)
+
+
+def t_edge(n: int, t0: float = 0.0) -> float:
+    return t0 + n * PERIOD
+
+
+def flag_errors(wave: Wave, exp: Expect, t0: float = 0.0) -> int:
+    """Chips whose flag differs from one flag, high only during the chip
+    after the one that holds the aligned window (flag registers dec one edge
+    late).  Every chip from the release of reset to the end is judged."""
+    if exp.aligned < 0:
+        raise MeasureError("the flag case has no aligned chip")
+    errors = 0
+    for chip, *_ in exp.chips[exp.release_edge:-1]:
+        want = int(chip == exp.aligned + 1)
+        errors += wave.level("flagn", t_edge(chip, t0) + FLAG_READ) != want
+    return errors
+
+
+def wrong_decisions(wave: Wave, exp: Expect, kind: str, t0: float = 0.0) -> int:
+    """Wrong decisions on dec among the chips of one kind (e.g. '3u')."""
+    judged = [c for c in exp.chips if c[4] == kind]
+    if not judged:
+        raise MeasureError(f"no chip of kind {kind!r}")
+    return sum(wave.level("decn", t_edge(c[0], t0) + DEC_READ) != c[3] for c in judged)
+
+
+MIN_TAIL = 16   # correct decisions that must follow, inclusive, for a chip to qualify
+
+
+def startup_chips(wave: Wave, exp: Expect, kind: str, t_event: float, t0: float = 0.0,
+                  min_tail: int = MIN_TAIL) -> int:
+    """Chips from the event (pd falling, or the start of the supply ramp) to
+    the first correct decision after which every decision is correct, read
+    at flag (chip n's decision is flag during chip n + 1).  A decision is
+    counted at the chip in which flag shows it, numbered from 1 for the chip
+    that holds the event.  A chip qualifies only if at least min_tail correct
+    decisions follow it, itself included, so that a comparator stuck at one
+    level, right every other chip, never qualifies (DR10); NONE_FOUND when
+    no chip does."""
+    judged = [c for c in exp.chips if c[4] == kind]
+    if not judged:
+        raise MeasureError(f"no start-up chips of kind {kind!r}")
+    first_ok, tail = None, 0
+    for chip, _s, _t, want, _k in judged:
+        t_read = t_edge(chip + 1, t0) + FLAG_READ
+        ok = wave.level("flagn", t_read) == want
+        if ok and first_ok is None:
+            first_ok, tail = chip, 0
+        elif not ok:
+            first_ok = None
+        tail += ok
+    if first_ok is None or tail < min_tail:
+        return NONE_FOUND
+    shown = first_ok + 1                      # the chip in which flag shows it
+    event_chip = math.floor((t_event - t0) / PERIOD + 1e-9)
+    return shown - event_chip + 1
+
+
+def decide_time_ns(wave: Wave, exp: Expect, prefix: str, t0: float = 0.0) -> float:
+    """The worst, over the chips whose kind starts with prefix, of the time
+    from the chip's rising edge to dec's last crossing of half supply the
+    correct way within the chip; NONE_FOUND where dec is wrong at the chip's
+    end."""
+    judged = [c for c in exp.chips if c[4].startswith(prefix) and c[4][len(prefix):].isdigit()]
+    if not judged:
+        raise MeasureError(f"no chip of kind {prefix}N")
+    worst = -math.inf
+    for chip, _s, _t, want, _k in judged:
+        ta, tb = t_edge(chip, t0), t_edge(chip + 1, t0) - 1e-12
+        if wave.level("decn", tb) != want:
+            return float(NONE_FOUND)
+        i0 = bisect.bisect_left(wave.time, ta)
+        i1 = bisect.bisect_right(wave.time, tb)
+        ts, vs = wave.time[i0:i1], wave.cols["decn"][i0:i1]
+        t_cross = ta
+        for (ta_, va), (tb_, vb) in zip(zip(ts, vs), zip(ts[1:], vs[1:])):
+            if (va > 0.5) != (vb > 0.5) and (vb > 0.5) == bool(want):
+                t_cross = ta_ + (0.5 - va) * (tb_ - ta_) / (vb - va)
+        worst = max(worst, (t_cross - ta) * 1e9)
+    return worst
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("bench", choices=["flag", "decide", "startup", "recovery"])
+    ap.add_argument("expect", help="the case's .expect file")
+    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="the run folder")
+    ap.add_argument("--events", default="", help="startup: KIND=TIME,... the event of each power-up, in s")
+    args = ap.parse_args(argv)
+    run = Path(args.dir)
+    exp = read_expect(args.expect)
+    try:
+        if args.bench == "flag":
+            print(f"flag_errors = {flag_errors(read_wave(run / 'wave.txt'), exp)}")
+        elif args.bench == "decide":
+            w = read_wave(run / "wave.txt")
+            print(f"wrong_3u = {wrong_decisions(w, exp, '3u')}")
+            print(f"wrong_6u = {wrong_decisions(w, exp, '6u')}")
+        elif args.bench == "startup":
+            events = dict(item.split("=", 1) for item in args.events.split(",") if item)
+            if set(events) != {"sa", "sb"}:
+                raise MeasureError("startup needs --events sa=T,sb=T")
+            w = read_wave(run / "wave.txt")
+            worst = 0
+            for kind, name in (("sa", "chips_pd"), ("sb", "chips_ramp")):
+                n = startup_chips(w, exp, kind, float(events[kind]))
+                print(f"{name} = {n}")
+                worst = max(worst, n)
+            print(f"chips = {worst}")
+        elif args.bench == "recovery":
+            w = read_wave(run / "wave.txt")
+            print(f"decide_ns = {decide_time_ns(w, exp, 'step'):.4f}")
+            print(f"deep_ns = {decide_time_ns(w, exp, 'deep'):.4f}")
+    except (MeasureError, OSError, ValueError) as err:
+        print(f"measure error: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

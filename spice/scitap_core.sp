@@ -1,0 +1,48 @@
+* scitap_core: the Scitap analog core, the five blocks joined.
+* Included by the benches; never listed as a cell (its children are).
+* Ports: supplies, the reference current, the logic-level inputs from the
+* logic (pd, clk, boost, the tap and threshold bits) and the trims, and dec.
+* Internal nets: the summing wire, the two dumps, the latch inputs x and y,
+* and the bias lines.
+.subckt scitap_core vdda vssa iref pd clk boost
++ trimp0 trimp1 trimp2 trimp3 trimp4 trimn0 trimn1 trimn2 trimn3 trimn4
++ pon0 pon1 pon2 pon3 pon4 pon5 pon6 pon7 pon8 pon9
++ pon10 pon11 pon12 pon13 pon14 pon15 pon16 pon17 pon18 pon19
++ pon20 pon21 pon22 pon23 pon24 pon25 pon26 pon27 pon28 pon29
++ pon30 pon31 pon32 pon33 pon34 pon35 pon36 pon37 pon38 pon39
++ pon40 pon41 pon42 pon43 pon44
++ non0 non1 non2 non3 non4 non5 non6 non7 non8 non9
++ non10 non11 non12 non13 non14 non15 non16 non17 non18 non19
++ non20 non21 non22 non23 non24 non25 non26 non27 non28 non29
++ non30 non31 non32 non33 non34 non35 non36 non37 non38 non39
++ non40 non41 non42 non43 non44
++ thr0 thr1 thr2 thr3 thr4 thr5 thr6 dec
+
+Xbias vdda vssa iref pd boost trimp0 trimp1 trimp2 trimp3 trimp4 trimn0 trimn1 trimn2 trimn3 trimn4 vbp vcp vbn vcn vbb scitap_bias
+
+Xarray vdda vssa pd wire dump_p dump_n vbp vcp vbn vcn
++ pon0 pon1 pon2 pon3 pon4 pon5 pon6 pon7 pon8 pon9
++ pon10 pon11 pon12 pon13 pon14 pon15 pon16 pon17 pon18 pon19
++ pon20 pon21 pon22 pon23 pon24 pon25 pon26 pon27 pon28 pon29
++ pon30 pon31 pon32 pon33 pon34 pon35 pon36 pon37 pon38 pon39
++ pon40 pon41 pon42 pon43 pon44
++ non0 non1 non2 non3 non4 non5 non6 non7 non8 non9
++ non10 non11 non12 non13 non14 non15 non16 non17 non18 non19
++ non20 non21 non22 non23 non24 non25 non26 non27 non28 non29
++ non30 non31 non32 non33 non34 non35 non36 non37 non38 non39
++ non40 non41 non42 non43 non44
++ scitap_array
+
+Xdac vdda vssa pd wire dump_n vbn vcn thr0 thr1 thr2 thr3 thr4 thr5 thr6 scitap_dac
+
+Xrgc vdda vssa pd wire x y vbp vcp vbn vcn vbb scitap_rgc
+
+Xlatch vdda vssa pd clk x y dec scitap_latch
+
+* wire estimates: routing between the blocks, which the drawn array will
+* replace with its extracted wiring
+Cwire_est_wire wire vssa 60f   $ wire estimate: array to DAC and input stage, about 150 um of metal 2
+Cwire_est_x x vssa 10f         $ wire estimate: input stage to latch, about 25 um
+Cwire_est_y y vssa 10f         $ wire estimate: replica to latch, matched to x
+Cwire_est_dump_n dump_n vssa 30f  $ wire estimate: array's dump_n rail to the DAC
+.ends scitap_core

@@ -1,0 +1,44 @@
+"""The benches' generated include is current, and every bench of the
+configuration has its deck or its command's module."""
+import importlib.util
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_logic_io_is_current():
+    spec = importlib.util.spec_from_file_location("gen", ROOT / "benches" / "gen_logic_io.py")
+    gen = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(gen)
+    assert (ROOT / "benches" / "logic_io.inc").read_text() == gen.text()
+
+
+def test_every_deck_exists():
+    conf = tomllib.loads((ROOT / "signoff" / "scitap.toml").read_text())
+    for bench in conf["bench"]:
+        if "deck" in bench:
+            assert (ROOT / bench["deck"]).is_file(), bench["name"]
+        for word in bench.get("command", "").split() + bench.get("post", "").split():
+            if word.endswith(".sp"):
+                assert (ROOT / word).is_file(), word
+
+
+def test_limits_copy_matches_lock_when_beside():
+    lock = ROOT.parent / "shared" / "lock" / "signoff" / "scitap.limits.toml"
+    if not lock.exists():
+        # a clone with nothing beside it: signoff's own lock check judges
+        return
+    assert (ROOT / "signoff" / "scitap.limits.toml").read_text() == lock.read_text()
+
+
+def test_generated_cells_are_current(tmp_path):
+    import shutil
+    import subprocess
+    import sys
+    copy = tmp_path / "p"
+    (copy / "spice").mkdir(parents=True)
+    shutil.copy(ROOT / "spice" / "gen_cells.py", copy / "spice")
+    subprocess.run([sys.executable, str(copy / "spice" / "gen_cells.py")], check=True)
+    for name in ("scitap_tap", "scitap_array", "scitap_dac", "scitap_bias"):
+        assert (copy / "spice" / f"{name}.sp").read_text() == (ROOT / "spice" / f"{name}.sp").read_text(), name

@@ -1,0 +1,138 @@
+"""The bench measurements: known answers on made-up waveforms, the worst
+picked in both orders, swapped edges, and missing or garbled input."""
+import pytest
+
+from scitap import measure as m
+
+P = m.PERIOD
+
+
+def expect_text(chips, kind="decide", release=0, aligned=-1):
+    lines = [f"# kind={kind} chips={len(chips)} release_edge={release} aligned={aligned}"]
+    lines += [f"{n} {s} {t} {d} {k}" for n, (s, t, d, k) in enumerate(chips)]
+    return "\n".join(lines) + "\n"
+
+
+def wave_text(points, names=("decn", "flagn")):
+    """points: (time, values...) rows"""
+    head = "time " + " ".join(f"v({n})" for n in names)
+    return head + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in points) + "\n"
+
+
+def steps(levels, col_times):
+    """A waveform of digital levels per chip, switching 1 ns after the given
+    offset in each chip."""
+    rows = []
+    for n, lv in enumerate(levels):
+        t0 = n * P
+        rows.append((t0 + col_times[0],) + tuple(lv))
+        rows.append((t0 + col_times[1],) + tuple(lv))
+    return rows
+
+
+def write(tmp_path, name, text):
+    p = tmp_path / name
+    p.write_text(text)
+    return p
+
+
+def test_wrong_decisions_counts_by_kind(tmp_path):
+    chips = [(10, 7, 1, "3u"), (10, 13, 0, "3u"), (10, 4, 1, "6u"), (10, 16, 0, "6u")]
+    e = m.read_expect(write(tmp_path, "e", expect_text(chips)))
+    # dec right on chip 0, wrong on 1 (1 for 0), right on 2, wrong on 3
+    lv = [(1, 0), (1, 0), (1, 0), (1, 0)]
+    w = m.read_wave(write(tmp_path, "w", wave_text(steps(lv, (1e-9, 99e-9)))))
+    assert m.wrong_decisions(w, e, "3u") == 1
+    assert m.wrong_decisions(w, e, "6u") == 1
+    with pytest.raises(m.MeasureError):
+        m.wrong_decisions(w, e, "9u")
+
+
+def test_flag_errors_one_chip_late(tmp_path):
+    chips = [(0, 64, 0, "-")] * 3 + [(105, 64, 1, "-")] + [(0, 64, 0, "-")] * 3
+    e = m.read_expect(write(tmp_path, "e", expect_text(chips, "flag", 1, 3)))
+    good = [(0, 0)] * 4 + [(0, 1)] + [(0, 0)] * 2
+    w = m.read_wave(write(tmp_path, "w", wave_text(steps(good, (1e-9, 99e-9)))))
+    assert m.flag_errors(w, e) == 0
+    # a flag in the aligned chip itself (not one late) is two errors
+    early = [(0, 0)] * 3 + [(0, 1)] + [(0, 0)] * 3
+    w = m.read_wave(write(tmp_path, "w2", wave_text(steps(early, (1e-9, 99e-9)))))
+    assert m.flag_errors(w, e) == 2
+    none = [(0, 0)] * 7
+    w = m.read_wave(write(tmp_path, "w3", wave_text(steps(none, (1e-9, 99e-9)))))
+    assert m.flag_errors(w, e) == 1
+
+
+def test_decide_time_known_answer_and_worst_in_both_orders(tmp_path):
+    chips = [(0, 10, 0, "-"), (20, 10, 1, "step0"), (0, 10, 0, "-"), (0, 10, 0, "step1")]
+    e = m.read_expect(write(tmp_path, "e", expect_text(chips)))
+    # chip 1: dec rises through 0.5 at 54 ns; chip 3: falls through 0.5 at 58 ns
+    rows = [(0.0, 0, 0), (1 * P + 53e-9, 0, 0), (1 * P + 55e-9, 1, 0), (3 * P + 57e-9, 1, 0),
+            (3 * P + 59e-9, 0, 0), (4 * P, 0, 0)]
+    w = m.read_wave(write(tmp_path, "w", wave_text(rows)))
+    assert m.decide_time_ns(w, e, "step") == pytest.approx(58.0, abs=1e-6)
+    # the same times in the other order
+    rows = [(0.0, 0, 0), (1 * P + 57e-9, 0, 0), (1 * P + 59e-9, 1, 0), (3 * P + 53e-9, 1, 0),
+            (3 * P + 55e-9, 0, 0), (4 * P, 0, 0)]
+    w = m.read_wave(write(tmp_path, "w2", wave_text(rows)))
+    assert m.decide_time_ns(w, e, "step") == pytest.approx(58.0, abs=1e-6)
+
+
+def test_decide_time_wrong_way_is_none_found(tmp_path):
+    chips = [(0, 10, 0, "-"), (20, 10, 1, "step0")]
+    e = m.read_expect(write(tmp_path, "e", expect_text(chips)))
+    # dec falls in the judged chip: the wrong way
+    rows = [(0.0, 1, 0), (1 * P + 53e-9, 1, 0), (1 * P + 55e-9, 0, 0), (2 * P, 0, 0)]
+    w = m.read_wave(write(tmp_path, "w", wave_text(rows)))
+    assert m.decide_time_ns(w, e, "step") == m.NONE_FOUND
+
+
+def test_startup_chips_counts_from_the_event(tmp_path):
+    # decisions alternate 1, 0; flag shows chip n's decision during chip n+1
+    want = [1, 0, 1, 0, 1, 0, 1, 0]
+    chips = [(0, 0, d, "sa") for d in want]
+    e = m.read_expect(write(tmp_path, "e", expect_text(chips, "startup")))
+    shown = [0] + want[:-1]          # flag during chip n = decision of n-1
+    # wrong until chip 4 (flag held 0): chips 1 and 3 show 1 and are wrong
+    seen = [0, 0, 0, 0] + shown[4:] + [want[-1]]
+    w = m.read_wave(write(tmp_path, "w", wave_text(steps([(0, f) for f in seen], (1e-9, 99e-9)))))
+    # chip 4's flag (decision of chip 3) is the first of the correct tail;
+    # event at 150 ns lies in chip 1: counted 4 - 1 + 1 = 4
+    assert m.startup_chips(w, e, "sa", 150e-9, min_tail=2) == 4
+    assert m.startup_chips(w, e, "sa", 150e-9, min_tail=6) == m.NONE_FOUND
+    # all flags stuck at 0: wrong every other chip, to the end
+    w = m.read_wave(write(tmp_path, "w2", wave_text(steps([(0, 0)] * 9, (1e-9, 99e-9)))))
+    assert m.startup_chips(w, e, "sa", 150e-9, min_tail=2) == m.NONE_FOUND
+
+
+def test_garbled_wave_fails(tmp_path):
+    for text in ["", "time v(decn)\n1 2\n", "x v(decn)\n0 0\n1 1\n2 2\n",
+                 "time v(decn)\n0 0\n1\n2 1\n", "time v(decn)\n0 0\n1 a\n2 1\n",
+                 "time v(decn)\n1 0\n0 1\n2 1\n"]:
+        with pytest.raises(m.MeasureError):
+            m.read_wave(write(tmp_path, "w", text))
+    with pytest.raises(m.MeasureError):
+        m.read_wave(tmp_path / "missing.txt")
+
+
+def test_missing_column_and_time_out_of_record_fail(tmp_path):
+    w = m.read_wave(write(tmp_path, "w", wave_text([(0, 0, 0), (1e-7, 1, 1)])))
+    with pytest.raises(m.MeasureError):
+        w.at("nothere", 0.5e-7)
+    with pytest.raises(m.MeasureError):
+        w.at("decn", 2e-7)
+
+
+def test_garbled_expect_fails(tmp_path):
+    for text in ["0 1 2 3 x\n", "# kind=flag release_edge=0 aligned=-1\n0 1 2\n",
+                 "# kind=flag release_edge=0 aligned=-1\n1 1 2 0 -\n",
+                 "# kind=flag release_edge=0 aligned=-1\n0 1 2 5 -\n",
+                 "# kind=flag release_edge=0 aligned=-1\n"]:
+        with pytest.raises(m.MeasureError):
+            m.read_expect(write(tmp_path, "e", text))
+
+
+def test_main_fails_on_missing_wave(tmp_path, capsys):
+    e = write(tmp_path, "e", expect_text([(0, 0, 0, "3u"), (0, 0, 0, "6u")]))
+    assert m.main(["decide", str(e), "--dir", str(tmp_path)]) == 1
+    assert "measure error" in capsys.readouterr().err

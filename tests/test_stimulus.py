@@ -1,0 +1,128 @@
+"""The stimulus generator: known answers for the flag echo (DR1), the
+margins of the decide and start-up cases, and strict reading of case files."""
+from pathlib import Path
+
+import pytest
+
+from scitap import stimulus as st
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_code_pairs_tap_k_with_chip_k_before_newest():
+    code = st.code_bits()
+    # tap 0 holds the newest chip, the last of the code in time order
+    assert code[0] == int(st.CODE_TIME_ORDER[-1])
+    assert code[14] == int(st.CODE_TIME_ORDER[0])
+
+
+def test_flag_echo_known_answer():
+    stim = st.build(st.load_case(CASES / "flag.toml"))
+    sums = stim.sums()
+    assert sums[stim.aligned_chip] == 105
+    others = [s for n, s in enumerate(sums) if n != stim.aligned_chip]
+    assert min(others) == -21 and max(others) == 14
+    # the aligned chip is the edge that shifts in the last echo chip
+    assert stim.aligned_chip == 2 + 25 + 15 - 1
+
+
+def test_reversed_pairing_would_miss_the_echo():
+    # DR1: pairing code[k] with the chip k chips after the oldest (the
+    # reverse) correlates the code with its own reverse and never reaches 64
+    stim = st.build(st.load_case(CASES / "flag.toml"))
+    stim.code = list(reversed(stim.code))
+    assert max(stim.sums()) < 64
+
+
+def test_window_sum_sign_and_order():
+    code = st.code_bits()
+    vals = [0] * 14 + [5]
+    # the newest sample sits at tap 0: +5 where code[0] is 0, -5 where 1
+    assert st.window_sum(vals, 14, code) == (5 if code[0] == 0 else -5)
+    vals = [3] + [0] * 14
+    assert st.window_sum(vals, 14, code) == (3 if code[14] == 0 else -3)
+
+
+def test_decide_margins_are_three_and_six_units():
+    stim = st.build(st.load_case(CASES / "decide.toml"))
+    sums = stim.sums()
+    kinds = {c.kind for c in stim.chips}
+    assert {"3u", "6u"} <= kinds
+    for n, c in enumerate(stim.chips):
+        if c.kind in ("3u", "6u"):
+            assert abs(c.thresh - sums[n]) == int(c.kind[0])
+            assert 0 <= c.thresh <= 127
+    assert max(sums) >= 60      # the echo-like runs reach high sums
+
+
+def test_startup_margins_and_alternation():
+    stim = st.build(st.load_case(CASES / "startup.toml"))
+    sums = stim.sums()
+    judged = [(n, c) for n, c in enumerate(stim.chips) if c.kind in ("sa", "sb")]
+    assert all(abs(c.thresh - sums[n]) == 20 for n, c in judged)
+    decisions = [int(sums[n] > c.thresh) for n, c in judged]
+    assert 0 < sum(decisions) < len(decisions)
+
+
+def test_recovery_steps_hit_their_nets():
+    stim = st.build(st.load_case(CASES / "recovery.toml"))
+    sums = stim.sums()
+    nets = {c.kind: sums[n] - c.thresh for n, c in enumerate(stim.chips) if c.kind != "-"}
+    assert nets["step0"] == 1 and nets["prestep0"] == -40
+    assert nets["step1"] == -1 and nets["prestep1"] == 40
+    assert nets["deep0"] == 1 and nets["predeep0"] == -209
+    assert nets["deep1"] == -1 and nets["predeep1"] == 105
+
+
+def test_seeded_cases_repeat():
+    a = st.dsource_text(st.build(st.load_case(CASES / "decide.toml")))
+    b = st.dsource_text(st.build(st.load_case(CASES / "decide.toml")))
+    assert a == b
+
+
+def test_dsource_bits_and_reset():
+    stim = st.build(st.load_case(CASES / "flag.toml"))
+    lines = [ln.split() for ln in st.dsource_text(stim).splitlines() if not ln.startswith("*")]
+    assert all(len(ln) == 1 + 1 + 1 + 4 + 7 + 15 for ln in lines)
+    # rst_n: starts high, falls at 5 ns, rises at 175 ns (before edge 2)
+    assert lines[0][0] == "0.0n" and lines[0][2] == "1s"
+    assert lines[1][0] == "5.0n" and lines[1][2] == "0s"
+    rise = [ln for ln in lines if ln[2] == "1s" and ln[0] != "0.0n"][0]
+    assert rise[0] == "175.0n"
+    # the echo's first chip: magnitude 7, sign = code chip 0 (0): 0 1 1 1
+    n = 2 + 25
+    row = [ln for ln in lines if ln[0] == f"{n * 100 - 50:.1f}n"][0]
+    assert row[3:7] == ["0s", "1s", "1s", "1s"]
+    # threshold 64 = 1000000
+    assert row[7:14] == ["1s"] + ["0s"] * 6
+    assert st.sample_bits(-5) == [1, 1, 0, 1]
+
+
+@pytest.mark.parametrize("text, why", [
+    ("", "kind"),
+    ('title = "t"\nkind = "flag"\n', "stimulus"),
+    ('title = "t"\nkind = "flag"\n[stimulus]\nidle_before = 25\n', "exactly"),
+    ('title = "t"\nkind = "flag"\n[stimulus]\nidle_before = "25"\nidle_after = 35\nthreshold = 64\nreset_chips = 2\n', "int"),
+    ('title = "t"\nkind = "flag"\n[stimulus]\nidle_before = 25\nidle_after = 35\nthreshold = 64\nreset_chips = 2\nseed = 1\n', "exactly"),
+    ('title = "t"\nkind = "nokind"\n[stimulus]\n', "unknown kind"),
+    ('title = "t"\nkind = "decide"\n[stimulus\nseed = 1\n', "bad.toml"),
+    ('title = "t"\nkind = "decide"\nextra = 1\n[stimulus]\n', "unknown keys"),
+])
+def test_garbled_case_fails(tmp_path, text, why):
+    p = tmp_path / "bad.toml"
+    p.write_text(text)
+    with pytest.raises(st.CaseError, match=why):
+        st.load_case(p)
+
+
+def test_missing_case_fails(tmp_path):
+    with pytest.raises(st.CaseError):
+        st.load_case(tmp_path / "none.toml")
+
+
+def test_out_of_range_threshold_fails(tmp_path):
+    p = tmp_path / "f.toml"
+    p.write_text('title = "t"\nkind = "flag"\n[stimulus]\nidle_before = 25\nidle_after = 35\n'
+                 'threshold = 128\nreset_chips = 2\n')
+    with pytest.raises(st.CaseError, match="threshold"):
+        st.build(st.load_case(p))

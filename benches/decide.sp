@@ -23,6 +23,7 @@ Vpd pd_s 0 0
 
 .control
 set num_threads=1
+save v(decn) v(flagn)
 set wr_singlescale
 set wr_vecnames
 tran 0.2n 8.15u

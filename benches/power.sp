@@ -22,6 +22,7 @@ Vpd pd_s 0 0
 
 .control
 set num_threads=1
+save i(Vdda)
 tran 0.2n 5.4u
 meas tran iavg avg i(Vdda) from=1.4u to=5.4u
 let iavg_ua = -iavg * 1e6

@@ -28,6 +28,7 @@ Vpd pd_s 0 PWL(0 {vdd_logic} 450n {vdd_logic} 451n 0)
 
 .control
 set num_threads=1
+save v(decn) v(flagn)
 set wr_singlescale
 set wr_vecnames
 tran 0.2n 10.0u

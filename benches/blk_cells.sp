@@ -166,7 +166,7 @@ XMvbbload vbbl vbb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=
 .control
 set num_threads=1
 save i(vrgc_standin) i(vdda) i(vvbbl) v(vbp) v(vcp) v(vbn) v(vcn) v(vbb) v(dump_p) v(dump_n)
-+ v(xarr.xt0.ps4a) v(xarr.xt0.pc4) v(xarr.xt0.ns4a) v(xarr.xt0.nc4) v(wire)
++ v(xarr.xt0.ps4) v(xarr.xt0.pc4) v(xarr.xt0.ns4) v(xarr.xt0.nc4) v(wire)
 op
 let pos_units = i(vrgc_standin)/0.5e-6
 let idd_ua = -i(vdda)*1e6
@@ -215,8 +215,8 @@ alterparam vwo=0.3
 reset
 op
 let pos_units_w03 = i(vrgc_standin)/0.5e-6
-let hr_p_unit_vsd = v(vdda)-v(xarr.xt0.ps4a)
-let hr_p_casc_vsd = v(xarr.xt0.ps4a)-v(xarr.xt0.pc4)
+let hr_p_unit_vsd = v(vdda)-v(xarr.xt0.ps4)
+let hr_p_casc_vsd = v(xarr.xt0.ps4)-v(xarr.xt0.pc4)
 let hr_p_sw_vsd = v(xarr.xt0.pc4)-v(wire)
 print pos_units_w03 hr_p_unit_vsd hr_p_casc_vsd hr_p_sw_vsd
 alterparam vwo=0.7
@@ -229,8 +229,8 @@ alterparam nv=1
 reset
 op
 let neg_units_w07 = i(vrgc_standin)/0.5e-6
-let hr_n_unit_vds = v(xarr.xt0.ns4a)
-let hr_n_casc_vds = v(xarr.xt0.nc4)-v(xarr.xt0.ns4a)
+let hr_n_unit_vds = v(xarr.xt0.ns4)
+let hr_n_casc_vds = v(xarr.xt0.nc4)-v(xarr.xt0.ns4)
 let hr_n_sw_vds = v(wire)-v(xarr.xt0.nc4)
 print neg_units_w07 hr_n_unit_vds hr_n_casc_vds hr_n_sw_vds
 alterparam vwo=0.3

@@ -40,8 +40,11 @@ def text() -> str:
         "* pon0..pon44, non0..non44, thr0..thr6, boost, and the outputs flag and",
         "* so0..so3 (sample_out) as analog nodes at vdd_logic.",
         "",
-        ".model logic_in adc_bridge(in_low={0.4*vdd_logic} in_high={0.6*vdd_logic} rise_delay=10p fall_delay=10p)",
-        ".model dec_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)",
+        "* One threshold at half supply: an adc_bridge gives X between in_low and",
+        "* in_high, and Icarus takes 0->X and X->1 as two rising edges, so a",
+        "* clock through a band shifted the register twice a chip.",
+        ".model logic_in adc_bridge(in_low={0.5*vdd_logic} in_high={0.5*vdd_logic} rise_delay=10p fall_delay=10p)",
+        ".model dec_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)",
         ".model logic_out dac_bridge(out_low=0 out_high={vdd_logic} out_undef={0.5*vdd_logic}"
         " input_load=1e-15 t_rise=1n t_fall=1n)",
         "",

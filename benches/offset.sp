@@ -3,15 +3,16 @@
 * Input stage (scitap_rgc), latch (scitap_latch), bias (scitap_bias) and the
 * array with every cell dumped (scitap_array) as the wire's load. A DC current
 * iin_u units (1 unit = 0.5 uA) flows into the wire; trims at mid code (16).
-* Bisection: 7 trials, each sets iin_u (alterparam, reset), runs 3 clocks
+* Bisection: 7 trials, each sets the input current (alter), runs 3 clocks
 * (100 ns, high first) and reads dec 40 ns after the last falling edge; dec = 1
 * means the input exceeds the offset. Start range -8 to +8 units; after 7
 * trials the offset is the midpoint of the last range (1/8 unit steps).
-* The sample's mismatch is kept across reset, so each sample gives its own offset.
+* alter changes the source without reading the circuit again, so the sample's
+* mismatch is kept by construction; alterparam and reset would read the kit's
+* models again, minutes a trial at this size.  Each tran starts from its own
+* operating point, so no trial inherits the last one's latch state.
 * Prints offset_units (signed: the input current at which dec turns to 1);
 * 99 when the start range does not bracket the offset.
-
-.param iin_u=0
 
 .include $ROOT/spice/scitap_latch.sp
 .include $ROOT/spice/scitap_rgc.sp
@@ -31,7 +32,7 @@ Vclk clks 0 PULSE(0 {vdd_logic} 0 1n 1n 49n 100n)
 Rclk clks clk 1k
 
 * the DC input current into the wire, in units of 0.5 uA
-Iin 0 wire {iin_u*0.5u}
+Iin 0 wire 0
 
 * the dumps return through the array's own diode devices
 
@@ -62,8 +63,8 @@ repeat 7
   let hi = $hiv
   let mid = (lo + hi)/2
   set midv = "$&mid"
-  alterparam iin_u = $midv
-  reset
+  let iin_a = mid * 0.5e-6
+  alter iin dc = $&iin_a
   tran 0.1n 300n 0 0.5n
   let vh = v(vdda)[0]/2
   let dv = -1

@@ -27,7 +27,7 @@ Vpd pd_s 0 PWL(0 0 1.02u 0 1.021u {vdd_logic} 4.02u {vdd_logic} 4.021u 0 4.87u 0
 .control
 set num_threads=1
 save i(Vdda)
-tran 0.2n 7.9u
+tran 0.1n 7.9u 0 1n
 meas tran iq1 avg i(Vdda) from=3.02u to=4.02u
 meas tran iq2 avg i(Vdda) from=6.87u to=7.87u
 let iq1_na = -iq1 * 1e9

@@ -23,7 +23,7 @@ Vpd pd_s 0 0
 .control
 set num_threads=1
 save i(Vdda)
-tran 0.2n 5.4u
+tran 0.1n 5.4u 0 1n
 meas tran iavg avg i(Vdda) from=1.4u to=5.4u
 let iavg_ua = -iavg * 1e6
 print iavg_ua

@@ -27,7 +27,7 @@ set num_threads=1
 save v(decn) v(flagn)
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 7.45u
+tran 0.1n 7.45u 0 0.5n
 wrdata wave.txt v(decn) v(flagn)
 .endc
 .end

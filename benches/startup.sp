@@ -31,7 +31,7 @@ set num_threads=1
 save v(decn) v(flagn)
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 10.0u
+tran 0.1n 10.0u 0 1n
 wrdata wave.txt v(decn) v(flagn)
 .endc
 .end

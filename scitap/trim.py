@@ -14,12 +14,18 @@ mismatch sample but at 27 C and 1.8 V (vdda and vdd_logic), trim_p is the code
 whose all-taps-at-+7 sum, threshold 0, is nearest +105 units, and trim_n the
 code whose all-at--7 sum is nearest -105.  The sum is the array's current into
 the wire, read by a 0 V source between the array's wire pin and the wire,
-which the regulated cascode holds; the latch loads x and y.  Every code is
-tried (32 each way): the search needs no monotonic trim.
+which the regulated cascode holds; the latch loads x and y.  The code is
+bisected: the first code whose sum reaches full scale, then its
+two neighbours, and the nearest of the codes read wins, so a step that
+falls back at a carry (mismatch in the binary trim) costs at most one code.
+The circuit is read once: the code is a source whose bits B-sources decode,
+changed with alter (alterparam and reset would read the kit's models again
+for every code).  The full scale at the corner is a second, short run.
 """
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -46,30 +52,39 @@ def _env(name: str) -> str:
 
 
 def fixture() -> str:
-    """The blocks joined as in scitap_core, with static logic inputs and a
-    0 V source on the array's wire pin."""
+    """The blocks joined as in scitap_core, with static logic inputs, the trim
+    bits decoded from the code sources vcodep and vcoden, and a 0 V source
+    (vmeas) on the array's wire pin.  The logic level is the source vlog, the
+    analog supply vdda; both start at the corner's values."""
     pon = " ".join("pa" for _ in range(45))
     non = " ".join("na" for _ in range(45))
     thr = " ".join("0" for _ in range(7))
     trims = " ".join(f"tp{i}" for i in range(5)) + " " + " ".join(f"tn{i}" for i in range(5))
     lines = [
-        ".param trimp_code=16 trimn_code=16 pon_on=0 non_on=0",
-        ".func trimbit(c, i) {floor(c / pow(2, i)) - 2 * floor(c / pow(2, i + 1))}",
         "Vdda vdda 0 {vdd}",
+        "Vlog vlog 0 {vdd_logic}",
         # reference current: a pfet mirror from vdda, as in benches/core_tb.inc
         "Erefsup vrefsup 0 vdda 0 1",
         "XPref1 gref gref vrefsup vrefsup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "Iref0 gref 0 5u",
         "XPref2 iref gref vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "Vpa pa_s 0 {vdd_logic * pon_on}",
+        # every P cell (pa) or every N cell (na) to the wire: 0 or 1 times the logic level
+        "Vpon pon 0 0",
+        "Bpa pa_s 0 V = v(vlog) * v(pon)",
         "Rpa pa_s pa 1k",
-        "Vna na_s 0 {vdd_logic * non_on}",
+        "Vnon non 0 0",
+        "Bna na_s 0 V = v(vlog) * v(non)",
         "Rna na_s na 1k",
-        "Vclk clk 0 {vdd_logic}",
+        "Bclk clk 0 V = v(vlog)",
+        "Vcodep codep 0 16",
+        "Vcoden coden 0 16",
     ]
     for side, p in (("p", "tp"), ("n", "tn")):
         for i in range(5):
-            lines.append(f"Vt{side}{i} {p}{i} 0 {{vdd_logic * trimbit(trim{side}_code, {i})}}")
+            # bit i of the code; the code sits on integers, 0.01 keeps floor clear of rounding
+            lines.append(f"Bt{side}{i} {p}{i}_s 0 V = v(vlog) * (floor(v(code{side}) / {2**i} + 0.01)"
+                         f" - 2 * floor(v(code{side}) / {2**(i + 1)} + 0.01))")
+            lines.append(f"Rt{side}{i} {p}{i}_s {p}{i} 1k")
     lines += [
         f"Xbias vdda 0 iref 0 0 {trims} vbp vcp vbn vcn vbb scitap_bias",
         f"Xarray vdda 0 0 wa dump_p dump_n vbp vcp vbn vcn {pon} {non} scitap_array",
@@ -96,27 +111,91 @@ def _header() -> str:
     return (f".include {_env('SIGNOFF_HEADER')}\n.include {_env('SIGNOFF_NETLIST')}\n")
 
 
+def _corner() -> tuple[float, float, float]:
+    """The corner's vdd, vdd_logic and temperature, as signoff sets them."""
+    try:
+        return (float(_env("SIGNOFF_VDD")), float(_env("SIGNOFF_VDD_LOGIC")), float(_env("SIGNOFF_TEMP")))
+    except ValueError as err:
+        raise TrimError(f"a corner value is not a number: {err}") from None
+
+
+def search_control(side: str, target: float) -> list[str]:
+    """ngspice control lines that bisect side's code (p or n) for the first
+    code whose sum reaches target (on both sides the sum's size rises with
+    the code), then read that code's two neighbours; every code read is
+    echoed as "SUM side code units", the N side's sum negated.  The state
+    lives in string variables: each op makes a new plot, and destroy all
+    would take vectors made in it."""
+    sign = 1 if side == "p" else -1
+    read = [f"alter vcode{side} dc = $midv", "op", f"let s = {sign} * i(vmeas) / {UNIT}",
+            f'echo "SUM {side} $midv $&s"']
+    ctl = ["set lo = 0", "set hi = 31", "repeat 5", "destroy all",
+           "let lov = $lo", "let hiv = $hi", "let mid = floor((lov + hiv) / 2)", 'set midv = "$&mid"',
+           *read, f"if s < {target}", "let t = mid + 1", 'set lo = "$&t"', "else", 'set hi = "$midv"', "end",
+           "end"]
+    for step in ("- 1", "+ 1"):
+        ctl += ["destroy all", f"let mid = $lo {step}", 'set midv = "$&mid"',
+                "if mid >= 0", "if mid <= 31", *read, "end", "end"]
+    return ctl + ["destroy all"]
+
+
+def read_sums(log: str, tag: str) -> dict[str, dict[int, float]]:
+    """The values echoed by search_control (tag "SUM", units) or by the
+    corner run ("FS", amperes), signed as printed: {side: {code: value}}.  A garbled line, a code
+    out of 0..31 or no sum for a side fails."""
+    sums: dict[str, dict[int, float]] = {"p": {}, "n": {}}
+    for line in log.splitlines():
+        if not line.startswith(tag + " "):
+            continue
+        m = re.fullmatch(rf"{tag} ([pn]) (\S+) (\S+)\s*", line)
+        if not m or not _is_number(m[2]) or not _is_number(m[3]):
+            raise TrimError(f"unreadable line: {line!r}")
+        code = round(float(m[2]))
+        if abs(float(m[2]) - code) > 1e-6 or code not in CODES:
+            raise TrimError(f"not a code: {line!r}")
+        sums[m[1]][code] = float(m[3])
+    for side in "pn":
+        if not sums[side]:
+            raise TrimError(f"no {tag} line for side {side}")
+    return sums
+
+
+def _is_number(text: str) -> bool:
+    """A finite number (nan and inf are no sums)."""
+    try:
+        return math.isfinite(float(text))
+    except ValueError:
+        return False
+
+
 def search(workdir: Path) -> tuple[int, int, dict]:
-    """Both trim codes at 27 C and 1.8 V; returns them and every sum tried."""
-    ctl = ["set num_threads=1"]
-    for side, on in (("p", "pon_on"), ("n", "non_on")):
-        for c in CODES:
-            ctl += [f"alterparam trim{side}_code={c}", f"alterparam {on}=1",
-                    f"alterparam {'non_on' if on == 'pon_on' else 'pon_on'}=0",
-                    "alterparam vdd=1.8", "alterparam vdd_logic=1.8", "reset",
-                    # .temp comes back with every reset: set 27 C after it
-                    "option temp=27", "op", "let iw = i(vmeas)", f'echo "SUM {side} {c} $&iw"']
+    """Both trim codes at 27 C and 1.8 V, then the full scale with them at
+    the corner's supply and temperature, in one ngspice run.  Returns the
+    codes and {"p"|"n": {code: units read}, "fs_p"|"fs_n": units at the
+    corner, signed}.  The corner's currents are echoed in amperes, so that
+    ngspice's six digits give 0.001 unit."""
+    vdd, vdd_logic, temp = _corner()
+    ctl = ["set num_threads=1", "alter vdda dc=1.8", "alter vlog dc=1.8", "option temp=27"]
+    for side in "pn":
+        other = "n" if side == "p" else "p"
+        ctl += [f"alter v{side}on dc=1", f"alter v{other}on dc=0"] + search_control(side, FULL_SCALE)
+    ctl += ["echo SEARCH DONE"]
+    # the python side picks the codes; ngspice then reads the full scale at
+    # the corner from the same circuit (a second run would read it again)
     text = "Scitap trim search\n" + _header() + fixture() + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
     log = run_ngspice(text, "trim_search", workdir)
-    sums = {"p": {}, "n": {}}
-    for m in re.finditer(r"(?m)^SUM ([pn]) (\d+) (\S+)\s*$", log):
-        sums[m[1]][int(m[2])] = float(m[3]) / UNIT
-    for side in "pn":
-        if sorted(sums[side]) != list(CODES):
-            raise TrimError(f"trim search: {len(sums[side])} of 32 {side} codes gave a sum")
-    code_p = pick(sums["p"], +FULL_SCALE)
-    code_n = pick(sums["n"], -FULL_SCALE)
-    return code_p, code_n, sums
+    sums = read_sums(log, "SUM")
+    code_p = pick(sums["p"], FULL_SCALE)
+    code_n = pick(sums["n"], FULL_SCALE)
+    ctl = ["set num_threads=1", f"alter vcodep dc={code_p}", f"alter vcoden dc={code_n}",
+           f"alter vdda dc={vdd}", f"alter vlog dc={vdd_logic}", f"option temp={temp}"]
+    for side, code in (("p", code_p), ("n", code_n)):
+        other = "n" if side == "p" else "p"
+        ctl += [f"alter v{side}on dc=1", f"alter v{other}on dc=0", "op",
+                "let s = i(vmeas)", f'echo "FS {side} {code} $&s"', "destroy all"]
+    text = "Scitap full scale at the corner\n" + _header() + fixture() + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
+    fs = read_sums(run_ngspice(text, "fullscale", workdir), "FS")
+    return code_p, code_n, {"p": sums["p"], "n": sums["n"], "fs_p": fs["p"][code_p] / UNIT, "fs_n": fs["n"][code_n] / UNIT}
 
 
 def pick(sums: dict[int, float], target: float) -> int:
@@ -127,18 +206,8 @@ def pick(sums: dict[int, float], target: float) -> int:
 
 
 def fullscale(workdir: Path) -> dict[str, float]:
-    code_p, code_n, _ = search(workdir)
-    ctl = ["set num_threads=1"]
-    for side, pon, non in (("p", 1, 0), ("n", 0, 1)):
-        ctl += [f"alterparam trimp_code={code_p}", f"alterparam trimn_code={code_n}",
-                f"alterparam pon_on={pon}", f"alterparam non_on={non}", "reset", "op",
-                "let iw = i(vmeas)", f'echo "FS {side} $&iw"']
-    text = "Scitap full scale at the corner\n" + _header() + fixture() + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
-    log = run_ngspice(text, "fullscale", workdir)
-    got = {m[1]: float(m[2]) / UNIT for m in re.finditer(r"(?m)^FS ([pn]) (\S+)\s*$", log)}
-    if set(got) != {"p", "n"}:
-        raise TrimError("full-scale run gave no sum")
-    return {"pos_err_units": got["p"] - FULL_SCALE, "neg_err_units": got["n"] + FULL_SCALE,
+    code_p, code_n, got = search(workdir)
+    return {"pos_err_units": got["fs_p"] - FULL_SCALE, "neg_err_units": got["fs_n"] + FULL_SCALE,
             "trimp_code": code_p, "trimn_code": code_n}
 
 

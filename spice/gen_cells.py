@@ -31,59 +31,57 @@ PSW = {1: 0.5, 2: 1.0, 4: 2.0}   # P switch widths, L=0.15
 NSW = {1: 0.5, 2: 1.0, 4: 2.0}   # N switch widths (lvt), L=0.15
 INV_P = (0.42, 0.15)  # hvt
 INV_N = (0.42, 0.35)  # long-L nfet
-GATE_P = (0.84, 0.15)
-GATE_N = (0.84, 0.35)
+STRONG_P = (1.0, 0.15)  # hvt
+WEAK_P = (0.42, 0.5)    # hvt
+STRONG_N = (1.0, 0.35)
+WEAK_N = (0.42, 1.0)
 
 
 def drivers(prefix):
-    """Driver subcircuits: receiver, and make-before-break pair drivers."""
+    """Driver subcircuits: two skewed inverters for each switch pair."""
     p = prefix
-    L = []
-    L.append(f"""* Inverter: hvt PMOS (reads a {{vdd_logic}}-level input on a vdda-side
-* rail without crowbar current, DR7) and an L=0.35 NMOS (low leakage, DR5).
+    return f"""* Skewed inverters on the driver rail. Each PMOS is hvt: the first
+* inverter of a pair reads a {{vdd_logic}}-level input on the vdda-side rail
+* without crowbar current (DR7). Each NMOS has L>=0.35 for off-leakage (DR5).
+* _invf: strong pull-down, weak pull-up: falls fast, rises slowly, and
+*        switches at a low input (about 0.5 V).
+.subckt {p}_invf vp vn vb in out
+{fet('MP', 'out', 'in', 'vp', 'vb', PH, *WEAK_P, 'weak pull-up: a slow rise')}
+{fet('MN', 'out', 'in', 'vn', 'vn', NF, *STRONG_N, 'strong pull-down: a fast fall')}
+.ends {p}_invf
+
+* _invr: strong pull-up, weak pull-down: rises fast, falls slowly, and
+*        switches at a high input.
+.subckt {p}_invr vp vn vb in out
+{fet('MP', 'out', 'in', 'vp', 'vb', PH, *STRONG_P, 'strong pull-up: a fast rise')}
+{fet('MN', 'out', 'in', 'vn', 'vn', NF, *WEAK_N, 'weak pull-down: a slow fall')}
+.ends {p}_invr
+
+* P pair driver: in=1 steers the cell to the wire. gw drives the wire
+* switch, gd the dump switch (PMOS, on when low). gw = NOT in, gd = NOT gw,
+* both _invf: a switch turns on fast (its gate falls fast) and off slowly
+* (its gate rises slowly), and gd falls as soon as gw starts to rise; so
+* both switches are briefly on and never both off (make before break).
+.subckt {p}_drvp vsw vssa vdda in gw gd
+X1 vsw vssa vdda in gw {p}_invf
+X2 vsw vssa vdda gw gd {p}_invf
+.ends {p}_drvp
+
+* N pair driver: in=1 steers the cell to the wire. gd drives the dump
+* switch, gw the wire switch (NMOS, on when high). gd = NOT in, gw = NOT gd,
+* both _invr: a switch turns on fast (its gate rises fast) and off slowly,
+* and gw rises as soon as gd starts to fall (make before break).
+.subckt {p}_drvn vsw vssa vdda in gw gd
+X1 vsw vssa vdda in gd {p}_invr
+X2 vsw vssa vdda gd gw {p}_invr
+.ends {p}_drvn
+
+* Inverter for pd (static): hvt PMOS (DR7), L=0.35 NMOS (DR5).
 .subckt {p}_inv vp vn vb in out
 {fet('MP', 'out', 'in', 'vp', 'vb', PH, *INV_P, 'minimum hvt: a gate load of a few fF')}
 {fet('MN', 'out', 'in', 'vn', 'vn', NF, *INV_N, 'L>=0.35 for off-leakage (DR5)')}
 .ends {p}_inv
-
-* NOR2 (series hvt PMOS, so rising edges are slow and falling fast).
-.subckt {p}_nor2 vp vn vb a b out
-{fet('MPA', 'x', 'a', 'vp', 'vb', PH, *GATE_P, 'twice the inverter: two in series')}
-{fet('MPB', 'out', 'b', 'x', 'vb', PH, *GATE_P, 'twice the inverter: two in series')}
-{fet('MNA', 'out', 'a', 'vn', 'vn', NF, *INV_N, 'L>=0.35 for off-leakage (DR5)')}
-{fet('MNB', 'out', 'b', 'vn', 'vn', NF, *INV_N, 'L>=0.35 for off-leakage (DR5)')}
-.ends {p}_nor2
-
-* NAND2 (series NMOS, so falling edges are slow and rising fast).
-.subckt {p}_nand2 vp vn vb a b out
-{fet('MPA', 'out', 'a', 'vp', 'vb', PH, *INV_P, 'hvt for leakage, parallel pull-up')}
-{fet('MPB', 'out', 'b', 'vp', 'vb', PH, *INV_P, 'hvt for leakage, parallel pull-up')}
-{fet('MNA', 'out', 'a', 'x', 'vn', NF, *GATE_N, 'twice the inverter: two in series, L>=0.35')}
-{fet('MNB', 'x', 'b', 'vn', 'vn', NF, *GATE_N, 'twice the inverter: two in series, L>=0.35')}
-.ends {p}_nand2
-
-* P pair driver: in=1 steers the cell to the wire. gw drives the wire
-* switch, gd the dump switch (PMOS, on when low). Cross-coupled NORs: a
-* gate rises (switch off) only after the other has fallen, so both
-* switches are briefly on and never both off (low crossing).
-.subckt {p}_drvp vsw vssa vdda in gw gd
-X1 vsw vssa vdda in inb {p}_inv
-X2 vsw vssa vdda inb int {p}_inv
-X3 vsw vssa vdda int gd gw {p}_nor2
-X4 vsw vssa vdda inb gw gd {p}_nor2
-.ends {p}_drvp
-
-* N pair driver: in=1 steers the cell to the wire. gw drives the wire
-* switch, gd the dump switch (NMOS, on when high). Cross-coupled NANDs: a
-* gate falls (switch off) only after the other has risen (high crossing).
-.subckt {p}_drvn vsw vssa vdda in gw gd
-X1 vsw vssa vdda in inb {p}_inv
-X2 vsw vssa vdda inb int {p}_inv
-X3 vsw vssa vdda inb gd gw {p}_nand2
-X4 vsw vssa vdda int gw gd {p}_nand2
-.ends {p}_drvn
-""")
-    return "\n".join(L)
+"""
 
 
 def header(prefix, w_head):
@@ -100,7 +98,7 @@ def tap():
     out = []
     out.append("""* scitap_tap: one tap of the correlator array.
 * Seven P units (1+2+4) that source into the wire and seven N units that sink
-* from it; each unit is a long-channel source under its own cascode, and each
+* from it; each unit is a long-channel source under a cascode, and each
 * cell (1, 2 or 4 units) has a switch pair to the wire or to its dump, so the
 * array current is constant. Row order 4 2 4 1 4 2 4, a dummy at each end.
 * pon=1 steers that P cell to the wire, non=1 that N cell; 0 to its dump.
@@ -124,34 +122,30 @@ def tap():
     ports = "vdda vssa pd wire dump_p dump_n vbp vcp vbn vcn pon1 pon2 pon4 non1 non2 non4"
     out.append(f".subckt scitap_tap {ports}")
     out.append(header("scitap_tap", 4))
-    rows = ["4", "2", "4", "1", "4", "2", "4"]
-    cnt = {"1": 0, "2": 0, "4": 0}
-    out.append("* P row: dummy, 4 2 4 1 4 2 4, dummy (common centroid of each cell)")
-    out.append(fet("MPD0", "vdda", "vdda", "vdda", "vdda", PF, *PU, "dummy, tied off"))
-    for i, c in enumerate(rows):
-        k = f"{c}{'abcd'[cnt[c]]}"
-        cnt[c] += 1
-        out.append(fet(f"MPU{k}", f"ps{k}", "vbp", "vdda", "vdda", PF, *PU,
-                       "P unit: W=4 L=1, see head" if i == 0 else "P unit"))
-        out.append(fet(f"MPC{k}", f"pc{c}", "vcp", f"ps{k}", "vdda", PF, *PC,
-                       "P cascode: W=2 L=0.5, see head" if i == 0 else "P cascode"))
-    out.append(fet("MPD1", "vdda", "vdda", "vdda", "vdda", PF, *PU, "dummy, tied off"))
+    out.append("* P row: the cells of 1, 2 and 4 units, each one instance with m = mult =")
+    out.append("* its units (drawn as unit fingers in the row 4 2 4 1 4 2 4); the kit's")
+    out.append("* mismatch term divides by sqrt(l*w*mult), so a cell's spread is its")
+    out.append("* units' together.")
+    out.append(fet("MPD", "vdda", "vdda", "vdda", "vdda", PF, *PU, "the two row-end dummies, tied off", mult=2))
+    for c in ("1", "2", "4"):
+        first = c == "1"
+        out.append(fet(f"MPU{c}", f"ps{c}", "vbp", "vdda", "vdda", PF, *PU,
+                       "P unit: W=4 L=1, see head" if first else "P units", mult=int(c)))
+        out.append(fet(f"MPC{c}", f"pc{c}", "vcp", f"ps{c}", "vdda", PF, *PC,
+                       "P cascode: W=2 L=0.5, see head" if first else "P cascodes", mult=int(c)))
     out.append("* P switch pairs (W 0.5 um a unit)")
     for c in ("1", "2", "4"):
         w = PSW[int(c)]
         out.append(fet(f"MPSW{c}", "wire", f"gpw{c}", f"pc{c}", "vdda", PF, w, 0.15, f"{c} units: W={w}"))
         out.append(fet(f"MPSD{c}", "dump_p", f"gpd{c}", f"pc{c}", "vdda", PF, w, 0.15, f"{c} units: W={w}"))
-    cnt = {"1": 0, "2": 0, "4": 0}
-    out.append("* N row: dummy, 4 2 4 1 4 2 4, dummy")
-    out.append(fet("MND0", "vssa", "vssa", "vssa", "vssa", NF, *NU, "dummy, tied off"))
-    for i, c in enumerate(rows):
-        k = f"{c}{'abcd'[cnt[c]]}"
-        cnt[c] += 1
-        out.append(fet(f"MNU{k}", f"ns{k}", "vbn", "vssa", "vssa", NF, *NU,
-                       "N unit: W=1 L=4, see head" if i == 0 else "N unit"))
-        out.append(fet(f"MNC{k}", f"nc{c}", "vcn", f"ns{k}", "vssa", NF, *NC,
-                       "N cascode: W=1 L=1, see head" if i == 0 else "N cascode"))
-    out.append(fet("MND1", "vssa", "vssa", "vssa", "vssa", NF, *NU, "dummy, tied off"))
+    out.append("* N row: as the P row")
+    out.append(fet("MND", "vssa", "vssa", "vssa", "vssa", NF, *NU, "the two row-end dummies, tied off", mult=2))
+    for c in ("1", "2", "4"):
+        first = c == "1"
+        out.append(fet(f"MNU{c}", f"ns{c}", "vbn", "vssa", "vssa", NF, *NU,
+                       "N unit: W=1 L=4, see head" if first else "N units", mult=int(c)))
+        out.append(fet(f"MNC{c}", f"nc{c}", "vcn", f"ns{c}", "vssa", NF, *NC,
+                       "N cascode: W=1 L=1, see head" if first else "N cascodes", mult=int(c)))
     out.append("* N switch pairs (lvt, W 0.5 um a unit)")
     for c in ("1", "2", "4"):
         w = NSW[int(c)]
@@ -204,7 +198,9 @@ def dac():
     out = [f"""* scitap_dac: 7-bit threshold DAC, binary N sinks of 1..64 N units on vbn/vcn
 * (the tap's N unit and cascode, so the threshold follows the N trim).
 * thr bit i = 1 sinks 2^i units from the wire; 0 steers them to dump_n.
-* Each unit is a separate instance (the DAC's matching is measured).
+* Bit i is one instance of 2^i units with m = mult = 2^i: the kit's
+* mismatch term divides by sqrt(l*w*mult), so a bit's spread is that of
+* its units together (drawn as unit fingers).
 * Switches: nfet_01v8_lvt L=0.15, W 0.5 um a unit up to 8 um (bit 4 up),
 * as in the taps; drivers as in the taps, behind a pd header.
 """]
@@ -214,18 +210,16 @@ def dac():
     for b in range(7):
         n = 2 ** b
         out.append(f"* bit {b}: {n} units")
-        for u in range(n):
-            why = "N unit (as the tap's)" if u == 0 else ""
-            out.append(fet(f"MNU{b}_{u}", f"ns{b}_{u}", "vbn", "vssa", "vssa", NF, *NU, why))
-            out.append(fet(f"MNC{b}_{u}", f"nc{b}", "vcn", f"ns{b}_{u}", "vssa", NF, *NC,
-                           "N cascode (as the tap's)" if u == 0 else ""))
+        out.append(fet(f"MNU{b}", f"ns{b}", "vbn", "vssa", "vssa", NF, *NU,
+                       "N units (as the tap's)", mult=n))
+        out.append(fet(f"MNC{b}", f"nc{b}", "vcn", f"ns{b}", "vssa", NF, *NC,
+                       "N cascodes (as the tap's)", mult=n))
         w = min(0.5 * n, 8.0)
         out.append(fet(f"MSW{b}", "wire", f"gw{b}", f"nc{b}", "vssa", NL, w, 0.15, f"{n} units: W={w}"))
         out.append(fet(f"MSD{b}", "dump_n", f"gd{b}", f"nc{b}", "vssa", NL, w, 0.15, f"{n} units: W={w}"))
         out.append(f"XD{b} vsw vssa vdda thr{b} gw{b} gd{b} scitap_dac_drvn")
-    out.append("""* dummies at the ends of the unit rows
-""" + fet("MNDA", "vssa", "vssa", "vssa", "vssa", NF, *NU, "dummy, tied off") + "\n" +
-               fet("MNDB", "vssa", "vssa", "vssa", "vssa", NF, *NU, "dummy, tied off"))
+    out.append("* dummies at the ends of the unit rows")
+    out.append(fet("MND", "vssa", "vssa", "vssa", "vssa", NF, *NU, "the two row-end dummies, tied off", mult=2))
     out.append(".ends scitap_dac")
     return "\n".join(out) + "\n"
 

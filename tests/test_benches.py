@@ -24,14 +24,6 @@ def test_every_deck_exists():
                 assert (ROOT / word).is_file(), word
 
 
-def test_limits_copy_matches_lock_when_beside():
-    lock = ROOT.parent / "shared" / "lock" / "signoff" / "scitap.limits.toml"
-    if not lock.exists():
-        # a clone with nothing beside it: signoff's own lock check judges
-        return
-    assert (ROOT / "signoff" / "scitap.limits.toml").read_text() == lock.read_text()
-
-
 def test_generated_cells_are_current(tmp_path):
     import shutil
     import subprocess

@@ -39,3 +39,31 @@ def test_deck_with_trim_drops_cell_includes(tmp_path, monkeypatch):
     assert f"{tmp_path}/spice/scitap_core.sp" in out
     assert ".param trimp_code=12 trimn_code=19" in out
     assert out.startswith("title\n.include /h.spice\n.include /n.spice\n")
+
+
+def test_read_sums_known_answer():
+    log = "noise\nSUM p 15 1.0340e+02\nSUM p 23 1.1000e+02\nSUM n 16 1.0440e+02\nSUM n 17 105.3\n"
+    sums = trim.read_sums(log, "SUM")
+    assert sums == {"p": {15: 103.4, 23: 110.0}, "n": {16: 104.4, 17: 105.3}}
+    assert trim.pick(sums["p"], 105) == 15 and trim.pick(sums["n"], 105) == 17
+    fs = trim.read_sums("FS p 17 105.08\nFS n 17 -104.73\n", "FS")
+    assert fs["n"][17] == pytest.approx(-104.73)      # the sign is kept
+
+
+@pytest.mark.parametrize("log", [
+    "SUM p 15 103.4\n",                          # no N side
+    "SUM p 15 103.4\nSUM n 32 104.0\n",         # not a code
+    "SUM p 15.5 103.4\nSUM n 16 104.0\n",       # not an integer
+    "SUM p 15 nan\nSUM n 16 104.0\n",           # no number
+    "SUM p 15 1.03e+02 x\nSUM n 16 104.0\n",    # garbled
+    "",
+])
+def test_read_sums_refuses(log):
+    with pytest.raises(trim.TrimError):
+        trim.read_sums(log, "SUM")
+
+
+def test_search_control_bisects_then_reads_neighbours():
+    ctl = "\n".join(trim.search_control("n", 105))
+    assert ctl.count("\nop\n") == 3 and "repeat 5" in ctl
+    assert "let s = -1 * i(vmeas)" in ctl and "if s < 105" in ctl

@@ -21,11 +21,48 @@ were simple stand-ins with the real ports, before the blocks were joined.
 - An asynchronous reset held low from time 0 never reset the counters in
   Icarus (no falling edge is seen at time 0), so blank_cnt and boost were X.
   Fix in the stimulus: rst_n starts high and falls at 5 ns.
+- The flag bench missed its flag at every corner (flag_errors 1: no flag at
+  all) and the sum on the wire grew by two taps a chip.  Cause: the clock
+  reached the logic through an adc_bridge with in_low 0.4 and in_high 0.6 of
+  the supply, which gives X between them; Icarus takes 0->X and X->1 as two
+  rising edges, so the shift register moved twice a chip (seen on pon3..5:
+  tap 1 switched on at the chip that shifted the first echo sample into tap
+  0).  Fix: one threshold at half supply for every adc_bridge
+  (benches/gen_logic_io.py).
 - ngspice lowers trtol to 1 wherever XSPICE devices are present, which gave
   684 time points for the first 300 ns of the whole core against 426 with
   `.option xtrtol=7` (ngspice's own trtol default); with KLU the first 1 us
   of the flag bench at tt took 64 s.  Both are set for every bench in
   signoff/scitap.toml.
+
+## Simulation time (CI budget)
+
+- The first whole CI run (every bench, every corner) took 81 minutes and
+  failed: three runs were killed for memory (exit -9, eight ngspice runs of
+  1.7 GB each) and the decide bench did not finish in 30 minutes.  Causes,
+  each measured on one run at tt:
+  - The trim search ran 64 operating points, each after `alterparam ...;
+    reset`.  A reset reads the whole circuit again; with the kit's models a
+    deck of 1000 nfets took 30 s to read and one of 2000 took 109 s without
+    signoff's `ngbehavior=hsa` (the model cards are copied for each
+    instance), so two codes took 6 minutes outside signoff and the 64 codes
+    took 16.7 minutes under it.  Fix: the code is a source whose bits
+    B-sources decode, changed with `alter`, and bisected (5 operating points
+    and the two neighbours a side); the full scale at the corner is a second
+    short run.
+  - Under `ngbehavior=hsa` every operating point, even a DC-sweep point that
+    starts from the last one, falls back to dynamic gmin stepping: 7.5 s for
+    the whole core, against a 2 s read.  A bias block alone shows it; with
+    `ngbehavior=a` only the first point of a sweep steps.  A 128-point DC
+    sweep (tried before the bisection) took 13 minutes.  Not mended (the
+    compatibility mode is signoff's); the benches keep operating points few.
+  - The offset bench's alterparam and reset per trial are replaced by
+    `alter iin dc=...`: the circuit is not read again, and the sample's
+    mismatch is kept by construction.  30 samples at tt then took 11.7
+    minutes on 8 cores (offset sigma 0.457 units, schematic).
+  - Device count: 2450 instances in the core, 1800 of them in the array
+    (72 devices of driver logic a tap).  Now 1100 (see the current cells).
+
 
 ## Benches
 
@@ -46,6 +83,27 @@ were simple stand-ins with the real ports, before the blocks were joined.
 
 Benches: `benches/blk_cells.sp` (DC, mid trim, wire held by a bench stand-in
 for scitap_rgc) and `benches/blk_cells_pd.sp` (powered-down current).
+
+### Fewer instances: cells with m = mult, two-inverter drivers
+
+- Cause: the simulation time of the whole core grows with its devices, and
+  1800 of its 2450 were in the array: seven units and seven cascodes a side
+  a tap as separate instances, four dummies, and six make-before-break
+  drivers of 12 devices (two inverters and two cross-coupled NOR or NAND
+  gates).
+- Fix: a cell of c units is one instance with m = mult = c (the kit's
+  mismatch term divides by sqrt(l*w*mult), so its spread is that of c
+  units; the layout draws c fingers in the row 4 2 4 1 4 2 4), the DAC's bit
+  i one instance of 2^i units and scitap_rgc's 20-unit I_B one instance
+  each; each driver is two skewed inverters (P pair: strong pull-down, weak
+  pull-up, so a switch turns on fast and off slowly, and the dump switch's
+  gate falls as soon as the wire switch's gate starts to rise; N pair the
+  mirror).  The core has about 1100 devices.
+- Figures (blk_cells, tt, schematic): full scale 104.42 units at mid trim
+  (104.4 before); tap 0 swapped +7 -> -7 -> +7 with 1 ns edges: error 45 ns
+  after each edge 0.027 and -0.037 unit (0.028 and -0.036 before); glitch
+  charge 3.38 fC and -3.20 fC (0.98 and -5.5 fC before); peak deviation
+  46.7 and 7.1 units for under 1 ns (31 and 46 before).
 
 ### Unit geometry changed from the first cut (DR6)
 

@@ -1,9 +1,13 @@
 Scitap start-up: chips from power-up to the first correct decision
 * Whole core and logic, trims at mid code (tests cases: startup), two
 * power-ups in one record:
-* (a) supplies up, 3 chips of reset, pd high until 450 ns, then falls;
-* (b) both supplies fall to 0 at 4.5 us, stay off, and ramp from 0 over
-*     200 ns from 5.45 us, rst_n low until 5.675 us, after the ramp.
+* (a) supplies up, 3 chips of reset, pd high until 1.85 us, then falls: the
+*     register shifts during pd, so the window is full when pd falls and
+*     the decisions alternate from the first chip after it;
+* (b) rst_n falls at 6.25 us, both supplies fall to 0 at 6.3 us, stay off,
+*     and ramp from 0 over 200 ns from 7.25 us; rst_n rises at 7.475 us,
+*     after the ramp.  After a reset the window fills for 15 chips, when
+*     only thresholds above the sum fit in 0..127: those decisions are 0.
 * Thresholds alternate 20 units above and below the ideal sum; scitap.measure
 * reads each decision at flag (the user's output, one chip after dec, with
 * its blanking) and prints chips_pd, chips_ramp and chips, the worse, counted
@@ -22,16 +26,16 @@ Scitap start-up: chips from power-up to the first correct decision
 .model stim d_source(input_file="$ROOT/build/stim/startup.dsrc")
 
 .param trimp_code=16 trimn_code=16
-Vdda vdda 0 PWL(0 {vdd} 4.5u {vdd} 4.55u 0 5.45u 0 5.65u {vdd})
-Vccd vccd 0 PWL(0 {vdd_logic} 4.5u {vdd_logic} 4.55u 0 5.45u 0 5.65u {vdd_logic})
-Vpd pd_s 0 PWL(0 {vdd_logic} 450n {vdd_logic} 451n 0)
+Vdda vdda 0 PWL(0 {vdd} 6.3u {vdd} 6.35u 0 7.25u 0 7.45u {vdd})
+Vccd vccd 0 PWL(0 {vdd_logic} 6.3u {vdd_logic} 6.35u 0 7.25u 0 7.45u {vdd_logic})
+Vpd pd_s 0 PWL(0 {vdd_logic} 1.85u {vdd_logic} 1.851u 0)
 
 .control
 set num_threads=1
 save v(decn) v(flagn)
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 10.0u 0 1n
+tran 0.1n 11.8u 0 1n
 wrdata wave.txt v(decn) v(flagn)
 .endc
 .end

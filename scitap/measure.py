@@ -175,13 +175,16 @@ def startup_chips(wave: Wave, exp: Expect, kind: str, t_event: float, t0: float 
     that holds the event.  A chip qualifies only if at least min_tail correct
     decisions follow it, itself included, so that a comparator stuck at one
     level, right every other chip, never qualifies (DR10); NONE_FOUND when
-    no chip does."""
+    no chip does.  A decision that flag shows before the event is not
+    judged."""
     judged = [c for c in exp.chips if c[4] == kind]
     if not judged:
         raise MeasureError(f"no start-up chips of kind {kind!r}")
     first_ok, tail = None, 0
     for chip, _s, _t, want, _k in judged:
         t_read = t_edge(chip + 1, t0) + FLAG_READ
+        if t_read <= t_event:
+            continue                          # shown before power-up ended
         ok = wave.level("flagn", t_read) == want
         if ok and first_ok is None:
             first_ok, tail = chip, 0

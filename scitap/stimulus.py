@@ -109,7 +109,7 @@ class Stimulus:
 _SCHEMA = {
     "flag": {"idle_before": int, "idle_after": int, "threshold": int, "reset_chips": int},
     "decide": {"seed": int, "chips": int, "reset_chips": int, "margins": list},
-    "startup": {"seed": int, "chips": int, "reset_chips": int, "off_chips": int, "margin": int},
+    "startup": {"seed": int, "chips": int, "chips_b": int, "reset_chips": int, "off_chips": int, "margin": int},
     "power": {"seed": int, "chips": int, "reset_chips": int, "threshold": int},
     "recovery": {"seed": int, "reset_chips": int, "threshold": int, "steps": list, "deep_steps": list},
 }
@@ -228,7 +228,7 @@ def _startup(title: str, p: dict) -> Stimulus:
     mg = p["margin"]
     chips = _reset_pad(p)
     start = len(chips)
-    for tag, key in (("sa", None), ("sb", "off_chips")):
+    for tag, key, count in (("sa", None, "chips"), ("sb", "off_chips", "chips_b")):
         if key:
             chips += _reset_pad(p, key)
         # samples alternating -7 and +6 (phase chosen by the seed): once the
@@ -237,7 +237,7 @@ def _startup(title: str, p: dict) -> Stimulus:
         # comparator stuck at either level fails every other chip (DR10)
         phase = rng.randrange(2)
         first = len(chips)
-        chips += [Chip(STARTUP_PATTERN[(i + phase) % 2], 0, tag) for i in range(p["chips"])]
+        chips += [Chip(STARTUP_PATTERN[(i + phase) % 2], 0, tag) for i in range(p[count])]
         # while the window fills after reset its sum can fall below -margin,
         # where no threshold margin units away lies in 0..127: there the most
         # negative tap's sample moves one step toward 0 until none does
@@ -252,6 +252,11 @@ def _startup(title: str, p: dict) -> Stimulus:
             chips[n - k].sample -= 1 if chips[n - k].sample > 0 else -1
         else:
             raise CaseError(f"sums stay below {-mg}")
+    # the last two chips of (a) are not judged: flag shows their decisions
+    # after rst_n falls for (b) (at the last chip's falling edge) or while
+    # the supplies fall
+    for n in (start + p["chips"] - 2, start + p["chips"] - 1):
+        chips[n].kind = "-"
     stim = Stimulus(title, "startup", chips, start, code)
     sums = stim.sums()
     for n, c in enumerate(chips):

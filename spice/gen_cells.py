@@ -287,8 +287,8 @@ def bias():
     o.append(fet("MPSU", "pst", "vbp", "vdda", "vdda", PF, *PU, "10 P units (tap geometry)", mult=10))
     o.append(fet("MPSC", "vbp", "vcp", "pst", "vdda", PF, *PC, "10 P cascodes (tap geometry)", mult=10))
     o.append(fet("MPUPB", "vbp", "pd_b", "vdda", "vdda", PF, 0.42, 0.15, "pd: vbp to vdda"))
-    o.append(fet("MBP", "bp", "nr", "vssa", "vssa", NF, 4, 0.5, "boost sink, about 45 uA at tt (not ratioed)"))
-    o.append(fet("MBPS", "vbp", "boost_t", "bp", "vssa", NF, 1, 0.15, "boost switch"))
+    o.append(fet("MBP", "bp", "nr", "vssa", "vssa", NF, 8, 0.5, "boost sink on the T diode's gate: m=9 gave 4.1 x the stack's 5 uA (blk_cells, tt), m=20 for about 9 x", mult=20))
+    o.append(fet("MBPS", "vbp", "boost_t", "bp", "vssa", NF, 8, 0.15, "boost switch: W=8 keeps its drop under 50 mV at 45 uA"))
     # vcp
     o.append("* vcp: pfet diode fed 0.5 uA (12 T), boost 9x")
     o.append(fet("MCPD", "vcp", "vcp", "vdda", "vdda", PF, 0.42, 1.5, "vcp diode, see head"))

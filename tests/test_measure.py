@@ -105,6 +105,18 @@ def test_startup_chips_counts_from_the_event(tmp_path):
     assert m.startup_chips(w, e, "sa", 150e-9, min_tail=2) == m.NONE_FOUND
 
 
+def test_startup_ignores_decisions_shown_before_the_event(tmp_path):
+    want = [0, 1, 0, 1, 0, 1, 0, 1]
+    chips = [(0, 0, d, "sa") for d in want]
+    e = m.read_expect(write(tmp_path, "e", expect_text(chips, "startup")))
+    shown = [0] + want[:-1]
+    w = m.read_wave(write(tmp_path, "w", wave_text(steps([(0, f) for f in shown + [want[-1]]], (1e-9, 99e-9)))))
+    # every flag right from the start; the event at 350 ns (chip 3): the
+    # first decision judged is chip 2's, shown in chip 3: counted 1
+    assert m.startup_chips(w, e, "sa", 350e-9, min_tail=2) == 1
+    assert m.startup_chips(w, e, "sa", 50e-9, min_tail=2) == 2   # counted from chip 0
+
+
 def test_garbled_wave_fails(tmp_path):
     for text in ["", "time v(decn)\n1 2\n", "x v(decn)\n0 0\n1 1\n2 2\n",
                  "time v(decn)\n0 0\n1\n2 1\n", "time v(decn)\n0 0\n1 a\n2 1\n",

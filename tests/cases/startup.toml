@@ -1,12 +1,15 @@
 title = "Start-up: thresholds alternately 20 units above and below the ideal sum"
 kind = "startup"
 
-# (a) 3 chips of reset, pd falls during the 5th chip, 42 chips judged;
-# (b) 10 chips with both supplies off and rst_n low (the ramp takes the
-# first 2 of the next chips, rst_n rising after it), 42 chips judged.
+# (a) 3 chips of reset, then 60 chips; the deck holds pd high until 1.85 us,
+# so the register (which shifts during pd) holds a full window when pd
+# falls and the decisions alternate from the first chip after it;
+# (b) 12 chips with rst_n low, both supplies off and then ramped over the
+# last 2.5 of them (the deck), then 42 chips.
 [stimulus]
 seed = 5113
 reset_chips = 3
-chips = 42
+chips = 60
+chips_b = 42
 off_chips = 12
 margin = 20

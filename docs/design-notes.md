@@ -59,10 +59,50 @@ were simple stand-ins with the real ports, before the blocks were joined.
   - The offset bench's alterparam and reset per trial are replaced by
     `alter iin dc=...`: the circuit is not read again, and the sample's
     mismatch is kept by construction.  30 samples at tt then took 11.7
-    minutes on 8 cores (offset sigma 0.457 units, schematic).
+    minutes on 8 cores (offset sigma 0.457 units, schematic), most of it in
+    the seven operating points a sample.  Then one transient a sample:
+    `stop when time > ...` at each trial's end, alter, `resume`; tt sample 1
+    gave 0.5625 units both ways, in 73 s against about 110 s (one ngspice,
+    idle machine).  The maximum step stays 0.5 ns: with 1 ns the same sample
+    gave 0.6875 and with 2 ns 0.3125 units, and `.option bypass=1` gave
+    1.0625 (bypass skips device evaluations that the latch's small input
+    needs).
   - Device count: 2450 instances in the core, 1800 of them in the array
     (72 devices of driver logic a tap).  Now 1100 (see the current cells).
 
+
+## Start-up (startup row) and power-down at ff_hot (pd_current row)
+
+- The start-up stimulus was uninformative for 15 chips after each reset: a
+  window that is filling has sums under 20 units, where only a threshold
+  above the sum fits in 0..127, so every decision there is 0 and a
+  comparator stuck at 0 passed them.  A depth-first search over sample
+  sequences (every value -7..7) showed that no sequence alternates from the
+  third or fourth chip after a reset (searched to the end); from the fifth
+  to the thirteenth it stopped at its limit of 400 000 nodes undecided.  Fix for case (a): pd stays high until 1.85 us, so the
+  register (which shifts during pd) holds a full window at the release; the
+  measure ignores decisions that flag shows before the event; the last two
+  chips of (a) are not judged (their flag shows after rst_n falls for (b)).
+  Case (b) keeps the fill: rst_n clears the register.
+- The last judged chip of (a) was read while the supplies fell, so the old
+  record gave 999 for case (a) whatever the circuit did.
+- startup, tt, schematic, case (a): 26 chips with the first cut (limit 16);
+  wrong decisions at net +-20 units scattered up to 25 chips after pd falls
+  (chips 22, 24, 34 and 43 of the record); case (b) correct from the first
+  judged chip.
+  - Attempt 1: vbp's boost raised from 1.15 x to 7.9 x (MBP W=4 L=0.5 to
+    W=8 L=0.5 m=20, its switch W=1 to W=8; blk_cells, tt): startup 28 chips
+    (tt).  The slow line is not vbp; not found yet.
+- pd_current, ff_hot, 85 C, schematic: 1492 nA (limit 500; tt 231 nA,
+  ss_cold 71 nA).  A powered-down operating point at ff_hot listed the
+  paths: scitap_rgc pulls s (and sr) to vdda in pd, and the lvt copy of the
+  common gate XMs (W=20 L=0.35, gate g1 at vdda, Vgs = 0) leaks 1.3 uA from
+  s into the wire, which drains through the P switches into dump_p and its
+  diode; the replica's XMsr leaks 0.46 uA into wr and through XMcgr to y,
+  which the latch clamps to vssa in pd.  Not mended yet: the lvt devices
+  leak at Vgs = 0 whatever their gate's pull-up, so the fix is in the
+  paths (a pd switch in the dump_p diode, x and y not clamped while their
+  sources leak) or in a regular-Vt copy.
 
 ## Benches
 

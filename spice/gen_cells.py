@@ -93,6 +93,29 @@ X_pdi2 vdda vssa vdda pdb_l pdt_l {p}_inv
 {fet('M_head', 'vsw', 'pdt_l', 'vdda', 'vdda', PH, w_head, 0.15, 'hvt header: drops under 20 mV at the drivers peak current, leaks under 1 nA at ff 85 C')}
 """
 
+def row(side, low, model, unit, casc, gate, cgate, rail, unit_text, casc_text):
+    """A tap's row of one side: dummies, then the cells of 1, 2 and 4 units
+    under their cascodes, each one instance with m = mult = its units."""
+    out = [fet(f"M{side}D", rail, rail, rail, rail, model, *unit, "the two row-end dummies, tied off", mult=2)]
+    for c in ("1", "2", "4"):
+        first = c == "1"
+        out.append(fet(f"M{side}U{c}", f"{low}s{c}", gate, rail, rail, model, *unit,
+                       f"{side} unit: {unit_text}, see head" if first else f"{side} units", mult=int(c)))
+        out.append(fet(f"M{side}C{c}", f"{low}c{c}", cgate, f"{low}s{c}", rail, model, *casc,
+                       f"{side} cascode: {casc_text}, see head" if first else f"{side} cascodes", mult=int(c)))
+    return out
+
+
+def switches(side, low, model, widths, dump, bulk):
+    """A tap's switch pairs of one side, to the wire and to the dump."""
+    out = []
+    for c in ("1", "2", "4"):
+        w = widths[int(c)]
+        out.append(fet(f"M{side}SW{c}", "wire", f"g{low}w{c}", f"{low}c{c}", bulk, model, w, 0.15, f"{c} units: W={w}"))
+        out.append(fet(f"M{side}SD{c}", dump, f"g{low}d{c}", f"{low}c{c}", bulk, model, w, 0.15, f"{c} units: W={w}"))
+    return out
+
+
 # ---------------------------------------------------------------- tap
 def tap():
     out = []
@@ -126,31 +149,13 @@ def tap():
     out.append("* its units (drawn as unit fingers in the row 4 2 4 1 4 2 4); the kit's")
     out.append("* mismatch term divides by sqrt(l*w*mult), so a cell's spread is its")
     out.append("* units' together.")
-    out.append(fet("MPD", "vdda", "vdda", "vdda", "vdda", PF, *PU, "the two row-end dummies, tied off", mult=2))
-    for c in ("1", "2", "4"):
-        first = c == "1"
-        out.append(fet(f"MPU{c}", f"ps{c}", "vbp", "vdda", "vdda", PF, *PU,
-                       "P unit: W=4 L=1, see head" if first else "P units", mult=int(c)))
-        out.append(fet(f"MPC{c}", f"pc{c}", "vcp", f"ps{c}", "vdda", PF, *PC,
-                       "P cascode: W=2 L=0.5, see head" if first else "P cascodes", mult=int(c)))
+    out += row("P", "p", PF, PU, PC, "vbp", "vcp", "vdda", "W=4 L=1", "W=2 L=0.5")
     out.append("* P switch pairs (W 0.5 um a unit)")
-    for c in ("1", "2", "4"):
-        w = PSW[int(c)]
-        out.append(fet(f"MPSW{c}", "wire", f"gpw{c}", f"pc{c}", "vdda", PF, w, 0.15, f"{c} units: W={w}"))
-        out.append(fet(f"MPSD{c}", "dump_p", f"gpd{c}", f"pc{c}", "vdda", PF, w, 0.15, f"{c} units: W={w}"))
+    out += switches("P", "p", PF, PSW, "dump_p", "vdda")
     out.append("* N row: as the P row")
-    out.append(fet("MND", "vssa", "vssa", "vssa", "vssa", NF, *NU, "the two row-end dummies, tied off", mult=2))
-    for c in ("1", "2", "4"):
-        first = c == "1"
-        out.append(fet(f"MNU{c}", f"ns{c}", "vbn", "vssa", "vssa", NF, *NU,
-                       "N unit: W=1 L=4, see head" if first else "N units", mult=int(c)))
-        out.append(fet(f"MNC{c}", f"nc{c}", "vcn", f"ns{c}", "vssa", NF, *NC,
-                       "N cascode: W=1 L=1, see head" if first else "N cascodes", mult=int(c)))
+    out += row("N", "n", NF, NU, NC, "vbn", "vcn", "vssa", "W=1 L=4", "W=1 L=1")
     out.append("* N switch pairs (lvt, W 0.5 um a unit)")
-    for c in ("1", "2", "4"):
-        w = NSW[int(c)]
-        out.append(fet(f"MNSW{c}", "wire", f"gnw{c}", f"nc{c}", "vssa", NL, w, 0.15, f"{c} units: W={w}"))
-        out.append(fet(f"MNSD{c}", "dump_n", f"gnd{c}", f"nc{c}", "vssa", NL, w, 0.15, f"{c} units: W={w}"))
+    out += switches("N", "n", NL, NSW, "dump_n", "vssa")
     out.append("* local drivers on the headered rail vsw")
     for c in ("1", "2", "4"):
         out.append(f"XDP{c} vsw vssa vdda pon{c} gpw{c} gpd{c} scitap_tap_drvp")

@@ -41,7 +41,44 @@ beside each device): `scitap_tap` and `scitap_array`, `scitap_dac`,
 
 ## Results
 
-RESULTS_TABLE
+Figures from the whole sign-off run of `.ci/run` on a clean clone of commit
+873cfbb (`signoff run signoff/scitap.toml`, 2026-12-22, 1907 s on 8 cores),
+copied from its build/signoff/scitap/spec/values.csv. All are from the
+**schematic** (no block is drawn yet), with estimated wire loads; offset is
+the sigma of 30 mismatch samples a corner. Verdict: SIGNOFF OPEN (every
+failed item stands on `signoff/pending`).
+
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| fullscale_pos (units) | -3 to 3 | 0.080 | -1.074 | 0.096 | met |
+| fullscale_neg (units) | -3 to 3 | -0.267 | 0.916 | -1.489 | met |
+| offset_sigma (units, 30 samples) | at most 1 | 0.454 | 0.506 | 0.388 | met |
+| recovery (ns, slow corner only) | at most 60 | - | 55.07 | - | met |
+| startup (chips) | at most 16 | 28 | 999 | 24 | pending |
+| pd_current (nA, 85 C) | at most 500 | 217.2 | 71.0 | 1526.1 | pending |
+| mean_current (uA, tt only) | at most 320 | 208.1 | - | - | met |
+| flag_test (chips) | 0 | 0 | 0 | 0 | met |
+| function_tt (wrong decisions, 3 units) | 0 | 0 | - | - | met |
+| function (wrong decisions, 6 units) | 0 | 0 | 0 | 0 | met |
+| stability (deg, -16 to +16 units) | at least 60 | 75.9 | 76.9 | 81.5 | met |
+| stability_clamped (deg, project row) | at least 60 | 0 | 0 | 81.3 | pending |
+| model_agree (% FS) | at most 2 | - | - | - | pending: no model yet |
+| detect_prob, false_flags (stretch) | 0.9, 1e-3 | - | - | - | not measured: no model yet |
+| logic_bench (failures) | 0 | - | - | - | pending: not built |
+| logic_route, logic_setup, logic_hold | 0, 0 ns, 0 ns | - | - | - | pending: not built |
+
+Mean offset over the samples (datasheet, DR3): +0.058, +0.071 and +0.067
+units at tt, ss_cold and ff_hot. At ss_cold the start-up after the pd
+release gave no qualifying chip (999); after the supply ramp it gave 5 chips
+at every corner. The loop has no unity crossing at +105 units at tt and
+ss_cold, where its gain is below 1 (0 deg is printed).
+
+![flag test at tt](docs/flag_tt.png)
+
+The flag test at tt, from `make flag` (schematic, the circuit of that run):
+the summed current read at the taps' wire switches follows the ideal window
+sum (the spikes at each edge are the switches' gate charge, under 1 ns), and
+flag rises once, in the chip after the aligned window.
 
 ## Commands
 
@@ -58,7 +95,8 @@ flag in `docs/flag_tt.png`:
     make flag
 
 The tests: the project's own pytest, then the sign-off, whole (every bench at
-every corner; about 30 minutes on 8 cores):
+every corner; 1907 s on 8 cores in the last run, of which the 90 offset
+samples take the most):
 
     make test
 

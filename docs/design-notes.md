@@ -69,6 +69,12 @@ were simple stand-ins with the real ports, before the blocks were joined.
     needs).
   - Device count: 2450 instances in the core, 1800 of them in the array
     (72 devices of driver logic a tap).  Now 1100 (see the current cells).
+- The whole run after these changes (`.ci/run` on a clean clone of 873cfbb):
+  1907 s on 8 cores, SIGNOFF OPEN, against a 30-minute aim: 107 s over.
+  The 90 offset samples (30 a corner, one transient of 2.1 us each at a
+  0.5 ns step) take about two thirds of the core time.  Open: a shorter
+  offset run that keeps its accuracy (a larger step moved a 0.5-unit
+  decision, above).
 
 
 ## Start-up (startup row) and power-down at ff_hot (pd_current row)
@@ -92,7 +98,9 @@ were simple stand-ins with the real ports, before the blocks were joined.
   judged chip.
   - Attempt 1: vbp's boost raised from 1.15 x to 7.9 x (MBP W=4 L=0.5 to
     W=8 L=0.5 m=20, its switch W=1 to W=8; blk_cells, tt): startup 28 chips
-    (tt).  The slow line is not vbp; not found yet.
+    (tt).  The slow line is not vbp; not found yet.  The whole run then
+    gave 28 (tt), 999 (ss_cold: no chip with 16 correct decisions after it)
+    and 24 (ff_hot) for case (a), and 5 at every corner for case (b).
 - pd_current, ff_hot, 85 C, schematic: 1492 nA (limit 500; tt 231 nA,
   ss_cold 71 nA).  A powered-down operating point at ff_hot listed the
   paths: scitap_rgc pulls s (and sr) to vdda in pd, and the lvt copy of the

@@ -42,7 +42,9 @@ beside each device): `scitap_tap` and `scitap_array`, `scitap_dac`,
 ## Results
 
 Figures from the whole sign-off run of `.ci/run` on a clean clone of commit
-873cfbb (`signoff run signoff/scitap.toml`, 2026-12-22, 1907 s on 8 cores),
+873cfbb (`signoff run signoff/scitap.toml`, 2026-12-22, 1907 s on 8 cores; the
+run on 1f144f5, whose circuit and benches are the same, gave the same
+figures in 2170 s),
 copied from its build/signoff/scitap/spec/values.csv. All are from the
 **schematic** (no block is drawn yet), with estimated wire loads; offset is
 the sigma of 30 mismatch samples a corner. Verdict: SIGNOFF OPEN (every
@@ -95,8 +97,8 @@ flag in `docs/flag_tt.png`:
     make flag
 
 The tests: the project's own pytest, then the sign-off, whole (every bench at
-every corner; 1907 s on 8 cores in the last run, of which the 90 offset
-samples take the most):
+every corner; 1907 s and 2170 s on 8 cores in the last two runs, of which
+the 90 offset samples take the most):
 
     make test
 

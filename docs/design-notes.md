@@ -70,7 +70,8 @@ were simple stand-ins with the real ports, before the blocks were joined.
   - Device count: 2450 instances in the core, 1800 of them in the array
     (72 devices of driver logic a tap).  Now 1100 (see the current cells).
 - The whole run after these changes (`.ci/run` on a clean clone of 873cfbb):
-  1907 s on 8 cores, SIGNOFF OPEN, against a 30-minute aim: 107 s over.
+  1907 s on 8 cores, SIGNOFF OPEN, against a 30-minute aim: 107 s over
+  (a second run on 1f144f5, same circuit: 2170 s, the same figures).
   The 90 offset samples (30 a corner, one transient of 2.1 us each at a
   0.5 ns step) take about two thirds of the core time.  Open: a shorter
   offset run that keeps its accuracy (a larger step moved a 0.5-unit

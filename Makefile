@@ -26,10 +26,10 @@ test: all
 signoff: all
 	signoff run signoff/scitap.toml
 
-# the main job: the flag test at tt, with its plot in docs/
+# the main job: the flag test at tt, with its plot in doc/
 flag: all
 	signoff sim signoff/scitap.toml flag --corner tt
-	$(PYTHON) -m scitap.plot build/signoff/scitap.sim.flag/spec/flag/tt build/stim/flag.expect docs/flag_tt.png
+	$(PYTHON) -m scitap.plot build/signoff/scitap.sim.flag/spec/flag/tt build/stim/flag.expect doc/flag_tt.png
 
 clean:
 	rm -rf build

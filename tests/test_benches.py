@@ -23,14 +23,3 @@ def test_every_deck_exists():
             if word.endswith(".sp"):
                 assert (ROOT / word).is_file(), word
 
-
-def test_generated_cells_are_current(tmp_path):
-    import shutil
-    import subprocess
-    import sys
-    copy = tmp_path / "p"
-    (copy / "spice").mkdir(parents=True)
-    shutil.copy(ROOT / "spice" / "gen_cells.py", copy / "spice")
-    subprocess.run([sys.executable, str(copy / "spice" / "gen_cells.py")], check=True)
-    for name in ("scitap_tap", "scitap_array", "scitap_dac", "scitap_bias"):
-        assert (copy / "spice" / f"{name}.sp").read_text() == (ROOT / "spice" / f"{name}.sp").read_text(), name

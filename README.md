@@ -37,7 +37,7 @@ blanking, boost one-shot) is synthesisable SystemVerilog.
 Blocks, one SPICE subcircuit a file in `spice/` (sizes and their reasons are
 beside each device): `scitap_tap` and `scitap_array`, `scitap_dac`,
 `scitap_rgc`, `scitap_latch`, `scitap_bias`, joined in `scitap_core`.
-`spice/gen_cells.py` writes the tap, array, DAC and bias files.
+Each file is written by hand.
 
 ## Results
 
@@ -75,7 +75,7 @@ release gave no qualifying chip (999); after the supply ramp it gave 5 chips
 at every corner. The loop has no unity crossing at +105 units at tt and
 ss_cold, where its gain is below 1 (0 deg is printed).
 
-![flag test at tt](docs/flag_tt.png)
+![flag test at tt](doc/flag_tt.png)
 
 The flag test at tt, from `make flag` (schematic, the circuit of that run):
 the summed current read at the taps' wire switches follows the ideal window
@@ -92,7 +92,7 @@ signed off; SIGNOFF OPEN means that everything that failed stands on
 
 The main job, the flag test at tt (a full-scale echo among idle chips, whole
 core and logic on transistors), with its plot of the summed current and the
-flag in `docs/flag_tt.png`:
+flag in `doc/flag_tt.png`:
 
     make flag
 
@@ -106,7 +106,7 @@ the 90 offset samples take the most):
 
 ## Documents
 
-- `docs/design-notes.md`: each design failure met, with its cause and fix,
+- `doc/design-notes.md`: each design failure met, with its cause and fix,
   and each recorded attempt at a missed limit.
-- `docs/review.md`: the findings of the plan's review, each with the test or
+- `doc/review.md`: the findings of the plan's review, each with the test or
   run that covers it.

@@ -5,7 +5,7 @@ CASES  := $(wildcard tests/cases/*.toml)
 STIM   := $(patsubst tests/cases/%.toml,build/stim/%.dsrc,$(CASES))
 RTL    := rtl/scitap_logic.sv rtl/scitap_cosim.sv
 
-.PHONY: all logic stim test signoff flag clean
+.PHONY: all logic stim test signoff flag crossings clean
 all: logic stim
 
 logic: build/scitap_cosim.vvp
@@ -30,6 +30,10 @@ signoff: all
 flag: all
 	signoff sim signoff/scitap.toml flag --corner tt
 	$(PYTHON) -m scitap.plot build/signoff/scitap.sim.flag/spec/flag/tt build/stim/flag.expect doc/flag_tt.png
+
+# the crossings of the ranges, outside CI; the record goes to doc/crossings.md
+crossings: all
+	$(PYTHON) -m scitap.crossings run --jobs 2
 
 clean:
 	rm -rf build

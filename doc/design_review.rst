@@ -1,25 +1,154 @@
-# Scitap review table
+Scitap design review
+====================
 
-Each finding of the plan's review (DR1 to DR10), and the test or run that
-covers it in this project, or the later step that will.  "Run" names the
-sign-off bench; its figures are in the README's results table.
+Each finding of the plan's review (DR1 to DR10), of its second round, and of
+the review of the first cut (R1 to R5), with its severity, the fix or the
+reason for none, and the test or run that covers it.  "Row" names a row of
+signoff/scitap.toml, judged by ``signoff run``; the README's results table
+names the run that gave its figures.
 
-| DR | finding, in short | covered by | state |
-|---|---|---|---|
-| DR1 | the code paired to the wrong taps; echo order and aligned chip undefined | tests/test_stimulus.py: the flag echo's known answer (105 at the aligned chip, -21 to +14 elsewhere) and the reversed pairing staying under 64; the flag bench (flag_test) | in place |
-| DR2 | stale dec after pd, metastable latch at zero net, false flags on wake-up | scitap_latch: pd gates clk and resets latch and SR, built-in bias resolves zero input (benches/blk_latch.sp, zero_resolves); the logic holds flag at 0 during pd and reset and 12 chips after; the pd bench enters pd from running, once in each clock phase | in place; the logic's self-checking bench (rtl) is not built |
-| DR3 | x and y unlike; clamps sensing the wire | scitap_rgc: y through a matched copy of the common gate, no clamp on the wire; offset bench prints the signed offset (mean for the datasheet); function_tt | in place |
-| DR4 | loop bench short of the linear range | benches/loop.sp: -16, -10, 0, +10, +16 units (stability), and -24, -64, -232, +105 units (the project's row stability_clamped) | in place |
-| DR5 | iref and drivers leak in pd | bias opens iref with a series switch; hvt headers on the drivers; the pd bench feeds iref from vdda through a pfet mirror, at 85 C at every corner (pd_current) | in place |
-| DR6 | headroom at ss, -40 C, 1.62 V | Vw near vdda - 0.5 V; P unit W=4 L=1 (vdsat 65 mV); lvt common gate; the recovery, offset and decide rows at ss_cold | in place; the crossing runs are not made |
-| DR7 | vccd and vdda can differ by 0.36 V | every receiver an inverter with an hvt PMOS; the crossing runs (vdda 1.98 / vccd 1.62 and the reverse) for pd, power and decide | receivers in place; crossing runs pending |
-| DR8 | the common gate turns off on a 40-unit opposite step | class-AB push in scitap_rgc; recovery bench (decide_ns, and deep_ns for -209 to +1 and +105 to -1) | in place |
-| DR9 | CI time of the offset row | offset by bisection, 7 trials of 3 clocks in one transient (stop, alter, resume: one operating point a sample, mismatch kept); CI prints its wall time | in place |
-| DR10 | power-up settling of the bias lines; a stuck comparator | boost in scitap_bias and the logic's boost one-shot; startup bench (both cases, alternating decisions, 16 correct decisions needed, 999 when none qualifies) | in place; the startup row is missed at tt (28 chips, pending); vbp's boost is 7.9 x (blk_cells, tt) |
+Severity: *high*, a row or the function fails; *medium*, a row's margin or
+a figure's meaning is lost; *low*, the project's form.
 
-Cases of the second review of the plan:
+The plan
+--------
 
-| case | covered by | state |
-|---|---|---|
-| flag blanking of 16 chips hides the decision due within 16 chips of power-up | the logic blanks flag for 12 chips (BLANK_CHIPS); the startup bench reads every decision at flag, register delay and blanking included | fixed in the logic and the bench; the startup row itself is missed at tt (pending) |
-| loop stability in the clamped states | the project's row stability_clamped (loop.pm_clamped_deg, 60 deg) over -24, -64, -232, +105 units; the push path has its own Miller capacitor | -24, -64, -232 met at every corner run; +105 has no crossover at tt and ss_cold (pending) |
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - the code paired to the wrong taps: the aligned window correlates the
+       code with its reverse, no flag at any corner; echo order and aligned
+       chip undefined
+     - high
+     - code[k] is the chip expected k chips before the newest; the code, its
+       order and the aligned chip are given; inputs change at clk's fall
+     - tests/test_stimulus.py (105 at the aligned chip, -21 to +14
+       elsewhere); row flag_test
+   * - DR2
+     - stale dec after pd, a metastable latch at zero net, false flags on
+       wake-up
+     - high
+     - scitap_latch: pd gates clk and resets latch and SR, built-in bias
+       resolves a zero input; the logic holds flag at 0 in pd and reset and
+       for 12 chips after
+     - benches/blk_latch.sp (zero_resolves); the pd bench enters pd from
+       running in both clock phases (row pd_current); row flag_test; the
+       logic's self-checking bench is not built (signoff/pending: rtl_bench)
+   * - DR3
+     - x and y unlike; clamps that sense the wire leak
+     - medium
+     - y through a matched copy of the common gate; no clamp on the wire;
+       the offset bench prints the signed offset
+     - row function_tt (3-unit margin); rows offset_sigma; the mean offset
+       in the README
+   * - DR4
+     - the loop bench short of the linear range
+     - medium
+     - loop bench at -16, -10, 0, +10, +16 units
+     - row stability
+   * - DR5
+     - iref and the drivers leak in pd
+     - high
+     - iref opened by a series switch; hvt headers on the drivers; iref fed
+       from vdda in the bench so that it counts
+     - row pd_current at every corner at 85 C
+   * - DR6
+     - headroom at ss, -40 C, 1.62 V
+     - high
+     - Vw near vdda - 0.5 V; P unit W=4 L=1; lvt common gate
+     - rows recovery, offset_sigma and function at ss_cold; the crossing
+       runs (doc/crossings.md)
+   * - DR7
+     - vccd and vdda 0.36 V apart, never simulated
+     - medium
+     - every receiver of a logic input an inverter with an hvt PMOS
+     - the crossing runs of pd, power and decide at vdda 1.98 / vdd_logic
+       1.62 V and the reverse (doc/crossings.md)
+   * - DR8
+     - a 40-unit opposite step turns the common gate off; recovery fails
+     - high
+     - class-AB push in scitap_rgc
+     - row recovery (decide_ns; deep_ns printed)
+   * - DR9
+     - CI time of the offset row
+     - medium
+     - offset by bisection in one transient a sample (stop, alter, resume)
+     - the wall time that .ci/run prints
+   * - DR10
+     - power-up settling of the bias lines; a stuck comparator could pass
+     - high
+     - boost in scitap_bias and the logic's boost one-shot; alternating
+       decisions in the start-up record
+     - row startup; see R1
+
+Second round of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - blanking
+     - a 16-chip flag blanking hides the decision due within 16 chips of
+       power-up
+     - high
+     - the logic blanks flag for 12 chips
+     - the startup bench reads every decision at flag (row startup)
+   * - clamped loop
+     - the loop's stability in the clamped states was not judged
+     - medium
+     - Miller capacitor across the push
+     - the project's row stability_clamped (-24, -64, -232, +105 units)
+
+The first cut
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - the reference gate nr charged by iref alone through some 3,000 um2 of
+       gate: the lines settle 3 us after pd falls, after boost has ended
+     - high
+     - (open)
+     - row startup; the bias block bench
+   * - R2
+     - in pd the lvt copy of the common gate leaks from s into the wire and
+       on to x: 1.5 uA at ff_hot
+     - high
+     - (open)
+     - row pd_current at every corner
+   * - R3
+     - in pd both P switches of every cell are on: the wire wakes at the
+       dump diode's level
+     - medium
+     - (open)
+     - (open)
+   * - R4
+     - stability_clamped printed 0 deg where the loop never reaches 0 dB
+     - medium
+     - (open)
+     - (open)
+   * - R5
+     - a script wrote four blocks' SPICE
+     - low
+     - the four files are hand-written sources; the script is retired
+     - reading the tree: spice/ holds no generator

@@ -1,12 +1,15 @@
-# Scitap: build the logic for ngspice's d_cosim and the benches' stimuli,
-# run the tests and the sign-off.
+# Scitap: build the logic for ngspice's d_cosim, the benches' stimuli and the
+# drawn array's GDS; run the tests and the sign-off.
 PYTHON ?= python3
+# the layout scripts need the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+GDS    := build/gds/scitap_array.gds
 CASES  := $(wildcard tests/cases/*.toml)
 STIM   := $(patsubst tests/cases/%.toml,build/stim/%.dsrc,$(CASES))
 RTL    := rtl/scitap_logic.sv rtl/scitap_cosim.sv
 
-.PHONY: all logic stim test signoff flag clean
-all: logic stim
+.PHONY: all logic stim gds test signoff flag layout_png wirecap clean
+all: logic stim gds
 
 logic: build/scitap_cosim.vvp
 build/scitap_cosim.vvp: $(RTL)
@@ -17,6 +20,21 @@ stim: $(STIM)
 build/stim/%.dsrc: tests/cases/%.toml scitap/stimulus.py
 	@mkdir -p build/stim
 	$(PYTHON) -m scitap.stimulus $< build/stim
+
+# the drawn array: 15 taps and the dump diodes (layout/scitap_array.py)
+gds: $(GDS)
+$(GDS): layout/scitap_array.py
+	@mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/scitap_array.py $@
+
+# generates doc/scitap_array.png: the first tap of the drawn array
+layout_png: $(GDS)
+	$(LAYOUT_PYTHON) layout/plot.py $(GDS) doc/scitap_array.png
+
+# the extracted array's wiring capacitance on the wire, dumps and bias lines
+wirecap: $(GDS)
+	signoff extract signoff/scitap_array.toml scitap_array
+	$(PYTHON) -m scitap.wirecap build/extracted/scitap_array.spice wire dump_p dump_n vbp vcp vbn vcn pd
 
 # the project's own tests, then the sign-off, whole
 test: all

@@ -7,7 +7,9 @@
 
 Run by signoff as command benches: $SIGNOFF_HEADER (models, corner, seed,
 corner parameters) and $SIGNOFF_NETLIST (the cells) are included in every
-deck written here; the decks run in $SIGNOFF_DIR.
+deck written here, and the blocks that the netlist lacks from spice/ (the
+drawn array's configuration lists the array alone); the decks run in
+$SIGNOFF_DIR.
 
 The search (architecture.md, benches, fullscale): at the corner's process and
 mismatch sample but at 27 C and 1.8 V (vdda and vdd_logic), trim_p is the code
@@ -37,6 +39,7 @@ from scitap import measure
 UNIT = 0.5e-6
 FULL_SCALE = 105
 CODES = range(32)
+BLOCKS = ("scitap_bias", "scitap_array", "scitap_dac", "scitap_rgc", "scitap_latch")
 CELL_FILES = re.compile(r"(?im)^\s*\.include\s+\S*/spice/scitap_(bias|tap|array|dac|rgc|latch)\.sp\s*$")
 
 
@@ -107,8 +110,45 @@ def run_ngspice(deck_text: str, name: str, workdir: Path) -> str:
     return log
 
 
-def _header() -> str:
-    return (f".include {_env('SIGNOFF_HEADER')}\n.include {_env('SIGNOFF_NETLIST')}\n")
+def _header(root: Path | None = None) -> str:
+    """The includes of every deck: signoff's header and netlist, then the
+    blocks of the fixture that the netlist lacks, from their files in
+    ROOT/spice (a configuration may list one block alone, drawn)."""
+    netlist = Path(_env("SIGNOFF_NETLIST"))
+    lines = [f".include {_env('SIGNOFF_HEADER')}", f".include {netlist}"]
+    for block in missing_blocks(netlist):
+        path = (root or Path.cwd()) / "spice" / f"{block}.sp"
+        if not path.is_file():
+            raise TrimError(f"{block} is neither in {netlist} nor in {path}")
+        lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"
+
+
+def defined_subckts(netlist: Path, seen: set[Path] | None = None) -> set[str]:
+    """The subcircuits that a netlist defines, through its own includes."""
+    seen = set() if seen is None else seen
+    if netlist in seen:
+        return set()
+    seen.add(netlist)
+    try:
+        text = netlist.read_text()
+    except OSError as err:
+        raise TrimError(f"the netlist {netlist} can't be read: {err}") from None
+    names = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+    for inc in re.findall(r"(?im)^\s*\.include\s+\"?([^\s\"]+)", text):
+        path = Path(inc) if Path(inc).is_absolute() else netlist.parent / inc
+        names |= defined_subckts(path, seen)
+    return names
+
+
+def missing_blocks(netlist: Path) -> list[str]:
+    """The fixture's blocks that the netlist lacks; scitap_array's file needs
+    scitap_tap's too."""
+    have = defined_subckts(netlist)
+    missing = [block for block in BLOCKS if block not in have]
+    if "scitap_array" in missing and "scitap_tap" not in have:
+        missing.append("scitap_tap")
+    return missing
 
 
 def _corner() -> tuple[float, float, float]:
@@ -218,7 +258,7 @@ def deck_with_trim(deck: Path, code_p: int, code_n: int, root: Path) -> str:
     text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), text)
     lines = text.split("\n")
     body = CELL_FILES.sub("", "\n".join(lines[1:]))
-    return (f"{lines[0]}\n{_header()}.param trimp_code={code_p} trimn_code={code_n}\n{body}")
+    return (f"{lines[0]}\n{_header(root)}.param trimp_code={code_p} trimn_code={code_n}\n{body}")
 
 
 def main(argv: list[str] | None = None) -> int:

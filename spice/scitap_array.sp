@@ -27,12 +27,4 @@ XT13 vdda vssa pd wire dump_p dump_n vbp vcp vbn vcn pon39 pon40 pon41 non39 non
 XT14 vdda vssa pd wire dump_p dump_n vbp vcp vbn vcn pon42 pon43 pon44 non42 non43 non44 scitap_tap
 XMDP dump_p dump_p vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dump_p diode: 1.1 V at 52.5 uA at ss_cold (Vw = 1.12 V there), lower elsewhere and at less current
 XMDN dump_n dump_n vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ dump_n diode: lvt, Vsg 0.45 to 0.76 V at 116 uA over the corners
-* wire estimates: rails across 15 abutted taps, about 0.8 mm of metal each
-Cwire_est_wire wire vssa 150f  $ wire estimate
-Cwire_est_dump_p dump_p vssa 150f  $ wire estimate
-Cwire_est_dump_n dump_n vssa 150f  $ wire estimate
-Cwire_est_vbp vbp vdda 100f  $ wire estimate
-Cwire_est_vcp vcp vdda 100f  $ wire estimate
-Cwire_est_vbn vbn vssa 100f  $ wire estimate
-Cwire_est_vcn vcn vssa 100f  $ wire estimate
 .ends scitap_array

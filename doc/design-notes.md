@@ -399,3 +399,152 @@ the old one: the range is kept in string variables (`set`) across trials.
   core's diode returns exist.
 - The offset with the real array, rgc (I_B against replica) and bias is not
   run yet.
+
+## Array layout (layout/scitap_array.py)
+
+`make gds` draws build/gds/scitap_array.gds with klayout.db (layer numbers
+from the kit's sky130A.lyp; spacings from its KLayout deck and Magic tech
+file). `signoff run signoff/scitap_array.toml` judges it: the kit's KLayout
+deck and Magic's full rules, LVS by Magic and netgen against
+spice/scitap_array.sp and spice/scitap_tap.sp, and the fullscale bench on the
+extracted array, with the bias, DAC, input stage and latch from their
+schematic files (scitap/trim.py includes the blocks that the netlist lacks).
+signoff/scitap.toml gives the array the same layout, so its benches simulate
+the extracted array; the array's Cwire_est_* capacitors are gone.
+
+### Floor plan
+
+One tap is a cell of 29.14 x 26.97 um. Fifteen abut in x, so the rails that
+each tap draws from edge to edge run across the array; the two dump diodes
+stand in a 4.1 um column after the last tap. The array is 441.2 x 26.97 um:
+11,910 um2 (scitap_array.area_um2; budget 0.015 mm2). A tap, from the bottom:
+
+- vssa (metal 1, 0.5 um) over a ptap strip.
+- N units: nine columns (dummy 4 2 4 1 4 2 4 dummy, pitch 1.75 um), each a
+  unit nfet (W=1, L=4) under its cascode (W=1, L=1) in one diffusion with a
+  contact between them (ns). The unit gates are one poly strip across the
+  seven columns (vbn), the cascode gates another (vcn), each contacted in the
+  six gaps to its metal-1 rail; the dummies' gate, source and drain are on
+  vssa. ns goes to its cell's metal-1 track over the unit gates, nc to its
+  cell's track above the columns.
+- vssa_mid; the N row: the three lvt N switch pairs and the drivers' nfets,
+  with the dump_n rail over it.
+- the gap between the rows (2.9 um): each inverter's gate runs through it;
+  contacts sit at four levels: li from inverter to inverter and to the
+  switch gates (D and A), poly from the second inverter's gate to a switch
+  gate, and the metal-2 inputs (C and B). pd is a metal-3 rail over level B;
+  the nwell's edge is between B and C.
+- the P row: the three P switch pairs, the drivers' hvt pfets, the pd
+  inverters and the hvt header (two fingers of W=2), with the wire and
+  dump_p rails over it; vsw (the header's rail, one per tap) and vdda_mid
+  above it.
+- P units: the pc tracks, seven cascodes (W=2, L=0.5), each with its source
+  under its unit's drain, the ps tracks, and nine unit islands (W=4, L=1,
+  same order, pitch 1.85 um); a unit's drain strip runs on in li to its
+  cascode's source. vcp and vbp are poly bars contacted above each gate.
+  vdda (metal 1, 0.4 um) over an ntap strip on top.
+- In x the middle band is three slices of 8.15 um, one per cell: its P
+  driver (two inverters), the P pair over the N pair, its N driver; then
+  the pd inverters, the header and two metal-2 straps (vdda_mid to vdda,
+  vssa_mid to vssa). Each N pair's wire side joins the P row's wire rail
+  through a metal-2 strap. Each tap's six logic inputs come in on metal 2,
+  pon from the top edge and non from the bottom edge, labelled there.
+
+The middle band sets the width: the unit blocks fill 16.7 of the 29.1 um,
+and the rest of their rows is empty. Drivers in two rows would take about a
+third off the area; not done, since the area is within budget.
+
+### DRC and LVS failures met (cause and fix)
+
+1. poly.2 (KLayout 180, Magic 270): the contact pads in the gap, at 0.275 um
+   from the N row and 0.32 um from the P row, came 0.01 to 0.055 um from the
+   gates' end caps. Fix: levels D and A 0.5 um from the rows.
+2. ct.1_b, ct.2, mcon.2 (300, 165, 330): the mcons of the unit source strips
+   on the vdda rail fell on or beside the ntap strip's own row of mcons.
+   Fix: strips that reach a tap strip join its li and have no mcon of their
+   own.
+3. m1.6 (KLayout 30, Magic 90): the ns1 and ps1 tracks join one unit only;
+   at 0.29 x 0.23 um they had 0.067 um2 of metal 1 (least 0.083). Fix:
+   tracks at least 0.5 um long.
+4. poly.4 (Magic, 60): the header's gate extension, one rectangle across
+   both fingers, touched the diffusion between them. Fix: one extension per
+   finger, joined by a bar at level A.
+5. diff/tap.10 (Magic, 16): the tap strips ran to each tap's edges, so at
+   the array's ends the nwell did not enclose the ntap by 0.18 um. Fix: tap
+   diffusion 0.2 um in from each tap's edges (li and metal stay continuous).
+   The first contact then sat at the tap's end, licon.7 (Magic, 240): the
+   first contact now 0.12 um in.
+6. LVS refused the schematic while it held the ideal Cwire_est_*
+   capacitors. Fix: removed (the extraction replaces them). Then LVS
+   matched: 827 devices and 100 ports.
+
+### Extracted wiring capacitance
+
+`make wirecap` (Magic's extraction of the GDS, capacitance only, all
+capacitors on the net summed). The first floor plan had the wire on a rail
+in each row (joined in every tap) with the dump rails 0.25 um from it; the
+wire then had 186.3 fF, 81 fF of it to the dumps, and the dumps 88.8 and
+89.8 fF. One wire rail, in the P row, and the dump rails 1.2 um from it (centres):
+
+| net | extracted (fF) | old estimate (fF) | largest parts (fF) |
+|---|---|---|---|
+| wire | 101.2 | 150 | dump_p 18.7, vdda 14.5, vssa 8.1 |
+| dump_p | 76.5 | 150 | wire 18.7, vdda 14.6 |
+| dump_n | 74.3 | 150 | vssa 46.9, wire 5.2 |
+| vbp | 155.0 | 100 | vdda 117.2 (poly bar and rail over the nwell) |
+| vcp | 98.5 | 100 | vdda 52.9 |
+| vbn | 136.2 | 100 | vssa 84.2 |
+| vcn | 73.5 | 100 | vssa 36.1 |
+| pd | 63.5 | - | vssa 22.6, vdda 13.3, wire 7.0 |
+
+The bias lines each carry about 3.5 pF of gates, so the 55 fF and 36 fF
+above the estimates on vbp and vbn add 1.6 % and 1.0 % to their charge
+at start-up. Whole array: 2210 fF of wiring (scitap_array.wiring_fF).
+
+### Full scale on the extracted array
+
+`signoff run signoff/scitap_array.toml` (extracted array, other blocks
+schematic), after the single trim (codes 17 and 17 at tt):
+
+| row | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| fullscale_pos (units) | 0.0804 | -1.0736 | 0.096 | -3 to 3 |
+| fullscale_neg (units) | -0.2666 | 0.9156 | -1.489 | -3 to 3 |
+
+The same as the schematic's to the printed digits: the bench reads
+operating points, the extraction adds only capacitance, and the drawn
+devices have the schematic's W and L.
+
+### Run times (8 cores, shared)
+
+- `make gds`: about 1 s. `signoff extract signoff/scitap_array.toml
+  scitap_array`: 3 s.
+- `signoff run signoff/scitap_array.toml`: 60 to 62 s wall in two runs,
+  SIGNOFF PASS (drc 5 s, lvs 3 s, pex 3 s, spec 56 to 59 s for the three
+  corners, faults 3 s).
+- `signoff sim signoff/scitap.toml fullscale --corner tt`, whole core with
+  the extracted array: 46 s; pos_err 0.0804, neg_err -0.2666 units.
+- `signoff sim signoff/scitap.toml flag --corner tt` with the extracted
+  array: ngspice error after the transient (215 s), no figure.
+  benches/flag.sp sums the wire current for its plot from the taps' switch
+  devices by name (`@m.xcore.xarray.xt0.xmpsw1...[id]`), and the extracted
+  netlist renumbers its devices, so those vectors are missing and the run
+  is void (at any corner: the names do not depend on it). The same deck
+  without those lines (a scratch copy, not committed): flag_errors 0 at tt,
+  215 s extracted against 118 s with the array's schematic. The array's
+  5,500 extracted capacitors make the whole-core transients about 1.8 times
+  slower.
+
+### Planted fault
+
+tests/faults/wire_mcon.patch leaves out the mcon under the metal-2 strap on
+the N pairs' wire side. `signoff run signoff/scitap_array.toml` reports it
+caught by lvs ("port wire lacks 45 nfet_01v8_lvt source/drain").
+
+### Open
+
+- benches/flag.sp needs a summed current that survives extraction, for
+  instance a 0 V source between the array's wire pin and the wire in
+  scitap_core, read by name.
+- The whole-core benches' time with the extracted array (1.8 times the
+  schematic's on the flag bench) against the CI budget.

@@ -1,13 +1,13 @@
-"""The flag test's plot: the summed current on the wire and the flag.
+"""The flag test's plot: the net current as the latch sees it, and the flag.
 
     python3 -m scitap.plot RUN_DIR EXPECT OUT.png
 
-RUN_DIR holds the flag deck's wave.txt (time, decn, flagn, sum_units); EXPECT
-is the case's expectation file (scitap.stimulus).  The top panel draws the
-array's current into the wire in units (from the taps' wire switches) with
-the ideal window sum of each chip and the threshold; the bottom panel draws
-dec and flag, normalised to their supplies, with the chip at which the one
-flag is due.
+RUN_DIR holds the flag deck's wave.txt (time, decn, flagn, net_units); EXPECT
+is the case's expectation file (scitap.stimulus).  The top panel draws x - y
+in units (the latch's input diodes) with the ideal net of each chip, the
+window sum less the threshold, and marks the decision instants (clk's falling
+edges); the bottom panel draws dec and flag, normalised to their supplies,
+with the chip at which the one flag is due.
 """
 from __future__ import annotations
 
@@ -25,21 +25,22 @@ def plot(run_dir: str | Path, expect: str | Path, out: str | Path) -> None:
 
     wave = read_wave(Path(run_dir) / "wave.txt")
     exp = read_expect(expect)
-    for name in ("decn", "flagn", "sum_units"):
+    for name in ("decn", "flagn", "net_units"):
         if name not in wave.cols:
             raise MeasureError(f"no column {name!r} in {run_dir}/wave.txt")
     t_us = [t * 1e6 for t in wave.time]
     fig, (top, bot) = plt.subplots(2, 1, sharex=True, figsize=(8, 4.5),
                                    gridspec_kw={"height_ratios": [2, 1]})
-    top.plot(t_us, wave.cols["sum_units"], lw=0.6, color="tab:blue", label="summed current (transistors)")
-    # ideal window sum: the window shifted in at edge n is held during chip n
-    edges = [(c[0] * PERIOD * 1e6, c[1], c[2]) for c in exp.chips]
+    top.plot(t_us, wave.cols["net_units"], lw=0.6, color="tab:blue", label="x - y (transistors)")
+    # ideal net: the window shifted in at edge n, less its threshold, held during chip n
+    edges = [(c[0] * PERIOD * 1e6, c[1] - c[2]) for c in exp.chips]
     top.step([e[0] for e in edges], [e[1] for e in edges], where="post", lw=1.0,
-             color="tab:orange", label="ideal window sum")
-    top.step([e[0] for e in edges], [e[2] for e in edges], where="post", lw=0.8,
-             color="tab:red", ls="--", label="threshold")
-    top.set_ylim(-40, 125)
-    top.set_ylabel("units (0.5 uA)")
+             color="tab:orange", label="ideal sum - threshold")
+    decide = [e[0] + PERIOD * 1e6 / 2 for e in edges]
+    top.plot(decide, [e[1] for e in edges], ls="none", marker="|", ms=6, color="k",
+             label="decision (clk falls)")
+    top.axhline(0, lw=0.5, color="k")
+    top.set_ylim(-110, 60)
     top.legend(loc="upper left", fontsize=7)
     bot.plot(t_us, wave.cols["decn"], lw=0.6, color="tab:gray", label="dec")
     bot.plot(t_us, wave.cols["flagn"], lw=1.0, color="tab:green", label="flag")

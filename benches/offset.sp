@@ -1,7 +1,7 @@
 * offset: input-referred offset of the comparator, by bisection (DR3, DR9)
 *
-* Input stage (scitap_rgc), latch (scitap_latch), bias (scitap_bias) and the
-* array with every cell dumped (scitap_array) as the wire's load. A DC current
+* Input stage (scitap_rgc), latch (scitap_latch) and bias (scitap_bias); the
+* wire's load is the array with every cell dumped, lightened (see below). A DC current
 * iin_u units (1 unit = 0.5 uA) flows into the wire; trims at mid code (16).
 * Bisection: 7 trials of 3 clocks (100 ns, high first) in one transient;
 * dec is read 40 ns after each trial's last falling edge (dec = 1: the input
@@ -19,7 +19,6 @@
 .include $ROOT/spice/scitap_latch.sp
 .include $ROOT/spice/scitap_rgc.sp
 .include $ROOT/spice/scitap_bias.sp
-.include $ROOT/spice/scitap_array.sp
 .include $ROOT/spice/scitap_tap.sp
 
 Vdda vdda 0 {vdd}
@@ -36,20 +35,25 @@ Rclk clks clk 1k
 * the DC input current into the wire, in units of 0.5 uA
 Iin 0 wire 0
 
-* the dumps return through the array's own diode devices
-
 * pd = lo, boost = lo, trims at mid code 16 (bit 4 high)
 Xbias vdda 0 iref lo lo lo lo lo lo hi lo lo lo lo hi vbp vcp vbn vcn vbb scitap_bias
 Xrgc vdda 0 lo wire x y vbp vcp vbn vcn vbb scitap_rgc
-* every cell dumped: pon0..pon44 and non0..non44 low
-Xarr vdda 0 lo wire dump_p dump_n vbp vcp vbn vcn
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ scitap_array
+* wire load: the array with every cell dumped, lightened: one tap, the other
+* fourteen taps' wire switches (off: P gates at vdda, N gates at vssa, their
+* cell sides on the dumps) and dumped currents, the array's dump diodes, and
+* its extracted wiring on the wire (make wirecap)
+Xtap vdda 0 lo wire dump_p dump_n vbp vcp vbn vcn lo lo lo lo lo lo scitap_tap
+XMWP1 wire vdda dump_p vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=14
+XMWP2 wire vdda dump_p vdda sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14
+XMWP4 wire vdda dump_p vdda sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=14
+XMWN1 wire 0 dump_n 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=14
+XMWN2 wire 0 dump_n 0 sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14
+XMWN4 wire 0 dump_n 0 sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=14
+Idp vdda dump_p 49u
+Idn dump_n 0 49u
+XMDP dump_p dump_p 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDN dump_n dump_n vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Cwire wire 0 101.2f
 Xlat vdda 0 lo clk x y dec scitap_latch
 Cdec dec 0 20f                       $ logic input and bridge
 

@@ -1,24 +1,4 @@
-* blk_latch: scitap_latch alone, fed by stand-in common gates
-*
-* x and y each come from a pfet_01v8_lvt common gate (W=8 L=0.5, gate held by a
-* bench source, source fed by a bench current source), so the latch sees the
-* high source impedance of scitap_rgc. I_y = 10 uA; I_x = 10 uA + d, with d
-* = +1 unit (0.5 uA) and -1 unit on alternate chips, and 0 on chips 6 and 8.
-* clk: 10 MHz, high for the first 50 ns, 1 ns edges at {vdd_logic}, through
-* 1 kOhm; pd likewise. pd is high for the first 20 ns (defined start), rises
-* at 1010 ns (clk high) until 2810 ns, and again at 3085 ns (clk low).
-* Chip k runs from k*100 ns; its decision is at k*100 + 50 ns.
-*
-* Prints:
-*  t_dec_ns     worst delay, clk pin falling through vdd_logic/2 to dec crossing
-*               vdda/2 the correct way, over the 11 chips at +-1 unit
-*  dec_errors   wrong decisions among those 11 chips, read 30 ns after clk falls
-*  zero_resolves 1 if dec is within 10 % of a rail 40 ns after clk falls on both
-*               zero-input chips (6 follows a 0, 8 follows a 1), else 0
-*  ilatch_ua    mean vdda current of the latch over chips 0 to 9 (x and y excluded)
-*  dec_pd       highest dec voltage while in pd, from 50 ns after pd rises
-*  iq_latch_na  vdda current of the latch in pd, the larger of the two entries,
-*               each the mean of a window starting more than 1 us after pd rises
+* blk_latch: scitap_latch alone, fed through lvt common gates like scitap_rgc's
 
 .include $ROOT/spice/scitap_latch.sp
 

@@ -1,20 +1,9 @@
-* loop: phase margin of the scitap_rgc loop (DR4)
-*
-* Method: the loop is broken at the booster's input with a large L and C.
-* The booster device xdut.XMb1 is turned off (delvto -5 V, after each reset)
-* and a bench copy XMb1b of it, same kit device and size, drives xdut.g1 with
-* its gate on node brk; brk takes the wire's DC level through Lbrk = 1 kH and
-* the AC test signal through Cbrk = 1 F. T = -v(wire)/v(brk) is the return
-* ratio of every loop through the booster: the common gate, and in clamp the
-* push through s. Loads: the array (every cell dumped) on the wire, the latch on x and y.
-* Net current: a bench DC current into the wire, -16, -10, 0, +10, +16 units
-* (pm_deg, the worst), and the clamped states -24, -64, -232, +105 units
-* (pm_clamped_deg, the worst). A loop that never crosses unity gives 0.
-* PM is taken at every falling unity crossing; the smallest counts.
+* loop: return ratio of the scitap_rgc loop, nine net states
 .param net=0
 .include $ROOT/spice/scitap_bias.sp
 .include $ROOT/spice/scitap_array.sp
 .include $ROOT/spice/scitap_tap.sp
+.include $ROOT/spice/scitap_dac.sp
 .include $ROOT/spice/scitap_latch.sp
 .include $ROOT/spice/scitap_rgc.sp
 
@@ -35,11 +24,17 @@ Xbias vdda 0 iref pd boost lo lo lo lo tp4 lo lo lo lo tn4 vbp vcp vbn vcn vbb s
 Xarr vdda 0 pd wire dump_p dump_n vbp vcp vbn vcn
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo scitap_array
+Xdac vdda 0 pd wire dump_n vbn vcn lo lo lo lo lo lo lo scitap_dac
 Xlat vdda 0 pd clk x y dec scitap_latch
+* wire estimates of scitap_core
+Cw wire 0 60f
+Cx x 0 10f
+Cy y 0 10f
+Cdn dump_n 0 30f
 Xdut vdda 0 pd wire x y vbp vcp vbn vcn vbb scitap_rgc
 Inet 0 wire dc {net*0.5u}
 
-* loop break (ideal L and C: bench elements)
+* loop break at the booster: XMb1 off, a bench copy on brk
 XMb1b xdut.g1 brk vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Lbrk wire brk 1k
 Cbrk brk inj 1
@@ -59,6 +54,8 @@ let nets[7] = -232
 let nets[8] = 105
 let pms = vector(9)
 let ugfs = vector(9)
+let crosses = vector(9)
+let peaks = vector(9)
 let k = 0
 while k < 9
   let nv = nets[k]
@@ -71,46 +68,81 @@ while k < 9
   let ph = 180/pi*cph(tl)
   let fr = real(frequency)
   let np = length(mg)
+* falling unity crossings: the smallest phase margin, the last frequency
   let pmin = 1000
   let fc = 0
+  let flast = 0
+  let nc = 0
   let i = 0
   while i < np - 1
     if mg[i] >= 0
       if mg[i+1] < 0
         let f = mg[i]/(mg[i]-mg[i+1])
         let pc = 180 + ph[i] + f*(ph[i+1]-ph[i])
+        let fx = fr[i]*(fr[i+1]/fr[i])^f
+        let nc = nc + 1
+        let flast = fx
         if pc < pmin
           let pmin = pc
-          let fc = fr[i]*(fr[i+1]/fr[i])^f
+          let fc = fx
         end
       end
     end
     let i = i + 1
   end
-  if pmin > 999
-    let pmin = 0
+* peak gain where the loop must stay under unity
+  let pk = -1000
+  let i = 0
+  while i < np
+    if fr[i] >= 10*flast
+      if mg[i] > pk
+        let pk = mg[i]
+      end
+    end
+    let i = i + 1
   end
+  if pk < -999
+    let pk = mg[np-1]
+  end
+  let peaks[k] = pk
+  let crosses[k] = nc
   let pms[k] = pmin
   let ugfs[k] = fc/1e6
   let dcg = mg[0]
   let fcm = fc/1e6
-  echo net $&nv dc_gain_db $&dcg pm $&pmin ugf_mhz $&fcm
+  if nc > 0
+    echo net $&nv dc_gain_db $&dcg pm $&pmin ugf_mhz $&fcm peak_above_db $&pk
+  else
+    echo net $&nv dc_gain_db $&dcg no unity crossing, peak_db $&pk
+  end
   let k = k + 1
 end
-let pm_at_m16 = pms[0]
-let pm_at_m10 = pms[1]
-let pm_at_0 = pms[2]
-let pm_at_p10 = pms[3]
-let pm_at_p16 = pms[4]
-let pm_at_m24 = pms[5]
-let pm_at_m64 = pms[6]
-let pm_at_m232 = pms[7]
-let pm_at_p105 = pms[8]
-let pm_deg = vecmin(pms[0,4])
-let pm_clamped_deg = vecmin(pms[5,8])
+* each set: the worst phase margin over its states that cross
+let pm_deg = 1000
+let pm_clamped_deg = 1000
+let k = 0
+while k < 9
+  if crosses[k] > 0
+    if k < 5
+      let pm_deg = min(pm_deg, pms[k])
+    else
+      let pm_clamped_deg = min(pm_clamped_deg, pms[k])
+    end
+  end
+  let k = k + 1
+end
+if pm_deg > 999
+  echo no state of the linear range crosses unity
+  let pm_deg = -999
+end
+if pm_clamped_deg > 999
+  echo no clamped state crosses unity
+  let pm_clamped_deg = -999
+end
+let peak_gain_db = vecmax(peaks)
+let crossing_clamped_states = crosses[5] gt 0
+let crossing_clamped_states = crossing_clamped_states + (crosses[6] gt 0) + (crosses[7] gt 0) + (crosses[8] gt 0)
 let ugf_mhz = ugfs[2]
-print pm_at_m16 pm_at_m10 pm_at_0 pm_at_p10 pm_at_p16
-print pm_at_m24 pm_at_m64 pm_at_m232 pm_at_p105
-print pm_deg pm_clamped_deg ugf_mhz
+print pm_deg pm_clamped_deg peak_gain_db crossing_clamped_states ugf_mhz
 .endc
 .end

@@ -1,11 +1,4 @@
 Scitap powered-down analog supply current
-* Whole core and logic (tests cases: power for the samples), trims at mid
-* code.  The core runs from reset for 8 chips, then pd rises 20 ns after a
-* rising edge (clk high); 2 us later the mean vdda current over 1 us is
-* taken; pd falls, the core runs 8 chips, and pd rises 70 ns after a rising
-* edge (clk low), with the same 2 us wait and 1 us mean (DR2, DR5).  The
-* reference current comes from vdda through the mirror of core_tb.inc, so
-* it counts.  iq_na = the worse of the two, in nA; logic supply excluded.
 .include $ROOT/spice/scitap_bias.sp
 .include $ROOT/spice/scitap_tap.sp
 .include $ROOT/spice/scitap_array.sp
@@ -21,13 +14,14 @@ Scitap powered-down analog supply current
 .param trimp_code=16 trimn_code=16
 Vdda vdda 0 {vdd}
 Vccd vccd 0 {vdd_logic}
-* pd: rises at 1.02 us (clk high), falls at 4.02 us, rises at 4.87 us (clk low)
+* pd: rises in clk high (1.02 us) and in clk low (4.87 us)
 Vpd pd_s 0 PWL(0 0 1.02u 0 1.021u {vdd_logic} 4.02u {vdd_logic} 4.021u 0 4.87u 0 4.871u {vdd_logic})
 
 .control
 set num_threads=1
 save i(Vdda)
 tran 0.1n 7.9u 0 1n
+* mean vdda current 2 us after each entry, over 1 us
 meas tran iq1 avg i(Vdda) from=3.02u to=4.02u
 meas tran iq2 avg i(Vdda) from=6.87u to=7.87u
 let iq1_na = -iq1 * 1e9

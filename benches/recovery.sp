@@ -1,11 +1,5 @@
 Scitap recovery: 40 units opposite to 1 unit of overdrive, and the deepest clamps
-* Whole core and logic, run by scitap.trim, which finds the single trim at
-* 27 C and 1.8 V and sets trimp_code and trimn_code ahead of this deck.
-* Steps of the net (sum minus threshold), each from a chip at the first
-* value to the judged chip at the second (tests cases: recovery): -40 to +1
-* and +40 to -1 (decide_ns, the worse), -209 to +1 and +105 to -1 (deep_ns,
-* DR8).  The time runs from the judged chip's rising edge to dec's crossing
-* of vdda/2 the correct way.
+* trims from scitap.trim; steps from tests/cases/recovery.toml
 .include $ROOT/spice/scitap_bias.sp
 .include $ROOT/spice/scitap_tap.sp
 .include $ROOT/spice/scitap_array.sp

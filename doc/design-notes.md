@@ -250,38 +250,227 @@ for scitap_rgc) and `benches/blk_cells_pd.sp` (powered-down current).
 
 ## Regulated cascode (scitap_rgc)
 
+Block: `spice/scitap_rgc.sp`, ports `vdda vssa pd wire x y vbp vcp vbn vcn vbb`.
+Benches: `benches/loop.sp` (the loop's return ratio), `benches/blk_rgc.sp`
+(transient with the real bias, array, DAC and latch: the wake from pd, the
+net steps, and operating points), and the whole-core `pd` and `recovery`.
+blk_rgc is a deck outside the sign-off configuration; it was run through
+`signoff sim` on a local configuration that includes `signoff/scitap.toml`
+and adds it as a [[bench]].
 
-Topology: lvt common gate XMcg (W=20 L=0.35) driven by a one-device lvt booster XMb1 (W=4 L=0.5,
-2.5 uA vbb sink) whose gain is set low (about 2) by R1 = 70 kOhm to g1q, a two-diode reference at
-g1's balance level; class-AB push XMp (regular pfet W=4 L=0.18) driven from s, the drain of XMs, a
-copy of XMcg compared against Is = 1.25 uA; Miller Cc = 0.2 pF across the push. Replica on wr/y.
-Benches ran on stand-ins (build/work/wb/standins.sp) for bias, array and latch.
+### How it works
 
-Failures met, cause and fix:
-- Booster with high gain (plain vbb load): wire-dominant loop cannot cross unity below g1's pole over
-  the common gate's 9:1 gm range; g1-dominant needs about 1 pF on g1, 130 ns of slew. Fix: low gain.
-- Push driven through XMs with no compensation: the local loop (wire, XMs, s, push) had negative phase
-  margin in clamp (-12 deg at -26 units, tt). Fix: Miller Cc across the push.
-- R1 tied to the replica's g1r: in deep clamp g1 rails and R1 pulled g1r beyond the replica sink, y
-  collapsed, settle from -209 took 43 ns at tt. Fix: R1 to a separate reference g1q; 21.9 ns.
-- Cc: 0.3 pF gave clamped PM 61 deg but 45.8 ns from -209 at ss_cold; 0.15 pF 33 deg; kept 0.2 pF.
+- The wire sits at Vw = vdda - Vsg(XMb1), about vdda - 0.5 V (1.346 V at
+  tt, 0.975 V at ss_cold, 1.694 V at ff_hot: blk_rgc operating points).
+- XMb1, the booster: an lvt pfet common source with its gate on the wire,
+  loaded by the vbb sink (2.5 uA) and by R1 (70 kOhm) to g1q, a reference at
+  g1's balance level (two lvt diodes at the densities of XMb1 and XMcg,
+  1.25 uA). R1 holds the booster gain near 2 (6 to 10 dB of loop gain): the
+  wire (about 0.5 pF) is the dominant pole, g1 the second, and a low gain
+  keeps the crossover below g1's pole over the 9:1 range of the common
+  gate's transconductance (-16 to +16 units). DC accuracy needs no gain: by
+  KCL x takes all the wire's current but Is.
+- XMcg, the common gate (lvt, W=20 L=0.35), passes I_B + I_net to x.
+- XMs, a copy of XMcg on the same gate and source, compares XMcg's current
+  with Is (1.25 uA) on node s: while the common gate carries more than Is,
+  XMs is in triode and s rests a few mV below the wire; below -I_B + Is
+  (about -17.5 units) s falls. s is the booster's second output, in
+  opposite phase to g1 (DR8).
+- XMp, the push: a regular-Vt pfet, gate on s, sources the excess of the N
+  side into the wire in clamp while the common gate keeps Is, so the loop
+  never opens and g1 moves only nVt ln(I_B/Is) from balance to full clamp.
+  At rest its Vsg is that of an lvt device at 2.5 uA, 0.3 V under its own:
+  off by four decades.
+- Cc (0.2 pF) with Rz (4.9 kOhm) in series, from s to the wire: in clamp
+  the push, XMs and the wire form a local loop whose wire pole is low (XMcg
+  at Is); Cc splits the poles, Rz's zero lifts the margin. In the linear
+  range s follows the wire and Cc carries nothing.
+- The replica (suffix r) repeats every device on wr with 20 P units as I_B:
+  y = I_B - Is_r and x = I_B + I_net - Is (DR3). No clamp senses the wire.
+- pd: the sinks open; g1 and g1r go to vdda (common gates off); the pushes
+  lose their source through XMpe/XMper (hvt, off) and s, sr are held at
+  vssa; the P units are off through vbp, vcp at vdda.
 
-Figures (stand-ins): pm_deg 72.7 tt, 74.0 ss_cold, 79.4 ff_hot; pm_clamped_deg 55.8 tt, 0 ss_cold
-(+105: loop gain below unity, booster saturated; -24..-232 worst 47.6), 63.5 ff_hot; ugf_mhz 48.8 /
-52.8 / 38.0. settle_ns 29.2 tt, 42.5 ss_cold, 26.5 ff_hot. vw_v 1.345 / 0.975 / 1.692.
-x_minus_y_units -0.005 / +0.022 / -0.028. wire_dev -0.027..+0.051 tt, -0.031..+0.064 ss_cold.
+### The loop bench
 
-Unmet: clamped PM 60 at ss_cold (48 deg, and +105 never crosses unity); XMcg gate 0.14 V above vssa
-at +105 units at ss_cold (aim 0.25 V; 0.27 V at 0 net); wire undershoots about 0.6 V on entry to deep
-clamp (Is/Cc slew of s) and recovers over about 100 ns; pd current and mismatch not yet run.
+The loop is broken at the booster's input: XMb1 is turned off (delvto
+-5 V after each reset) and a bench copy of it, the same kit device and
+size, drives g1 with its gate on node brk, which takes the wire's DC level
+through 1 kH and the AC signal through 1 F. T = -v(wire)/v(brk) is the
+return ratio of every loop through the booster: the common gate, and in
+clamp the push through s. A bench DC current sets the net: -16, -10, 0,
++10, +16 units (the linear range, pm_deg) and -24, -64, -232, +105 units
+(clamped, pm_clamped_deg). The phase margin is taken at every falling
+unity crossing, the smallest counting.
+
+### Failures met (cause and fix)
+
+- Booster with high gain (plain vbb load): a wire-dominant loop can't cross
+  unity below g1's pole over the common gate's 9:1 gm range; g1-dominant
+  needs about 1 pF on g1, 130 ns of slew. Fix: low gain through R1.
+- Push driven through XMs with no compensation: the local loop had negative
+  phase margin in clamp (-12 deg at -26 units, tt). Fix: Miller Cc.
+- R1 tied to the replica's g1r: in deep clamp g1 rails and R1 pulled g1r
+  beyond the replica sink, y collapsed, settling from -209 units took 43 ns
+  at tt. Fix: R1 to a separate reference g1q; 21.9 ns.
+- Cc alone: 0.3 pF gave 61 deg in clamp but 45.8 ns from -209 units at
+  ss_cold; 0.15 pF 33 deg; 0.2 pF kept (stand-in loads, first cut).
+- Powered down, 1526 nA at ff_hot (pd, 85 C; 217 tt, 71 ss_cold). Cause:
+  pd pulled s and sr to vdda to turn the pushes off; XMs and XMsr (lvt,
+  W=20, gate g1 at vdda, Vgs = 0) then leak from s into the wire (1.30 uA
+  at ff_hot, powered-down operating point of the core) and from sr into wr
+  (0.46 uA); the wire drains through the P switches (both on in pd) into
+  dump_p's diode, wr through XMcgr into y, clamped by the latch. See the
+  attempts below; fix: the push's source is cut in pd and s is held low.
+- The loop bench had neither the DAC nor the core's wire estimates (60 fF
+  on the wire, 10 fF on x and y, 30 fF on dump_n) as loads. With them the
+  clamped margin at ss_cold fell from 62.7 to 58.4 deg (-64 units; loop,
+  ss_cold). Fix: Rz = 4.9 kOhm (res_high_po 0.35 x 4 um) in series with Cc
+  on both sides: 68.8 deg at ss_cold, worst at -24 units. Rz at 2 um gave
+  65.5 deg (ss_cold), at 6 um 71.5 deg but the loop gain a decade above
+  crossover rose to -28 dB; Cc at 0.25 pF alone gave 64.6 deg and slows
+  the slew into clamp.
+- The loop bench printed 0 deg for the +105-unit state, whose loop gain
+  never reaches 0 dB (-3.4 dB at tt, -60.8 dB at ss_cold: the booster is
+  out of range), so the most stable state read as unstable. Fix in the
+  bench: each set's phase margin is the worst over its states that cross
+  unity (-999 where none does, a failing figure); peak_gain_db (row
+  loop_gain_under_unity, max 0 dB) is, worst over the nine states, the
+  highest loop gain where the loop must stay under unity: the whole band
+  for a state with no falling crossing, from a decade above the last
+  crossing for the others.
+- ngspice's `vector(n)` is 0, 1, ..., n-1, not zeros: every element of such
+  a vector must be written before it is read.
+- blk_rgc read x - y through the latch's ammeters: the trapezoidal rule
+  alternates their currents by 0.7 unit from one time point to the next
+  (the wire does not move); the bench takes the mean of neighbouring
+  points. With the real, clocked latch the kick at clk's fall also moved
+  the old settling measure: settling is now read before the decision
+  (49 ns after the step).
+
+### Attempts at pd_current (limit 500 nA at 85 C)
+
+The pd bench runs the whole core and logic (power samples, mid trims) from
+reset for 8 chips; pd rises 20 ns after a rising edge (clk high), and 2 us
+later the mean vdda current over 1 us is taken; pd falls, the core runs 8
+chips, pd rises 70 ns after a rising edge (clk low), and the same wait and
+mean follow. iref comes from vdda through the mirror of core_tb.inc, so it
+counts; the logic supply does not. iq_na is the worse window.
+
+1. A regular pfet switch (W=2 L=0.15, gate high in pd) in series with XMs's
+   drain, XMsr likewise: powered-down core operating point 8.5 nA at
+   ff_hot, but running at ss_cold the switch (Vsg = Vw = 1.0 V) dropped
+   0.46 V at Is, s fell and the push turned on: no state of the loop
+   crossed unity (loop, ss_cold, all nine states near -31 dB). Dropped.
+2. The same switch as an lvt pfet (W=2 L=0.35): running, no drop; powered
+   down, 206 nA for the core at ff_hot (operating point), of which 115 nA
+   and 87 nA through the two switches. Over the block's share; dropped.
+3. The push's source cut in pd by an hvt pfet (XMpe, W=20 L=0.15, gate
+   high in pd), s held at vssa in pd by an nfet (XMsd) in place of the
+   pull-up to vdda: XMs then sees its drain below its source and its gate
+   at vdda, and nothing pulls s up. Core operating point at ff_hot: 4.7 nA;
+   the rgc's devices under 0.1 nA each. The switch drops 28 mV at 107 uA
+   (-232 units, ss_cold), so the push is 20 % wider (W 4 -> 4.8): s sits at
+   0.262 V at -232 units (0.258 V before; loop bench operating point,
+   ss_cold). pd bench, 85 C, with Rz in place: 38.6 nA (tt), 40.1 nA
+   (ss_cold), 41.3 nA (ff_hot). Met. The first window reads 15 to 20 nA
+   above the second in every corner (iq1 against iq2): a node still
+   settling 2 us after entry, not leakage.
+
+### Figures (schematic, real loads)
+
+loop (bias, array with every cell dumped, DAC, latch and the core's wire
+estimates; phase margin in deg, gain in dB):
+
+| corner | pm_deg | pm_clamped_deg | peak_gain_db | ugf_mhz at 0 | +105 units |
+|---|---|---|---|---|---|
+| tt | 76.6 | 77.8 | -3.41 | 59.3 | no crossing, peak -3.41 dB |
+| ss_cold | 78.8 | 68.8 | -17.6 | 55.1 | no crossing, peak -60.8 dB |
+| ff_hot | 81.9 | 85.7 | -27.3 | 53.4 | 122 deg |
+
+recovery (whole core and logic, single trim from scitap.trim, ss_cold;
+from the judged chip's rising edge to dec crossing vdda/2 the right way;
+decide_ns the worse of -40 to +1 and +40 to -1, deep_ns of -209 to +1 and
++105 to -1): decide_ns 55.07, deep_ns 55.56 (limit 60 for decide_ns), unchanged by the pd cut and Rz: the decision follows clk's
+fall at 50 ns, after the stage has settled.
+
+offset (tt, final netlist): 8 samples, sigma 0.530 unit (-0.94 to +0.56);
+4 more with the same circuit but XRz, XRzr listed last in the file (which
+changes the mismatch draws), sigma 0.258; the 12 together 0.465, mean
+-0.03 (30 samples in the last whole run: 0.454). Before Rz, 4 samples gave
+0.298: moving an instance alone moves every sample, so runs of a few
+samples differ by their draws.
+
+blk_rgc (bias, array, DAC and latch real, clk running; net steps at clk's
+rising edge; settling of x - y to 0.25 unit, read before the decision):
+
+| corner | vw_v | x_minus_y_units | wire at -232 / +105 (V) | settle -40->+1, +41->-1, -209->+1, +105->-1 (ns) |
+|---|---|---|---|---|
+| tt | 1.3456 | -0.0001 | -0.029 / +0.077 | 15.3, 14.9, 20.7, 19.7 |
+| ss_cold | 0.9752 | -0.00004 | -0.033 / +0.285 | 14.4, 17.2, 30.6, 21.6 |
+| ff_hot | 1.6935 | -0.0005 | -0.028 / +0.070 | 11.0, 16.7, 19.6, 17.2 |
+
+### Wake from pd (blk_rgc)
+
+pd falls with the bias, array, DAC, latch and the stage all powered down
+(clk running, boost high for 2 chips as the logic drives it), once from a
+powered-down start at net 0 and once after 1 us of pd entered from running,
+with the threshold at 64 (the idle net, -64 units, from the DAC). In pd the
+push's gate is low and its source cut: when pd falls the push drives the
+wire up by 0.5 to 0.7 V within 10 ns (ss_cold), toward vdda, where it waits
+for the bias; once vbb is up, the loop pulls the wire to Vw.
+
+| corner | wake_wire_ns (zero / idle) | wake_bias_ns | wake_dec_ns | wake_vbb_ns | wake_pull_ns |
+|---|---|---|---|---|---|
+| tt | 2513 (2513 / 1849) | 2885 | 2449 | 1328 | 60.5 |
+| ss_cold | 2904 (2904 / 2715) | 3461 | 2949 | 1479 | 40.9 |
+| ff_hot | 2228 (2228 / 2039) | 2615 | 2249 | 1198 | 66.4 |
+
+All from pd falling, in ns: wake_wire_ns, the wire's last exit from 10 mV
+of its running operating point; wake_bias_ns, the last of vbp, vcp, vbn,
+vcn, vbb within 2 mV of theirs; wake_dec_ns, the first decision instant
+(49 ns after clk rises) from which x - y stays within 0.25 unit of its
+operating point; wake_vbb_ns, vbb at 90 % of its level; wake_pull_ns, from
+then to the wire's first entry within 20 mV of Vw: the stage's own share.
+
+Open: the bias lines set the wake, not the stage: vbb reaches 90 % of its
+level 1.2 to 1.5 us after pd falls, and vbp dips to 0.02 V at ss_cold from
+1.6 to 2.9 us before it settles; the wire follows vbp through the 20 P units
+of I_B (low loop gain by design). The stage's own pull-in, once vbb is up,
+is 41 to 66 ns, under one chip. The P switches park on in pd (both on,
+joining the wire to dump_p); with the push's source cut and s low, the wire
+no longer wakes from the dump diode's level, so no park is needed for the
+stage.
+
+Unmet aims: XMcg's gate sits 0.14 V above vssa at +105 units at ss_cold
+(aim 0.25 V; 0.27 V at 0 net); the wire rises 0.285 V at +105 units at
+ss_cold (blk_rgc operating point), where the booster runs out of range.
 
 ## Latch (scitap_latch)
 
 
 Block: `spice/scitap_latch.sp`, ports `vdda vssa pd clk x y dec`.
-Benches: `benches/blk_latch.sp` (the block alone, fed through stand-in pfet
-common gates), `benches/offset.sp` (bisection with input stage, bias and array;
-stand-ins for the blocks not yet in `spice/`, in one marked `.include` block).
+Benches: `benches/blk_latch.sp` (the block alone, fed through lvt pfet
+common gates like scitap_rgc's), `benches/offset.sp` (bisection with the
+real input stage, bias and array).
+
+- x, y: currents I_B + I_net and I_B - Is (about 10 uA each) from the
+  common gates of scitap_rgc, flowing in.
+- clk (logic level): high = equalise, falling edge = decide.
+- pd (logic level): high = powered down: x and y are clamped to vssa, the
+  latch nodes sit precharged at vdda with no path to vssa, and the SR is
+  reset (dec = 0 in pd and after it).
+- dec: 1 when the x current exceeds the y current, decided at clk's fall and
+  held by the SR stage through the next high phase.
+- Junctions: ad = as = W x 0.29, pd = ps = 2 (W + 0.29), in um.
+- blk_latch: I_y = 10 uA, I_x = 10 uA + d with d = +1 unit and -1 unit on
+  alternate chips and 0 on chips 6 and 8; pd high for the first 20 ns, then
+  from 1010 ns (clk high) to 2810 ns and again from 3085 ns (clk low). It
+  prints t_dec_ns (clk falling through vdd_logic/2 to dec crossing vdda/2 the
+  right way, worst of 11 chips), dec_errors, zero_resolves (both zero chips
+  within 10 % of a rail 40 ns after clk falls), ilatch_ua (mean over chips 0
+  to 9), dec_pd and iq_latch_na (the worse pd window, more than 1 us after
+  entry).
 
 ### Topology and sizes
 
@@ -391,11 +580,15 @@ subtraction (one value, 0), so the signs of the chips are flags 0/1. Each
 `tran` opens a new plot and the bisection's `let` vectors are left behind in
 the old one: the range is kept in string variables (`set`) across trials.
 
-### Open
+### With the real blocks
 
-- offset.sp runs with stand-ins (build/work/wc/standins.sp) for scitap_rgc,
-  scitap_bias and scitap_array; swap the marked `.include` for the real files
-  when they land. The dump returns are bench sources at vdda - 0.5 V until the
-  core's diode returns exist.
-- The offset with the real array, rgc (I_B against replica) and bias is not
-  run yet.
+- offset runs with the real scitap_rgc, scitap_bias and scitap_array (the
+  last whole run: sigma 0.454 / 0.506 / 0.388 unit at tt / ss_cold / ff_hot
+  over 30 samples; mean +0.058 / +0.071 / +0.067). After the pd cut in
+  scitap_rgc and Rz: 0.465 unit at tt over 12 samples (see scitap_rgc).
+- blk_latch after the file was rewritten with short comments (netlist
+  unchanged): t_dec_ns 3.39, dec_errors 0, zero_resolves 1, ilatch_ua 10.11,
+  iq_latch_na 0.71 (tt), as before.
+- The latch's pd clamps on x and y stay: with the pushes' sources cut in
+  scitap_rgc nothing upstream leaks into x or y in pd (XMcg and XMcgr carry
+  under 0.1 nA at ff_hot, 85 C, core operating point).

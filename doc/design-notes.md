@@ -437,7 +437,8 @@ Open: the bias lines set the wake, not the stage: vbb reaches 90 % of its
 level 1.2 to 1.5 us after pd falls, and vbp dips to 0.02 V at ss_cold from
 1.6 to 2.9 us before it settles; the wire follows vbp through the 20 P units
 of I_B (low loop gain by design). The stage's own pull-in, once vbb is up,
-is 41 to 66 ns, under one chip. The P switches park on in pd (both on,
+is 41 to 66 ns, under one chip. The startup bench after this change, tt:
+28 chips after the pd release and 5 after the supply ramp, as before it. The P switches park on in pd (both on,
 joining the wire to dump_p); with the push's source cut and s low, the wire
 no longer wakes from the dump diode's level, so no park is needed for the
 stage.

@@ -2,7 +2,7 @@
 
 Each design failure met, with its cause and fix, and each recorded attempt at
 a missed limit (what was changed, the figure).  Figures name the bench and
-corner that made them; all are schematic (no block is drawn yet).  Block
+corner that made them, and whether the array was schematic or extracted.  Block
 figures marked "stand-ins" came from block benches in which the other blocks
 were simple stand-ins with the real ports, before the blocks were joined.
 
@@ -76,6 +76,33 @@ were simple stand-ins with the real ports, before the blocks were joined.
   0.5 ns step) take about two thirds of the core time.  Open: a shorter
   offset run that keeps its accuracy (a larger step moved a 0.5-unit
   decision, above).
+
+- With the array drawn, the whole-core transients run on its extraction
+  (827 devices and about 5,500 capacitors): the flag bench took 215 s at tt
+  against 118 s on the schematic array, and one offset sample about 114 s
+  against 73 s.  The offset row's 90 samples would then take about 80
+  minutes of one core each corner set (`signoff sim ... offset --corner tt
+  --samples 30` on the full extracted array: 12 min 46 s on 8 cores, 81 min
+  of CPU).  Fix: the offset bench's wire load is lightened.  Its array was a
+  static load with every cell dumped; now one tap (schematic), the other
+  fourteen taps' wire switches as six m=14 instances (off: P gates at vdda,
+  N gates at vssa, their cell sides on the dumps), their dumped currents
+  (49 uA into dump_p and out of dump_n), the array's two dump diodes and
+  the extracted wiring on the wire (101.2 fF, make wirecap).  Nominal
+  offset (no mismatch) at tt: 0.0625 unit with either load.  30 samples at
+  tt, same seeds, the same rgc and latch (before the pd cut): full
+  extracted array sigma 0.366 unit, mean +0.113; light load sigma 0.418,
+  mean +0.050, in 1 min 3 s on 8 cores (6.7 min of CPU).  The two differ by
+  0.05 unit in sigma, within the sampling error of 30 samples (about 13 %
+  of sigma for each); the samples are not the same draws, since ngspice
+  draws each device's mismatch in the order of the netlist, so removing
+  the array's devices changes every later device's draw.
+- The flag bench read the summed current from the drain currents of the
+  taps' wire switches, named inside the array; the extraction renames
+  them, so the run gave no figure.  Fix: the plot reads x - y, the net
+  current as the latch sees it, from the latch's input diodes (the latch
+  stays schematic).  flag_errors 0 at tt on the extracted array, 4 min 3 s
+  (machine shared).
 
 
 ## Start-up (startup row) and power-down at ff_hot (pd_current row)

@@ -80,10 +80,9 @@ were simple stand-ins with the real ports, before the blocks were joined.
 - With the array drawn, the whole-core transients run on its extraction
   (827 devices and about 5,500 capacitors): the flag bench took 215 s at tt
   against 118 s on the schematic array, and one offset sample about 114 s
-  against 73 s.  The offset row's 90 samples would then take about 80
-  minutes of one core each corner set (`signoff sim ... offset --corner tt
-  --samples 30` on the full extracted array: 12 min 46 s on 8 cores, 81 min
-  of CPU).  Fix: the offset bench's wire load is lightened.  Its array was a
+  against 73 s.  The offset row's 90 samples would then take about
+  170 minutes of CPU (`signoff sim ... offset --corner tt --samples 30` on
+  the full extracted array: 12 min 46 s on 8 cores, 81 min of CPU).  Fix: the offset bench's wire load is lightened.  Its array was a
   static load with every cell dumped; now one tap (schematic), the other
   fourteen taps' wire switches as six m=14 instances (off: P gates at vdda,
   N gates at vssa, their cell sides on the dumps), their dumped currents

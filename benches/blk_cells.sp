@@ -5,7 +5,9 @@
 * alone, the units it sinks), the same pos/neg with the wire at vdd-0.3 and
 * vdd-0.7 (headroom, read at the 4-unit cells of tap 0), trim_step_p_pct / trim_step_n_pct (full scale, code 16
 * to 17), and the operating voltages read at each corner; boost_*_x, the
-* boost's current gain on each line (DR10); and a transient of tap 0 swapped
+* current of each line's own diode with boost high over its current with
+* boost low (1 when the boost diodes take the boost current at the same
+* density, so the line keeps its level), and boost_idd_ua; and a transient of tap 0 swapped
 * between +7 and -7 with 1 ns edges (step, error after 45 ns, glitch charge).
 .include $ROOT/spice/scitap_bias.sp
 .include $ROOT/spice/scitap_array.sp
@@ -254,8 +256,8 @@ op
 let pos17 = i(vrgc_standin)/0.5e-6
 let trim_step_p_pct = (pos17 / $posv - 1) * 100
 print trim_step_p_pct
-* boost (DR10): the current into each bias line's diode, against its value
-* without boost (read from the stacks' devices)
+* boost (DR10): the current of each line's own diode, against its value
+* without boost
 let ip0_ = @m.xbias.xmpsu.msky130_fd_pr__pfet_01v8[id]
 let icp0_ = @m.xbias.xmcpd.msky130_fd_pr__pfet_01v8[id]
 let in0_ = @m.xbias.xmnsu.msky130_fd_pr__nfet_01v8[id]

@@ -167,25 +167,32 @@ MIN_TAIL = 16   # correct decisions that must follow, inclusive, for a chip to q
 
 
 def startup_chips(wave: Wave, exp: Expect, kind: str, t_event: float, t0: float = 0.0,
-                  min_tail: int = MIN_TAIL) -> int:
+                  min_tail: int = MIN_TAIL, on: str = "flag") -> int:
     """Chips from the event (pd falling, or the start of the supply ramp) to
-    the first correct decision after which every decision is correct, read
-    at flag (chip n's decision is flag during chip n + 1).  A decision is
-    counted at the chip in which flag shows it, numbered from 1 for the chip
-    that holds the event.  A chip qualifies only if at least min_tail correct
-    decisions follow it, itself included, so that a comparator stuck at one
-    level, right every other chip, never qualifies (DR10); NONE_FOUND when
-    no chip does.  A decision that flag shows before the event is not
-    judged."""
+    the first correct decision after which every decision is correct.  On
+    flag (the row's figure) chip n's decision shows during chip n + 1, with
+    the logic's blanking; on dec (on="dec") it shows at the end of chip n
+    itself, which is the analog part's own start-up.  A decision is counted
+    at the chip in which it shows, numbered from 1 for the chip that holds
+    the event.  A chip qualifies only if at least min_tail correct decisions
+    follow it, itself included, so that a comparator stuck at one level,
+    right every other chip, never qualifies (DR10); NONE_FOUND when no chip
+    does.  A decision that shows before the event is not judged."""
+    if on == "flag":
+        col, late, read = "flagn", 1, FLAG_READ
+    elif on == "dec":
+        col, late, read = "decn", 0, DEC_READ
+    else:
+        raise MeasureError(f"startup decisions are read on flag or dec, not {on!r}")
     judged = [c for c in exp.chips if c[4] == kind]
     if not judged:
         raise MeasureError(f"no start-up chips of kind {kind!r}")
     first_ok, tail = None, 0
     for chip, _s, _t, want, _k in judged:
-        t_read = t_edge(chip + 1, t0) + FLAG_READ
+        t_read = t_edge(chip + late, t0) + read
         if t_read <= t_event:
             continue                          # shown before power-up ended
-        ok = wave.level("flagn", t_read) == want
+        ok = wave.level(col, t_read) == want
         if ok and first_ok is None:
             first_ok, tail = chip, 0
         elif not ok:
@@ -193,7 +200,7 @@ def startup_chips(wave: Wave, exp: Expect, kind: str, t_event: float, t0: float 
         tail += ok
     if first_ok is None or tail < min_tail:
         return NONE_FOUND
-    shown = first_ok + 1                      # the chip in which flag shows it
+    shown = first_ok + late                   # the chip in which it shows
     event_chip = math.floor((t_event - t0) / PERIOD + 1e-9)
     return shown - event_chip + 1
 
@@ -244,10 +251,12 @@ def main(argv: list[str] | None = None) -> int:
                 raise MeasureError("startup needs --events sa=T,sb=T")
             w = read_wave(run / "wave.txt")
             worst = 0
-            for kind, name in (("sa", "chips_pd"), ("sb", "chips_ramp")):
+            for kind, name in (("sa", "pd"), ("sb", "ramp")):
                 n = startup_chips(w, exp, kind, float(events[kind]))
-                print(f"{name} = {n}")
+                print(f"chips_{name} = {n}")
                 worst = max(worst, n)
+            for kind, name in (("sa", "pd"), ("sb", "ramp")):
+                print(f"dec_chips_{name} = {startup_chips(w, exp, kind, float(events[kind]), on='dec')}")
             print(f"chips = {worst}")
         elif args.bench == "recovery":
             w = read_wave(run / "wave.txt")

@@ -117,6 +117,62 @@ def test_startup_ignores_decisions_shown_before_the_event(tmp_path):
     assert m.startup_chips(w, e, "sa", 50e-9, min_tail=2) == 2   # counted from chip 0
 
 
+def test_startup_on_dec_counts_in_the_same_chip(tmp_path):
+    # dec shows chip n's decision at the end of chip n itself
+    want = [1, 0, 1, 0, 1, 0, 1, 0]
+    chips = [(0, 0, d, "sa") for d in want]
+    e = m.read_expect(write(tmp_path, "e", expect_text(chips, "startup")))
+    # dec stuck at 0 until chip 3: chips 0 and 2 wrong, right from chip 3 on
+    dec = [0, 0, 0] + want[3:]
+    w = m.read_wave(write(tmp_path, "w", wave_text(steps([(d, 0) for d in dec], (1e-9, 99e-9)))))
+    # event at 150 ns (chip 1): chip 3 counted 3 - 1 + 1 = 3
+    assert m.startup_chips(w, e, "sa", 150e-9, min_tail=2, on="dec") == 3
+    # the same levels read on flag are one chip late: wrong nearly throughout
+    w2 = m.read_wave(write(tmp_path, "w2", wave_text(steps([(0, d) for d in dec + [0]], (1e-9, 99e-9)))))
+    assert m.startup_chips(w2, e, "sa", 150e-9, min_tail=2) == m.NONE_FOUND
+    with pytest.raises(m.MeasureError):
+        m.startup_chips(w, e, "sa", 150e-9, on="clk")
+
+
+def _two_powerups(tmp_path, late_a, late_b, name):
+    """24 alternating chips after each event (sa from chip 0, sb from chip
+    24); flag right from chip late_a (sa) and late_b chips after 24 (sb),
+    held at 0 before; dec right throughout."""
+    want = [(n + 1) % 2 for n in range(24)]
+    chips = [(0, 0, d, "sa") for d in want] + [(0, 0, d, "sb") for d in want]
+    e = write(tmp_path, "e_" + name, expect_text(chips, "startup"))
+    dec = want + want
+    shown = [0] + dec[:-1]
+    flag = [f if (n >= late_a and n < 24) or n >= 24 + late_b else 0 for n, f in enumerate(shown)]
+    levels = [(d, f) for d, f in zip(dec, flag)] + [(0, dec[-1])]
+    run = tmp_path / name
+    run.mkdir()
+    write(run, "wave.txt", wave_text(steps(levels, (1e-9, 99e-9))))
+    return e, run
+
+
+def test_startup_main_prints_the_worse_in_both_orders(tmp_path, capsys):
+    events = f"--events=sa=50e-9,sb={24 * P + 50e-9!r}"
+    # flag wrong (held at 0) up to chip 5 after pd, right from the start after the ramp
+    e, run = _two_powerups(tmp_path, 5, 0, "a_worse")
+    assert m.main(["startup", str(e), "--dir", str(run), events]) == 0
+    out = capsys.readouterr().out
+    assert "chips_pd = 5\n" in out and "chips_ramp = 1\n" in out and "chips = 5\n" in out
+    assert "dec_chips_pd = 1\n" in out and "dec_chips_ramp = 1\n" in out
+    # the other way round
+    e, run = _two_powerups(tmp_path, 0, 7, "b_worse")
+    assert m.main(["startup", str(e), "--dir", str(run), events]) == 0
+    out = capsys.readouterr().out
+    assert "chips_pd = 1\n" in out and "chips_ramp = 7\n" in out and "chips = 7\n" in out
+
+
+def test_startup_main_fails_without_events_or_wave(tmp_path, capsys):
+    e, run = _two_powerups(tmp_path, 0, 0, "ok")
+    assert m.main(["startup", str(e), "--dir", str(run)]) == 1
+    assert m.main(["startup", str(e), "--dir", str(tmp_path), "--events=sa=50e-9,sb=2.45e-6"]) == 1
+    assert "measure error" in capsys.readouterr().err
+
+
 def test_garbled_wave_fails(tmp_path):
     for text in ["", "time v(decn)\n1 2\n", "x v(decn)\n0 0\n1 1\n2 2\n",
                  "time v(decn)\n0 0\n1\n2 1\n", "time v(decn)\n0 0\n1 a\n2 1\n",

@@ -102,6 +102,30 @@ were simple stand-ins with the real ports, before the blocks were joined.
     (tt).  The slow line is not vbp; not found yet.  The whole run then
     gave 28 (tt), 999 (ss_cold: no chip with 16 correct decisions after it)
     and 24 (ff_hot) for case (a), and 5 at every corner for case (b).
+- Cause (review R1, then benches/blk_bias.sp on the first cut, tt,
+  schematic): nr carried 590 T elements with their self-cascode tops
+  (25 fF of gate each at 40 nA, about 15 pF in all), charged by iref's
+  5 uA alone; it came within 1 % of its level 1546 ns after pd fell.  The
+  lines followed only then: vbp 2571, vcp 2747, vbn 2502, vcn 2540 ns.  vcp,
+  pulled down by 0.48 uA, kept the P stack's cascodes off while the P trim
+  drew vbp down to 0.25 V (final 0.79 V).  Boost acted on nothing: it ended
+  before nr and the trim cascodes' gate vct were up.
+  - Attempt 2 (scitap_bias redrawn, see "Bias redrawn for start-up" below):
+    T elements of 4 fF under one cascode, nr boosted, each line boosted by
+    diodes of its own geometry that join it while boost is high.
+    blk_bias, schematic, worst of nr and the four lines within 1 %: 255 ns
+    (tt), 300 ns (ss_cold), 275 ns (ff_hot).  startup, schematic: 9 chips at
+    tt, ss_cold and ff_hot (chips_pd 9, chips_ramp 5).  Met.
+- The figure is now set by the logic, not the analog part: flag is blanked
+  for 12 edges after pd falls, and dec is right from the first judged chip
+  after pd falls (dec_chips_pd = 1 at the three corners; dec_chips_ramp 4,
+  6, 4 at tt, ss_cold, ff_hot).  scitap.measure prints the chips read on
+  dec beside the row's figure, so that CI shows the analog margin that the
+  blanking hides.  The first decision that wants a 1 comes 4 chips after
+  pd falls in this stimulus.
+- pd_current after the redraw, ff_hot, 85 C, schematic: 1536 nA (1526 nA
+  before; the input stage's leak, below); the bias's own share in
+  blk_cells_pd is 2.8 nA (12.2 nA before).
 - pd_current, ff_hot, 85 C, schematic: 1492 nA (limit 500; tt 231 nA,
   ss_cold 71 nA).  A powered-down operating point at ff_hot listed the
   paths: scitap_rgc pulls s (and sr) to vdda in pd, and the lvt copy of the
@@ -131,7 +155,10 @@ were simple stand-ins with the real ports, before the blocks were joined.
 
 
 Benches: `benches/blk_cells.sp` (DC, mid trim, wire held by a bench stand-in
-for scitap_rgc) and `benches/blk_cells_pd.sp` (powered-down current).
+for scitap_rgc), `benches/blk_cells_pd.sp` (powered-down current) and
+`benches/blk_bias.sp` (the bias's start-up with the core as its load; row
+bias_settle, at most 400 ns: the start-up budget gives the lines 1 + 3
+chips, and flag is blanked 12 chips).
 
 ### Fewer instances: cells with m = mult, two-inverter drivers
 
@@ -224,14 +251,116 @@ for scitap_rgc) and `benches/blk_cells_pd.sp` (powered-down current).
   drivers park the switches off in pd (that needs a gate held at vdda by an
   always-on device).
 
-### Boost (DR10): not met yet
+### Boost (DR10)
 
 - Measured at tt (blk_cells, op with boost high): current gain on the line
   diodes vbp 1.15 x (the boost sink MBP, nfet W=4 L=0.5 on nr, is far too
   small: it needs W/L about 140), vcp 10.3 x, vbn 10.6 x, vcn 6.1 x; and
-  vdda reads 1356 uA while boost is high, against about 195 uA without it;
-  the path is not yet found. Open: size MBP, find the 1.1 mA path, then a
-  transient of pd falling with 2 chips of boost to show the settling.
+  vdda reads 1356 uA while boost is high, against about 195 uA without it
+  (1745 uA after attempt 1 of the startup row).
+- Cause of the 1.1 mA: the boost drove 8 to 10 times the current into each
+  line's diode alone, so each line sat at the level of 8 to 10 times its
+  current, and every unit of the array, a copy of that diode, drew that
+  much too: the array was the path.  A boost that only adds current moves
+  the line away from its level, and it must come back at the line's own
+  slow rate when boost ends.
+- Fix: while boost is high each line gets 8 times its current and, in
+  parallel, 8 times its own diode (same device and length), whose gates
+  join the line through a transmission gate; the current density, and so
+  the level, stays that of the line.  boost_*_x in blk_cells is now the
+  line diode's current with boost high over that without: 0.997 (vbp),
+  1.002 (vcp), 1.003 (vbn), 1.013 (vcn) at tt; vdda 413 uA with boost
+  high against 209 uA without (blk_cells, tt, every P cell on the wire):
+  the 205 uA are the boost currents themselves, the array keeps its own.
+  In blk_bias (every cell dumped) vdda averages 379 uA (tt), 269 uA
+  (ss_cold), 533 uA (ff_hot) during boost.
+
+### Bias redrawn for start-up (R1)
+
+Topology (spice/scitap_bias.sp), every choice for the start-up of nr and
+the lines, with the trim law, its temperature and supply behaviour kept:
+- T element: plain nfet W=0.42 L=2 at 40 nA, 4 fF of gate (the first cut's
+  W=0.5 L=4 element with its W=4 L=1 top had 25 fF).  405 T on nr: 125 in
+  the reference, 140 in each trim; vbb and vcp now come from pm and vbb,
+  not from nr, and the vcp boost's 108 T are gone.
+- Equal drains instead of self-cascode tops: the reference T sit under a
+  cascode XMC (W=8 L=0.5, weak inversion at 5 uA) whose gate vct also
+  drives the trims' cascodes XMTPC and XMTNC, of the same size and
+  current; every T drain sits at one level (ra, tpc and tnc within 6 mV:
+  0.13 V at ss_cold, 0.21 V at tt, 0.29 V at ff_hot), so the copy ratio
+  does not depend on the element's drain conductance.  vct comes from a
+  pfet fed from vdda (1.6 to 4.3 uA) into two nfet diodes W=0.42 L=3.5: its
+  value sets only the common drain level, not the ratio, and nothing in
+  it depends on nr (no loop).
+- Trim: 109 T and bits 0 to 2 as before; bits 3 and 4 drive three groups of
+  8 T (a: b3 or b4, b: b4, c: b3 and b4; two hvt gates a side), the same
+  law, (109 + code)/125.
+- N mirror pm: pfet W=8 L=2 with a W=16 L=0.5 top (W/L 4 keeps pm 0.3 V
+  above vssa at ss_cold), copied 2:1 into an N stack of 20 units (10 uA),
+  1:1 into vcn's diode (5 uA, six W=0.42 L=8), 1:2 into vbb (2.5 uA).
+  vcp's diode (eight W=0.42 L=1.5) takes 4.4 uA from vbb.  The lines'
+  diodes carry 2 to 10 times the first cut's current so that they settle
+  after boost in tens of ns; +15 uA in the mean current.
+- Boost: each line (vbp, vcp, vbn, vcn) gets 8 times its current from a
+  poly resistor (res_high_po, 12 to 120 um) through a switch, and 8 times
+  its own diode in parallel, the diodes' gates joined to the line by a
+  transmission gate only while boost is high (so they add no load after
+  it); nr gets 10 uA and 250 T the same way.  Switches that see the supply
+  in pd are hvt pfets or nfets with L=0.5.
+- No self-biased loop and no amplifier: nr is set by iref alone, vct by
+  its own feed, every other node by a mirror of one of them.
+
+Failures met while redrawing (cause and fix):
+- iref through a diode above nr to make vct (vct = nr + Vgs): iref's node
+  at 1.51 V at ss_cold, 0.11 V below vdda, and the T drains at 0.45 V, so
+  the N trim cascode sat in triode under pm (0.25 V).  Fix: vct from its own
+  feed; iref's node is nr again (0.71 V at ss_cold).
+- Cascodes W=20 L=0.5 on vct fed 0.76 uA (ss_cold): vct came up 160 ns
+  late, XMC stayed off and iref drove nr to 0.69 V (final 0.63 V).  Fix:
+  cascodes W=8, vct's feed doubled (L=4, two diodes).
+- Plain T without the common drain level: copy ratio 0.87 (ss_cold) to 0.93
+  (ff_hot) with the leg at 0.2 V, and 3 % from ss 27 C to ss -40 C
+  (bench of one element, schematic).  The cascode on the reference fixed it.
+- vcn parked at vdda in pd turned its own diode on: 21 uA in pd
+  (blk_cells_pd, ff_hot).  vcn is parked at vssa again.
+- pfet switches at L=0.15 between the boost resistors and vbn, vcn: 195 nA
+  in pd at ff_hot (blk_cells_pd).  Fix: hvt, L=0.5, at the vdda side;
+  nfet switches to the vbp and vcp resistors L=0.5: bias share 2.5 nA.
+- vcn's boost diodes behind a pfet W=2 drain switch: the switch starved
+  them at ss_cold (Vsg 1.0 V), vcn sat 50 mV high during boost.  W=8.
+- T of L=1 (1.8 fF): nr within 1 % in 70 ns and the worst line in 242 ns
+  (ss_cold), but the trim step at the code 15 to 16 carry had a sigma of
+  1.02 LSB (20 mismatch samples, tt, bias alone; 6 of 20 steps negative).
+  L=2: 0.64 LSB; L=2 with the three groups of 8: 0.51 LSB (15 to 16) and
+  0.53 LSB (7 to 8), against 0.42 LSB for the first cut.  L=2 slowed nr to
+  150 ns, hence nr's boost.
+- nr's boost with an L=1 nfet of the same W/L (105 um) in place of 250 T:
+  nr 34 mV high during boost at ff_hot (17 mV of Vgs between the lengths);
+  250 T of the element: -15 to +8 mV over the corners.
+- The boost resistors are set at tt (each line's diode current within
+  1.3 % of its own with boost high); at ss_cold and ff_hot the resistor
+  currents move with the supply and the poly, and the lines end boost 20
+  to 60 mV off, which their own diodes take out in the last 50 to 100 ns.
+
+Figures (schematic):
+- blk_cells, tt: full scale at mid trim 104.95 (P), -104.99 (N) units
+  (104.42 / -104.54 before); trim step 0.78 % (P and N); the trim law
+  from code 0 to 31 runs 0.874 to 1.118 of code 16 (ideal 0.872 to 1.120),
+  monotonic at nominal.
+- blk_bias, worst to 1 %: 255 ns (tt), 300 ns (ss_cold), 275 ns (ff_hot);
+  at the crossings 286 ns (ff_hot at 1.62 V), 243 ns (ss_cold at 1.98 V),
+  250 ns (tt, vdda 1.98 V, vdd_logic 1.62 V).
+  ![blk_bias at ss_cold](bias_startup_ss_cold.png)
+  (blk_bias, ss_cold, schematic, with the five nodes written out.)
+- fullscale (pos / neg error, units): tt -0.177 / +0.089, ss_cold -1.380 /
+  +1.387, ff_hot -0.155 / -0.648 (first cut 0.080 / -0.267, -1.074 /
+  +0.916, 0.096 / -1.489).  From 27 C 1.8 V to the corner the sum moves as
+  before: at ss, -1.15 (P) and -1.17 units (N) against -1.20 and -1.13
+  for the first cut, and blk_cells (ss, 27 C 1.8 V to -40 C 1.62 V) -0.47
+  and +0.59 units against -0.50 and +0.56.  The ss_cold figure differs by
+  the trim's quantisation: at ss 27 C code 16 gives 104.77 (-0.23) where
+  the first cut's code 17 gave 105.13 (+0.13).
+- power, tt: 223.0 uA (208.1 before; limit 320).
 
 ### Switching transient (tt)
 
@@ -247,6 +376,9 @@ for scitap_rgc) and `benches/blk_cells_pd.sp` (powered-down current).
   270 nA share. Of it, 14 nA at ss_cold flows through the dump_n diode into
   the off lvt N switches (temperature-independent: gate-induced drain
   leakage, gate at 0 V with dump_n near vdda).
+- After the redraw (blk_cells_pd): 24.6 nA (tt), 22.0 nA (ss_cold), 19.4 nA
+  (ff_hot); the bias's own share 1.3, 0.8 and 2.8 nA (12.2 nA at ff_hot
+  before).
 
 ## Regulated cascode (scitap_rgc)
 

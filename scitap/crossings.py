@@ -29,7 +29,7 @@ PLAN: dict[str, list[str]] = {
     "fullscale": SHORT,
     "loop": SHORT,
     "offset": SHORT,
-    "bias_settle": SHORT,
+    "blk_bias": SHORT,
     "recovery": ["x_ss_cold", "x_ss_rc_low"],
     "decide": SHORT + SUPPLIES,
     "pd": SUPPLIES,

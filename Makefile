@@ -8,7 +8,7 @@ CASES  := $(wildcard tests/cases/*.toml)
 STIM   := $(patsubst tests/cases/%.toml,build/stim/%.dsrc,$(CASES))
 RTL    := rtl/scitap_logic.sv rtl/scitap_cosim.sv
 
-.PHONY: all logic stim gds test signoff flag crossings layout_png wirecap clean
+.PHONY: all logic stim gds test signoff flag bias_plot crossings layout_png wirecap clean
 all: logic stim gds
 
 logic: build/scitap_cosim.vvp
@@ -48,7 +48,12 @@ signoff: all
 # the main job: the flag test at tt, with its plot in doc/
 flag: all
 	signoff sim signoff/scitap.toml flag --corner tt
-	$(PYTHON) -m scitap.plot build/signoff/scitap.sim.flag/spec/flag/tt build/stim/flag.expect doc/flag_tt.png
+	$(PYTHON) -m scitap.plot flag build/signoff/scitap.sim.flag/spec/flag/tt build/stim/flag.expect doc/flag_tt.png
+
+# generates doc/bias_startup_ss_cold.png: the bias lines after pd falls
+bias_plot: all
+	signoff sim signoff/scitap.toml blk_bias --corner ss_cold
+	$(PYTHON) -m scitap.plot bias build/signoff/scitap.sim.blk_bias/spec/blk_bias/ss_cold doc/bias_startup_ss_cold.png
 
 # the crossings of the ranges, outside CI; the record goes to doc/crossings.md
 crossings: all

@@ -88,5 +88,8 @@ let idd_run_ua = -irun * 1e6
 print nr_fin vbp_fin vcp_fin vbn_fin vcn_fin
 print nr_settle_ns vbp_settle_ns vcp_settle_ns vbn_settle_ns vcn_settle_ns settle_ns
 print idd_boost_ua idd_run_ua
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt vnr vbp vcp vbn vcn
 .endc
 .end

@@ -1,6 +1,9 @@
-"""The flag test's plot: the net current as the latch sees it, and the flag.
+"""Plots of the benches' records.
 
-    python3 -m scitap.plot RUN_DIR EXPECT OUT.png
+    python3 -m scitap.plot flag RUN_DIR EXPECT OUT.png
+    python3 -m scitap.plot bias RUN_DIR OUT.png
+
+flag: the flag test's net current as the latch sees it, and the flag.
 
 RUN_DIR holds the flag deck's wave.txt (time, decn, flagn, net_units); EXPECT
 is the case's expectation file (scitap.stimulus).  The top panel draws x - y
@@ -55,14 +58,50 @@ def plot(run_dir: str | Path, expect: str | Path, out: str | Path) -> None:
     plt.close(fig)
 
 
+BIAS_NODES = {"vnr": "nr", "vbp": "vbp", "vcp": "vcp", "vbn": "vbn", "vcn": "vcn"}
+PD_FALL_US = 0.2
+BOOST_US = 0.2
+
+
+def plot_bias(run_dir: str | Path, out: str | Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    wave = read_wave(Path(run_dir) / "wave.txt")
+    for name in BIAS_NODES:
+        if name not in wave.cols:
+            raise MeasureError(f"no column {name!r} in {run_dir}/wave.txt")
+    t_us = [t * 1e6 for t in wave.time]
+    fig, ax = plt.subplots(figsize=(7, 3.5))
+    for name, label in BIAS_NODES.items():
+        ax.plot(t_us, wave.cols[name], lw=0.9, label=label)
+    ax.axvspan(PD_FALL_US, PD_FALL_US + BOOST_US, color="tab:gray", alpha=0.15, label="boost")
+    ax.axvline(PD_FALL_US, lw=0.6, color="k")
+    ax.set_xlabel("time (us); pd falls at 0.2 us")
+    ax.set_ylabel("V")
+    ax.legend(loc="center right", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out, dpi=100)
+    plt.close(fig)
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("run_dir")
-    ap.add_argument("expect")
-    ap.add_argument("out")
+    sub = ap.add_subparsers(dest="what", required=True)
+    f = sub.add_parser("flag")
+    f.add_argument("run_dir")
+    f.add_argument("expect")
+    f.add_argument("out")
+    b = sub.add_parser("bias")
+    b.add_argument("run_dir")
+    b.add_argument("out")
     args = ap.parse_args(argv)
     try:
-        plot(args.run_dir, args.expect, args.out)
+        if args.what == "flag":
+            plot(args.run_dir, args.expect, args.out)
+        else:
+            plot_bias(args.run_dir, args.out)
     except MeasureError as err:
         print(f"plot error: {err}", file=sys.stderr)
         return 1

@@ -24,3 +24,18 @@ def test_plot_needs_the_sum(tmp_path):
     write(tmp_path, "wave.txt", wave_text(rows))
     with pytest.raises(measure.MeasureError):
         plot.plot(tmp_path, tmp_path / "e.expect", tmp_path / "f.png")
+
+
+def test_bias_plot_writes_png(tmp_path):
+    rows = [(k * 1e-7, 0.6, 1.0, 1.2, 0.5, 0.7) for k in range(5)]
+    write(tmp_path, "wave.txt", wave_text(rows, names=("vnr", "vbp", "vcp", "vbn", "vcn")))
+    out = tmp_path / "b.png"
+    plot.plot_bias(tmp_path, out)
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_bias_plot_needs_every_node(tmp_path):
+    rows = [(k * 1e-7, 0.6, 1.0, 1.2, 0.5) for k in range(5)]
+    write(tmp_path, "wave.txt", wave_text(rows, names=("vnr", "vbp", "vcp", "vbn")))
+    with pytest.raises(measure.MeasureError):
+        plot.plot_bias(tmp_path, tmp_path / "b.png")

@@ -377,7 +377,7 @@ Figures (schematic):
   at the crossings 286 ns (ff_hot at 1.62 V), 243 ns (ss_cold at 1.98 V),
   250 ns (tt, vdda 1.98 V, vdd_logic 1.62 V).
   ![blk_bias at ss_cold](bias_startup_ss_cold.png)
-  (blk_bias, ss_cold, schematic, with the five nodes written out.)
+  (make bias_plot: blk_bias, ss_cold, schematic bias, extracted array.)
 - fullscale (pos / neg error, units): tt -0.177 / +0.089, ss_cold -1.380 /
   +1.387, ff_hot -0.155 / -0.648 (first cut 0.080 / -0.267, -1.074 /
   +0.916, 0.096 / -1.489).  From 27 C 1.8 V to the corner the sum moves as

@@ -1,6 +1,6 @@
-"""The crossing runs: each block's shortest bench once at the corners that
-the specification's ranges allow besides the sign-off's three, recorded with
-failures in doc/crossings.md.
+"""The crossing runs: each block's shortest bench once at the crossings of
+the process, supply, temperature and passives ranges besides the sign-off's
+three corners, recorded with failures in doc/crossings.md.
 
     python3 -m scitap.crossings run [--jobs N]      the runs, then the record
     python3 -m scitap.crossings report              the record from the logs
@@ -93,7 +93,7 @@ def report(logs: Path = LOGS) -> str:
            "Written by `make crossings` (scitap/crossings.py) from the logs of its",
            f"runs, {datetime.date.today().isoformat()}, on the schematic of the blocks and whatever",
            "layout signoff/scitap.toml names.  Each block's shortest bench, once at",
-           "each crossing of the specification's ranges; offset with "
+           "each crossing of the ranges; offset with "
            f"{SAMPLES['offset']} mismatch samples.",
            "",
            "| crossing | corner |",

@@ -128,27 +128,71 @@ The first cut
      - the reference gate nr charged by iref alone through some 3,000 um2 of
        gate: the lines settle 3 us after pd falls, after boost has ended
      - high
-     - (open)
-     - row startup; the bias block bench
+     - scitap_bias redrawn: T elements of 4 fF under one cascode (405 on nr),
+       nr boosted, each line boosted by diodes of its own geometry that join
+       it only while boost is high, so the lines keep their level (the old
+       boost drew 1.1 mA from vdda through every unit copying an over-driven
+       diode; now 205 uA more while boost is high)
+     - the project's row bias_settle (blk_bias: nr and the four lines within
+       1 % by 400 ns after pd falls); row startup
    * - R2
      - in pd the lvt copy of the common gate leaks from s into the wire and
        on to x: 1.5 uA at ff_hot
      - high
-     - (open)
-     - row pd_current at every corner
+     - an hvt switch cuts the push's source in pd, and s is held at vssa, so
+       the copy is reverse-biased; the push is 20 % wider for the switch's
+       28 mV
+     - row pd_current at every corner at 85 C; row recovery at ss_cold for
+       the headroom
    * - R3
      - in pd both P switches of every cell are on: the wire wakes at the
        dump diode's level
      - medium
-     - (open)
-     - (open)
+     - no park in the tap: with the push's gate held low in pd, the push
+       drives the wire up when pd falls, and the stage pulls it to Vw within
+       41 to 66 ns of its bias line vbb coming up (benches/blk_rgc.sp,
+       wake_pull_ns)
+     - row startup (decisions read on dec are right from the first chip
+       after pd falls at every corner); row bias_settle
    * - R4
      - stability_clamped printed 0 deg where the loop never reaches 0 dB
      - medium
-     - (open)
-     - (open)
+     - the loop bench judges phase margin over the states that cross unity
+       (a set with none prints -999, which fails) and prints the peak loop
+       gain where the loop must stay under unity
+     - rows stability_clamped and loop_gain_under_unity (the project's)
    * - R5
      - a script wrote four blocks' SPICE
      - low
      - the four files are hand-written sources; the script is retired
      - reading the tree: spice/ holds no generator
+
+Found while drawing the array
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - flag probe
+     - the flag bench read the summed current from switches named inside the
+       array; the extraction renames them, so the run gave no figure
+     - high
+     - the bench reads x - y, the net current as the latch sees it, from the
+       latch's input diodes (the latch stays schematic)
+     - row flag_test on the extracted array
+   * - offset time
+     - on the extracted array the offset row's 90 samples would take about
+       170 minutes of CPU
+     - medium
+     - the offset bench's static array load lightened (one tap, the other
+       taps' wire switches and dumped currents, the dump diodes, the
+       extracted wiring)
+     - 30 samples at tt on both loads: sigma 0.366 and 0.418 unit, within
+       the sampling error (doc/design-notes.md, simulation time); the wall
+       time that .ci/run prints

@@ -18,19 +18,29 @@ import argparse
 import sys
 from pathlib import Path
 
-from scitap.measure import PERIOD, MeasureError, read_expect, read_wave
+from scitap.measure import PERIOD, MeasureError, Wave, read_expect, read_wave
 
 
-def plot(run_dir: str | Path, expect: str | Path, out: str | Path) -> None:
+def _pyplot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt
 
+
+def _record(run_dir: str | Path, names) -> Wave:
+    """A bench's wave.txt, which must hold every named column."""
     wave = read_wave(Path(run_dir) / "wave.txt")
-    exp = read_expect(expect)
-    for name in ("decn", "flagn", "net_units"):
+    for name in names:
         if name not in wave.cols:
             raise MeasureError(f"no column {name!r} in {run_dir}/wave.txt")
+    return wave
+
+
+def plot(run_dir: str | Path, expect: str | Path, out: str | Path) -> None:
+    plt = _pyplot()
+    wave = _record(run_dir, ("decn", "flagn", "net_units"))
+    exp = read_expect(expect)
     t_us = [t * 1e6 for t in wave.time]
     fig, (top, bot) = plt.subplots(2, 1, sharex=True, figsize=(8, 4.5),
                                    gridspec_kw={"height_ratios": [2, 1]})
@@ -64,14 +74,8 @@ BOOST_US = 0.2
 
 
 def plot_bias(run_dir: str | Path, out: str | Path) -> None:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    wave = read_wave(Path(run_dir) / "wave.txt")
-    for name in BIAS_NODES:
-        if name not in wave.cols:
-            raise MeasureError(f"no column {name!r} in {run_dir}/wave.txt")
+    plt = _pyplot()
+    wave = _record(run_dir, BIAS_NODES)
     t_us = [t * 1e6 for t in wave.time]
     fig, ax = plt.subplots(figsize=(7, 3.5))
     for name, label in BIAS_NODES.items():

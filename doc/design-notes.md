@@ -103,6 +103,14 @@ were simple stand-ins with the real ports, before the blocks were joined.
   stays schematic).  flag_errors 0 at tt on the extracted array, 4 min 3 s
   (machine shared).
 
+- Whole run of `.ci/run` on 44e46c2 (extracted array, light offset load,
+  the pd cut and Rz in scitap_rgc, the redrawn bias): 1201 s on 8 cores.
+  Offset over 30 samples: sigma 0.417 / 0.460 / 0.362 unit, mean +0.233 /
+  +0.263 / +0.204 unit at tt / ss_cold / ff_hot; nominal (no mismatch)
+  +0.0625 at tt with either load.  The means sit 2 to 3 standard errors
+  above the nominal, under the 0.3-unit aim of DR3; what moves them was not
+  examined (the 12 full-array samples of scitap_rgc's notes gave -0.03).
+
 
 ## Start-up (startup row) and power-down at ff_hot (pd_current row)
 

@@ -1,28 +1,11 @@
-// Scitap logic: the 15 x 4 sample shift register, the tap encoder, the
-// threshold register, the flag register with its blanking, and the boost
-// one-shot. Supply vccd; its outputs drive the analog blocks' receivers.
-//
-// Timing (architecture.md, chip timing): sample_in and thresh_in change at
-// clk's falling edge; at clk's rising edge the register shifts and the
-// threshold is taken, so the tap and threshold outputs switch just after the
-// rising edge; the latch decides at the falling edge; the next rising edge
-// registers dec as flag. flag thus reports the window shifted in one chip
-// earlier.
+// Scitap's logic: sample shift register, tap encoder, threshold, flag and boost.
 `timescale 1ns / 1ps
 `default_nettype none
 
 module scitap_logic #(
     parameter int TAPS = 15,
-    // flag is held at 0 for BLANK_CHIPS rising edges after pd or reset ends.
-    // 12, not 16: the analog part settles by chip 8 (bias boost, DR10) and the
-    // first correct flag must come within 16 chips of power-up, register
-    // delay included; 16 chips of blanking would leave no correct flag
-    // before chip 17.
-    parameter int BLANK_CHIPS = 12,
-    // boost is high from the release of pd or reset for BOOST_CHIPS rising
-    // edges (DR10); the release is seen through a two-flop synchroniser, so
-    // boost lasts 2 to 3 chips.
-    parameter int BOOST_CHIPS = 2
+    parameter int BLANK_CHIPS = 12,  // flag held low after pd or reset; analog settled by chip 8
+    parameter int BOOST_CHIPS = 2    // edges of boost after the synchronised release
 ) (
     input  wire logic                 clk,
     input  wire logic                 rst_n,      // asynchronous, active low
@@ -39,9 +22,7 @@ module scitap_logic #(
     output logic      [3:0]           sample_out  // the oldest sample, for a following bank
 );
 
-    // ---- sample shift register: tap k holds the sample k chips old -------
-    // It keeps shifting while pd is high (DR2), so a wake-up starts from a
-    // full window; only reset clears it.
+    // sample shift register, shifting in pd too
     logic [3:0] sr [TAPS];
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -53,16 +34,14 @@ module scitap_logic #(
     end
     assign sample_out = sr[TAPS-1];
 
-    // ---- threshold register -------------------------------------------------
+    // threshold register
     logic [6:0] thr_q;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) thr_q <= 7'd0;
         else        thr_q <= thresh_in;
     end
 
-    // ---- release of pd or reset, synchronised to clk ------------------------
-    // run_n is low during pd or reset; it rises on the second rising edge
-    // after both have ended.
+    // release of pd or reset, synchronised
     logic arst_n;
     assign arst_n = rst_n & ~pd;
     logic [1:0] run_sync;
@@ -73,8 +52,7 @@ module scitap_logic #(
     logic run;
     assign run = run_sync[1];
 
-    // ---- tap encoder: t = s ^ c (0 is positive); pon = ~t & d, non = t & d -
-    // Outputs are 0 during pd and reset (every cell to its dump).
+    // tap encoder, every cell dumped in pd and reset
     logic active;
     assign active = rst_n & ~pd;
     for (genvar k = 0; k < TAPS; k++) begin : g_tap
@@ -87,7 +65,7 @@ module scitap_logic #(
     end
     assign thr = active ? thr_q : 7'd0;
 
-    // ---- blanking and boost counters ----------------------------------------
+    // blanking and boost counters
     localparam logic [4:0] BLANK_INIT = BLANK_CHIPS;
     localparam logic [1:0] BOOST_INIT = BOOST_CHIPS;
     logic [4:0] blank_cnt;
@@ -101,12 +79,10 @@ module scitap_logic #(
             if (run && boost_cnt != 2'd0) boost_cnt <= boost_cnt - 2'd1;
         end
     end
-    // boost rises as soon as pd falls or reset rises (the bias lines charge
-    // from that moment) and ends BOOST_CHIPS edges after the synchronised
-    // release.
+    // boost from the release itself
     assign boost = active & (boost_cnt != 0);
 
-    // ---- flag register: dec taken at the rising edge, 0 while blanked -------
+    // flag register, 0 while blanked
     always_ff @(posedge clk or negedge arst_n) begin
         if (!arst_n) flag <= 1'b0;
         else         flag <= (blank_cnt == 0) ? dec : 1'b0;

@@ -6,6 +6,24 @@ corner that made them, and whether the array was schematic or extracted.  Block
 figures marked "stand-ins" came from block benches in which the other blocks
 were simple stand-ins with the real ports, before the blocks were joined.
 
+## Logic timing and counts (rtl/scitap_logic.sv)
+
+- sample_in and thresh_in change at clk's falling edge; at the rising edge
+  the register shifts and the threshold is taken, so the tap and threshold
+  outputs switch just after the rising edge; the latch decides at the
+  falling edge, and the next rising edge registers dec as flag.  flag thus
+  reports the window shifted in one chip earlier.
+- The shift register keeps shifting while pd is high (DR2), so a wake-up
+  starts from a full window; only reset clears it.  Tap and threshold
+  outputs are 0 in pd and reset: every cell goes to its dump.
+- BLANK_CHIPS is 12, not 16: the analog part settles by chip 8 (bias boost,
+  DR10) and the first correct flag must come within 16 chips of power-up,
+  register delay included; 16 chips of blanking would leave no correct flag
+  before chip 17.
+- boost rises as soon as pd falls or reset rises (the bias lines charge from
+  that moment) and ends BOOST_CHIPS rising edges after the release, which a
+  two-flop synchroniser sees: boost lasts 2 to 3 chips.
+
 ## Logic co-simulation (rtl/, benches/logic_io.inc)
 
 - ngspice 45's ivlng (d_cosim with Icarus) stalled the whole run at the

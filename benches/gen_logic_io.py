@@ -1,13 +1,3 @@
-"""Writes benches/logic_io.inc: the logic (scitap_logic in Icarus, through
-ngspice's d_cosim) and its bridges to the analog core, for every whole-core
-bench.  Run `python3 benches/gen_logic_io.py` after changing the logic's
-ports; tests/test_benches.py checks that the committed file is current.
-
-One input vector and one output vector (known.md: keeps the port order
-fixed).  d_cosim lists each vector most significant bit first.  Logic
-outputs reach the core through dac_bridges with 1 ns edges at vdd_logic and a
-1 kOhm source impedance; clk, pd and dec reach the logic through adc_bridges.
-"""
 from pathlib import Path
 
 TAPS = 15

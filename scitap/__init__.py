@@ -1,2 +1,0 @@
-"""Scitap: stimulus, measurement, trim search and error model for the 15-tap
-current-summing correlator."""

@@ -1,15 +1,3 @@
-"""The crossing runs: each block's shortest bench once at the crossings of
-the process, supply, temperature and passives ranges besides the sign-off's
-three corners, recorded with failures in doc/crossings.md.
-
-    python3 -m scitap.crossings run [--jobs N]      the runs, then the record
-    python3 -m scitap.crossings report              the record from the logs
-
-Each run is `signoff sim benches/crossings.toml BENCH --corner C`; its log
-is build/crossings/BENCH.C.log, with the command and its exit status.  The
-record copies what signoff printed (the bench's figures and its verdict on
-each row) and judges nothing itself.
-"""
 from __future__ import annotations
 
 import argparse

@@ -1,19 +1,3 @@
-"""Figures of the whole-core benches, from the waveforms that a deck writes
-and the expectations that scitap.stimulus wrote for its case.
-
-A deck writes its waveforms with
-    set wr_singlescale
-    set wr_vecnames
-    wrdata wave.txt v(decn) v(flagn) ...
-where decn and flagn are dec and flag divided by their own supply, so that
-every logic level is judged at 0.5.  Parsing is strict: a missing file, a
-missing column, a short or non-numeric row, or a time outside the record is an
-error, never a zero.
-
-Chip timing (scitap.stimulus): edge n at t_n = n * 100 ns; the decision of
-chip n is read on dec at t_n + 95 ns, and on flag during chip n + 1, at
-t_(n+1) + 60 ns.
-"""
 from __future__ import annotations
 
 import argparse
@@ -230,7 +214,7 @@ def decide_time_ns(wave: Wave, exp: Expect, prefix: str, t0: float = 0.0) -> flo
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="figures of the whole-core benches from their records")
     ap.add_argument("bench", choices=["flag", "decide", "startup", "recovery"])
     ap.add_argument("expect", help="the case's .expect file")
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="the run folder")

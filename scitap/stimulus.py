@@ -1,22 +1,3 @@
-"""Seeded stimuli for the Scitap benches.
-
-Chip timing (architecture.md, chip timing): the clock's rising edge n falls at
-t_n = n * 100 ns.  The sample and threshold that edge n takes in are put on the
-inputs at the falling edge before it, t_n - 50 ns.  During chip n (after edge
-n) the wire carries the window that edge n shifted in; the latch decides at
-t_n + 50 ns; edge n + 1 registers that decision as flag.
-
-Tap k holds the sample k chips old and pairs with code[k], the chip expected
-k chips before the newest (DR1).  A sample is signed-magnitude, sign bit 1
-negative; the tap's sign t = s ^ c is 0 (positive) when the sample's sign bit
-equals the code bit.  Here a sample is kept as a signed value v (-7..7), and
-tap k adds v where code[k] is 0 and -v where it is 1, so a sample whose sign
-bit is its code chip adds +mag.
-
-A case file (TOML, in tests/cases/) names its kind and its parameters; it is
-read strictly: an unknown key, a missing key or a value of the wrong type or
-range is an error, never a default.
-"""
 from __future__ import annotations
 
 import dataclasses

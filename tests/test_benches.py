@@ -1,5 +1,3 @@
-"""The benches' generated include is current, and every bench of the
-configuration has its deck or its command's module."""
 import importlib.util
 import tomllib
 from pathlib import Path

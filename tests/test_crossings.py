@@ -1,4 +1,3 @@
-"""The crossing record: what a run printed, and a garbled log."""
 import pytest
 
 from scitap import crossings

@@ -1,5 +1,3 @@
-"""The bench measurements: known answers on made-up waveforms, the worst
-picked in both orders, swapped edges, and missing or garbled input."""
 import pytest
 
 from scitap import measure as m

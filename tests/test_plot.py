@@ -1,5 +1,3 @@
-"""The flag plot: it draws from a made-up run, and refuses a run without the
-summed current."""
 import pytest
 
 from scitap import measure, plot

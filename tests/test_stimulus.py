@@ -1,5 +1,3 @@
-"""The stimulus generator: known answers for the flag echo (DR1), the
-margins of the decide and start-up cases, and strict reading of case files."""
 from pathlib import Path
 
 import pytest

@@ -1,4 +1,3 @@
-"""The trim search's choice, and its refusal to run outside signoff."""
 import pytest
 
 from scitap import trim

@@ -189,6 +189,41 @@ were simple stand-ins with the real ports, before the blocks were joined.
   paths (a pd switch in the dump_p diode, x and y not clamped while their
   sources leak) or in a regular-Vt copy.
 
+## Benches: chip timing, records and reading
+
+- Chip timing of the stimuli (scitap/stimulus.py): the clock's rising edge n
+  falls at t_n = n * 100 ns.  The sample and threshold that edge n takes in
+  are put on the inputs at the falling edge before it, t_n - 50 ns.  During
+  chip n the wire carries the window that edge n shifted in; the latch
+  decides at t_n + 50 ns; edge n + 1 registers that decision as flag.  The
+  decision of chip n is read on dec at t_n + 95 ns, and on flag during chip
+  n + 1, at t_(n+1) + 60 ns (scitap/measure.py).
+- Tap k holds the sample k chips old and pairs with code[k], the chip
+  expected k chips before the newest (DR1).  A sample is signed-magnitude,
+  sign bit 1 negative; the tap's sign t = s ^ c is 0 (positive) when the
+  sample's sign bit equals the code bit.  The stimulus keeps a sample as a
+  signed value v (-7..7): tap k adds v where code[k] is 0 and -v where it
+  is 1, so a sample whose sign bit is its code chip adds +mag.
+- A case file (TOML, tests/cases/) names its kind and its parameters; it is
+  read strictly: an unknown key, a missing key or a value of the wrong type
+  or range is an error, never a default.
+- A whole-core deck writes its waveforms with wr_singlescale, wr_vecnames
+  and wrdata wave.txt; decn and flagn are dec and flag divided by their own
+  supply, so every logic level is judged at 0.5.  A missing file or column, a
+  short or non-numeric row, or a time outside the record is an error, never
+  a zero.
+- The logic reaches ngspice as one input and one output vector
+  (benches/logic_io.inc, written by benches/gen_logic_io.py, which a test
+  holds current): d_cosim lists each vector most significant bit first;
+  outputs reach the core through dac_bridges with 1 ns edges at vdd_logic
+  and 1 kOhm source impedance; clk, pd and dec reach the logic through
+  adc_bridges.
+- The crossing runs (scitap/crossings.py) run `signoff sim
+  benches/crossings.toml BENCH --corner C` for each block's shortest bench;
+  each log (build/crossings/BENCH.C.log) keeps the command and its exit
+  status, and doc/crossings.md copies what signoff printed and judges
+  nothing itself.
+
 ## Benches
 
 - `option temp=27` in a control block after `alterparam ... ; reset` took

@@ -1,12 +1,3 @@
-* scitap_array: 15 taps on one summing wire, and the two dump returns.
-* Tap k, weight 2^i, is pon[3k+i] / non[3k+i].
-* The dumps return through diode-connected devices (no loop) that sit near
-* Vw (about vdda-0.5 V) at their largest currents, so that a cell's cascode
-* drain moves little when it is steered:
-*   dump_p: up to 52.5 uA from the P cells, into a diode nfet to vssa.
-*   dump_n: up to 52.5 uA (array) + 63.5 uA (DAC) drawn from a diode pfet
-*           on vdda.
-* scitap_tap is read from its own file (spice/scitap_tap.sp).
 .subckt scitap_array vdda vssa pd wire dump_p dump_n vbp vcp vbn vcn
 + pon0 pon1 pon2 pon3 pon4 pon5 pon6 pon7 pon8 pon9 pon10 pon11 pon12 pon13 pon14 pon15 pon16 pon17 pon18 pon19 pon20 pon21 pon22 pon23 pon24 pon25 pon26 pon27 pon28 pon29 pon30 pon31 pon32 pon33 pon34 pon35 pon36 pon37 pon38 pon39 pon40 pon41 pon42 pon43 pon44
 + non0 non1 non2 non3 non4 non5 non6 non7 non8 non9 non10 non11 non12 non13 non14 non15 non16 non17 non18 non19 non20 non21 non22 non23 non24 non25 non26 non27 non28 non29 non30 non31 non32 non33 non34 non35 non36 non37 non38 non39 non40 non41 non42 non43 non44
@@ -25,6 +16,7 @@ XT11 vdda vssa pd wire dump_p dump_n vbp vcp vbn vcn pon33 pon34 pon35 non33 non
 XT12 vdda vssa pd wire dump_p dump_n vbp vcp vbn vcn pon36 pon37 pon38 non36 non37 non38 scitap_tap
 XT13 vdda vssa pd wire dump_p dump_n vbp vcp vbn vcn pon39 pon40 pon41 non39 non40 non41 scitap_tap
 XT14 vdda vssa pd wire dump_p dump_n vbp vcp vbn vcn pon42 pon43 pon44 non42 non43 non44 scitap_tap
+* dump returns
 XMDP dump_p dump_p vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dump_p diode: 1.1 V at 52.5 uA at ss_cold (Vw = 1.12 V there), lower elsewhere and at less current
 XMDN dump_n dump_n vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ dump_n diode: lvt, Vsg 0.45 to 0.76 V at 116 uA over the corners
 .ends scitap_array

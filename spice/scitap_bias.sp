@@ -1,6 +1,6 @@
 * logic receiver
 .subckt scitap_bias_inv vp vn in out
-XMP out in vp vp sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ hvt: a {vdd_logic} high leaves it off at vdda 1.98 V (DR7)
+XMP out in vp vp sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ hvt: a {vdd_logic} high leaves it off at vdda 1.98 V
 XMN out in vn vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ L>=0.35 for off-leakage
 .ends scitap_bias_inv
 
@@ -168,7 +168,7 @@ XMCPU gcp boost_t vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XMBNU gbn boost_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull
 XMCNU gcn boost_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull
 
-* power-down: P gates to vdda, N gates to vssa (DR5)
+* power-down: P gates to vdda, N gates to vssa
 XMPDNR nr pd_t vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull
 XMPDCT vct pd_t vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull
 XMPUPB vbp pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull

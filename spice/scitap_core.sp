@@ -1,9 +1,3 @@
-* scitap_core: the Scitap analog core, the five blocks joined.
-* Included by the benches; never listed as a cell (its children are).
-* Ports: supplies, the reference current, the logic-level inputs from the
-* logic (pd, clk, boost, the tap and threshold bits) and the trims, and dec.
-* Internal nets: the summing wire, the two dumps, the latch inputs x and y,
-* and the bias lines.
 .subckt scitap_core vdda vssa iref pd clk boost
 + trimp0 trimp1 trimp2 trimp3 trimp4 trimn0 trimn1 trimn2 trimn3 trimn4
 + pon0 pon1 pon2 pon3 pon4 pon5 pon6 pon7 pon8 pon9
@@ -39,8 +33,7 @@ Xrgc vdda vssa pd wire x y vbp vcp vbn vcn vbb scitap_rgc
 
 Xlatch vdda vssa pd clk x y dec scitap_latch
 
-* wire estimates: routing between the blocks, which the drawn array will
-* replace with its extracted wiring
+* wire estimates between blocks
 Cwire_est_wire wire vssa 60f   $ wire estimate: array to DAC and input stage, about 150 um of metal 2
 Cwire_est_x x vssa 10f         $ wire estimate: input stage to latch, about 25 um
 Cwire_est_y y vssa 10f         $ wire estimate: replica to latch, matched to x

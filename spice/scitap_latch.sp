@@ -1,7 +1,6 @@
-* scitap_latch: latched current comparator
 .subckt scitap_latch vdda vssa pd clk x y dec
 
-* ---- logic-level receivers ----
+* logic-level receivers
 * pd receiver
 XMPpd pdb pd vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.55 L=0.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ hvt L=0.5: off at vdd_logic 0.36 V low; W=0.55: the W=0.42 bin leaks
 XMNpd pdb pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nfet; pdb has no timing need
@@ -18,7 +17,7 @@ XMNb1 enb en0 vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 XMPb2 en enb vdda vdda sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.1 ns edges into 8 fF of precharge gates; hvt: off in pd
 XMNb2 en enb vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls en low at clk rise: precharge starts at once
 
-* ---- input diodes ----
+* input diodes
 XMDx x x vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L=1: Vgs 0.86 V at 10 uA, ss_cold, under the common gate; 16 um2 for matching
 XMDy y y vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to MDx, separate instance
 
@@ -26,7 +25,7 @@ XMDy y y vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 XMCx x pdi vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sinks up to 10 uA at ~50 mV; minimum, adds ~0.5 fF to x
 XMCy y pdi vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to MCx: x and y stay alike
 
-* ---- latch ----
+* latch
 XMIx p x vssa vssa sky130_fd_pr__nfet_01v8 W=3.4 L=4 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ 0.85 copy of MDx: 8.5 uA in equalise; 13.6 um2 for matching
 XMIy q y vssa vssa sky130_fd_pr__nfet_01v8 W=3.417 L=4 ad=0.9909 as=0.9909 pd=7.414 ps=7.414 $ 0.5 % wider: 0.1 unit of bias, zero input gives dec = 0
 XMNa outa outb p vssa sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.5, 1 um2: offset divided by the integration gain
@@ -38,7 +37,7 @@ XMRb outb en vdda vdda sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd
 XMRp p en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds p near vdda while MIx sinks 10 uA in equalise (~20 mV drop)
 XMRq q en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same for q, matched to MRp
 
-* ---- SR hold ----
+* SR hold
 * matched inverters on outa, outb
 XMPia sa outa vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ trips near vdda/2, after the common-mode dip; hvt: off in pd
 XMNia sa outa vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nfet
@@ -53,11 +52,11 @@ XMNk1 qs qb vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 
 XMPk2 qb qs vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as MPk1; hvt: off in pd
 XMNk2 qb qs vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
 
-* ---- output ----
+* output
 XMPo dec qb vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.15 ns rise into 20 fF at ss_cold; hvt: off in pd
 XMNo dec qb vssa vssa sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 2:1 p/n
 
-* ---- wire estimates ----
+* wire estimates
 Cwire_est_x x vssa 2f $ wire estimate: x from the rgc to MDx/MIx
 Cwire_est_y y vssa 2f $ wire estimate: y, drawn like x
 Cwire_est_outa outa vssa 1f $ wire estimate

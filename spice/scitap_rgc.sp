@@ -1,13 +1,12 @@
-* scitap_rgc: regulated-cascode input of the summing wire
 .subckt scitap_rgc vdda vssa pd wire x y vbp vcp vbn vcn vbb
 
 * pd receiver
-XMpd1 pdb pd vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt: off at a logic-level high (DR7)
+XMpd1 pdb pd vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hvt: off at a logic-level high
 XMnd1 pdb pd vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L for leakage
 XMpd2 pdi pdb vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; on in pd
 XMnd2 pdi pdb vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L for leakage in pd
 
-* ---- main side ----
+* main side
 * booster
 XMb1 g1 wire vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 8 at 2.5 uA: Vw = vdda - 0.47 V at tt
 XMbs g1 vbb sb vssa sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the vbb device: 2.5 uA
@@ -35,11 +34,11 @@ XMqs g1q vbb sq vssa sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=
 XMqe sq pdb vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pd cut
 XR1r g1r g1q vssa sky130_fd_pr__res_high_po_0p35 l=62 $ matched to XR1
 
-* ---- replica side ----
+* replica side
 XMb1r g1r wr vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMb1
 XMbsr g1r vbb sbr vssa sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMbs
 XMber sbr pdb vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMbe
-XMcgr y g1r wr vdda sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XMcg: x and y alike (DR3)
+XMcgr y g1r wr vdda sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XMcg: x and y alike
 XMsr sr g1r wr vdda sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XMs
 XMisr sr vbb sisr vssa sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMis
 XMier sisr pdb vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMie

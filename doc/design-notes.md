@@ -238,6 +238,59 @@ were simple stand-ins with the real ports, before the blocks were joined.
   the window fills, samples are moved toward 0 until no sum falls below -20.
   A chip qualifies only if 16 correct decisions follow it.
 
+## Blocks: structure and sizes (spice/)
+
+- scitap_tap: seven P units (1+2+4) that source into the wire and seven N
+  units that sink from it; each unit is a long-channel source under a
+  cascode, and each cell (1, 2 or 4 units) has a switch pair to the wire or
+  to its dump, so the array current is constant.  Row order 4 2 4 1 4 2 4,
+  a dummy at each end.  pon=1 steers that P cell to the wire, non=1 that N
+  cell; 0 to its dump.  In pd the bias block pulls vbp/vcp to vdda and
+  vbn/vcn to vssa (sources off) and the local hvt header turns the drivers'
+  rail off.  Each cell is one instance with m = mult = its units (drawn as
+  unit fingers); the kit's mismatch term divides by sqrt(l*w*mult), so a
+  cell's spread is its units' together.  The DAC's bits are built alike.
+- Unit geometry (changed from the first cut P W=1 L=4 / W=1 L=1, for DR6):
+  P unit pfet_01v8 W=4 L=1, vdsat 65 mV at ss_cold (W=1 L=4: 200 mV), so
+  unit + cascode + switch fit in 0.3 V, with the first cut's gate area
+  (4 um2), so vbp's load (DR10) is unchanged; P cascode pfet_01v8 W=2
+  L=0.5, vdsat 67 mV at ss_cold; N unit nfet_01v8 W=1 L=4 and N cascode
+  W=1 L=1 (first cut): the N side has 0.9 V or more.  P switch pfet_01v8
+  L=0.15, W=0.5 um a unit of current (drop under 25 mV at ss_cold), minimum
+  length for the least charge onto the wire.  N switch nfet_01v8_lvt L=0.15,
+  W=0.5 um a unit: its source is the cascode drain, so it needs only
+  Vgs(lvt) below vdda; with the wire at vdda-0.3 it runs saturated as a
+  second cascode.  DAC switches as the taps', 0.5 um a unit up to 8 um
+  (bit 4 up).
+- Drivers: skewed inverters on the headered rail.  Each PMOS is hvt, so the
+  first inverter of a pair reads a vdd_logic-level input on the vdda-side
+  rail without crowbar current (DR7); each NMOS has L>=0.35 for off-leakage
+  (DR5).  The fast-fall inverter (strong pull-down, weak pull-up) switches at
+  a low input (about 0.5 V); the fast-rise one at a high input.  P pair: gw
+  = NOT in drives the wire switch, gd = NOT gw the dump switch (PMOS, on
+  when low), both fast-fall: a switch turns on fast and off slowly, and gd
+  falls as soon as gw starts to rise, so both switches are briefly on and
+  never both off (make before break).  N pair: gd = NOT in, gw = NOT gd,
+  both fast-rise, alike.  pd is read by two static inverters on vdda
+  (always powered); the second drives the hvt header of the local driver
+  rail vsw, off in pd (DR5).
+- scitap_array: 15 taps on one summing wire; tap k, weight 2^i, is
+  pon[3k+i] / non[3k+i].  The dumps return through diode-connected devices
+  (no loop) that sit near Vw (about vdda-0.5 V) at their largest currents,
+  so that a cell's cascode drain moves little when it is steered: dump_p
+  takes up to 52.5 uA from the P cells into a diode nfet to vssa; dump_n
+  draws up to 52.5 uA (array) + 63.5 uA (DAC) from a diode pfet on vdda.
+- scitap_dac: 7-bit threshold DAC, binary N sinks of 1..64 N units on
+  vbn/vcn (the tap's N unit and cascode, so the threshold follows the N
+  trim); thr bit i = 1 sinks 2^i units from the wire, 0 steers them to
+  dump_n.
+- scitap_core joins the five blocks for the benches and is never listed as
+  a cell (its children are).  Its ports: supplies, the reference current,
+  the logic-level inputs (pd, clk, boost, the tap and threshold bits), the
+  trims, and dec; internal nets: the summing wire, the two dumps, the latch
+  inputs x and y, and the bias lines; its wire estimates stand for the
+  routing between the blocks.
+
 ## Current cells and bias (scitap_tap, scitap_array, scitap_dac, scitap_bias)
 
 

@@ -1,14 +1,4 @@
-* blk_cells: scitap_bias, scitap_array and scitap_dac at DC, the wire held by
-* a bench voltage source that stands in for the regulated cascode (scitap_rgc).
-* Prints, at mid trim (code 16): pos_units (every P cell to the wire),
-* neg_units (every N cell, negative), zero_units, thr64_units (the DAC's bit 6
-* alone, the units it sinks), the same pos/neg with the wire at vdd-0.3 and
-* vdd-0.7 (headroom, read at the 4-unit cells of tap 0), trim_step_p_pct / trim_step_n_pct (full scale, code 16
-* to 17), and the operating voltages read at each corner; boost_*_x, the
-* current of each line's own diode with boost high over its current with
-* boost low (1 when the boost diodes take the boost current at the same
-* density, so the line keeps its level), and boost_idd_ua; and a transient of tap 0 swapped
-* between +7 and -7 with 1 ns edges (step, error after 45 ns, glitch charge).
+* blk_cells: bias, array and DAC at DC, the wire held by a bench source
 .include $ROOT/spice/scitap_bias.sp
 .include $ROOT/spice/scitap_array.sp
 .include $ROOT/spice/scitap_dac.sp

@@ -1,9 +1,4 @@
-* blk_cells_pd: scitap_bias, scitap_array and scitap_dac running, then pd rises
-* at 0.2 us (1 ns edge, through 1 kOhm); iq_na = the mean vdda current over
-* 2.2 to 3.2 us (2 us after pd), in nA. iref comes from vdda through a pfet
-* mirror (compliance-limited: it stops when the bias opens its iref switch),
-* whose reference side has its own bench supply, so only the mirror's
-* output current counts. Each block has its own source at {vdd}, summed. The wire is held by a bench stand-in for scitap_rgc.
+* blk_cells_pd: bias, array and DAC running, then powered down
 .include $ROOT/spice/scitap_bias.sp
 .include $ROOT/spice/scitap_array.sp
 .include $ROOT/spice/scitap_dac.sp

@@ -1,4 +1,4 @@
-* blk_latch: scitap_latch alone, fed through lvt common gates like scitap_rgc's
+* blk_latch: the latch alone, fed through common gates like the input stage's
 
 .include $ROOT/spice/scitap_latch.sp
 

@@ -1,4 +1,4 @@
-* blk_rgc: scitap_rgc with its real loads, from pd falling, then net steps
+* blk_rgc: the regulated cascode with its real loads, from pd falling, then net steps
 .param ndc=0 pdh=0 thrh=0
 .include $ROOT/spice/scitap_bias.sp
 .include $ROOT/spice/scitap_tap.sp

@@ -1,21 +1,10 @@
-* core_tb.inc: the bench around scitap_core, shared by the whole-core benches.
-* The deck supplies: the supplies vdda and vccd (Vdda, Vccd), the power-down
-* source node pd_s (at vdd_logic), .param trimp_code and trimn_code, and the
-* logic (logic_io.inc, with its stimulus model).  Bench parts only: nothing
-* here is part of the IP.
-
-* Reference current: a pfet mirror output from vdda, as the sensor chip's
-* reference would be; its drain saturates at 5 uA and its current falls to
-* leakage when the bias block opens iref in power-down, so the bench counts
-* iref in the vdda current and limits its compliance to vdda.  The mirror's
-* diode side runs from a copy of vdda so that it isn't counted.
+* reference current, mirrored from vdda
 Erefsup vrefsup 0 vdda 0 1
 XPref1 gref gref vrefsup vrefsup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Iref0 gref 0 5u
 XPref2 iref gref vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Trim codes, 5 bits each, offset binary (16 nominal), static logic levels
-* through a 1 kOhm source impedance.
+* trim codes, offset binary
 .func trimbit(c, i) {floor(c / pow(2, i)) - 2 * floor(c / pow(2, i + 1))}
 Vtrimp0 trimp0_s 0 {vdd_logic * trimbit(trimp_code, 0)}
 Rtrimp0 trimp0_s trim_ap0 1k
@@ -38,11 +27,10 @@ Rtrimn3 trimn3_s trim_an3 1k
 Vtrimn4 trimn4_s 0 {vdd_logic * trimbit(trimn_code, 4)}
 Rtrimn4 trimn4_s trim_an4 1k
 
-* Clock: 10 MHz, high for the first 50 ns of each chip, rising edge n at
-* n * 100 ns, 1 ns edges at vdd_logic, 1 kOhm source impedance.
+* clock, 10 MHz
 Vclk clk_s 0 PULSE(0 {vdd_logic} 0 1n 1n 49n 100n)
 Rclk clk_s clk_a 1k
-* Power-down: the deck drives pd_s.
+* power-down, from the deck's pd_s
 Rpd pd_s pd_a 1k
 
 Xcore
@@ -58,7 +46,6 @@ Xcore
 + thr2 thr3 thr4 thr5 thr6 dec
 + scitap_core
 
-* Logic levels as a share of their own supply, for the measurement scripts
-* (bench-side behavioural sources; they load nothing).
+* logic levels as shares of supply
 Bdecn decn 0 V = v(dec) / max(v(vdda), 0.1)
 Bflagn flagn 0 V = v(flag) / {vdd_logic}

@@ -1,10 +1,4 @@
 Scitap decisions after the single trim: thresholds 3 and 6 units from the ideal sum
-* Whole core and logic, run by scitap.trim, which finds the single trim at
-* 27 C and 1.8 V and sets trimp_code and trimn_code ahead of this deck.
-* 2 chips of reset, then 79 chips of seeded echo-like samples (tests cases:
-* decide); from the 16th, the threshold sits 3 or 6 units above or below the
-* ideal sum in turn.  scitap.measure counts wrong decisions on dec:
-* wrong_3u and wrong_6u.
 .include $ROOT/spice/scitap_bias.sp
 .include $ROOT/spice/scitap_tap.sp
 .include $ROOT/spice/scitap_array.sp

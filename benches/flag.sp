@@ -1,10 +1,4 @@
 Scitap flag test: a full-scale echo among idle chips, threshold 64 units
-* Whole core and logic: 2 chips of reset, 25 idle chips, the echo (magnitude
-* 7, sign = its code chip, so every tap product is +7 when aligned), 35 idle
-* chips; threshold 64.  flag_errors = chips whose flag differs from one flag,
-* high during the chip after the one that holds the aligned window (tests
-* cases: flag).  Trims at mid code: the threshold is 41 units from every
-* ideal sum, so the test needs no trim.
 .include $ROOT/spice/scitap_bias.sp
 .include $ROOT/spice/scitap_tap.sp
 .include $ROOT/spice/scitap_array.sp
@@ -25,8 +19,7 @@ Vpd pd_s 0 0
 .control
 set num_threads=1
 save v(decn) v(flagn)
-* the net current as the latch sees it, for the plot (make flag): x - y,
-* read as the drain currents of the latch's input diodes
+* x - y, for the plot
 save @m.xcore.xlatch.xmdx.msky130_fd_pr__nfet_01v8[id] @m.xcore.xlatch.xmdy.msky130_fd_pr__nfet_01v8[id]
 set wr_singlescale
 set wr_vecnames

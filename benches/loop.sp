@@ -1,4 +1,4 @@
-* loop: return ratio of the scitap_rgc loop, nine net states
+* loop: return ratio of the regulated-cascode loop, nine net states
 .param net=0
 .include $ROOT/spice/scitap_bias.sp
 .include $ROOT/spice/scitap_array.sp

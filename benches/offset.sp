@@ -1,20 +1,4 @@
-* offset: input-referred offset of the comparator, by bisection (DR3, DR9)
-*
-* Input stage (scitap_rgc), latch (scitap_latch) and bias (scitap_bias); the
-* wire's load is the array with every cell dumped, lightened (see below). A DC current
-* iin_u units (1 unit = 0.5 uA) flows into the wire; trims at mid code (16).
-* Bisection: 7 trials of 3 clocks (100 ns, high first) in one transient;
-* dec is read 40 ns after each trial's last falling edge (dec = 1: the input
-* exceeds the offset), the transient stops at the trial's end, the input
-* current is set for the next trial (alter) and the transient resumes, so
-* the input steps at a rising edge, as it would between chips. Start range -8 to +8 units; after 7
-* trials the offset is the midpoint of the last range (1/8 unit steps).
-* alter changes the source without reading the circuit again, so the sample's
-* mismatch is kept by construction; alterparam and reset would read the kit's
-* models again and solve an operating point for every trial (minutes a
-* sample at this size).  On tt sample 1 both ways gave 0.5625 units.
-* Prints offset_units (signed: the input current at which dec turns to 1);
-* 99 when the start range does not bracket the offset.
+* offset: input-referred offset of the comparator, by bisection
 
 .include $ROOT/spice/scitap_latch.sp
 .include $ROOT/spice/scitap_rgc.sp
@@ -38,10 +22,7 @@ Iin 0 wire 0
 * pd = lo, boost = lo, trims at mid code 16 (bit 4 high)
 Xbias vdda 0 iref lo lo lo lo lo lo hi lo lo lo lo hi vbp vcp vbn vcn vbb scitap_bias
 Xrgc vdda 0 lo wire x y vbp vcp vbn vcn vbb scitap_rgc
-* wire load: the array with every cell dumped, lightened: one tap, the other
-* fourteen taps' wire switches (off: P gates at vdda, N gates at vssa, their
-* cell sides on the dumps) and dumped currents, the array's dump diodes, and
-* its extracted wiring on the wire (make wirecap)
+* wire load: the dumped array, lightened
 Xtap vdda 0 lo wire dump_p dump_n vbp vcp vbn vcn lo lo lo lo lo lo scitap_tap
 XMWP1 wire vdda dump_p vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=14
 XMWP2 wire vdda dump_p vdda sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14
@@ -60,8 +41,7 @@ Cdec dec 0 20f                       $ logic input and bridge
 .control
 set num_threads=1
 save v(dec) v(vdda)
-* one transient, stopped at the end of each trial (stop when, resume); the
-* bisection's state lives in string variables
+* bisection, one transient
 set lov = -8
 set hiv = 8
 set midv = "0"

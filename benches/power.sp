@@ -1,8 +1,4 @@
 Scitap mean analog supply current at 10 Mcps
-* Whole core and logic: 2 chips of reset, 52 chips of seeded random samples
-* (tests cases: power), threshold 64, trims at mid code.  iavg_ua = mean
-* vdda current over the last 40 chips, the bench's reference current
-* included (it is drawn from vdda through the mirror of core_tb.inc).
 .include $ROOT/spice/scitap_bias.sp
 .include $ROOT/spice/scitap_tap.sp
 .include $ROOT/spice/scitap_array.sp

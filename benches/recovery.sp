@@ -1,5 +1,4 @@
 Scitap recovery: 40 units opposite to 1 unit of overdrive, and the deepest clamps
-* trims from scitap.trim; steps from tests/cases/recovery.toml
 .include $ROOT/spice/scitap_bias.sp
 .include $ROOT/spice/scitap_tap.sp
 .include $ROOT/spice/scitap_array.sp

@@ -226,6 +226,78 @@ were simple stand-ins with the real ports, before the blocks were joined.
 
 ## Benches
 
+What each deck does (the deck keeps its title line; these were its header):
+
+- core_tb.inc, the bench around scitap_core for the whole-core benches: the
+  deck gives the supplies (Vdda, Vccd), the power-down source node pd_s (at
+  vdd_logic), .param trimp_code and trimn_code, and the logic (logic_io.inc,
+  with its stimulus model); nothing in it is part of the IP.  The reference
+  current is a pfet mirror output from vdda, as the sensor chip's reference
+  would be: its drain saturates at 5 uA and its current falls to leakage
+  when the bias block opens iref in power-down, so the bench counts iref in
+  the vdda current and limits its compliance to vdda; the mirror's diode
+  side runs from a copy of vdda so that it isn't counted.  Trim codes are 5
+  bits each, offset binary (16 nominal), static logic levels through 1 kOhm.
+  The clock is 10 MHz, high for the first 50 ns of each chip, rising edge n
+  at n * 100 ns, 1 ns edges at vdd_logic through 1 kOhm.  decn and flagn
+  are bench-side behavioural sources that load nothing.
+- flag: 2 chips of reset, 25 idle chips, the echo (magnitude 7, sign = its
+  code chip, so every tap product is +7 when aligned), 35 idle chips;
+  threshold 64.  flag_errors = chips whose flag differs from one flag, high
+  during the chip after the one that holds the aligned window.  Trims at mid
+  code: the threshold is 41 units from every ideal sum, so the test needs
+  no trim.  x - y for the plot is read as the drain currents of the latch's
+  input diodes.
+- decide: run by scitap.trim, which finds the single trim at 27 C and 1.8 V
+  and sets trimp_code and trimn_code ahead of the deck; 2 chips of reset,
+  then 79 chips of seeded echo-like samples; from the 16th, the threshold
+  sits 3 or 6 units above or below the ideal sum in turn; wrong_3u and
+  wrong_6u count wrong decisions on dec.
+- power: 2 chips of reset, 52 chips of seeded random samples, threshold 64,
+  trims at mid code; iavg_ua = mean vdda current over the last 40 chips,
+  the bench's reference current included.
+- startup: trims at mid code, two power-ups in one record: (a) supplies up,
+  3 chips of reset, pd high until 1.85 us, then falls: the register shifts
+  during pd, so the window is full when pd falls and the decisions
+  alternate from the first chip after it; (b) rst_n falls at 6.25 us, both
+  supplies fall to 0 at 6.3 us, stay off, and ramp from 0 over 200 ns from
+  7.25 us; rst_n rises at 7.475 us, after the ramp.  After a reset the
+  window fills for 15 chips, when only thresholds above the sum fit in
+  0..127: those decisions are 0.  Thresholds alternate 20 units above and
+  below the ideal sum; each decision is read at flag (the user's output, one
+  chip after dec, with its blanking); chips_pd, chips_ramp and chips (the
+  worse) are counted from pd falling and from the start of the ramp; 999
+  when no chip qualifies (DR10).  The clock keeps its vdd_logic swing while
+  vdda is off.
+- offset: input stage, latch and bias; the wire's load is the array with
+  every cell dumped, lightened: one tap, the other fourteen taps' wire
+  switches (off: P gates at vdda, N gates at vssa, their cell sides on the
+  dumps) and dumped currents, the array's dump diodes, and its extracted
+  wiring on the wire (make wirecap).  A DC current (units of 0.5 uA) flows
+  into the wire; trims at mid code.  Bisection: 7 trials of 3 clocks in one
+  transient; dec is read 40 ns after each trial's last falling edge (dec =
+  1: the input exceeds the offset), the transient stops at the trial's end,
+  the input current is set for the next trial (alter) and the transient
+  resumes, so the input steps at a rising edge, as between chips.  Start
+  range -8 to +8 units; after 7 trials the offset is the midpoint of the
+  last range (1/8 unit steps); 99 when the start range does not bracket
+  the offset.  alter keeps the sample's mismatch by construction; alterparam
+  and reset would read the kit's models again and solve an operating point
+  for every trial (minutes a sample at this size); on tt sample 1 of the
+  first cut both ways gave 0.5625 units.
+- blk_cells (design bench, not in the sign-off): bias, array and DAC at DC,
+  the wire held by a bench voltage source that stands in for the input
+  stage; at mid trim: pos_units, neg_units, zero_units, thr64_units (the
+  DAC's bit 6 alone), the same with the wire at vdd-0.3 and vdd-0.7
+  (headroom, read at the 4-unit cells of tap 0), trim_step_p_pct and
+  trim_step_n_pct (code 16 to 17), the operating voltages; boost_*_x, the
+  current of each line's own diode with boost high over that with boost
+  low, and boost_idd_ua; and a transient of tap 0 swapped between +7 and -7
+  with 1 ns edges (step, error after 45 ns, glitch charge).
+- blk_cells_pd (design bench): bias, array and DAC running, then pd rises at
+  0.2 us; iq_na = the mean vdda current 2 us after pd, over 1 us, iref
+  through a compliance-limited mirror; each block has its own source.
+
 - `option temp=27` in a control block after `alterparam ... ; reset` took
   effect only when given after the reset (a reset brings back the header's
   .temp): the trim search sets it after every reset (a diode-connected nfet's

@@ -5,7 +5,7 @@
 module scitap_logic #(
     parameter int TAPS = 15,
     parameter int BLANK_CHIPS = 12,  // flag held low after pd or reset; analog settled by chip 8
-    parameter int BOOST_CHIPS = 2    // edges of boost after the synchronised release
+    parameter int BOOST_CHIPS = 2    // chips of boost after a release, one more at most
 ) (
     input  wire logic                 clk,
     input  wire logic                 rst_n,      // asynchronous, active low
@@ -67,7 +67,7 @@ module scitap_logic #(
 
     // blanking and boost counters
     localparam logic [4:0] BLANK_INIT = BLANK_CHIPS;
-    localparam logic [1:0] BOOST_INIT = BOOST_CHIPS;
+    localparam logic [1:0] BOOST_INIT = BOOST_CHIPS - 1;  // run's own rise is the first
     logic [4:0] blank_cnt;
     logic [1:0] boost_cnt;
     always_ff @(posedge clk or negedge arst_n) begin
@@ -80,7 +80,7 @@ module scitap_logic #(
         end
     end
     // boost from the release itself
-    assign boost = active & (boost_cnt != 0);
+    assign boost = active & (~run | boost_cnt != 0);
 
     // flag register, 0 while blanked
     always_ff @(posedge clk or negedge arst_n) begin

@@ -8,13 +8,21 @@ CASES  := $(wildcard tests/cases/*.toml)
 STIM   := $(patsubst tests/cases/%.toml,build/stim/%.dsrc,$(CASES))
 RTL    := rtl/scitap_logic.sv rtl/scitap_cosim.sv
 
-.PHONY: all logic stim gds test signoff flag bias_plot crossings layout_png wirecap clean
+.PHONY: all logic stim gds test signoff flag bias_plot crossings layout_png wirecap rtl flow clean
 all: logic stim gds
 
 logic: build/scitap_cosim.vvp
 build/scitap_cosim.vvp: $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# the logic's self-checking bench (Icarus); its last line is failures = N
+rtl:
+	sh tb/run.sh
+
+# the stock flow on the logic, then its timing at the slow and fast corners
+flow:
+	sh flow/run.sh
 
 stim: $(STIM)
 build/stim/%.dsrc: tests/cases/%.toml scitap/stimulus.py

@@ -12,7 +12,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# floorplan: 138 pins set the edge, not the cells
+# floorplan
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY    = 0.60

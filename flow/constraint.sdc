@@ -29,8 +29,7 @@ set_output_delay -clock clk -clock_fall -max 40.0 [all_outputs]
 set_output_delay -clock clk -clock_fall -min 0.0 [all_outputs]
 
 # pd and rst_n: asynchronous, release bounded
-# assertion needs no clock; the release reaches every clear pin
-# within 10 ns, which a recovery window then holds
+# the release reaches every clear pin within 10 ns, recovery time included
 set async_in [get_ports {pd rst_n}]
 set_max_delay 10.0 -ignore_clock_latency -from $async_in -to [all_registers -async_pins]
 # taps dumped within 10 ns of pd: the outputs' 40 ns counts too

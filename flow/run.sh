@@ -2,6 +2,10 @@
 set -eu
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 WORK=$ROOT/build/flow
+if [ ! -f "${FLOW_HOME:-}/Makefile" ]; then
+    echo "no OpenROAD-flow-scripts at FLOW_HOME='${FLOW_HOME:-}'" >&2
+    exit 1
+fi
 export SCITAP_ROOT="$ROOT"
 # abc stalls with a long TMPDIR or a dumb terminal
 export TMPDIR=/tmp

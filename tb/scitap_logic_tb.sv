@@ -184,7 +184,7 @@ module scitap_logic_tb;
 
     always #(T / 2) clk = ~clk;   // rises at 50, 150, ...: chip n starts at 50 + 100 n
 
-    // four checks a chip, and one after every asynchronous event
+    // five checks a chip, and one after every asynchronous event
     initial begin
         #0.5 check("start");
         forever begin
@@ -233,7 +233,7 @@ module scitap_logic_tb;
         at_phase(1);
         set_rst_n(1'b1);
 
-        // the documented cases, each phase in turn
+        // the named cases, each phase in turn
         repeat (20) @(posedge clk);
         for (phase = 0; phase < 2; phase++) begin
             // pd while running, released in either phase
@@ -290,9 +290,11 @@ module scitap_logic_tb;
         for (int p = 0; p < 2; p++)
             if (pd_rise[p] == 0 || pd_fall[p] == 0 || rst_fall[p] == 0 || rst_rise[p] == 0)
                 fail($sformatf("a case was never run in the %s phase", p ? "low" : "high"));
+        if (pd_running == 0) fail("pd never rose while running");
         if (flags_raised < 100) fail($sformatf("flag rose only %0d times", flags_raised));
 
-        $display("chips %0d, checks %0d, flags %0d, boosts %0d", chip + 1, checks, flags_raised, boost_seen);
+        $display("chips %0d, checks %0d, flags %0d, boosts %0d, pd while running %0d",
+                 chip + 1, checks, flags_raised, boost_seen, pd_running);
         $display("pd rise (high, low) %0d %0d, pd fall %0d %0d, rst_n fall %0d %0d, rst_n rise %0d %0d",
                  pd_rise[0], pd_rise[1], pd_fall[0], pd_fall[1],
                  rst_fall[0], rst_fall[1], rst_rise[0], rst_rise[1]);

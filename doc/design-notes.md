@@ -777,3 +777,153 @@ the old one: the range is kept in string variables (`set`) across trials.
 - The latch's pd clamps on x and y stay: with the pushes' sources cut in
   scitap_rgc nothing upstream leaks into x or y in pd (XMcg and XMcgr carry
   under 0.1 nA at ff_hot, 85 C, core operating point).
+
+## Logic bench and flow
+
+### Self-checking bench (tb/scitap_logic_tb.sv, `make rtl`, bench rtl)
+
+- Icarus 13, `iverilog -g2012`.  The reference model is the bench's own, at
+  the level of chips: a queue of the last 15 samples (the newest first), the
+  threshold taken at each rising edge, and a count of rising edges since the
+  last release of pd or reset.  From these it gives every output: each tap's
+  product sign is sample sign ^ code[k], its magnitude bits go to pon or non;
+  thr is the threshold; flag is 0 through the 12th edge after a release and
+  dec from the 13th; boost is high from the release to its 3rd edge (2 to 3
+  chips); sample_out is the sample 15 chips old; pon, non, thr, boost and flag
+  are 0 while pd is high or rst_n low.
+- Stimulus (xorshift32, fixed seed): 20,002 chips of random samples and
+  thresholds, a new random code about every 64 chips, and dec random at each
+  chip 5 ns after clk falls, so that flag's register is checked.  Inputs change
+  1 ns after clk falls.  pd and rst_n: a set of named cases in each clock phase
+  (pd while running, pd again within the blanking, reset, pd and reset
+  overlapping), then random episodes; in the last run pd rose 295 / 257 times
+  with clk high / low and fell 298 / 254 times, rst_n fell 126 / 127 and rose
+  132 / 122 times; flag rose 2341 times.  The bench fails itself when a case
+  of either phase is never run or flag rises fewer than 100 times.
+- Checks: every output five times a chip (0.5 ns after the rising edge, just
+  before the fall, after the inputs change, after dec changes, just before the
+  next rise) and 0.2 ns after every move of pd or rst_n: 101,621 checks.  A
+  monitor fails any output that moves at an instant other than a rising edge,
+  a move of pd, rst_n or the code, so the outputs are held between edges.
+  scitap_cosim is simulated beside the logic with its input word built bit by
+  bit as its comment documents; its 128-bit output word is compared, field by
+  field at the documented bits, with the logic's outputs at every check.
+- Reset test: rst_n is low from time 0 and released in the low phase of the
+  fifth chip; an unknown or floating output (or cosim word) at any check,
+  before or after the release, is a failure.  The first check is at 0.2 ns.
+- The last line is `failures = N`; the first 12 mismatches are printed in
+  words.  tb/run.sh exits non-zero when compilation or simulation fails or the
+  last line is not that.  `signoff sim signoff/scitap.toml rtl`: failures = 0,
+  30 s.
+- Strength, each slip applied to a copy under build/ (not kept): one tap's
+  sign inverted, 137,084 failures; thr not cleared by reset, 889; sample_out
+  one tap early, 76,232; thr not zeroed in pd, 10,150; boost counted without
+  the synchroniser, 3,972; tap outputs not zeroed in pd, 40,778; flag or the
+  synchroniser cleared by rst_n only, 760 and 5,457; the register stopped in
+  pd, 71,147; tap weights swapped, 82,335.  flag's D held at its own value
+  while blanked (in place of 0) gave 0: it is the same function, since flag is
+  cleared at the release and the count only falls.
+- The planted fault tests/faults/flag_blank_early.patch (flag unblanked at
+  blank_cnt <= 1) gave failures = 1527 on a copy.
+
+Bug found and mended in rtl/scitap_logic.sv:
+
+- boost lasted 3 to 4 chips, not 2 to 3: it ended at the 4th rising edge after
+  the release (the bench: "boost 1, model 0 (3 edges since release)").  Cause:
+  boost_cnt started at BOOST_CHIPS = 2 and counted down only once the
+  two-flop synchroniser's output run was high, which is after the 2nd edge, so
+  the count ran out at the 4th.  Fix: boost_cnt starts at BOOST_CHIPS - 1 and
+  boost is high while run is low or the count is not 0, so it ends at the
+  3rd edge (BOOST_CHIPS + 1), whatever the phase of the release.  The startup
+  bench after the fix (`signoff sim ... startup --corner ss_cold`, schematic
+  blocks, extracted array): chips 9 (chips_pd 9, chips_ramp 5,
+  dec_chips_pd 1, dec_chips_ramp 5), as before.
+
+Bench failure met (not in the design): in Icarus 13 a check written as
+`if ($isunknown({pon, non, thr, boost, flag, sample_out}))` inside an
+automatic task took its branch at the checks at 0.2 and 0.5 ns while each
+output printed as known, and `$isunknown` of each output gave 0; the branch
+was not taken once a line was added before it.  Fix: the outputs are copied
+into one variable, whose `$isunknown` is tested.
+
+Open (not changed, the bench cannot see it): blank_cnt is cleared by pd or
+reset and released directly by them, not through the synchroniser.  A release
+of pd within the recovery window of a rising edge can leave its bits 0 to 2
+(which all change at its first count, 12 to 11) split, so the blanking would
+last 8 to 15 chips for that wake-up.  boost_cnt, flag and run_sync[1] keep
+their value at the first edge and are safe.  A fix would count the blanking
+from run.
+
+### Stock flow (flow/, `make flow`, bench flow)
+
+- flow/run.sh runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk
+  WORK_HOME=build/flow finish` (ORFS, platform sky130hd) from a clean
+  build/flow, then flow/report.tcl in OpenROAD, then `python3 -m scitap.flow`,
+  which prints route_violations, setup_slack_ns and hold_slack_ns (the worse
+  of the two corners), each corner's slacks, the cell count and area.  It
+  exits non-zero when the flow, the timing report or the reader fails.
+- Synthesis: SYNTH_HDL_FRONTEND = slang (read_slang).  TMPDIR=/tmp and a
+  TERM other than dumb for abc.  NUM_CORES = 2.
+- Corners: CORNERS = slow fast, slow sky130_fd_sc_hd__ss_n40C_1v60, fast
+  ff_n40C_1v95, the kit's Liberty nearest the logic supply's ends (1.62 and
+  1.98 V).  Cold is the worse end of both: the routed design read with
+  ss_100C_1v60 gave 5.378 ns of setup slack against 4.965 at ss_n40C_1v60, and
+  with ff_100C_1v95 0.1197 ns of hold slack against 0.1105 at ff_n40C_1v95
+  (same layout, report.tcl).
+- Timing repair: SKIP_CTS_REPAIR_TIMING = 1 and POST_CTS_TCL =
+  flow/post_cts.tcl (::clock_tree_built 1, the SDC read again, so the clock
+  is propagated, repair_timing_helper, detailed_placement);
+  HOLD_SLACK_MARGIN = SETUP_SLACK_MARGIN = 0.1 ns.  CORE_UTILIZATION 30 %,
+  PLACE_DENSITY 0.60.
+- SDC (flow/constraint.sdc): clk 100 ns; uncertainty 0.25 ns setup, 0.05 ns
+  hold; inputs driven by buf_2.  sample_in, code and thresh_in change at clk's
+  fall (input delay 0.5 to 5 ns after it); dec comes from the latch, which
+  decides at the fall and holds dec within 6 ns at ss_cold (2 to 10 ns after
+  the fall).  Every output carries 50 fF (the analog drivers' inverters and
+  their wiring) and must be settled 40 ns before the fall at which the latch
+  decides (output delay 40 ns on the fall, so 10 ns after the rising edge
+  that launches it), which leaves the array and the wire 40 ns to settle.
+  pd and rst_n are asynchronous: their assertion needs no clock, and their
+  release is bounded, not cut: set_max_delay 10 ns (clock latency ignored)
+  to every asynchronous clear pin, where OpenSTA adds the flop's recovery time
+  to the path, and 50 ns to the outputs (10 ns after the 40-ns output delay),
+  with set_false_path -hold from them (no removal check: the release is not
+  tied to an edge; the two-flop synchroniser takes it for boost).  OpenSTA's
+  check_setup reports these two ports without an input delay, as meant.  A
+  derate of 0.95 early and 1.05 late is in the SDC, so the flow repairs with
+  it and the report reads it (without it the slow setup slack read 4.869 ns
+  against 4.625 on an earlier layout).
+- flow/report.tcl reads 6_final.odb, both Liberty sets as corners slow and
+  fast, the SDC with the clock propagated and 6_final.spef (the flow's
+  extraction, one set of RC for both corners; a missing SPEF is an error),
+  and writes the worst slack of each corner and check (the least over every
+  path group, path-delay checks included).
+- The first SDC put the output delay on the rising edge: paths from code
+  (launched at the fall) to pon then had 10 ns from the rise before their own
+  launch, -47 ns of slack, and the flow ended with 90 setup violations.  The output
+  delay is now on the fall.  A hold uncertainty of 0.25 ns gave 64 hold
+  buffers on the shift register; with 0.05 ns none.
+
+Results, `signoff sim signoff/scitap.toml flow` (the flow and its report, 85 s
+on 2 cores, the flow itself 83 s; a second run gave the same figures), on the
+logic with the boost fix:
+
+| | slow (ss_n40C_1v60) | fast (ff_n40C_1v95) |
+|---|---|---|
+| setup slack (ns) | 5.021 | 8.419 |
+| hold slack (ns) | 0.641 | 0.157 |
+
+route_violations 0 (detailed route: 79, 10, 7 and 0 violations in its
+iterations on an earlier run).  Synthesis: 248 cells, 3100 um2 (77 flip-flops,
+1931 um2).  Placed and routed: 518 standard cells, fill aside (133 tap cells,
+29 input and 103 output buffers, 9 clock buffers and 7 clock inverters), 4831
+um2 in a die of 103.7 x 103.7 um (49 % of the core).  The worst setup path
+is boost_cnt to boost through the output buffer at the slow corner; the worst
+hold is in the boost counter at the fast corner.
+
+scitap/flow.py reads timing.txt strictly (a line that is not `slack CORNER
+CHECK VALUE`, a corner or check missing or given twice is an error), the
+route violations from 5_2_route.json (detailedroute__route__drc_errors, an
+integer) checked against the count of `violation type:` entries in
+5_route_drc.rpt, and the cell count and area from 6_report.json; tests in
+tests/test_flow.py.

@@ -66,7 +66,7 @@ module scitap_logic #(
     assign thr = active ? thr_q : 7'd0;
 
     // blanking and boost counters
-    localparam logic [4:0] BLANK_INIT = BLANK_CHIPS;
+    localparam logic [4:0] BLANK_INIT = BLANK_CHIPS - 2;  // the synchroniser's two edges count
     localparam logic [1:0] BOOST_INIT = BOOST_CHIPS - 1;  // run's own rise is the first
     logic [4:0] blank_cnt;
     logic [1:0] boost_cnt;
@@ -75,7 +75,7 @@ module scitap_logic #(
             blank_cnt <= BLANK_INIT;
             boost_cnt <= BOOST_INIT;
         end else begin
-            if (blank_cnt != 5'd0) blank_cnt <= blank_cnt - 5'd1;
+            if (run && blank_cnt != 5'd0) blank_cnt <= blank_cnt - 5'd1;
             if (run && boost_cnt != 2'd0) boost_cnt <= boost_cnt - 2'd1;
         end
     end

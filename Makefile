@@ -8,7 +8,7 @@ CASES  := $(wildcard tests/cases/*.toml)
 STIM   := $(patsubst tests/cases/%.toml,build/stim/%.dsrc,$(CASES))
 RTL    := rtl/scitap_logic.sv rtl/scitap_cosim.sv
 
-.PHONY: all logic stim gds test signoff flag bias_plot crossings layout_png wirecap clean
+.PHONY: all logic stim gds test signoff flag bias_plot trim_plot offset_plot startup_plot plots crossings layout_png wirecap clean
 all: logic stim gds
 
 logic: build/scitap_cosim.vvp
@@ -54,6 +54,28 @@ flag: all
 bias_plot: all
 	signoff sim signoff/scitap.toml blk_bias --corner ss_cold
 	$(PYTHON) -m scitap.plot bias build/signoff/scitap.sim.blk_bias/spec/blk_bias/ss_cold doc/bias_startup_ss_cold.png
+
+# cores for the plots' mismatch runs
+PLOT_JOBS ?= 2
+
+# generates doc/trim_tt.png: full scale against trim code at 27 C and 1.8 V
+trim_plot: all
+	signoff sim benches/plots.toml trim_sweep --corner tt
+	$(PYTHON) -m scitap.plot trim build/signoff/plots.sim.trim_sweep/spec/trim_sweep/tt doc/trim_tt.png
+
+# generates doc/offset_tt.png: the offset bench's 30 mismatch samples at tt
+offset_plot: all
+	signoff sim -j $(PLOT_JOBS) signoff/scitap.toml offset --corner tt --samples 30
+	$(PYTHON) -m scitap.plot offset build/signoff/scitap.sim.offset/spec/offset tt doc/offset_tt.png
+
+# generates doc/startup_tt.png: supplies, pd and each chip's decision after power-up
+startup_plot: all
+	signoff sim signoff/scitap.toml startup --corner tt
+	$(PYTHON) -m scitap.plot startup build/signoff/scitap.sim.startup/spec/startup/tt \
+	    build/stim/startup.expect benches/startup.sp signoff/scitap.toml doc/startup_tt.png
+
+# generates every PNG in doc/
+plots: flag bias_plot trim_plot offset_plot startup_plot layout_png
 
 # the crossings of the ranges, outside CI; the record goes to doc/crossings.md
 crossings: all

@@ -57,7 +57,7 @@ def plot(run_dir: str | Path, expect: str | Path, out: str | Path) -> None:
     top.axhline(0, lw=0.5, color="k")
     top.set_ylim(-110, 60)
     top.set_ylabel("units")
-    top.legend(loc="upper left", fontsize=7)
+    top.legend(loc="upper left", fontsize=8)
     bot.plot(t_us, wave.cols["decn"], lw=0.6, color="tab:gray", label="dec")
     bot.plot(t_us, wave.cols["flagn"], lw=1.0, color="tab:green", label="flag")
     due = (exp.aligned + 1) * PERIOD * 1e6
@@ -65,7 +65,7 @@ def plot(run_dir: str | Path, expect: str | Path, out: str | Path) -> None:
     bot.set_ylim(-0.1, 1.1)
     bot.set_xlabel("time (us)")
     bot.set_ylabel("level / supply")
-    bot.legend(loc="upper left", fontsize=7)
+    bot.legend(loc="upper left", fontsize=8)
     _save(fig, plt, out)
 
 
@@ -327,13 +327,13 @@ def plot_startup(run_dir: str | Path, expect: str | Path, deck: str | Path, conf
         sup.plot(ts, [p[1] for p in pts] + [pts[-1][1]], color=color, ls=style, lw=1.2, label=label)
     sup.set_ylim(-0.1, 1.2)
     sup.set_ylabel("level")
-    sup.legend(loc="center right", fontsize=7)
+    sup.legend(loc="center right", fontsize=8)
     t_us = [t * 1e6 for t in wave.time]
     sig.plot(t_us, wave.cols["decn"], lw=0.5, color="tab:gray", label="dec")
     sig.plot(t_us, wave.cols["flagn"], lw=0.8, color="tab:green", label="flag")
     sig.set_ylim(-0.1, 1.2)
     sig.set_ylabel("level")
-    sig.legend(loc="center right", fontsize=7)
+    sig.legend(loc="center right", fontsize=8)
     rows = {"flag": 1, "dec": 0}
     for kind, what in STARTUP_KINDS:
         t_ev = events[kind]
@@ -360,7 +360,7 @@ def plot_startup(run_dir: str | Path, expect: str | Path, deck: str | Path, conf
     strip.set_ylim(-0.6, 1.8)
     strip.set_xlim(0, end_us)
     strip.set_xlabel("time (us); dotted: pd falls, supply ramp starts; blue: first chip of all correct")
-    strip.legend(loc="lower right", fontsize=7, ncol=2)
+    strip.legend(loc="lower right", fontsize=8, ncol=2)
     _save(fig, plt, out)
 
 

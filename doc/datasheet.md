@@ -169,29 +169,32 @@ from the first chip after pd fell at every corner (dec_chips_pd = 1), so
 the blanking, not the analog part, sets when flags are valid.
 
 Power-up from off: ramp both supplies with `rst_n` low (the start-up
-bench keeps `pd` low) and release `rst_n` after the supplies are up. Reset clears the register:
-the window then fills over 15 chips (a partial window correlates as if
-the missing samples were 0), and flag is blanked for 12 edges after
-`rst_n` rises, as after pd. In the start-up bench (200 ns ramp, rst_n
-released 25 ns after it) `dec` was right from the 4th chip (tt, ff_hot)
-or the 5th (ss_cold) after the ramp began.
+bench keeps `pd` low) and release `rst_n` after the supplies are up.
+Reset clears the register: the window then fills over 15 chips (a
+partial window correlates as if the missing samples were 0), and flag is
+blanked for 12 edges after `rst_n` rises, as after pd. In the start-up
+bench (200 ns ramp, rst_n released 25 ns after it) `dec` was right from
+the 4th chip (tt, ff_hot) or the 5th (ss_cold) after the ramp began;
+while the window fills, only thresholds above the sum fit in 0..127, so
+those decisions are all 0 and show less than the ones after pd.
 
 The start-up row's figure (9 chips at each corner) counts from pd falling
 to the first chip from which every flag matches the expected decision.
 The bench's decisions after pd falls include a run of nine 0s (chips 25
 to 33 of the record) that begins inside the blanking, where a blanked flag
-(0) already matches, so the figure is below the 13 chips of blanking; with the blanking alone the
-first flag that carries a decision is the 14th chip counted the row's way
-(the chip of pd's fall being 1), inside the 16-chip limit.
+(0) already matches, so the figure is lower than the blanking allows:
+counted the row's way (the chip in which pd falls being 1), the first flag
+that carries a decision shows in chip 14, inside the 16-chip limit.
 
 ![start-up at tt](startup_tt.png)
 
 Start-up at tt (`make startup_plot`: startup bench, tt, extracted array,
 other blocks schematic): vdda and pd as the deck drives them (rst_n, from
-the logic's stimulus, is low for the first 3 chips and from 6.25 to 7.475 us); dec and flag; and
-for each judged chip whether the decision read on flag and on dec was
-right, with the row's figure for each power-up (blue). The two wrong
-flags after pd falls are decisions of 1 that the blanking held at 0.
+the logic's stimulus, is low for the first 3 chips and from 6.25 to
+7.475 us); dec and flag; and for each judged chip whether the decision
+read on flag and on dec was right, with the row's figure for each
+power-up (blue). The two wrong flags after pd falls are decisions of 1
+that the blanking held at 0.
 
 ## Trim
 
@@ -221,26 +224,27 @@ through whatever test access the chip that uses the IP provides.
 
 Full scale against trim code (`make trim_plot`: trim_sweep in
 benches/plots.toml, tt process, 27 C, 1.8 V, nominal sample, extracted
-array, other blocks schematic; the other side's code at 16): code 16 gives 104.82 units (P) and 104.91 (N),
-the nearest to 105 on both sides, as the fullscale bench chose at tt; the
-sums run from 91.67 to 117.09 units (P) and 91.74 to 117.22 (N), rising by
-0.816 to 0.824 units (P) and 0.819 to 0.825 (N) a code.
+array, other blocks schematic; the other side's code at 16): code 16
+gives 104.82 units (P) and 104.91 (N), the nearest to 105 on both sides,
+as the fullscale bench chose at tt; the sums run from 91.67 to 117.09
+units (P) and 91.74 to 117.22 (N), rising by 0.816 to 0.824 units (P) and
+0.819 to 0.825 (N) a code.
 
 ## Threshold
 
 `thresh_in` is in units (0.5 uA, after trim), 0 to 127. For a noiseless
 full-scale echo (every aligned product +7) the aligned window sums to 105
 units and the other windows of the code 000111101011001 with idle chips
-around it to -21 .. +14 units (the flag case's stimulus, tests/test_stimulus.py).
-The flag test uses 64 units and gives exactly one flag at every corner
-(flag bench, X). A decision is right when the ideal sum lies 6 units or
-more from the threshold at every corner, and 3 units or more at tt (decide
-bench: 0 wrong decisions each, X); that margin covers the full-scale error
-after trim and the comparator's offset. For an echo of peak magnitude m
-(aligned sum 15 m), a threshold between the largest sidelobe and the peak,
-each at least 6 units away, therefore flags only the aligned chip when the
-echo is noiseless; the threshold for noisy echoes comes from the error
-model's detection statistics (below).
+around it to -21 .. +14 units (the flag case's stimulus,
+tests/test_stimulus.py). The flag test uses 64 units and gives exactly
+one flag at every corner (flag bench, X). In the decide bench every
+decision was right with the threshold 6 units from the ideal sum at the
+three corners, and 3 units from it at tt (0 wrong decisions each, X).
+Recommended: for a noiseless echo of peak magnitude m (aligned sum 15 m,
+other windows -3 m to +2 m by the same code), a threshold at least 6 units
+above the largest other window and 6 below the peak, such as 64 for
+m = 7; the threshold for noisy echoes comes from the error model's
+detection statistics (below).
 
 ## Plots
 
@@ -270,9 +274,11 @@ Start-up and trim: in their sections above.
 ## Error model and detection
 
 Its figures (model against transistors, detection probability and false
-flags at 2 dB chip SNR) come from the model bench, and are added when it lands.
+flags at 2 dB chip SNR) come from the model bench, and are added when it
+lands.
 
 ## Logic
 
 Its figures (self-checking bench, reset test, routing and slack at the
-slow and fast corners) come from the rtl and flow benches, and are added when they land.
+slow and fast corners) come from the rtl and flow benches, and are added
+when they land.

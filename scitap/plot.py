@@ -78,17 +78,15 @@ def plot_bias(run_dir: str | Path, out: str | Path) -> None:
     plt = _pyplot()
     wave = _record(run_dir, BIAS_NODES)
     t_us = [t * 1e6 for t in wave.time]
-    fig, ax = plt.subplots(figsize=(7, 3.5))
+    fig, ax = plt.subplots(figsize=(8, 3.8))
     for name, label in BIAS_NODES.items():
         ax.plot(t_us, wave.cols[name], lw=0.9, label=label)
     ax.axvspan(PD_FALL_US, PD_FALL_US + BOOST_US, color="tab:gray", alpha=0.15, label="boost")
     ax.axvline(PD_FALL_US, lw=0.6, color="k")
     ax.set_xlabel("time (us); pd falls at 0.2 us")
     ax.set_ylabel("V")
-    ax.legend(loc="center right", fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out, dpi=100)
-    plt.close(fig)
+    ax.legend(loc="center right", fontsize=8)
+    _save(fig, plt, out)
 
 
 # full scale against trim code

@@ -8,11 +8,7 @@ CASES  := $(wildcard tests/cases/*.toml)
 STIM   := $(patsubst tests/cases/%.toml,build/stim/%.dsrc,$(CASES))
 RTL    := rtl/scitap_logic.sv rtl/scitap_cosim.sv
 
-<<<<<<< HEAD
-.PHONY: all logic stim gds test signoff flag bias_plot crossings layout_png wirecap rtl flow clean
-=======
-.PHONY: all logic stim gds test signoff flag bias_plot trim_plot offset_plot startup_plot plots crossings layout_png wirecap clean
->>>>>>> wt-sheet
+.PHONY: all logic stim gds test signoff flag bias_plot trim_plot offset_plot startup_plot plots crossings layout_png wirecap rtl flow clean
 all: logic stim gds
 
 logic: build/scitap_cosim.vvp

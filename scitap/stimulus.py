@@ -90,7 +90,8 @@ class Stimulus:
 _SCHEMA = {
     "flag": {"idle_before": int, "idle_after": int, "threshold": int, "reset_chips": int},
     "decide": {"seed": int, "chips": int, "reset_chips": int, "margins": list},
-    "startup": {"seed": int, "chips": int, "chips_b": int, "reset_chips": int, "off_chips": int, "margin": int},
+    "startup": {"seed": int, "chips": int, "pd_chips": int, "chips_b": int, "reset_chips": int, "off_chips": int,
+                "margin": int},
     "power": {"seed": int, "chips": int, "reset_chips": int, "threshold": int},
     "recovery": {"seed": int, "reset_chips": int, "threshold": int, "steps": list, "deep_steps": list},
 }
@@ -209,7 +210,9 @@ def _startup(title: str, p: dict) -> Stimulus:
     mg = p["margin"]
     chips = _reset_pad(p)
     start = len(chips)
-    for tag, key, count in (("sa", None, "chips"), ("sb", "off_chips", "chips_b")):
+    if not 0 <= p["pd_chips"] < p["chips"] - 2:
+        raise CaseError(f"pd_chips must lie in 0..{p['chips'] - 3}")
+    for tag, key, count, unjudged in (("sa", None, "chips", p["pd_chips"]), ("sb", "off_chips", "chips_b", 0)):
         if key:
             chips += _reset_pad(p, key)
         # samples alternating -7 and +6 (phase chosen by the seed): once the
@@ -218,13 +221,16 @@ def _startup(title: str, p: dict) -> Stimulus:
         # comparator stuck at either level fails every other chip (DR10)
         phase = rng.randrange(2)
         first = len(chips)
-        chips += [Chip(STARTUP_PATTERN[(i + phase) % 2], 0, tag) for i in range(p[count])]
+        # chips in pd fill the window and are not judged, so the window holds
+        # the pattern alone when pd falls
+        chips += [Chip(STARTUP_PATTERN[(i + phase) % 2], 0, tag if i >= unjudged else "-")
+                  for i in range(p[count])]
         # while the window fills after reset its sum can fall below -margin,
         # where no threshold margin units away lies in 0..127: there the most
         # negative tap's sample moves one step toward 0 until none does
         for _ in range(20000):
             sums = Stimulus(title, "startup", chips, start, code).sums()
-            low = [n for n in range(first, len(chips)) if sums[n] < -mg]
+            low = [n for n in range(first + unjudged, len(chips)) if sums[n] < -mg]
             if not low:
                 break
             n = low[0]

@@ -151,17 +151,23 @@ def _two_powerups(tmp_path, late_a, late_b, name):
 
 def test_startup_main_prints_the_worse_in_both_orders(tmp_path, capsys):
     events = f"--events=sa=50e-9,sb={24 * P + 50e-9!r}"
-    # flag wrong (held at 0) up to chip 5 after pd, right from the start after the ramp
+    # flag wrong (held at 0) up to chip 5 after pd, right from the start after the ramp;
+    # flag shows a decision one chip late, so 2 is the least
     e, run = _two_powerups(tmp_path, 5, 0, "a_worse")
     assert m.main(["startup", str(e), "--dir", str(run), events]) == 0
-    out = capsys.readouterr().out
-    assert "chips_pd = 5\n" in out and "chips_ramp = 1\n" in out and "chips = 5\n" in out
-    assert "dec_chips_pd = 1\n" in out and "dec_chips_ramp = 1\n" in out
+    got = printed(capsys.readouterr().out)
+    assert (got["chips_pd"], got["chips_ramp"], got["chips"]) == ("5", "2", "5")
+    assert (got["dec_chips_pd"], got["dec_chips_ramp"]) == ("1", "1")
     # the other way round
     e, run = _two_powerups(tmp_path, 0, 7, "b_worse")
     assert m.main(["startup", str(e), "--dir", str(run), events]) == 0
-    out = capsys.readouterr().out
-    assert "chips_pd = 1\n" in out and "chips_ramp = 7\n" in out and "chips = 7\n" in out
+    got = printed(capsys.readouterr().out)
+    assert (got["chips_pd"], got["chips_ramp"], got["chips"]) == ("2", "7", "7")
+
+
+def printed(out):
+    """The figures that a main printed, name by name."""
+    return dict(line.split(" = ", 1) for line in out.splitlines() if " = " in line)
 
 
 def test_startup_main_fails_without_events_or_wave(tmp_path, capsys):

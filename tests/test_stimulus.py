@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -60,6 +61,19 @@ def test_startup_margins_and_alternation():
     assert all(abs(c.thresh - sums[n]) == 20 for n, c in judged)
     decisions = [int(sums[n] > c.thresh) for n, c in judged]
     assert 0 < sum(decisions) < len(decisions)
+    # after pd falls the window is full: every judged decision of (a) alternates
+    first_a = [n for n, c in judged if c.kind == "sa"]
+    dec_a = [int(sums[n] > stim.chips[n].thresh) for n in first_a]
+    assert first_a[0] == 3 + 16 and all(x != y for x, y in zip(dec_a, dec_a[1:]))
+
+
+def test_startup_deck_drops_pd_where_the_case_says():
+    case = st.load_case(CASES / "startup.toml")["stimulus"]
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "startup.sp").read_text()
+    m = re.search(r"(?m)^Vpd pd_s 0 PWL\(0 \{vdd_logic\} (\S+)u \{vdd_logic\} \S+ 0\)$", deck)
+    assert m, "the deck's pd source is not a single fall"
+    fall_chip = (float(m[1]) * 1e3 + 50.0) / st.PERIOD_NS
+    assert fall_chip == pytest.approx(case["reset_chips"] + case["pd_chips"])
 
 
 def test_recovery_steps_hit_their_nets():

@@ -309,6 +309,25 @@ What each deck does (the deck keeps its title line; these were its header):
   windows sum to +20 and -19 in turn with this code (every pair tried); while
   the window fills, samples are moved toward 0 until no sum falls below -20.
   A chip qualifies only if 16 correct decisions follow it.
+- The start-up row read 9 chips at every corner, fewer than the 12 chips of
+  flag blanking allow.  Cause: the stimulus moved samples toward 0 while the
+  window filled after the reset of power-up (a), and those samples stayed in
+  the window until chip 33, 15 chips after pd fell at 1.85 us; their sums
+  of +17 to +19 left no threshold 20 units below in 0..127, so nine
+  decisions in a row were 0, and the blanked flag (0) matched them.  The
+  figure then counted blanked chips as right decisions.  Fix: the 16 chips
+  in pd (the case's pd_chips, held equal to the deck's pd source by a test)
+  fill the window and are not judged, so the window holds the -7/+6
+  pattern alone when pd falls and every judged decision of (a) alternates;
+  a blanked flag is now wrong every other chip.  startup bench, tt,
+  extracted array: chips_pd 13 (was 9), chips_ramp 5, dec_chips_pd 2 (the
+  first judged chip), dec_chips_ramp 4.  After the reset of (b) the window
+  is empty and fills over 15 chips; a sum under +20 leaves no threshold 20
+  units below, so (b) still expects 0 while it fills and its figure (5)
+  includes blanked chips; the row's figure is the worse, (a)'s.
+- A test of the start-up measure matched "chips_ramp = 1" inside
+  "dec_chips_ramp = 1": the printed chips_ramp was 2, the least the flag's
+  one-chip delay allows.  Fix: the test reads the printed figures by name.
 
 ## Blocks: structure and sizes (spice/)
 

@@ -8,7 +8,7 @@ CASES  := $(wildcard tests/cases/*.toml)
 STIM   := $(patsubst tests/cases/%.toml,build/stim/%.dsrc,$(CASES))
 RTL    := rtl/scitap_logic.sv rtl/scitap_cosim.sv
 
-.PHONY: all logic stim gds test signoff flag bias_plot crossings layout_png wirecap clean
+.PHONY: all logic stim gds test signoff flag bias_plot detect_plot crossings layout_png wirecap clean
 all: logic stim gds
 
 logic: build/scitap_cosim.vvp
@@ -54,6 +54,12 @@ flag: all
 bias_plot: all
 	signoff sim signoff/scitap.toml blk_bias --corner ss_cold
 	$(PYTHON) -m scitap.plot bias build/signoff/scitap.sim.blk_bias/spec/blk_bias/ss_cold doc/bias_startup_ss_cold.png
+
+# generates doc/detect_snr.png: the model's detection and false flags against
+# chip SNR, with the parameters of the model bench at tt (sample 1)
+detect_plot: all
+	signoff sim signoff/scitap.toml model --corner tt --samples 2 -j 2
+	$(PYTHON) -m scitap.model curve build/signoff/scitap.sim.model/spec/model/tt_sample_1/model_params.json doc/detect_snr.png
 
 # the crossings of the ranges, outside CI; the record goes to doc/crossings.md
 crossings: all

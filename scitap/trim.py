@@ -208,14 +208,15 @@ def _is_number(text: str) -> bool:
         return False
 
 
-def search(workdir: Path) -> tuple[int, int, dict]:
+def search(workdir: Path, options: tuple[str, ...] = ()) -> tuple[int, int, dict]:
     """Both trim codes at 27 C and 1.8 V, then the full scale with them at
     the corner's supply and temperature, in one ngspice run.  Returns the
     codes and {"p"|"n": {code: units read}, "fs_p"|"fs_n": units at the
     corner, signed}.  The corner's currents are echoed in amperes, so that
-    ngspice's six digits give 0.001 unit."""
+    ngspice's six digits give 0.001 unit.  options are control lines
+    set before the first analysis (a solver's settings)."""
     vdd, vdd_logic, temp = _corner()
-    ctl = ["set num_threads=1", "alter vdda dc=1.8", "alter vlog dc=1.8", "option temp=27"]
+    ctl = ["set num_threads=1", *options, "alter vdda dc=1.8", "alter vlog dc=1.8", "option temp=27"]
     for side in "pn":
         other = "n" if side == "p" else "p"
         ctl += [f"alter v{side}on dc=1", f"alter v{other}on dc=0"] + search_control(side, FULL_SCALE)
@@ -227,7 +228,7 @@ def search(workdir: Path) -> tuple[int, int, dict]:
     sums = read_sums(log, "SUM")
     code_p = pick(sums["p"], FULL_SCALE)
     code_n = pick(sums["n"], FULL_SCALE)
-    ctl = ["set num_threads=1", f"alter vcodep dc={code_p}", f"alter vcoden dc={code_n}",
+    ctl = ["set num_threads=1", *options, f"alter vcodep dc={code_p}", f"alter vcoden dc={code_n}",
            f"alter vdda dc={vdd}", f"alter vlog dc={vdd_logic}", f"option temp={temp}"]
     for side, code in (("p", code_p), ("n", code_n)):
         other = "n" if side == "p" else "p"

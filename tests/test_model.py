@@ -1,4 +1,3 @@
-"""The error model's equations, its parameter file and its Monte Carlo."""
 import json
 
 import numpy as np

@@ -777,3 +777,186 @@ the old one: the range is kept in string variables (`set`) across trials.
 - The latch's pd clamps on x and y stay: with the pushes' sources cut in
   scitap_rgc nothing upstream leaks into x or y in pd (XMcg and XMcgr carry
   under 0.1 nA at ff_hot, 85 C, core operating point).
+
+## Error model
+
+`scitap/model.py`, its command bench `model` (`python3 -m scitap.model
+bench`) and `make detect_plot`.  Figures below are from `signoff sim
+signoff/scitap.toml model` (array extracted, the other blocks schematic).
+
+### The equations
+
+- Tap k holds sample s_k (sign, magnitude m_k in 0..7) and code bit c_k;
+  its product sign is t_k = sign_k XOR c_k (0 positive).  Each set bit i of
+  m_k steers cell (k, P, i) onto the wire when t_k = 0, or cell (k, N, i)
+  when t_k = 1; the other cells go to their dumps.
+- A P cell adds 2^i G_P (1 + e_P,ki) units, an N cell subtracts
+  2^i G_N (1 + e_N,ki); G_P and G_N are the gains after the single trim
+  (the trimmed full scales at the corner over 105) and e the cell's own
+  error.  Threshold bit j subtracts 2^j G_N (1 + e_D,j).  I_0 is the
+  wire's current with every cell dumped.
+- I = I_0 + sum over set cells - sum over set threshold bits; dec = 1 when
+  I > V_os + n, with V_os the comparator's offset (the summed current at
+  which dec turns to 1) and n a draw of N(0, sigma_n).
+
+### Block runs (one command run a corner and sample)
+
+- The trim search (scitap.trim.search, 27 C and 1.8 V, then the full
+  scales at the corner).
+- `model_cells`: the fixture of scitap.trim with one logic source a cell
+  bit (45 P, 45 N, 7 DAC, each through 1k), the trim codes as static bits,
+  a 0 V source `vsum` between the wire and the input stage, a DC current
+  `iin` into the wire.  Operating points at the corner: every cell dumped
+  (I_0), each cell alone, each threshold bit alone, then the 24 tap
+  patterns; currents read at `vsum`, so the DAC is in the sum.  The
+  fixture's instances stand in scitap.trim's order, so a sample draws the
+  same mismatch in both: at tt sample 1 the all-+7 and all--7 patterns
+  read 5.2389e-05 A and -5.25996e-05 A, the trim run's full scales to the
+  last digit.
+- The comparator's offset, in the same run after the operating points
+  (the same draws, the extracted array as the wire's load): a bisection as
+  in benches/offset.sp, in one transient stopped at each trial's end, iin
+  set by alter, resumed; 7 trials from -8..8 units (1/8 unit), but 2 clocks
+  a trial in place of 3 (the bisection's steps are at most 8 units; the
+  recovery row settles 40 units in under 60 ns).  A bisection and not
+  copies of the comparator: copies are new instances with their own draws,
+  which give the spread (the offset row's job) but not this sample's
+  offset.
+- `model_noise`: .noise of the same fixture in the equalise state (clk
+  high, every cell dumped), input iin, with `.options sparse` and `option
+  sparse` over the header's klu; the run stops unless every "Using ... as
+  Direct Linear Solver" line of its log names SPARSE (tt: "SPARSE 1.3").
+  Outputs v(x, y) (the input stage) and v(xlatch.p, xlatch.q) (the latch's
+  input pair).  `model_polynoise`: one res_high_po_0p35, l=62, fed 1 uA:
+  its noise density over sqrt(4kTR) is 1.0000 at tt, so the kit's poly
+  resistors make noise (the bench stops outside 0.7..1.3).
+- Operating points: each one of this fixture falls back to dynamic gmin
+  stepping (about 880 Newton iterations, 4.3 s at tt; `.option itl1=1000`
+  made it 2.5 times slower, `gminsteps=3` fell through to source stepping
+  and moved the current).  With `option gminfactor=30` 550 iterations,
+  3.0 s, the same currents to six digits (5.24114e-05 A and
+  -3.94255e-11 A, nominal tt); the model's runs and its trim search set it
+  (scitap.trim.search's new options argument; the other benches' search is
+  unchanged).
+- Attempts at the operating point's time (nominal tt, the fixture of
+  scitap.trim, two operating points a run): default 4.3 s and 880
+  iterations; `option itl1=1000` 11 s; `option sparse` 8.4 s;
+  `option gmin=1e-10` or `rshunt=1e10` 4.4 to 4.7 s, with the current
+  moved by 5e-4 to 1.5e-3 unit; `gminsteps=3` fell to source stepping, 11
+  to 20 s, full scale moved by 0.003 unit; `gminfactor=100` 4.0 s then
+  6.1 s; `itl1=10 gminfactor=30` 3.0 s and 2.9 s, currents unchanged (kept,
+  as gminfactor=30: itl1=3 gave the same iterations).  A transient with the
+  cells stepped in turn (200 ns a cell, PWL inputs) did not reach 1.4 us
+  in 3 minutes: operating points stay.
+- Run time at tt sample 1 (one thread, the machine shared): trim search
+  77 s, model_cells 505 s (122 operating points and the 1.4 us transient),
+  noise 23 s, the Monte Carlo about 8 s; 606 s in all, and 675 s for
+  sample 2, against an aim of 2 minutes: the 97 single-cell operating
+  points set it.  Open.
+
+### Parameters, tt sample 1
+
+trim codes 13 (P) and 21 (N); G_P 0.99789, G_N 1.00190; 1-unit cells
+(P and N together) sigma(e) 3.89 %, the worst cell +11.9 % (tap 5, P,
+1 unit); DAC bits -2.0 to +4.6 %; I_0 -9.8e-05 units; V_os -0.0626 units
+(iin -0.0625 at the flip, plus I_0); sigma_n 0.177 units rms.
+
+### Noise estimate
+
+An estimate for a clocked circuit: ngspice has no periodic noise analysis,
+so this is .noise at the operating point of the equalise phase, with the
+latch's regeneration and the sampling left out.  The input-referred
+density of v(p, q) is 1.12e-05 units/sqrt(Hz) at 1 MHz (5.6 pA/sqrt(Hz)),
+rising as 1/f below 100 kHz.  sigma_n integrates it from 10 kHz to the
+noise bandwidth of the input stage, pi/2 times the -3 dB frequency of
+iin to v(x, y) (89 MHz at tt): 0.177 units rms.  The input stage alone
+(v(x, y), its whole output noise over its low-frequency gain) gives
+0.088 units rms.  First try: v(p, q) integrated to 10 GHz gave 0.71
+units: in equalise p and q sit on the precharge switches, whose wideband
+noise, divided by the small transimpedance from iin to p - q (3.1 kOhm),
+is no input-referred noise of a decision.  Below 10 kHz the 1/f noise is a
+slow offset, left out.
+
+### Detection statistics
+
+- Chip stream: frames of 60 chips, the echo's 15 chips (000111101011001
+  in time order, +A for 0, -A for 1) then 45 chips of noise alone, in
+  white Gaussian noise of rms 1; chip SNR = A^2 (2 dB: A = 1.259).
+- Quantiser: 4-bit signed magnitude, step 0.5 times the noise rms
+  (full scale 7 steps = 3.5 rms), m = min(7, round(|r| / step)).
+  Threshold 26 units.  Why: the window sum of an ideal correlator has
+  deflection 15 A / sqrt(15) = 4.9 at 2 dB; a step of half the noise rms
+  adds quantisation noise of step^2/12 = 2 % of the noise power (0.09 dB)
+  and clips the signal plus noise (rms 1.61) at 2.2 of its rms, 1.3 % of
+  chips.  The sum of noise alone then has an sd of 7.8 units (2e6 draws):
+  26 units is 3.3 sd, 5e-4 per chip, half the limit, which leaves room for
+  the sidelobes (mean up to 14/105 of the peak) and the comparator's V_os
+  and sigma_n (0.06 and 0.18 units here; the offset row's sigma over
+  samples is 0.4 unit).  The aligned sum has mean 37.7 and sd 7.7 units:
+  P(detect) about Phi((37.7 - 26.5) / 7.7) = 0.93.  A scan with the ideal model, 3000
+  frames a point: step 0.35 with threshold 36, 0.5 with 26 and 0.7 with 18
+  gave 0.932, 0.923 and 0.934 at 5e-4 to 6e-4 false flags; step 1.0 lost
+  (0.863 at threshold 14).
+- false_per_chip is the flags per chip at every chip of a frame but the
+  aligned one: 28 chips whose window holds part of the echo (its
+  sidelobes) and 31 of noise alone; the bench prints both parts
+  (false_sidelobe, false_noise_only).  An echo every 60 chips, as in the
+  flag test, weights the sidelobes more than a sparser sensor would.
+- Count: 20,000 frames a run, so 20,000 aligned chips and 1,180,000 other
+  chips (620,000 of noise alone), printed as mc_aligned_chips and
+  mc_other_chips.  tt sample 1: detect_prob 0.92865, false_per_chip
+  4.71e-04 (noise alone 4.11e-04, sidelobes 5.38e-04); sample 2: 0.93325,
+  5.57e-04.
+- doc/detect_snr.png (`make detect_plot`): the same Monte Carlo at -4 to
+  8 dB, 10,000 frames a point, with the parameters of tt sample 1; false
+  flags are those of every non-aligned chip (sidelobes and noise alone)
+  and of noise alone.  The sidelobe flags grow with SNR (8.5e-04 at 8 dB):
+  the threshold is set for 2 dB.
+
+### Model against transistors (model_agree, at most 2 % FS)
+
+24 patterns a run: all taps +7 and all -7 (threshold 0), one window at
++95..104 and one at -95..-104 units (magnitudes 5..7, thresholds 0..7),
+then 20 random windows with random thresholds 0..127, seeded from
+SIGNOFF_SEED and a constant; each run writes model_patterns.txt (ideal,
+threshold, model, transistors, difference).
+
+| corner | sample 1 | sample 2 | sample 3 | worst pattern |
+|---|---|---|---|---|
+| tt | 0.0341 | 0.0360 | - | all +7: model 0.036 unit high |
+| ss_cold | 0.2324 | 0.2431 | 0.1918 | all +7: model 0.24 to 0.26 unit high |
+
+The model's error is on the positive side: at full positive scale the
+wire rises and the P cells, whose headroom is least at ss_cold (1.62 V),
+give a little less together than one at a time; the N side agrees to
+0.0003 unit.  tt was run with 2 samples (`signoff sim` takes 0 or at least
+2), ss_cold with 3.
+
+### Detection at 2 dB (stretch rows), 20,000 echoes a run
+
+| corner, sample | detect_prob | false_per_chip | noise alone | V_os | sigma_n |
+|---|---|---|---|---|---|
+| tt 1 | 0.92865 | 4.71e-04 | 4.11e-04 | -0.063 | 0.177 |
+| tt 2 | 0.93325 | 5.57e-04 | 4.45e-04 | +0.062 | 0.179 |
+| ss_cold 1 | 0.93625 | 5.84e-04 | 5.06e-04 | -0.188 | 0.147 |
+| ss_cold 2 | 0.93800 | 6.07e-04 | 5.00e-04 | +0.062 | 0.148 |
+| ss_cold 3 | 0.92925 | 4.41e-04 | 3.11e-04 | +0.437 | 0.147 |
+
+V_os and sigma_n in units.  Run times: tt 607 and 675 s, ss_cold 733, 733
+and 973 s (two runs at once on the shared machine).
+
+### Planted fault: dac_dump_node (tests/faults/dac_dump_node.patch)
+
+A net-name slip in scitap_dac: bit 5's dump switch on bit 6's cascode
+drain (nc6 for nc5).  The array is drawn and simulated from its
+extraction, so a slip in scitap_tap's SPICE would change nothing that the
+benches run; the DAC is schematic.  A fault that changes one cell's
+current alone is absorbed by the model (it reads each cell alone); this
+one makes the bits interact: with bit 6 set alone, bit 6's current splits
+between the wire and the dump and bit 5's cell has no path; with bits 5
+and 6 set, both reach the wire.  `signoff sim signoff/scitap.toml model
+--corner tt --samples 2 -j 1` on a patched copy of the tree
+(build/fault_copy, `git archive`, `patch -p1`, `make`): sample 1
+agree_pct 32.31 % FS (against 0.034 unpatched); every pattern with
+threshold bits 5 and 6 set is 33.93 units off, those with bit 6 alone
+0.7 to 2.2 units.

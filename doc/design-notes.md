@@ -956,7 +956,9 @@ one makes the bits interact: with bit 6 set alone, bit 6's current splits
 between the wire and the dump and bit 5's cell has no path; with bits 5
 and 6 set, both reach the wire.  `signoff sim signoff/scitap.toml model
 --corner tt --samples 2 -j 1` on a patched copy of the tree
-(build/fault_copy, `git archive`, `patch -p1`, `make`): sample 1
-agree_pct 32.31 % FS (against 0.034 unpatched); every pattern with
-threshold bits 5 and 6 set is 33.93 units off, those with bit 6 alone
-0.7 to 2.2 units.
+(build/fault_copy, `git archive`, `patch -p1`, `make`): row model_agree
+missed, agree_pct 32.31 and 27.46 % FS at samples 1 and 2 (0.034 and
+0.036 unpatched); at sample 1 every pattern with threshold bits 5 and 6
+set is 33.93 units off, those with bit 6 alone 0.7 to 2.2 units; the other
+figures are those of the clean run.  A [[fault]] reruns its row at every
+corner and sample: 9 runs of the model bench, 10 to 16 minutes each here.

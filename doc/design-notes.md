@@ -924,13 +924,15 @@ threshold, model, transistors, difference).
 | corner | sample 1 | sample 2 | sample 3 | worst pattern |
 |---|---|---|---|---|
 | tt | 0.0341 | 0.0360 | - | all +7: model 0.036 unit high |
-| ss_cold | 0.2324 | 0.2431 | 0.1918 | all +7: model 0.24 to 0.26 unit high |
+| ss_cold | 0.2324 | 0.2431 | 0.1918 | all +7: model 0.20 to 0.26 unit high |
+| ff_hot | 0.3373 | 0.3859 | 0.4726 | all +7: model 0.35 to 0.50 unit high |
 
 The model's error is on the positive side: at full positive scale the
-wire rises and the P cells, whose headroom is least at ss_cold (1.62 V),
-give a little less together than one at a time; the N side agrees to
-0.0003 unit.  tt was run with 2 samples (`signoff sim` takes 0 or at least
-2), ss_cold with 3.
+wire rises and the P cells give a little less together than one at a
+time, most at ff_hot (85 C) and at ss_cold (1.62 V, least headroom); the N
+side agrees to 0.001 unit.  tt was run with 2 samples (`signoff sim` takes
+0 or at least 2), ss_cold and ff_hot with 3.  Worst 0.47 % FS (0.50 unit)
+at ff_hot sample 3, against 2 %.
 
 ### Detection at 2 dB (stretch rows), 20,000 echoes a run
 
@@ -941,9 +943,14 @@ give a little less together than one at a time; the N side agrees to
 | ss_cold 1 | 0.93625 | 5.84e-04 | 5.06e-04 | -0.188 | 0.147 |
 | ss_cold 2 | 0.93800 | 6.07e-04 | 5.00e-04 | +0.062 | 0.148 |
 | ss_cold 3 | 0.92925 | 4.41e-04 | 3.11e-04 | +0.437 | 0.147 |
+| ff_hot 1 | 0.92380 | 4.19e-04 | 3.69e-04 | +0.062 | 0.189 |
+| ff_hot 2 | 0.92720 | 4.73e-04 | 3.82e-04 | +0.062 | 0.191 |
+| ff_hot 3 | 0.92805 | 4.18e-04 | 2.98e-04 | +0.437 | 0.191 |
 
-V_os and sigma_n in units.  Run times: tt 607 and 675 s, ss_cold 733, 733
-and 973 s (two runs at once on the shared machine).
+V_os and sigma_n in units.  Both stretch rows are met at every run: worst
+detect_prob 0.9238 (ff_hot 1), worst false_per_chip 6.07e-04 (ss_cold 2).
+Run times: tt 607 and 675 s, ss_cold 733, 733 and 973 s, ff_hot 794, 670
+and 581 s (one or two runs at once on the shared machine).
 
 ### Planted fault: dac_dump_node (tests/faults/dac_dump_node.patch)
 

@@ -8,7 +8,7 @@ CASES  := $(wildcard tests/cases/*.toml)
 STIM   := $(patsubst tests/cases/%.toml,build/stim/%.dsrc,$(CASES))
 RTL    := rtl/scitap_logic.sv rtl/scitap_cosim.sv
 
-.PHONY: all logic stim gds test signoff flag bias_plot trim_plot offset_plot startup_plot plots crossings layout_png wirecap rtl flow clean
+.PHONY: all logic stim gds test signoff flag bias_plot trim_plot offset_plot startup_plot detect_plot plots crossings layout_png wirecap rtl flow clean
 all: logic stim gds
 
 logic: build/scitap_cosim.vvp
@@ -83,7 +83,13 @@ startup_plot: all
 	    build/stim/startup.expect benches/startup.sp signoff/scitap.toml doc/startup_tt.png
 
 # generates every PNG in doc/
-plots: flag bias_plot trim_plot offset_plot startup_plot layout_png
+plots: flag bias_plot trim_plot offset_plot startup_plot detect_plot layout_png
+
+# generates doc/detect_snr.png: the model's detection and false flags against
+# chip SNR, with the parameters of the model bench at tt (sample 1)
+detect_plot: all
+	signoff sim signoff/scitap.toml model --corner tt --samples 2 -j 2
+	$(PYTHON) -m scitap.model curve build/signoff/scitap.sim.model/spec/model/tt_sample_1/model_params.json doc/detect_snr.png
 
 # the crossings of the ranges, outside CI; the record goes to doc/crossings.md
 crossings: all

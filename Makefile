@@ -1,5 +1,3 @@
-# Scitap: build the logic for ngspice's d_cosim, the benches' stimuli and the
-# drawn array's GDS; run the tests and the sign-off.
 PYTHON ?= python3
 # the layout scripts need the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

@@ -30,7 +30,8 @@ The plan
      - code[k] is the chip expected k chips before the newest; the code, its
        order and the aligned chip are given; inputs change at clk's fall
      - tests/test_stimulus.py (105 at the aligned chip, -21 to +14
-       elsewhere); row flag_test
+       elsewhere); row logic_bench (the tap encoder against the bench's
+       reference model); row flag_test
    * - DR2
      - stale dec after pd, a metastable latch at zero net, false flags on
        wake-up
@@ -39,8 +40,8 @@ The plan
        resolves a zero input; the logic holds flag at 0 in pd and reset and
        for 12 chips after
      - benches/blk_latch.sp (zero_resolves); the pd bench enters pd from
-       running in both clock phases (row pd_current); row flag_test; the
-       logic's self-checking bench is not built (signoff/pending: rtl_bench)
+       running in both clock phases (row pd_current); row flag_test; row
+       logic_bench (pd and reset in both clock phases, blanking)
    * - DR3
      - x and y unlike; clamps that sense the wire leak
      - medium
@@ -196,3 +197,74 @@ Found while drawing the array
      - 30 samples at tt on both loads: sigma 0.366 and 0.418 unit, within
        the sampling error (doc/design-notes.md, simulation time); the wall
        time that .ci/run prints
+
+Found while building the model, the logic's bench and the datasheet
+---------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - boost length
+     - boost lasted 3 to 4 chips, not 2 to 3: its count started only once
+       the synchronised release was high
+     - low
+     - the count starts one lower and boost is high until the synchronised
+       release, so it ends at the 3rd edge
+     - row logic_bench; row startup
+   * - blanking release
+     - the blanking counter was released by pd or reset directly: a release
+       inside an edge's recovery window could split its first count, so
+       flag could be blanked 8 to 15 chips
+     - medium
+     - the counter counts only once the two-flop synchroniser has seen the
+       release; its start is two lower, so the blanking is unchanged
+     - row logic_bench (counts); the flow's recovery checks (rows
+       logic_setup, logic_hold)
+   * - start-up stimulus
+     - the start-up row read 9 chips although flag is blanked for 12: the
+       window held samples moved toward 0 when pd fell, the decisions were
+       0 for nine chips and the blanked flag matched them
+     - medium
+     - the chips in pd fill the window unjudged, so decisions alternate from
+       pd falling and a blanked flag is wrong every other chip
+     - row startup; tests/test_stimulus.py (alternation, the deck's pd time)
+   * - superposition
+     - a slip that makes the cells' or bits' currents depend on each other
+       would pass every full-scale and function row that uses one pattern
+     - medium
+     - the error model takes each cell's and bit's own current and is held
+       against the transistors on 24 patterns
+     - row model_agree; the planted fault dac_dump_node
+
+Planted faults
+--------------
+
+Each is a patch in tests/faults/ that ``signoff run`` applies to a copy; its
+first lines say that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - patch
+     - slip
+     - caught by
+   * - cc_plate_vssa
+     - scitap_rgc: the compensation capacitor's lower plate on vssa
+     - row stability_clamped (signoff/scitap.toml)
+   * - dac_dump_node
+     - scitap_dac: bit 5's dump switch on bit 6's cascode drain
+     - row model_agree (signoff/scitap.toml)
+   * - wire_mcon
+     - the array's layout script: the mcon under the metal-2 strap left
+       out on the N switch pairs' wire side, in every tap
+     - LVS (signoff/scitap_array.toml)
+   * - flag_blank_early
+     - scitap_logic: flag unblanked one chip early
+     - row logic_bench (signoff/scitap.toml)

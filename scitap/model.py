@@ -445,7 +445,7 @@ def chip_stream(frames: int, snr_db: float, rng: np.random.Generator, amplitude:
     """Frames of FRAME_CHIPS chips, each starting with the 15-chip echo
     (chip value +1 for code chip 0, -1 for 1, times A) and then noise
     alone, in white Gaussian noise of rms 1 (or noise); A = 10^(SNR/20).  TAPS - 1
-    chips of noise lead, so that every window is full.  Returns the
+    chips of noise come first, so that every window is full.  Returns the
     samples and, for every window, its chip's place in its frame (the
     aligned chip is TAPS - 1)."""
     a = 10 ** (snr_db / 20) if amplitude is None else amplitude

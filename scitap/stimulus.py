@@ -12,13 +12,10 @@ MAG_MAX = 7
 FULL_SCALE = TAPS * MAG_MAX  # 105 units
 THR_MAX = 127
 
-# The 15-chip maximum-length code of x^4 + x + 1, in time order, oldest first
-# (architecture.md, benches, flag).
+# code of x^4 + x + 1, oldest first
 CODE_TIME_ORDER = "000111101011001"
 
-# The one pair of alternating samples whose full windows sum to at least
-# +20 and at least -20 in turn with this code (+20 and -19), found by
-# trying every pair: the start-up stimulus.
+# start-up pair: full windows +20 and -19
 STARTUP_PATTERN = (-7, 6)
 
 

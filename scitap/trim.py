@@ -1,29 +1,3 @@
-"""The single trim, and the benches that reuse it.
-
-    python3 -m scitap.trim fullscale
-        the trim search, then pos_err_units and neg_err_units at the corner
-    python3 -m scitap.trim run DECK --measure BENCH --expect FILE
-        the trim search, then DECK with those codes, then scitap.measure
-
-Run by signoff as command benches: $SIGNOFF_HEADER (models, corner, seed,
-corner parameters) and $SIGNOFF_NETLIST (the cells) are included in every
-deck written here, and the blocks that the netlist lacks from spice/ (the
-drawn array's configuration lists the array alone); the decks run in
-$SIGNOFF_DIR.
-
-The search (architecture.md, benches, fullscale): at the corner's process and
-mismatch sample but at 27 C and 1.8 V (vdda and vdd_logic), trim_p is the code
-whose all-taps-at-+7 sum, threshold 0, is nearest +105 units, and trim_n the
-code whose all-at--7 sum is nearest -105.  The sum is the array's current into
-the wire, read by a 0 V source between the array's wire pin and the wire,
-which the regulated cascode holds; the latch loads x and y.  The code is
-bisected: the first code whose sum reaches full scale, then its
-two neighbours, and the nearest of the codes read wins, so a step that
-falls back at a carry (mismatch in the binary trim) costs at most one code.
-The circuit is read once: the code is a source whose bits B-sources decode,
-changed with alter (alterparam and reset would read the kit's models again
-for every code).  The full scale at the corner is a second, short run.
-"""
 from __future__ import annotations
 
 import argparse

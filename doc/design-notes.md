@@ -285,6 +285,23 @@ What each deck does (the deck keeps its title line; these were its header):
   and reset would read the kit's models again and solve an operating point
   for every trial (minutes a sample at this size); on tt sample 1 of the
   first cut both ways gave 0.5625 units.
+- The trim search (scitap/trim.py; `python3 -m scitap.trim fullscale`, and
+  `run DECK --measure BENCH --expect FILE` for the benches that reuse it):
+  at the corner's process and mismatch sample but at 27 C and 1.8 V (vdda
+  and vdd_logic), trim_p is the code whose all-taps-at-+7 sum, threshold 0,
+  is nearest +105 units, and trim_n the code whose all-at--7 sum is nearest
+  -105.  The sum is the array's current into the wire, read by a 0 V source
+  between the array's wire pin and the wire, which the regulated cascode
+  holds; the latch loads x and y.  The code is bisected: the first code
+  whose sum reaches full scale, then its two neighbours, and the nearest of
+  the codes read wins, so a step that falls back at a carry costs at most
+  one code.  The circuit is read once: the code is a source whose bits
+  B-sources decode, changed with alter (alterparam and reset would read the
+  kit's models again for every code).  The full scale at the corner is a
+  second, short run.  Every deck written there includes $SIGNOFF_HEADER and
+  $SIGNOFF_NETLIST, and the blocks that the netlist lacks from spice/ (the
+  drawn array's configuration lists the array alone); the decks run in
+  $SIGNOFF_DIR.
 - blk_cells (design bench, not in the sign-off): bias, array and DAC at DC,
   the wire held by a bench voltage source that stands in for the input
   stage; at mid trim: pos_units, neg_units, zero_units, thr64_units (the

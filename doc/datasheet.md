@@ -103,13 +103,15 @@ power-down row at 85 C at each corner's process and supply.
 ## Results
 
 Figures from the whole sign-off run of `.ci/run` on a clean clone of
-commit 44e46c2 (2026-12-23; `signoff run` of signoff/scitap_array.toml then
+commit 94822fe (2026-12-23; `signoff run` of signoff/scitap_array.toml then
 signoff/scitap.toml), from its spec/values.csv and its benches' logs.
 Source, in the last column: **X**, the drawn array extracted (capacitance)
 with the other four blocks schematic (signoff labels such a netlist
 "schematic"); **S**, schematic blocks only. Minimum and maximum are over
 the three corners, typical is tt. Offsets are over 30 mismatch samples a
-corner (sigma with n - 1); every other figure is the nominal sample.
+corner (sigma with n - 1), the model's over 3; every other figure is the
+nominal sample.  **M**: the error model, its parameters from block runs
+on X.  The logic rows are logic simulation and the flow's own timing.
 
 | row (unit) | limit | min | typ (tt) | max | corners | source, bench |
 |---|---|---|---|---|---|---|
@@ -121,8 +123,8 @@ corner (sigma with n - 1); every other figure is the nominal sample.
 | comparator offset, lowest and highest sample (units) | - | -0.8125 (tt, ss_cold) | -0.8125 to +1.3125 | +1.4375 (ss_cold) | 3 | S, offset |
 | decision after a 40-unit opposite step (ns) | at most 60 | - | - | 55.07 | ss_cold only | X, recovery |
 | decision after the deepest clamps, -209 to +1 and +105 to -1 (ns) | - | - | - | 55.06 | ss_cold only | X, recovery |
-| start-up, row figure (chips) | at most 16 | 9 | 9 | 9 | 3 | X, startup |
-| start-up, decisions right on dec after pd falls (chips) | - | 1 | 1 | 1 | 3 | X, startup |
+| start-up, row figure (chips) | at most 16 | 13 | 13 | 13 | 3 | X, startup |
+| start-up, decisions right on dec after pd falls (chips) | - | 2 | 2 | 4 (ss_cold) | 3 | X, startup |
 | start-up, decisions right on dec after the supply ramp (chips) | - | 4 | 4 | 5 (ss_cold) | 3 | X, startup |
 | bias lines within 1 % after pd falls (ns) | at most 400 | 258.9 (tt) | 258.9 | 300.0 (ss_cold) | 3 | X, blk_bias |
 | powered-down vdda current at 85 C (nA) | at most 500 | 32.8 (tt) | 32.8 | 36.0 (ss, 1.62 V) | 3 | X, pd |
@@ -135,7 +137,11 @@ corner (sigma with n - 1); every other figure is the nominal sample.
 | loop phase margin, clamped states (deg) | at least 60 | 71.1 (ss_cold) | 79.6 | 86.9 (ff_hot) | 3 | X, loop |
 | loop gain where it must stay under unity (dB) | at most 0 | -28.01 (ff_hot) | -3.14 | -3.14 (tt) | 3 | X, loop |
 | loop unity-gain frequency at 0 units (MHz) | - | 59.9 (ff_hot) | 67.2 | 67.2 (tt) | 3 | X, loop |
-| summed current, model against transistors (% FS) | at most 2 | - | - | - | - | pending: see Error model and detection |
+| summed current, model against transistors (% FS, 3 samples) | at most 2 | 0.032 (tt) | 0.036 | 0.473 (ff_hot) | 3 | M against X, model |
+| detection at 2 dB chip SNR (stretch, 3 samples) | at least 0.9 | 0.924 (ff_hot) | 0.929 | 0.938 (ss_cold) | 3 | M, model |
+| false flags a chip at 2 dB chip SNR (stretch, 3 samples) | at most 1e-3 | 4.2e-4 (ff_hot) | 4.7e-4 | 6.1e-4 (ss_cold) | 3 | M, model |
+| logic bench and reset test, failures | 0 | - | 0 | - | - | logic, rtl |
+| logic: routing violations; worst setup and hold slack, slow and fast, 5 % derate (ns) | 0; at least 0 | - | 0; 5.316; 0.162 | - | - | logic, flow |
 
 The offset bench's wire load is one tap (schematic), the other fourteen
 taps' wire switches and dumped currents, the dump diodes and the extracted
@@ -157,16 +163,19 @@ bench, above); the core gates the clock at the latch, and the logic needs
 it running to count the blanking after pd falls.
 
 Power-up from pd: lower `pd` (its timing against `clk` is free; the release
-is synchronised by two flip-flops for boost). `boost` is high from the
+is synchronised by two flip-flops, for boost and for the blanking). `boost` is high from the
 release for 2 to 3 chips, during which the bias draws 266 to 533 uA from
 vdda (blk_bias, every cell dumped); nr and the four bias lines are within
 1 % of their levels 259 to 300 ns after pd falls (blk_bias, three corners).
 `flag` stays 0 for the first 12 rising edges of `clk` after pd falls and
 then reports `dec`, one chip late: the first flag that carries a decision
 shows during the 13th chip after the one in which pd fell, and reports
-the window of the chip before it. In the start-up bench `dec` was right
-from the first chip after pd fell at every corner (dec_chips_pd = 1), so
-the blanking, not the analog part, sets when flags are valid.
+the window of the chip before it. In the start-up bench, whose decisions
+alternate from the first chip after pd falls, `dec` was right from the
+first judged chip at tt and ff_hot (dec_chips_pd = 2, the chip in which
+pd falls being 1) and from the 4th at ss_cold, where the bias lines take
+300 ns to settle; the blanking, not the analog part, sets when flags are
+valid.
 
 Power-up from off: ramp both supplies with `rst_n` low (the start-up
 bench keeps `pd` low) and release `rst_n` after the supplies are up.
@@ -178,13 +187,15 @@ the 4th chip (tt, ff_hot) or the 5th (ss_cold) after the ramp began;
 while the window fills, only thresholds above the sum fit in 0..127, so
 those decisions are all 0 and show less than the ones after pd.
 
-The start-up row's figure (9 chips at each corner) counts from pd falling
-to the first chip from which every flag matches the expected decision.
-The bench's decisions after pd falls include a run of nine 0s (chips 25
-to 33 of the record) that begins inside the blanking, where a blanked flag
-(0) already matches, so the figure is lower than the blanking allows:
-counted the row's way (the chip in which pd falls being 1), the first flag
-that carries a decision shows in chip 14, inside the 16-chip limit.
+The start-up row's figure, 13 chips at each corner, counts from pd
+falling to the first chip from which every flag matches the expected
+decision (16 must follow, so that a stuck comparator fails): the blanked
+flag (0) is wrong on every other chip, since the decisions alternate, and
+the first flag that carries a decision shows in the 13th or 14th chip.
+After the supply ramp the figure is 5 chips: the window fills after the
+reset, and while it does no sum reaches the +20 units that a decision of
+1 with a 20-unit margin needs, so those decisions are 0 and the blanked
+flag matches them; the row takes the worse of the two, 13.
 
 ![start-up at tt](startup_tt.png)
 
@@ -193,8 +204,8 @@ other blocks schematic): vdda and pd as the deck drives them (rst_n, from
 the logic's stimulus, is low for the first 3 chips and from 6.25 to
 7.475 us); dec and flag; and for each judged chip whether the decision
 read on flag and on dec was right, with the row's figure for each
-power-up (blue). The two wrong flags after pd falls are decisions of 1
-that the blanking held at 0.
+power-up (blue). The wrong flags after pd falls are decisions of 1 that
+the blanking held at 0.
 
 ## Trim
 
@@ -273,12 +284,84 @@ Start-up and trim: in their sections above.
 
 ## Error model and detection
 
-Its figures (model against transistors, detection probability and false
-flags at 2 dB chip SNR) come from the model bench, and are added when it
-lands.
+`scitap/model.py` predicts the summed current as its equations give it:
+each set magnitude bit i of tap k steers 2^i G_P (1 + e) units onto the
+wire (P cell) or takes 2^i G_N (1 + e) off it (N cell), the threshold's
+bits take 2^j G_N (1 + e_D) off it, plus the wire's current with every
+cell dumped; G_P and G_N are the gains after the single trim and e each
+cell's own error.  The decision is 1 where that current exceeds the
+comparator's offset plus a draw of its input-referred noise.  Its
+parameters come from block runs at the same corner and mismatch sample
+(the model bench: the trim search, each cell's and threshold bit's own
+current, the offset by bisection, .noise of the input stage and latch),
+and the model is held against the transistors on 24 tap patterns (both
+full scales, one window at +95..104 and one at -95..-104 units, 20 random
+windows with random thresholds).
+
+The noise figure is an estimate: ngspice has no periodic noise analysis,
+so it is .noise at the operating point of the latch's equalise phase,
+integrated from 10 kHz to the input stage's noise bandwidth; 0.177 unit
+rms at tt (model bench, tt, sample 1).
+
+Detection statistics (model, seeded Monte Carlo, 20,000 echoes and
+1,180,000 other chips a run, so that 1e-3 false flags a chip is resolved
+with about 1,200 events): frames of 60 chips, the 15-chip echo (chip SNR
+2 dB, signal power over noise power a chip) then 45 chips of noise;
+samples quantised to 4-bit signed magnitude with a step of 0.5 times the
+noise rms; threshold 26 units.  A false flag is a flag at any chip but the
+aligned one (the echo's sidelobes and noise alone).
+
+**Recommended for noisy echoes:** set the sample quantiser's step to half
+the noise rms (full scale 3.5 rms) and the threshold to 26 units; this
+gave detection 0.92 to 0.94 at 2 dB chip SNR with 4.2e-4 to 6.1e-4 false
+flags a chip (below).
+
+![detection against chip SNR](detect_snr.png)
+
+Detection probability and false flags a chip against chip SNR (`make
+detect_plot`: model with the parameters of the model bench at tt, sample
+1, array extracted and the other blocks schematic; 10,000 echoes a point).
+
+Figures of the model bench in the whole sign-off run (three mismatch
+samples a corner; **M** model, its parameters from block runs on the
+extracted array with the other blocks schematic):
+
+| figure | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| model against transistors, worst of 24 patterns (% FS) | at most 2 | 0.032 to 0.036 | 0.192 to 0.243 | 0.337 to 0.473 | M against X, model |
+| detection probability at 2 dB chip SNR (stretch) | at least 0.9 | 0.928 to 0.933 | 0.929 to 0.938 | 0.924 to 0.928 | M, model |
+| false flags a chip at 2 dB chip SNR (stretch) | at most 1e-3 | 4.3e-4 to 5.6e-4 | 4.4e-4 to 6.1e-4 | 4.2e-4 to 4.7e-4 | M, model |
+| input-referred noise, .noise estimate (unit rms) | - | 0.177 to 0.179 | 0.147 to 0.148 | 0.189 to 0.191 | M (.noise on X), model |
+| 1-unit cells' own error, sigma (%) | - | 3.3 to 4.5 | 3.9 to 5.2 | 3.0 to 4.1 | X, model |
+
+The model's largest error is at full positive scale, where it reads high:
+with every P cell on, the wire rises and the P cells give slightly less
+together than one at a time; the N side agrees within 0.001 unit.
 
 ## Logic
 
-Its figures (self-checking bench, reset test, routing and slack at the
-slow and fast corners) come from the rtl and flow benches, and are added
-when they land.
+The logic (rtl/scitap_logic.sv) is checked by a self-checking Icarus
+bench (tb/scitap_logic_tb.sv, `make rtl`) against a chip-level reference
+model of its own: 20,002 chips of random samples, codes and thresholds,
+dec fed back at random, pd and rst_n asserted and released in both clock
+phases and pd while running, every output compared five times a chip and
+after every move of pd or rst_n (101,621 checks), the co-simulation
+wrapper's packing with them; its reset test fails on any unknown or
+floating output from time 0.  It goes through the kit's stock
+OpenROAD flow (flow/run.sh, `make flow`, sky130hd) and is timed at the slow
+(ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with the flow's
+extracted parasitics and a 5 % derate.  Figures from the whole sign-off
+run (rtl and flow benches):
+
+| figure | limit | value |
+|---|---|---|
+| bench and reset test failures | 0 | 0 |
+| routing violations | 0 | 0 |
+| worst setup slack, slow / fast (ns) | at least 0 | 5.316 / 8.419 |
+| worst hold slack, slow / fast (ns) | at least 0 | 0.655 / 0.162 |
+| cells, cell area | - | 515, 4,790 um2 |
+
+Timing assumed by the SDC: sample_in, code and thresh_in change at clk's
+falling edge; dec arrives 2 to 10 ns after it; every output drives 50 fF
+and settles within 10 ns of the rising edge; the release of pd and rst_n
+reaches every asynchronous clear within 10 ns.

@@ -130,6 +130,24 @@ were simple stand-ins with the real ports, before the blocks were joined.
   examined (the 12 full-array samples of scitap_rgc's notes gave -0.03).
 
 
+- Whole run of `.ci/run` on 94822fe (the error model, the logic's bench and
+  flow, four planted faults): 5778 s on 8 cores, SIGNOFF PASS for both
+  configurations, against the 30-minute aim.  Open.  The specification's
+  rows took 2123 s (their 9 model runs among them, 587 to 833 s each at one
+  thread) and the faults 3570 s: the fault on the model (dac_dump_node,
+  caught at every run with agree_pct 25.4 to 32.3 % FS) runs the
+  model_agree row again, 9 runs of 618 to 836 s, which signoff ran two at a
+  time.  A model run is five ngspice runs, each reading the kit (about
+  40 s), and 121 operating points at about 4 s each under signoff's
+  `ngbehavior=hsa`, where each falls back to dynamic gmin stepping.  What
+  would cut it, measured on 13 operating points of tt sample 1 outside
+  signoff: a .nodeset of every circuit node from the first operating point,
+  with the sparse solver (KLU refuses a nodeset on some nodes), gave 2.5 s
+  an operating point against 3.9 s, the same currents to six digits; the
+  trim search's corner run, the resistor's noise check and the .noise run
+  could share one read of the kit.  Not done yet (signoff/pending:
+  ci_wall_time).
+
 ## Start-up (startup row) and power-down at ff_hot (pd_current row)
 
 - The start-up stimulus was uninformative for 15 chips after each reset: a

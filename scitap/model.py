@@ -250,33 +250,25 @@ def fixture(code_p: int, code_n: int) -> str:
     a DC current iin into the wire, and a clock that is high at DC (the
     latch equalised) and runs at 10 MHz in a transient."""
     lines = [
-        "Vdda vdda 0 {vdd}",
-        "Vlog vlog 0 {vdd_logic}",
-        "Erefsup vrefsup 0 vdda 0 1",
-        "XPref1 gref gref vrefsup vrefsup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "Iref0 gref 0 5u",
-        "XPref2 iref gref vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        *trim.supplies(),
         "Vclk clk_s 0 PULSE({vdd_logic} 0 50n 1n 1n 49n 100n)",
         "Rclk clk_s clk 1k",
         "Iin 0 wire dc 0 ac 1",
     ]
-    pins = {}
     for side, bits, count in (("p", MAG_BITS, TAPS), ("n", MAG_BITS, TAPS), ("d", THR_BITS, 1)):
         for k in range(count):
             for i in range(bits):
                 name = f"c{side}{k}_{i}" if side != "d" else f"cd{i}"
                 lines.append(f"V{name} {name}_s 0 0")
                 lines.append(f"R{name} {name}_s {name} 1k")
-                pins[name] = name
     for side, code in (("p", code_p), ("n", code_n)):
         for i in range(5):
             lines.append(f"Vt{side}{i} t{side}{i} 0 {{vdd_logic * {(code >> i) & 1}}}")
     pon = " ".join(f"cp{k}_{i}" for k in range(TAPS) for i in range(MAG_BITS))
     non = " ".join(f"cn{k}_{i}" for k in range(TAPS) for i in range(MAG_BITS))
     thr = " ".join(f"cd{j}" for j in range(THR_BITS))
-    trims = " ".join(f"tp{i}" for i in range(5)) + " " + " ".join(f"tn{i}" for i in range(5))
     lines += [
-        f"Xbias vdda 0 iref 0 0 {trims} vbp vcp vbn vcn vbb scitap_bias",
+        f"Xbias vdda 0 iref 0 0 {trim.TRIM_PINS} vbp vcp vbn vcn vbb scitap_bias",
         f"Xarray vdda 0 0 wire dump_p dump_n vbp vcp vbn vcn {pon} {non} scitap_array",
         f"Xdac vdda 0 0 wire dump_n vbn vcn {thr} scitap_dac",
         "Vsum wire wr 0",

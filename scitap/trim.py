@@ -28,6 +28,24 @@ def _env(name: str) -> str:
     return val
 
 
+TRIM_PINS = " ".join(f"tp{i}" for i in range(5)) + " " + " ".join(f"tn{i}" for i in range(5))
+
+
+def supplies() -> list[str]:
+    """vdda and the logic level vlog at the corner's values, and the
+    reference current, a pfet mirror from vdda as in benches/core_tb.inc:
+    the first lines of every fixture, so that their devices draw their
+    mismatch first."""
+    return [
+        "Vdda vdda 0 {vdd}",
+        "Vlog vlog 0 {vdd_logic}",
+        "Erefsup vrefsup 0 vdda 0 1",
+        "XPref1 gref gref vrefsup vrefsup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "Iref0 gref 0 5u",
+        "XPref2 iref gref vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    ]
+
+
 def fixture() -> str:
     """The blocks joined as in scitap_core, with static logic inputs, the trim
     bits decoded from the code sources vcodep and vcoden, and a 0 V source
@@ -36,15 +54,8 @@ def fixture() -> str:
     pon = " ".join("pa" for _ in range(45))
     non = " ".join("na" for _ in range(45))
     thr = " ".join("0" for _ in range(7))
-    trims = " ".join(f"tp{i}" for i in range(5)) + " " + " ".join(f"tn{i}" for i in range(5))
     lines = [
-        "Vdda vdda 0 {vdd}",
-        "Vlog vlog 0 {vdd_logic}",
-        # reference current: a pfet mirror from vdda, as in benches/core_tb.inc
-        "Erefsup vrefsup 0 vdda 0 1",
-        "XPref1 gref gref vrefsup vrefsup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "Iref0 gref 0 5u",
-        "XPref2 iref gref vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        *supplies(),
         # every P cell (pa) or every N cell (na) to the wire: 0 or 1 times the logic level
         "Vpon pon 0 0",
         "Bpa pa_s 0 V = v(vlog) * v(pon)",
@@ -63,7 +74,7 @@ def fixture() -> str:
                          f" - 2 * floor(v(code{side}) / {2**(i + 1)} + 0.01))")
             lines.append(f"Rt{side}{i} {p}{i}_s {p}{i} 1k")
     lines += [
-        f"Xbias vdda 0 iref 0 0 {trims} vbp vcp vbn vcn vbb scitap_bias",
+        f"Xbias vdda 0 iref 0 0 {TRIM_PINS} vbp vcp vbn vcn vbb scitap_bias",
         f"Xarray vdda 0 0 wa dump_p dump_n vbp vcp vbn vcn {pon} {non} scitap_array",
         "Vmeas wa wire 0",
         f"Xdac vdda 0 0 wire dump_n vbn vcn {thr} scitap_dac",

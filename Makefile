@@ -1,7 +1,8 @@
 PYTHON ?= python3
 # the layout scripts need the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-GDS    := build/gds/scitap_array.gds
+DRAWN  := scitap_array
+GDS    := $(patsubst %,build/gds/%.gds,$(DRAWN))
 CASES  := $(wildcard tests/cases/*.toml)
 STIM   := $(patsubst tests/cases/%.toml,build/stim/%.dsrc,$(CASES))
 RTL    := rtl/scitap_logic.sv rtl/scitap_cosim.sv
@@ -27,18 +28,18 @@ build/stim/%.dsrc: tests/cases/%.toml scitap/stimulus.py
 	@mkdir -p build/stim
 	$(PYTHON) -m scitap.stimulus $< build/stim
 
-# the drawn array: 15 taps and the dump diodes (layout/scitap_array.py)
+# every drawn block, each from its script in layout/
 gds: $(GDS)
-$(GDS): layout/scitap_array.py
+build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
-	$(LAYOUT_PYTHON) layout/scitap_array.py $@
+	$(LAYOUT_PYTHON) layout/$*.py $@
 
 # generates doc/scitap_array.png: the first tap of the drawn array
 layout_png: $(GDS)
-	$(LAYOUT_PYTHON) layout/plot.py $(GDS) doc/scitap_array.png
+	$(LAYOUT_PYTHON) layout/plot.py build/gds/scitap_array.gds doc/scitap_array.png
 
 # the extracted array's wiring capacitance on the wire, dumps and bias lines
-wirecap: $(GDS)
+wirecap: build/gds/scitap_array.gds
 	signoff extract signoff/scitap_array.toml scitap_array
 	$(PYTHON) -m scitap.wirecap build/extracted/scitap_array.spice wire dump_p dump_n vbp vcp vbn vcn pd
 

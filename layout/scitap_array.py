@@ -5,27 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-# kit layers (layer, purpose), from sky130A.lyp
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
-    "via2": (69, 44), "m3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "hvtp": (78, 44), "lvtn": (125, 44),
-}
-LABELS = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5)}
-
-# rules used in placing (um)
-GRID = 0.005
-CUT = 0.17            # licon and mcon
-SD_END = 0.29         # diffusion past an outer gate, with a contact
-SD_MID = 0.30         # diffusion between two gates, with a contact
-ENDCAP = 0.13         # poly past diffusion
-PC_PDIFF = 0.235      # poly contact to P diffusion
-IMPLANT = 0.125       # nsdm / psdm past diffusion
-VT_ENCL = 0.18        # hvtp / lvtn past diffusion
-RAIL = 0.30           # metal-1 rail width
-TRACK = 0.23          # metal-1 track width (mcon + 0.03 each side)
-PITCH = 0.45          # metal-1 track pitch
+from draw import CUT, ENDCAP, IMPLANT, PC_PDIFF, PITCH, RAIL, SD_END, SD_MID, TRACK, VT_ENCL, Pen, mid, snap
 
 # the tap's floor plan (um); device sizes as in spice/scitap_tap.sp
 UNIT_ORDER = [4, 2, 4, 1, 4, 2, 4]   # P and N rows, a dummy at each end
@@ -45,109 +25,6 @@ SLICE = 8.15                         # one cell's drivers and switch pairs, x
 N_TAPS = 15
 DIODE_P = (2.0, 1.0)                 # MDP, nfet
 DIODE_N = (5.0, 0.35, 4)             # MDN, pfet lvt, four fingers of W=5
-
-
-def snap(v):
-    return int(round(v / GRID)) * int(round(GRID * 1000))
-
-
-class Pen:
-    """Boxes on the kit's layers in one cell, and the diffusions that the
-    threshold masks and npc are drawn from at the end."""
-
-    def __init__(self, layout, name):
-        self.layout = layout
-        self.cell = layout.create_cell(name)
-        self.found = collections.defaultdict(list)
-
-    def box(self, layer, x1, y1, x2, y2):
-        b = db.Box(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(b)
-
-    def mark(self, kind, x1, y1, x2, y2):
-        self.found[kind].append(db.Box(snap(x1), snap(y1), snap(x2), snap(y2)))
-
-    def region(self, kind, grow=0.0, close=0.0):
-        r = db.Region(self.found[kind]).merged()
-        if grow:
-            r = r.sized(snap(grow))
-        if close:
-            r = r.sized(snap(close / 2)).sized(-snap(close / 2))
-        return r
-
-    def put(self, layer, region):
-        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(region)
-
-    def label(self, metal, text, x, y):
-        self.cell.shapes(self.layout.layer(*LABELS[metal])).insert(db.Text(text, db.Trans(snap(x), snap(y))))
-
-    def licon(self, xc, yc):
-        self.box("licon", xc - CUT / 2, yc - CUT / 2, xc + CUT / 2, yc + CUT / 2)
-
-    def mcon(self, xc, yc):
-        self.box("mcon", xc - CUT / 2, yc - CUT / 2, xc + CUT / 2, yc + CUT / 2)
-
-    def via(self, xc, yc):
-        self.box("via", xc - 0.075, yc - 0.075, xc + 0.075, yc + 0.075)
-        self.box("m1", xc - 0.16, yc - 0.16, xc + 0.16, yc + 0.16)
-        self.box("m2", xc - 0.16, yc - 0.16, xc + 0.16, yc + 0.16)
-
-    def via2(self, xc, yc):
-        self.box("via2", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
-        self.box("m2", xc - 0.185, yc - 0.185, xc + 0.185, yc + 0.185)
-        self.box("m3", xc - 0.245, yc - 0.245, xc + 0.245, yc + 0.245)
-
-    def poly_contact(self, xc, yc, along):
-        """licon on a poly pad, with its li pad and npc; the pads reach 0.08
-        past the cut along x or y."""
-        self.licon(xc, yc)
-        ex, ey = (0.08, 0.05) if along == "x" else (0.05, 0.08)
-        self.box("poly", xc - CUT / 2 - ex, yc - CUT / 2 - ey, xc + CUT / 2 + ex, yc + CUT / 2 + ey)
-        lx, ly = (0.08, 0) if along == "x" else (0, 0.085)
-        self.box("li", xc - CUT / 2 - lx, yc - CUT / 2 - ly, xc + CUT / 2 + lx, yc + CUT / 2 + ly)
-        self.mark("npc", xc - 0.185, yc - 0.185, xc + 0.185, yc + 0.185)
-
-    def fingers(self, kind, x0, y0, w, lengths, across=False):
-        """One diffusion with gates of the given lengths and a contacted
-        source or drain beside each.  across=False: gates run in y (channel
-        along x); True: gates run in x (channel along y).  Returns the gates'
-        (start, end) along the channel and the contact strips' li boxes."""
-        spans, gates, at = [], [], 0.0
-        for i, length in enumerate(lengths):
-            sd = SD_END if i == 0 else SD_MID
-            spans.append((at, at + sd))
-            at += sd
-            gates.append((at, at + length))
-            at += length
-        spans.append((at, at + SD_END))
-        at += SD_END
-        count = max(1, int((w - 0.12 + CUT + 1e-9) / 0.34))
-        first = round((w / 2 - (count * 0.34 - CUT) / 2 + CUT / 2) / GRID) * GRID
-        places = [first + k * 0.34 for k in range(count)]
-
-        def xy(u1, v1, u2, v2):
-            return (x0 + v1, y0 + u1, x0 + v2, y0 + u2) if across else (x0 + u1, y0 + v1, x0 + u2, y0 + v2)
-
-        self.box("diff", *xy(0, 0, at, w))
-        self.mark(kind, *xy(0, 0, at, w))
-        for g1, g2 in gates:
-            self.box("poly", *xy(g1, -ENDCAP, g2, w + ENDCAP))
-        strips = []
-        for i, (s1, s2) in enumerate(spans):
-            # a cut 0.055 from its gate; the outer spans keep 0.065 of diffusion beyond it
-            uc = s1 + 0.065 + CUT / 2 if i == 0 else (s2 - 0.065 - CUT / 2 if i == len(spans) - 1 else (s1 + s2) / 2)
-            for v in places:
-                x1, y1, x2, y2 = xy(uc - CUT / 2, v - CUT / 2, uc + CUT / 2, v + CUT / 2)
-                self.licon((x1 + x2) / 2, (y1 + y2) / 2)
-            strip = xy(uc - CUT / 2, places[0] - CUT / 2 - 0.08, uc + CUT / 2, places[-1] + CUT / 2 + 0.08)
-            self.box("li", *strip)
-            strips.append(strip)
-        base = y0 if across else x0
-        return [(base + g1, base + g2) for g1, g2 in gates], strips
-
-
-def mid(box):
-    return (box[0] + box[2]) / 2
 
 
 class Tap:

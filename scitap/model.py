@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from scitap import trim
+from scitap import ngspice, trim
 from scitap.stimulus import CODE_TIME_ORDER, code_bits
 
 UNIT = trim.UNIT
@@ -309,7 +309,7 @@ def read_tagged(log: str) -> dict[str, float]:
         m = re.fullmatch(r"(BASE|CELL_\S+|PAT_\d+|OFFSET|H0)\s+(\S+)\s*", line)
         if not m:
             continue
-        if m[1] in out or not trim._is_number(m[2]):
+        if m[1] in out or not ngspice.is_number(m[2]):
             raise ModelError(f"unreadable or repeated line: {line!r}")
         out[m[1]] = float(m[2])
     return out
@@ -357,9 +357,9 @@ def cells_run(workdir: Path, code_p: int, code_n: int, pats: list[Pattern], leve
     for n, pat in enumerate(pats):
         ctl += op_lines(f"PAT_{n}", set_inputs(pat.sign, pat.mag, pat.thr, level=level))
     ctl += set_inputs(level=level) + offset_control()
-    text = ("Scitap error model: cells, patterns and offset\n" + trim._header() + fixture(code_p, code_n)
+    text = ("Scitap error model: cells, patterns and offset\n" + ngspice.header() + fixture(code_p, code_n)
             + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
-    got = read_tagged(trim.run_ngspice(text, "model_cells", workdir))
+    got = read_tagged(ngspice.run(text, "model_cells", workdir))
     need = ["BASE", "OFFSET"] + [f"CELL_{s}{k}_{i}" for s in "pn" for k in range(TAPS) for i in range(MAG_BITS)]
     need += [f"CELL_d{j}" for j in range(THR_BITS)] + [f"PAT_{n}" for n in range(len(pats))]
     missing = [k for k in need if k not in got]
@@ -387,9 +387,9 @@ def noise_run(workdir: Path, code_p: int, code_n: int) -> dict:
            "setplot noise1", "wrdata noise_pq.txt onoise_spectrum inoise_spectrum",
            f"noise v(x, y) iin dec 20 {NOISE_F[0]:g} {NOISE_F[1]:g}",
            "setplot noise3", "wrdata noise_xy.txt onoise_spectrum inoise_spectrum"]
-    text = ("Scitap error model: noise of the input stage and latch\n" + trim._header()
+    text = ("Scitap error model: noise of the input stage and latch\n" + ngspice.header()
             + ".options sparse\n" + fixture(code_p, code_n) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
-    log = trim.run_ngspice(text, "model_noise", workdir)
+    log = ngspice.run(text, "model_noise", workdir)
     solvers = set(re.findall(r"Using (\S+(?: \S+)?) as Direct Linear Solver", log))
     if not solvers or any("KLU" in s for s in solvers):
         raise ModelError(f"model_noise ran with {solvers or 'no solver line'}: .noise needs the default solver")
@@ -412,16 +412,16 @@ def poly_noise_check(workdir: Path) -> float:
     """The kit's high-resistance poly makes thermal noise: .noise of one
     res_high_po_0p35 (l=62, the input stage's booster resistor) fed by a
     current source, against sqrt(4kTR) at 1 kHz; returns their ratio."""
-    text = ("Scitap error model: poly resistor noise\n" + f".include {trim._env('SIGNOFF_HEADER')}\n"
+    text = ("Scitap error model: poly resistor noise\n" + f".include {ngspice.env('SIGNOFF_HEADER')}\n"
             ".options sparse\nIr 0 r dc 1u ac 1\nXR r 0 0 sky130_fd_pr__res_high_po_0p35 l=62\n"
             ".control\nset num_threads=1\noption sparse\nop\nlet rr = v(r) / 1e-6\necho \"RPOLY $&rr\"\n"
             "noise v(r) ir lin 2 1e3 2e3\nsetplot noise1\nlet dn = onoise_spectrum[0]\necho \"NPOLY $&dn\"\n"
             ".endc\n.end\n")
-    log = trim.run_ngspice(text, "model_polynoise", workdir)
+    log = ngspice.run(text, "model_polynoise", workdir)
     vals = dict(re.findall(r"(?m)^(RPOLY|NPOLY) (\S+)\s*$", log))
-    if set(vals) != {"RPOLY", "NPOLY"} or not all(trim._is_number(v) for v in vals.values()):
+    if set(vals) != {"RPOLY", "NPOLY"} or not all(ngspice.is_number(v) for v in vals.values()):
         raise ModelError("the poly resistor noise run gave no figure")
-    temp = float(trim._env("SIGNOFF_TEMP")) + 273.15
+    temp = float(ngspice.env("SIGNOFF_TEMP")) + 273.15
     return float(vals["NPOLY"]) / math.sqrt(4 * 1.380649e-23 * temp * float(vals["RPOLY"]))
 
 
@@ -486,8 +486,8 @@ def detection(p: Params, snr_db: float = SNR_DB, frames: int = MC_FRAMES, seed: 
 def bench(workdir: Path) -> int:
     """The model bench: block runs, parameters, comparison, detection."""
     t0 = time.monotonic()
-    seed = int(trim._env("SIGNOFF_SEED"))
-    level = float(trim._env("SIGNOFF_VDD_LOGIC"))
+    seed = int(ngspice.env("SIGNOFF_SEED"))
+    level = float(ngspice.env("SIGNOFF_VDD_LOGIC"))
     code_p, code_n, got = trim.search(workdir, SOLVER)
     t_trim = time.monotonic() - t0
     pats = patterns(seed)
@@ -589,10 +589,10 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     try:
         if args.what == "bench":
-            return bench(Path(trim._env("SIGNOFF_DIR")))
+            return bench(Path(ngspice.env("SIGNOFF_DIR")))
         curve(Path(args.params), Path(args.out))
         return 0
-    except (ModelError, trim.TrimError, OSError) as err:
+    except (ModelError, ngspice.SimError, OSError) as err:
         print(f"model error: {err}", file=sys.stderr)
         return 1
 

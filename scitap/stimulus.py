@@ -88,7 +88,7 @@ _SCHEMA = {
     "flag": {"idle_before": int, "idle_after": int, "threshold": int, "reset_chips": int},
     "decide": {"seed": int, "chips": int, "reset_chips": int, "margins": list},
     "startup": {"seed": int, "chips": int, "pd_chips": int, "chips_b": int, "reset_chips": int, "off_chips": int,
-                "margin": int},
+                "margin": int, "margin_b": int, "margin_fill": int, "fill_chips": int},
     "power": {"seed": int, "chips": int, "reset_chips": int, "threshold": int},
     "recovery": {"seed": int, "reset_chips": int, "threshold": int, "steps": list, "deep_steps": list},
 }
@@ -200,61 +200,97 @@ def _decide(title: str, p: dict) -> Stimulus:
 def _startup(title: str, p: dict) -> Stimulus:
     """Two power-ups in one record: (a) reset, then pd falls with the
     supplies up (kind sa); (b) both supplies off, then ramped, rst_n low
-    until the ramp ends (kind sb).  Thresholds alternate margin units above
-    and below the ideal sum of the window that the logic holds."""
+    until the ramp ends (kind sb).  In both the expected decisions alternate
+    from the first judged chip: (a) with thresholds margin units from the
+    full window's sum, (b) from the first chip after reset, while the window
+    fills, with thresholds margin_fill units from its sum for fill_chips
+    chips and margin_b units after them."""
     rng = random.Random(p["seed"])
     code = code_bits()
-    mg = p["margin"]
     chips = _reset_pad(p)
     start = len(chips)
-    if not 0 <= p["pd_chips"] < p["chips"] - 2:
-        raise CaseError(f"pd_chips must lie in 0..{p['chips'] - 3}")
-    for tag, key, count, unjudged in (("sa", None, "chips", p["pd_chips"]), ("sb", "off_chips", "chips_b", 0)):
-        if key:
-            chips += _reset_pad(p, key)
-        # samples alternating -7 and +6 (phase chosen by the seed): once the
-        # window is full, its sum alternates +20 and -19, so with the
-        # thresholds 20 units away the decisions alternate 1 and 0 and a
-        # comparator stuck at either level fails every other chip (DR10)
-        phase = rng.randrange(2)
-        first = len(chips)
-        # chips in pd fill the window and are not judged, so the window holds
-        # the pattern alone when pd falls
-        chips += [Chip(STARTUP_PATTERN[(i + phase) % 2], 0, tag if i >= unjudged else "-")
-                  for i in range(p[count])]
-        # while the window fills after reset its sum can fall below -margin,
-        # where no threshold margin units away lies in 0..127: there the most
-        # negative tap's sample moves one step toward 0 until none does
-        for _ in range(20000):
-            sums = Stimulus(title, "startup", chips, start, code).sums()
-            low = [n for n in range(first + unjudged, len(chips)) if sums[n] < -mg]
-            if not low:
-                break
-            n = low[0]
-            k = min((k for k in range(TAPS) if n - k >= first),
-                    key=lambda k: chips[n - k].sample * tap_sign(code[k]))
-            chips[n - k].sample -= 1 if chips[n - k].sample > 0 else -1
-        else:
-            raise CaseError(f"sums stay below {-mg}")
+    if not TAPS <= p["pd_chips"] < p["chips"] - 2:
+        raise CaseError(f"pd_chips must lie in {TAPS}..{p['chips'] - 3}: the window is full when pd falls")
+    # (a) samples alternating -7 and +6 (phase chosen by the seed): the full
+    # window's sum alternates +20 and -19; the chips in pd fill the window
+    # and are not judged
+    phase = rng.randrange(2)
+    chips += [Chip(STARTUP_PATTERN[(i + phase) % 2], 0, "sa" if i >= p["pd_chips"] else "-")
+              for i in range(p["chips"])]
     # the last two chips of (a) are not judged: flag shows their decisions
     # after rst_n falls for (b) (at the last chip's falling edge) or while
     # the supplies fall
-    for n in (start + p["chips"] - 2, start + p["chips"] - 1):
+    for n in (len(chips) - 2, len(chips) - 1):
         chips[n].kind = "-"
+    chips += _reset_pad(p, "off_chips")
+    first_b = len(chips)
+    # (b) from a cleared register, so its first windows are partial: with
+    # this code no samples alternate from the first chip with a margin of 4
+    # units or more (doc/design-notes.md, start-up), so the first fill_chips
+    # take margin_fill and the rest margin_b
+    if not 0 < p["margin_fill"] <= p["margin_b"] or p["fill_chips"] > p["chips_b"]:
+        raise CaseError("need 0 < margin_fill <= margin_b and fill_chips <= chips_b")
+    margins = [p["margin_fill"]] * p["fill_chips"] + [p["margin_b"]] * (p["chips_b"] - p["fill_chips"])
+    phase_b = rng.randrange(2)
+    chips += [Chip(v, 0, "sb") for v in _alternating(rng, code, margins, phase_b)]
     stim = Stimulus(title, "startup", chips, start, code)
     sums = stim.sums()
     for n, c in enumerate(chips):
-        if c.kind not in ("sa", "sb"):
-            continue
-        # below the sum where the sum is the high one of the pair
-        up = sums[n] < 20
-        thr = sums[n] + (mg if up else -mg)
-        if not 0 <= thr <= THR_MAX:
-            thr = sums[n] - mg if up else sums[n] + mg
-        if not 0 <= thr <= THR_MAX:
-            raise CaseError(f"chip {n}: no threshold {mg} units from sum {sums[n]} in 0..127")
-        c.thresh = thr
+        if c.kind == "sa":
+            # a 1 where the sum is the high one of the pair
+            c.thresh = sums[n] - p["margin"] if sums[n] > 0 else sums[n] + p["margin"]
+        elif c.kind == "sb":
+            m = margins[n - first_b]
+            c.thresh = sums[n] - m if (n - first_b + phase_b) % 2 == 0 else sums[n] + m
+        if c.kind in ("sa", "sb") and not 0 <= c.thresh <= THR_MAX:
+            raise CaseError(f"chip {n}: threshold {c.thresh} outside 0..127")
     return stim
+
+
+def _alternating(rng: random.Random, code: list[int], margins: list[int], phase: int) -> list[int]:
+    """Samples into a cleared register, one a chip, such that from the first
+    chip the window's sum S lets the decisions alternate with the threshold
+    margins[j] units away inside 0..127: S >= m where a 1 is wanted
+    (threshold S - m), and -m <= S <= 127 - m where a 0 is (threshold S + m),
+    a 1 wanted first where phase is 0.  Each sample is drawn at random among
+    those that keep the next chip reachable; depth-first, so a dead end
+    backs up, within a bounded count of tries."""
+    sign = [tap_sign(c) for c in code]
+    tries = [0]
+
+    def slack(x: list[int]) -> int:
+        """S less its least allowed value (negative: not allowed)."""
+        j = len(x) - 1
+        s = sum(x[j - k] * sign[k] for k in range(min(TAPS, j + 1)))
+        if (j + phase) % 2 == 0:
+            return s - margins[j]
+        return s + margins[j] if s <= THR_MAX - margins[j] else -1
+
+    def grow(x: list[int]) -> bool:
+        if len(x) == len(margins):
+            return True
+        # in random order, then those that leave the sum furthest above its
+        # bound first (with the bound nearest, the search dead-ends for
+        # every seed tried)
+        order = []
+        for v in rng.sample(range(-MAG_MAX, MAG_MAX + 1), 2 * MAG_MAX + 1):
+            x.append(v)
+            order.append((slack(x), v))
+            x.pop()
+        for sl, v in sorted((o for o in order if o[0] >= 0), key=lambda o: -o[0]):
+            tries[0] += 1
+            if tries[0] > 100000:
+                return False
+            x.append(v)
+            if grow(x):
+                return True
+            x.pop()
+        return False
+
+    x: list[int] = []
+    if not grow(x):
+        raise CaseError(f"no samples alternate with margins {sorted(set(margins))} in {tries[0]} tries")
+    return x
 
 
 def _power(title: str, p: dict) -> Stimulus:

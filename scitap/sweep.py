@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from scitap import trim
+from scitap import ngspice, trim
 
 LOG = "trim_sweep"
 
@@ -46,7 +46,7 @@ def read_sweep(log: str) -> dict[str, dict[int, float]]:
         raise SweepError("a code was read twice")
     try:
         sums = trim.read_sums(log, "SUM")
-    except trim.TrimError as err:
+    except ngspice.SimError as err:
         raise SweepError(str(err)) from None
     for side in "pn":
         lack = sorted(set(trim.CODES) - set(sums[side]))
@@ -64,9 +64,9 @@ def read_sweep_file(path: str | Path) -> dict[str, dict[int, float]]:
 
 
 def trim_sweep(workdir: Path) -> dict[str, dict[int, float]]:
-    text = ("Scitap full scale against trim code\n" + trim._header() + trim.fixture()
+    text = ("Scitap full scale against trim code\n" + ngspice.header() + trim.fixture()
             + "\n.control\n" + "\n".join(sweep_control()) + "\n.endc\n.end\n")
-    return read_sweep(trim.run_ngspice(text, LOG, workdir))
+    return read_sweep(ngspice.run(text, LOG, workdir))
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -75,8 +75,8 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_parser("trim", help="P and N full-scale sums for codes 0..31 at 27 C and 1.8 V")
     ap.parse_args(argv)
     try:
-        sums = trim_sweep(Path(trim._env("SIGNOFF_DIR")))
-    except (SweepError, trim.TrimError, OSError) as err:
+        sums = trim_sweep(Path(ngspice.env("SIGNOFF_DIR")))
+    except (SweepError, ngspice.SimError, OSError) as err:
         print(f"sweep error: {err}", file=sys.stderr)
         return 1
     for side in "pn":

@@ -1,31 +1,21 @@
 from __future__ import annotations
 
 import argparse
-import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from scitap import measure
+from scitap.ngspice import SimError, corner, env, header, is_number, run
 
 UNIT = 0.5e-6
 FULL_SCALE = 105
 CODES = range(32)
-BLOCKS = ("scitap_bias", "scitap_array", "scitap_dac", "scitap_rgc", "scitap_latch")
 CELL_FILES = re.compile(r"(?im)^\s*\.include\s+\S*/spice/scitap_(bias|tap|array|dac|rgc|latch)\.sp\s*$")
 
 
-class TrimError(RuntimeError):
-    """A simulation that gave no answer."""
-
-
-def _env(name: str) -> str:
-    val = os.environ.get(name)
-    if not val:
-        raise TrimError(f"${name} is not set: run under signoff")
-    return val
+class TrimError(SimError):
+    """A trim search that gave no answer."""
 
 
 TRIM_PINS = " ".join(f"tp{i}" for i in range(5)) + " " + " ".join(f"tn{i}" for i in range(5))
@@ -84,66 +74,6 @@ def fixture() -> str:
     return "\n".join(lines)
 
 
-def run_ngspice(deck_text: str, name: str, workdir: Path) -> str:
-    deck = workdir / f"{name}.sp"
-    deck.write_text(deck_text)
-    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if proc.returncode != 0 or re.search(r"(?im)^\s*error|fatal", log):
-        raise TrimError(f"ngspice failed on {deck}: see {name}.log")
-    return log
-
-
-def _header(root: Path | None = None) -> str:
-    """The includes of every deck: signoff's header and netlist, then the
-    blocks of the fixture that the netlist lacks, from their files in
-    ROOT/spice (a configuration may list one block alone, drawn)."""
-    netlist = Path(_env("SIGNOFF_NETLIST"))
-    lines = [f".include {_env('SIGNOFF_HEADER')}", f".include {netlist}"]
-    for block in missing_blocks(netlist):
-        path = (root or Path.cwd()) / "spice" / f"{block}.sp"
-        if not path.is_file():
-            raise TrimError(f"{block} is neither in {netlist} nor in {path}")
-        lines.append(f".include {path}")
-    return "\n".join(lines) + "\n"
-
-
-def defined_subckts(netlist: Path, seen: set[Path] | None = None) -> set[str]:
-    """The subcircuits that a netlist defines, through its own includes."""
-    seen = set() if seen is None else seen
-    if netlist in seen:
-        return set()
-    seen.add(netlist)
-    try:
-        text = netlist.read_text()
-    except OSError as err:
-        raise TrimError(f"the netlist {netlist} can't be read: {err}") from None
-    names = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
-    for inc in re.findall(r"(?im)^\s*\.include\s+\"?([^\s\"]+)", text):
-        path = Path(inc) if Path(inc).is_absolute() else netlist.parent / inc
-        names |= defined_subckts(path, seen)
-    return names
-
-
-def missing_blocks(netlist: Path) -> list[str]:
-    """The fixture's blocks that the netlist lacks; scitap_array's file needs
-    scitap_tap's too."""
-    have = defined_subckts(netlist)
-    missing = [block for block in BLOCKS if block not in have]
-    if "scitap_array" in missing and "scitap_tap" not in have:
-        missing.append("scitap_tap")
-    return missing
-
-
-def _corner() -> tuple[float, float, float]:
-    """The corner's vdd, vdd_logic and temperature, as signoff sets them."""
-    try:
-        return (float(_env("SIGNOFF_VDD")), float(_env("SIGNOFF_VDD_LOGIC")), float(_env("SIGNOFF_TEMP")))
-    except ValueError as err:
-        raise TrimError(f"a corner value is not a number: {err}") from None
-
-
 def search_control(side: str, target: float) -> list[str]:
     """ngspice control lines that bisect side's code (p or n) for the first
     code whose sum reaches target (on both sides the sum's size rises with
@@ -173,7 +103,7 @@ def read_sums(log: str, tag: str) -> dict[str, dict[int, float]]:
         if not line.startswith(tag + " "):
             continue
         m = re.fullmatch(rf"{tag} ([pn]) (\S+) (\S+)\s*", line)
-        if not m or not _is_number(m[2]) or not _is_number(m[3]):
+        if not m or not is_number(m[2]) or not is_number(m[3]):
             raise TrimError(f"unreadable line: {line!r}")
         code = round(float(m[2]))
         if abs(float(m[2]) - code) > 1e-6 or code not in CODES:
@@ -185,14 +115,6 @@ def read_sums(log: str, tag: str) -> dict[str, dict[int, float]]:
     return sums
 
 
-def _is_number(text: str) -> bool:
-    """A finite number (nan and inf are no sums)."""
-    try:
-        return math.isfinite(float(text))
-    except ValueError:
-        return False
-
-
 def search(workdir: Path, options: tuple[str, ...] = ()) -> tuple[int, int, dict]:
     """Both trim codes at 27 C and 1.8 V, then the full scale with them at
     the corner's supply and temperature, in one ngspice run.  Returns the
@@ -200,7 +122,7 @@ def search(workdir: Path, options: tuple[str, ...] = ()) -> tuple[int, int, dict
     corner, signed}.  The corner's currents are echoed in amperes, so that
     ngspice's six digits give 0.001 unit.  options are control lines
     set before the first analysis (a solver's settings)."""
-    vdd, vdd_logic, temp = _corner()
+    vdd, vdd_logic, temp = corner()
     ctl = ["set num_threads=1", *options, "alter vdda dc=1.8", "alter vlog dc=1.8", "option temp=27"]
     for side in "pn":
         other = "n" if side == "p" else "p"
@@ -208,8 +130,8 @@ def search(workdir: Path, options: tuple[str, ...] = ()) -> tuple[int, int, dict
     ctl += ["echo SEARCH DONE"]
     # the python side picks the codes; ngspice then reads the full scale at
     # the corner from the same circuit (a second run would read it again)
-    text = "Scitap trim search\n" + _header() + fixture() + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
-    log = run_ngspice(text, "trim_search", workdir)
+    text = "Scitap trim search\n" + header() + fixture() + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
+    log = run(text, "trim_search", workdir)
     sums = read_sums(log, "SUM")
     code_p = pick(sums["p"], FULL_SCALE)
     code_n = pick(sums["n"], FULL_SCALE)
@@ -219,8 +141,8 @@ def search(workdir: Path, options: tuple[str, ...] = ()) -> tuple[int, int, dict
         other = "n" if side == "p" else "p"
         ctl += [f"alter v{side}on dc=1", f"alter v{other}on dc=0", "op",
                 "let s = i(vmeas)", f'echo "FS {side} {code} $&s"', "destroy all"]
-    text = "Scitap full scale at the corner\n" + _header() + fixture() + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
-    fs = read_sums(run_ngspice(text, "fullscale", workdir), "FS")
+    text = "Scitap full scale at the corner\n" + header() + fixture() + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
+    fs = read_sums(run(text, "fullscale", workdir), "FS")
     return code_p, code_n, {"p": sums["p"], "n": sums["n"], "fs_p": fs["p"][code_p] / UNIT, "fs_n": fs["n"][code_n] / UNIT}
 
 
@@ -244,7 +166,7 @@ def deck_with_trim(deck: Path, code_p: int, code_n: int, root: Path) -> str:
     text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), text)
     lines = text.split("\n")
     body = CELL_FILES.sub("", "\n".join(lines[1:]))
-    return (f"{lines[0]}\n{_header(root)}.param trimp_code={code_p} trimn_code={code_n}\n{body}")
+    return (f"{lines[0]}\n{header(root)}.param trimp_code={code_p} trimn_code={code_n}\n{body}")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -257,7 +179,7 @@ def main(argv: list[str] | None = None) -> int:
     r.add_argument("--expect", required=True)
     args = ap.parse_args(argv)
     try:
-        workdir = Path(_env("SIGNOFF_DIR"))
+        workdir = Path(env("SIGNOFF_DIR"))
         if args.what == "fullscale":
             for key, val in fullscale(workdir).items():
                 print(f"{key} = {val:.6g}" if isinstance(val, float) else f"{key} = {val}")
@@ -265,10 +187,10 @@ def main(argv: list[str] | None = None) -> int:
         code_p, code_n, _ = search(workdir)
         print(f"trimp_code = {code_p}")
         print(f"trimn_code = {code_n}")
-        run_ngspice(deck_with_trim(Path(args.deck), code_p, code_n, Path.cwd()), "bench", workdir)
+        run(deck_with_trim(Path(args.deck), code_p, code_n, Path.cwd()), "bench", workdir)
         sys.stdout.flush()
         return measure.main([args.measure, args.expect, "--dir", str(workdir)])
-    except (TrimError, OSError) as err:
+    except (SimError, OSError) as err:
         print(f"trim error: {err}", file=sys.stderr)
         return 1
 

@@ -1,3 +1,4 @@
+import random
 import re
 from pathlib import Path
 
@@ -55,16 +56,38 @@ def test_decide_margins_are_three_and_six_units():
 
 
 def test_startup_margins_and_alternation():
-    stim = st.build(st.load_case(CASES / "startup.toml"))
+    case = st.load_case(CASES / "startup.toml")
+    p = case["stimulus"]
+    stim = st.build(case)
     sums = stim.sums()
-    judged = [(n, c) for n, c in enumerate(stim.chips) if c.kind in ("sa", "sb")]
-    assert all(abs(c.thresh - sums[n]) == 20 for n, c in judged)
-    decisions = [int(sums[n] > c.thresh) for n, c in judged]
-    assert 0 < sum(decisions) < len(decisions)
-    # after pd falls the window is full: every judged decision of (a) alternates
-    first_a = [n for n, c in judged if c.kind == "sa"]
-    dec_a = [int(sums[n] > stim.chips[n].thresh) for n in first_a]
-    assert first_a[0] == 3 + 16 and all(x != y for x, y in zip(dec_a, dec_a[1:]))
+    for kind in ("sa", "sb"):
+        judged = [n for n, c in enumerate(stim.chips) if c.kind == kind]
+        dec = [int(sums[n] > stim.chips[n].thresh) for n in judged]
+        # every judged decision alternates, from the first judged chip
+        assert len(dec) > 16 and all(x != y for x, y in zip(dec, dec[1:]))
+        assert all(0 <= stim.chips[n].thresh <= st.THR_MAX for n in judged)
+        if kind == "sa":
+            # after pd falls the window is full
+            assert judged[0] == 3 + 16
+            assert all(abs(stim.chips[n].thresh - sums[n]) == 20 for n in judged)
+        else:
+            # (b) starts at the first chip after reset, with the window empty
+            first = judged[0]
+            assert stim.chips[first - 1].rst and not stim.chips[first].rst
+            assert first == 3 + p["chips"] + p["off_chips"]
+            gaps = [abs(stim.chips[n].thresh - sums[n]) for n in judged]
+            assert gaps == [3] * 6 + [6] * (len(judged) - 6)
+
+
+def test_alternation_from_an_empty_window():
+    code = st.code_bits()
+    x = st._alternating(random.Random(1), code, [3] * 6 + [6] * 20, 1)
+    sums = [st.window_sum(x, n, code) for n in range(len(x))]
+    assert sums[0] >= -3 and sums[1] >= 3 and sums[7] >= 6    # 0 first, then 1
+    # with a margin of 6 from the first chip no samples alternate
+    for phase in (0, 1):
+        with pytest.raises(st.CaseError):
+            st._alternating(random.Random(1), code, [6] * 20, phase)
 
 
 def test_startup_deck_drops_pd_where_the_case_says():

@@ -1,6 +1,7 @@
 import pytest
+from test_ngspice import _netlist
 
-from scitap import trim
+from scitap import ngspice, trim
 
 
 def test_pick_nearest_and_both_orders():
@@ -35,7 +36,7 @@ def _netlist(path, *names):
 
 def test_deck_with_trim_drops_cell_includes(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
-    net = _netlist(tmp_path / "n.spice", *trim.BLOCKS, "scitap_tap")
+    net = _netlist(tmp_path / "n.spice", *ngspice.BLOCKS, "scitap_tap")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
     deck = tmp_path / "d.sp"
     deck.write_text("title\n.include $ROOT/spice/scitap_rgc.sp\n.include $ROOT/spice/scitap_core.sp\n.end\n")
@@ -44,37 +45,6 @@ def test_deck_with_trim_drops_cell_includes(tmp_path, monkeypatch):
     assert f"{tmp_path}/spice/scitap_core.sp" in out
     assert ".param trimp_code=12 trimn_code=19" in out
     assert out.startswith(f"title\n.include /h.spice\n.include {net}\n.param")
-
-
-def test_header_adds_the_blocks_that_the_netlist_lacks(tmp_path, monkeypatch):
-    # the drawn array's configuration: the extracted array alone, flat
-    for block in trim.BLOCKS + ("scitap_tap",):
-        (tmp_path / "spice").mkdir(exist_ok=True)
-        (tmp_path / "spice" / f"{block}.sp").write_text("")
-    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
-    net = _netlist(tmp_path / "n.spice", "SCITAP_ARRAY")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
-    lines = trim._header(tmp_path).split("\n")
-    added = [line.split("/")[-1] for line in lines[2:] if line]
-    assert added == ["scitap_bias.sp", "scitap_dac.sp", "scitap_rgc.sp", "scitap_latch.sp"]
-    # a netlist that includes another that defines the rest adds nothing
-    _netlist(tmp_path / "more.spice", "scitap_bias", "scitap_dac", "scitap_rgc", "scitap_latch")
-    net.write_text(net.read_text() + ".include more.spice\n")
-    assert trim._header(tmp_path).count(".include") == 2
-    # no array: its file and the tap's
-    _netlist(net, "scitap_bias", "scitap_dac", "scitap_rgc", "scitap_latch")
-    assert trim.missing_blocks(net) == ["scitap_array", "scitap_tap"]
-
-
-def test_header_refuses_a_missing_netlist_or_block_file(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
-    with pytest.raises(trim.TrimError):
-        trim._header(tmp_path)
-    net = _netlist(tmp_path / "n.spice", "scitap_array")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
-    with pytest.raises(trim.TrimError, match="scitap_bias"):
-        trim._header(tmp_path)          # no spice/ folder here
 
 
 def test_read_sums_known_answer():

@@ -76,6 +76,6 @@ XMNC6 nc6 vcn ns6 vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 XMSW6 wire gw6 nc6 vssa sky130_fd_pr__nfet_01v8_lvt w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt, 8 um at most: less drain on the wire
 XMSD6 dump_n gd6 nc6 vssa sky130_fd_pr__nfet_01v8_lvt w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt, 8 um at most: less drain on the wire
 XD6 vsw vssa vdda thr6 gw6 gd6 scitap_dac_drvn
-* row-end dummies
-XMND vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2  $ the two row-end dummies, tied off
+* dummies
+XMND vssa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8  $ as drawn: a dummy at each end of the three rows and the two spare slots, tied off
 .ends scitap_dac

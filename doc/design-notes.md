@@ -1333,3 +1333,51 @@ missed, agree_pct 32.31 and 27.46 % FS at samples 1 and 2 (0.034 and
 set is 33.93 units off, those with bit 6 alone 0.7 to 2.2 units; the other
 figures are those of the clean run.  A [[fault]] reruns its row at every
 corner and sample: 9 runs of the model bench, 10 to 16 minutes each here.
+
+## Layout: scitap_dac
+
+`layout/scitap_dac.py` (klayout.db, layout/draw.py unchanged; the array's
+GDS compared with KLayout's LayoutDiff: identical).  88.01 x 40.76 um,
+3,586.8 um2 (signoff's area figure).
+
+- Arrangement: the 127 N units (W=1 L=4), each over its cascode (W=1 L=1) in
+  one diffusion as in the tap, in three alike rows of 43 slots at a 10 um
+  pitch (ptap, unit, cascode, tracks).  The slots are point-symmetric about
+  the centre slot (row 1, slot 21), which holds bit 0; the first half (row
+  0, then row 1's slots 0 to 20) is numbered j = 0..63 and slot j takes bit
+  6 - (trailing zeros of j), its mirror the same bit, so every bit's centroid
+  is the array's centre and each bit is spread along the rows; j = 0 is a
+  spare slot.  Dummies: one at each row end and the two spare slots (row 0's
+  first, row 2's last), eight, each tied off (gate, source and drain on
+  vssa); the schematic's XMND went from m=2 to m=8 to match (the only change
+  to spice/scitap_dac.sp).  The map is in the script's comment.
+- Wiring: each row's vbn and vcn gate strips contacted in the gaps between
+  units; each bit's ns track over the units' gates and its nc track above
+  the cascodes, a track a bit in every row; the rows' tracks joined by
+  metal-2 verticals at the left end.  Above the units: the seven lvt switch
+  pairs (bits 4 to 6 in two fingers of 4 um a switch, wire and dump in the
+  middle strips), each with its scitap_dac_drvn (two skewed inverters, hvt
+  pfets, L=1 nfets), the two pd receivers and the hvt header of vsw (two
+  fingers of 2 um); wire and dump_n rails on metal 1 1.2 um apart, pd on
+  metal 3, thr0..thr6 on metal 2 to the top edge.
+- Extracted wiring (build/extracted/scitap_dac.spice, `signoff extract`,
+  work tree): 606.7 fF in all; wire 9.5 fF, dump_n 8.9 fF, vbn 136.7 fF,
+  vcn 64.5 fF, nc0..nc6 10.8 to 84.5 fF (the tracks run to the verticals at
+  the left end), ns1..ns6 21 to 64 fF.
+- DRC and LVS: `signoff run -j 2 signoff/scitap_dac.toml --only drc,lvs,pex
+  -v`, work tree: zero errors in KLayout's deck and Magic's rules, LVS match
+  (62 devices after merging, 14 ports).
+- Function: `signoff sim -j 2 signoff/scitap_dac.toml decide --corner C`,
+  work tree (the files of 20a681c), DAC extracted, the other blocks from
+  spice/ (schematic): trim codes 16 and 16, wrong_3u 0 and wrong_6u 0 at tt
+  (2 min 49 s), ss_cold (3 min 04 s) and ff_hot (3 min 21 s).  The whole
+  `signoff run -j 2 signoff/scitap_dac.toml` on 20a681c: SIGNOFF PASS, the
+  function row 0 at the three corners, 6 min 33 s (spec 392 s).
+- Failure met: the first extraction did not match, nc0..nc6 one net.  Cause:
+  each switch pair's nc strips ran down in li to row 2's nc tracks, across
+  the units' columns, whose nc li rise to the same tracks (at x = 38.6 um the
+  bit-3 switch's strip overlapped a unit's).  Fix: a switch pair's nc strips
+  join on a metal-1 bar in the N row and go down to their track on metal 2.
+- Failure met: DRC m1.6 (metal-1 area) on ns0's track, 0.29 um long (bit 0
+  has one unit, so no vertical): drawn at least 0.5 um long, as the array's
+  short tracks.

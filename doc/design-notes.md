@@ -1376,7 +1376,7 @@ GDS compared with KLayout's LayoutDiff: identical).  88.01 x 40.76 um,
 - Failure met: the first extraction did not match, nc0..nc6 one net.  Cause:
   each switch pair's nc strips ran down in li to row 2's nc tracks, across
   the units' columns, whose nc li rise to the same tracks (at x = 38.6 um the
-  bit-3 switch's strip overlapped a unit's).  Fix: a switch pair's nc strips
+  bit-5 switch's strip overlapped a unit's).  Fix: a switch pair's nc strips
   join on a metal-1 bar in the N row and go down to their track on metal 2.
 - Failure met: DRC m1.6 (metal-1 area) on ns0's track, 0.29 um long (bit 0
   has one unit, so no vertical): drawn at least 0.5 um long, as the array's

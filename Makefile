@@ -34,9 +34,11 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/$*.py $@
 
-# generates doc/scitap_array.png: the first tap of the drawn array
+# generates doc/scitap_*.png: each drawn block (of the array, the first tap)
 layout_png: $(GDS)
-	$(LAYOUT_PYTHON) layout/plot.py build/gds/scitap_array.gds doc/scitap_array.png
+	$(LAYOUT_PYTHON) layout/plot.py build/gds/scitap_array.gds doc/scitap_array.png --width 36 --pixels 800
+	for b in $(filter-out scitap_array,$(DRAWN)); do \
+	    $(LAYOUT_PYTHON) layout/plot.py build/gds/$$b.gds doc/$$b.png --pixels 480 || exit 1; done
 
 # the extracted array's wiring capacitance on the wire, dumps and bias lines
 wirecap: build/gds/scitap_array.gds
@@ -50,7 +52,8 @@ test: all
 	$(MAKE) signoff
 
 signoff: all
-	for c in $(CONFIGS); do signoff run $$c || exit 1; done
+	for c in $(CONFIGS); do t0=$$(date +%s); signoff run $$c || exit 1; \
+	    echo "== wall time of $$c: $$(( $$(date +%s) - t0 )) s"; done
 
 # the main job: the flag test at tt, with its plot in doc/
 flag: all

@@ -18,13 +18,12 @@ Vpd pd_s 0 0
 
 .control
 set num_threads=1
-save v(decn) v(flagn)
-* x - y, for the plot
-save @m.xcore.xlatch.xmdx.msky130_fd_pr__nfet_01v8[id] @m.xcore.xlatch.xmdy.msky130_fd_pr__nfet_01v8[id]
+* x - y, the latch's inputs, for the plot
+save v(decn) v(flagn) v(xcore.x) v(xcore.y)
 set wr_singlescale
 set wr_vecnames
 tran 0.1n 7.8u 0 1n
-let net_units = (@m.xcore.xlatch.xmdx.msky130_fd_pr__nfet_01v8[id] - @m.xcore.xlatch.xmdy.msky130_fd_pr__nfet_01v8[id]) / 0.5e-6
-wrdata wave.txt v(decn) v(flagn) net_units
+let xy_mv = (v(xcore.x) - v(xcore.y)) * 1e3
+wrdata wave.txt v(decn) v(flagn) xy_mv
 .endc
 .end

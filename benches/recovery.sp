@@ -17,10 +17,10 @@ Vpd pd_s 0 0
 
 .control
 set num_threads=1
-save v(decn) v(flagn)
+save v(decn) v(flagn) v(xcore.x) v(xcore.y)
 set wr_singlescale
 set wr_vecnames
 tran 0.1n 7.45u 0 0.5n
-wrdata wave.txt v(decn) v(flagn)
+wrdata wave.txt v(decn) v(flagn) v(xcore.x) v(xcore.y)
 .endc
 .end

@@ -7,9 +7,11 @@ import klayout.lay as lay
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="a picture of the first tap and the start of the next")
+    ap = argparse.ArgumentParser(description="a picture of a drawn block, or of its left part")
     ap.add_argument("gds")
     ap.add_argument("png")
+    ap.add_argument("--width", type=float, default=0.0, help="um from the left edge (default: the whole block)")
+    ap.add_argument("--pixels", type=int, default=800, help="the picture's height")
     args = ap.parse_args(argv)
     view = lay.LayoutView()
     view.load_layout(args.gds, True)
@@ -19,8 +21,10 @@ def main(argv=None):
     view.set_config("text-visible", "false")
     view.max_hier()
     box = view.active_cellview().layout().top_cell().dbbox()
-    view.zoom_box(db.DBox(box.left - 0.5, box.bottom - 0.5, box.left + 36.0, box.top + 0.5))
-    view.save_image(args.png, 1080, 800)
+    right = box.left + args.width if args.width else box.right
+    view.zoom_box(db.DBox(box.left - 0.5, box.bottom - 0.5, right + 0.5, box.top + 0.5))
+    width = round(args.pixels * (right - box.left + 1.0) / (box.height() + 1.0))
+    view.save_image(args.png, width, args.pixels)
     return 0
 
 

@@ -4,7 +4,7 @@
 
 module scitap_logic #(
     parameter int TAPS = 15,
-    parameter int BLANK_CHIPS = 12,  // flag held low after pd or reset; analog settled by chip 8
+    parameter int BLANK_CHIPS = 5,   // flag held low after pd or reset; analog settled by the 3rd chip
     parameter int BOOST_CHIPS = 2    // chips of boost after a release, one more at most
 ) (
     input  wire logic                 clk,

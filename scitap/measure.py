@@ -11,6 +11,8 @@ from pathlib import Path
 PERIOD = 100e-9
 DEC_READ = 95e-9      # dec is read just before the next rising edge
 FLAG_READ = 60e-9     # flag is read mid-chip, after its register and bridge
+DECIDE_AT = 50e-9     # the latch decides at clk's fall, 50 ns into the chip
+SETTLE_FRACTION = 0.25  # the input has settled within a quarter of the 1-unit overdrive
 NONE_FOUND = 999      # the figure when no chip qualifies
 
 
@@ -213,6 +215,52 @@ def decide_time_ns(wave: Wave, exp: Expect, prefix: str, t0: float = 0.0) -> flo
     return worst
 
 
+def _xy(wave: Wave, t: float) -> float:
+    return wave.at("xcore.x", t) - wave.at("xcore.y", t)
+
+
+def unit_volts(wave: Wave, exp: Expect, prefix: str, t0: float = 0.0) -> float:
+    """x - y for one unit of net input: half the difference of x - y at the
+    decision instants of the chips (kind prefixN) that want 1 and 0, whose
+    nets are +1 and -1 units.  It must be positive: a net current into x
+    raises x."""
+    d = {0: [], 1: []}
+    for chip, _s, _t, want, kind in exp.chips:
+        if kind.startswith(prefix) and kind[len(prefix):].isdigit():
+            d[want].append(_xy(wave, t_edge(chip, t0) + DECIDE_AT))
+    if not d[0] or not d[1]:
+        raise MeasureError(f"chips of kind {prefix}N want no 1 or no 0: no unit step to scale by")
+    unit = (sum(d[1]) / len(d[1]) - sum(d[0]) / len(d[0])) / 2
+    if not unit > 0:
+        raise MeasureError(f"x - y is {unit:.4g} V a unit: lower at +1 than at -1")
+    return unit
+
+
+def settle_ns(wave: Wave, exp: Expect, prefix: str, unit: float, t0: float = 0.0,
+              fraction: float = SETTLE_FRACTION) -> float:
+    """The worst, over the chips of kind prefixN, of the time from the
+    chip's rising edge to the last instant before the decision at which
+    x - y lies more than fraction x unit from its value at the decision."""
+    judged = [c for c in exp.chips if c[4].startswith(prefix) and c[4][len(prefix):].isdigit()]
+    if not judged:
+        raise MeasureError(f"no chip of kind {prefix}N")
+    worst = 0.0
+    for chip, *_ in judged:
+        ta, td = t_edge(chip, t0), t_edge(chip, t0) + DECIDE_AT
+        final, band = _xy(wave, td), fraction * unit
+        i0, i1 = bisect.bisect_left(wave.time, ta), bisect.bisect_left(wave.time, td)
+        ts = [ta] + wave.time[i0:i1] + [td]
+        last = ta
+        for a, b in zip(ts, ts[1:]):
+            ea, eb = abs(_xy(wave, a) - final) - band, abs(_xy(wave, b) - final) - band
+            if ea > 0 >= eb:
+                last = a + ea * (b - a) / (ea - eb)
+            elif eb > 0:
+                last = b
+        worst = max(worst, (last - ta) * 1e9)
+    return worst
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description="figures of the whole-core benches from their records")
     ap.add_argument("bench", choices=["flag", "decide", "startup", "recovery"])
@@ -246,6 +294,10 @@ def main(argv: list[str] | None = None) -> int:
             w = read_wave(run / "wave.txt")
             print(f"decide_ns = {decide_time_ns(w, exp, 'step'):.4f}")
             print(f"deep_ns = {decide_time_ns(w, exp, 'deep'):.4f}")
+            unit = unit_volts(w, exp, "step")
+            print(f"xy_unit_mv = {unit * 1e3:.6g}")
+            print(f"settle_ns = {settle_ns(w, exp, 'step', unit):.4f}")
+            print(f"deep_settle_ns = {settle_ns(w, exp, 'deep', unit):.4f}")
     except (MeasureError, OSError, ValueError) as err:
         print(f"measure error: {err}", file=sys.stderr)
         return 1

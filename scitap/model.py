@@ -297,9 +297,9 @@ def set_inputs(sign=None, mag=None, thr: int = 0, only: str | None = None, level
     return [f"alter v{n} dc={level if n in on else 0}" for n in names]
 
 
-def op_lines(tag: str, alters: list[str]) -> list[str]:
+def op_lines(tag: str, alters: list[str], more: list[str] = ()) -> list[str]:
     """One operating point, its summed current echoed in amperes."""
-    return [*alters, "op", "let s = i(vsum)", f'echo "{tag} $&s"', "destroy all"]
+    return [*alters, "op", "let s = i(vsum)", f'echo "{tag} $&s"', *more, "destroy all"]
 
 
 def read_tagged(log: str) -> dict[str, float]:
@@ -345,9 +345,12 @@ def offset_control() -> list[str]:
 
 def cells_run(workdir: Path, code_p: int, code_n: int, pats: list[Pattern], level: float) -> dict:
     """One ngspice run at the corner: the baseline, each cell alone, each
-    DAC bit alone, the patterns, then the offset bisection."""
-    ctl = ["set num_threads=1", *SOLVER]
-    ctl += op_lines("BASE", set_inputs(level=level))
+    DAC bit alone, the patterns, the offset bisection, then with every cell
+    dumped the noise of the input stage and latch and the poly resistor's
+    noise check.  Returns the tagged currents, the noise figures and the
+    poly resistor's noise against 4kTR."""
+    ctl = ["set num_threads=1", *ngspice.OP_OPTIONS]
+    ctl += op_lines("BASE", set_inputs(level=level), ["let rr = v(rpoly) / 1e-6", 'echo "RPOLY $&rr"'])
     for s in "pn":
         for k in range(TAPS):
             for i in range(MAG_BITS):
@@ -357,9 +360,11 @@ def cells_run(workdir: Path, code_p: int, code_n: int, pats: list[Pattern], leve
     for n, pat in enumerate(pats):
         ctl += op_lines(f"PAT_{n}", set_inputs(pat.sign, pat.mag, pat.thr, level=level))
     ctl += set_inputs(level=level) + offset_control()
-    text = ("Scitap error model: cells, patterns and offset\n" + ngspice.header() + fixture(code_p, code_n)
-            + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
-    got = read_tagged(ngspice.run(text, "model_cells", workdir))
+    ctl += ["delete all", "destroy all", "alter iin dc = 0", *set_inputs(level=level), *noise_control()]
+    text = ("Scitap error model: cells, patterns, offset and noise\n" + ngspice.header() + fixture(code_p, code_n)
+            + "\n" + POLY + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
+    log = ngspice.run(text, "model_cells", workdir)
+    got = read_tagged(log)
     need = ["BASE", "OFFSET"] + [f"CELL_{s}{k}_{i}" for s in "pn" for k in range(TAPS) for i in range(MAG_BITS)]
     need += [f"CELL_d{j}" for j in range(THR_BITS)] + [f"PAT_{n}" for n in range(len(pats))]
     missing = [k for k in need if k not in got]
@@ -367,32 +372,38 @@ def cells_run(workdir: Path, code_p: int, code_n: int, pats: list[Pattern], leve
         raise ModelError(f"model_cells gave no {', '.join(missing[:5])}")
     if got["OFFSET"] == 99:
         raise ModelError("the offset bisection's range -8..8 units did not bracket the offset")
+    got["noise"] = noise_figures(workdir, log)
+    got["poly"] = poly_ratio(log)
     return got
 
 
 NOISE_F = (1e4, 1e10)
-# dynamic gmin stepping, which every operating point of the fixture falls
-# back to, in larger steps: 550 in place of 880 Newton iterations, the same
-# currents to six digits (doc/design-notes.md, Error model)
-SOLVER = ("option gminfactor=30",)
+# every operating point of the fixture falls back to dynamic gmin stepping
+# (doc/design-notes.md, Error model): larger gmin steps, and no direct
+# Newton attempt first; the same currents to six digits
 
 
-def noise_run(workdir: Path, code_p: int, code_n: int) -> dict:
+def noise_control() -> list[str]:
     """.noise of the input stage and latch at the operating point of the
     equalise phase (clk high, every cell dumped), output v(p) - v(q) of the
-    latch's input pair, input iin; ngspice's default solver (KLU breaks
-    .noise).  Returns the spectra and the solver line that ngspice printed."""
-    ctl = ["set num_threads=1", "option sparse", *SOLVER,
-           f"noise v(xlatch.p, xlatch.q) iin dec 20 {NOISE_F[0]:g} {NOISE_F[1]:g}",
-           "setplot noise1", "wrdata noise_pq.txt onoise_spectrum inoise_spectrum",
-           f"noise v(x, y) iin dec 20 {NOISE_F[0]:g} {NOISE_F[1]:g}",
-           "setplot noise3", "wrdata noise_xy.txt onoise_spectrum inoise_spectrum"]
-    text = ("Scitap error model: noise of the input stage and latch\n" + ngspice.header()
-            + ".options sparse\n" + fixture(code_p, code_n) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
-    log = ngspice.run(text, "model_noise", workdir)
-    solvers = set(re.findall(r"Using (\S+(?: \S+)?) as Direct Linear Solver", log))
+    latch's input pair and v(x) - v(y), input iin; then the poly resistor
+    alone.  ngspice's default solver: KLU breaks .noise."""
+    return ["option sparse", 'echo "NOISE START"',
+            f"noise v(xlatch.p, xlatch.q) iin dec 20 {NOISE_F[0]:g} {NOISE_F[1]:g}",
+            "setplot noise1", "wrdata noise_pq.txt onoise_spectrum inoise_spectrum",
+            f"noise v(x, y) iin dec 20 {NOISE_F[0]:g} {NOISE_F[1]:g}",
+            "setplot noise3", "wrdata noise_xy.txt onoise_spectrum inoise_spectrum",
+            "noise v(rpoly) ipoly lin 2 1e3 2e3", "setplot noise5",
+            "let dn = onoise_spectrum[0]", 'echo "NPOLY $&dn"']
+
+
+def noise_figures(workdir: Path, log: str) -> dict:
+    """The noise runs' figures; each .noise must have run on ngspice's
+    default solver."""
+    after = log.split("NOISE START", 1)
+    solvers = set(re.findall(r"Using (\S+(?: \S+)?) as Direct Linear Solver", after[1] if len(after) == 2 else ""))
     if not solvers or any("KLU" in s for s in solvers):
-        raise ModelError(f"model_noise ran with {solvers or 'no solver line'}: .noise needs the default solver")
+        raise ModelError(f"the noise runs used {solvers or 'no solver line'}: .noise needs the default solver")
     out = {"solver": sorted(solvers)}
     f_xy, on_xy, in_xy = read_wrdata(workdir / "noise_xy.txt", 2)
     f_pq, on_pq, in_pq = read_wrdata(workdir / "noise_pq.txt", 2)
@@ -408,19 +419,17 @@ def noise_run(workdir: Path, code_p: int, code_n: int) -> dict:
     return out
 
 
-def poly_noise_check(workdir: Path) -> float:
-    """The kit's high-resistance poly makes thermal noise: .noise of one
-    res_high_po_0p35 (l=62, the input stage's booster resistor) fed by a
-    current source, against sqrt(4kTR) at 1 kHz; returns their ratio."""
-    text = ("Scitap error model: poly resistor noise\n" + f".include {ngspice.env('SIGNOFF_HEADER')}\n"
-            ".options sparse\nIr 0 r dc 1u ac 1\nXR r 0 0 sky130_fd_pr__res_high_po_0p35 l=62\n"
-            ".control\nset num_threads=1\noption sparse\nop\nlet rr = v(r) / 1e-6\necho \"RPOLY $&rr\"\n"
-            "noise v(r) ir lin 2 1e3 2e3\nsetplot noise1\nlet dn = onoise_spectrum[0]\necho \"NPOLY $&dn\"\n"
-            ".endc\n.end\n")
-    log = ngspice.run(text, "model_polynoise", workdir)
+# the kit's high-resistance poly makes thermal noise: one res_high_po_0p35
+# (l=62, the input stage's booster resistor) fed by a current source, apart
+# from the fixture, last so that the fixture's devices keep their draws
+POLY = "Ipoly 0 rpoly dc 1u ac 1\nXRpoly rpoly 0 0 sky130_fd_pr__res_high_po_0p35 l=62"
+
+
+def poly_ratio(log: str) -> float:
+    """The poly resistor's noise density at 1 kHz against sqrt(4kTR)."""
     vals = dict(re.findall(r"(?m)^(RPOLY|NPOLY) (\S+)\s*$", log))
     if set(vals) != {"RPOLY", "NPOLY"} or not all(ngspice.is_number(v) for v in vals.values()):
-        raise ModelError("the poly resistor noise run gave no figure")
+        raise ModelError("the poly resistor's noise check gave no figure")
     temp = float(ngspice.env("SIGNOFF_TEMP")) + 273.15
     return float(vals["NPOLY"]) / math.sqrt(4 * 1.380649e-23 * temp * float(vals["RPOLY"]))
 
@@ -488,29 +497,30 @@ def bench(workdir: Path) -> int:
     t0 = time.monotonic()
     seed = int(ngspice.env("SIGNOFF_SEED"))
     level = float(ngspice.env("SIGNOFF_VDD_LOGIC"))
-    code_p, code_n, got = trim.search(workdir, SOLVER)
+    code_p, code_n, got = trim.search(workdir, at_corner=False)
     t_trim = time.monotonic() - t0
     pats = patterns(seed)
     cells = cells_run(workdir, code_p, code_n, pats, level)
     t_cells = time.monotonic() - t0 - t_trim
-    noise = noise_run(workdir, code_p, code_n)
-    poly = poly_noise_check(workdir)
+    noise, poly = cells["noise"], cells["poly"]
     if not 0.7 < poly < 1.3:
         raise ModelError(f"the poly resistor's noise is {poly:.3f} of 4kTR: .noise would read low")
-    t_noise = time.monotonic() - t0 - t_trim - t_cells
     u = 1 / UNIT
+    # the trimmed full scales at the corner: patterns 0 and 1, every tap at
+    # +7 and at -7 with the threshold at 0
+    fs_p, fs_n = cells["PAT_0"] * u, cells["PAT_1"] * u
     i_0 = cells["BASE"] * u
     i_p = np.array([[cells[f"CELL_p{k}_{i}"] * u for i in range(MAG_BITS)] for k in range(TAPS)])
     i_n = np.array([[cells[f"CELL_n{k}_{i}"] * u for i in range(MAG_BITS)] for k in range(TAPS)])
     i_d = np.array([cells[f"CELL_d{j}"] * u for j in range(THR_BITS)])
     noise_rms = noise["rms_units"]
-    p = Params(**cell_params(i_p, i_n, i_d, i_0, got["fs_p"], got["fs_n"]), i_0=i_0,
+    p = Params(**cell_params(i_p, i_n, i_d, i_0, fs_p, fs_n), i_0=i_0,
                offset=cells["OFFSET"] + i_0, noise_rms=noise_rms,
                info={"corner": os.environ.get("SIGNOFF_CORNER", ""), "seed": seed,
                      "trimp_code": code_p, "trimn_code": code_n,
-                     "fs_p_units": got["fs_p"], "fs_n_units": got["fs_n"],
+                     "fs_p_units": fs_p, "fs_n_units": fs_n,
                      "offset_iin_units": cells["OFFSET"], "noise": noise, "poly_noise_ratio": poly,
-                     "seconds": {"trim": t_trim, "cells": t_cells, "noise": t_noise}})
+                     "seconds": {"trim": t_trim, "cells_offset_noise": t_cells}})
     save_params(p, workdir / PARAMS_FILE)
     p = load_params(workdir / PARAMS_FILE)
     model = np.array([summed_current(p, pat.sign, pat.mag, pat.thr) for pat in pats])

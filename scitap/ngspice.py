@@ -7,6 +7,11 @@ import subprocess
 from pathlib import Path
 
 BLOCKS = ("scitap_bias", "scitap_array", "scitap_dac", "scitap_rgc", "scitap_latch")
+# control lines before the operating points of the blocks joined: each of
+# them falls back to dynamic gmin stepping, even from a converged neighbour
+# (doc/design-notes.md, simulation time), so no direct Newton attempt
+# first, and larger gmin steps; the same currents to six digits
+OP_OPTIONS = ("option noopiter", "option gminfactor=30")
 
 
 class SimError(RuntimeError):

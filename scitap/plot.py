@@ -36,28 +36,33 @@ def _save(fig, plt, out: str | Path) -> None:
 
 
 def plot(run_dir: str | Path, expect: str | Path, out: str | Path) -> None:
-    """The flag test: x - y in units (the latch's input diodes) with the ideal
-    net of each chip, the window sum less the threshold, and the decision
-    instants (clk's falling edges); below, dec and flag normalised to their
-    supplies, with the chip at which the one flag is due."""
+    """The flag test: x - y in mV (the latch's input nets, as the extraction
+    names them) beside the ideal net of each chip in units, the window sum
+    less the threshold, and the decision instants (clk's falling edges);
+    below, dec and flag normalised to their supplies, with the chip at which
+    the one flag is due."""
     plt = _pyplot()
-    wave = _record(run_dir, ("decn", "flagn", "net_units"))
+    wave = _record(run_dir, ("decn", "flagn", "xy_mv"))
     exp = read_expect(expect)
     t_us = [t * 1e6 for t in wave.time]
     fig, (top, bot) = plt.subplots(2, 1, sharex=True, figsize=(8, 4.5),
                                    gridspec_kw={"height_ratios": [2, 1]})
-    top.plot(t_us, wave.cols["net_units"], lw=0.6, color="tab:blue", label="x - y (transistors)")
-    # ideal net: the window shifted in at edge n, less its threshold, held during chip n
-    edges = [(c[0] * PERIOD * 1e6, c[1] - c[2]) for c in exp.chips]
-    top.step([e[0] for e in edges], [e[1] for e in edges], where="post", lw=1.0,
-             color="tab:orange", label="ideal sum - threshold")
-    decide = [e[0] + PERIOD * 1e6 / 2 for e in edges]
-    top.plot(decide, [e[1] for e in edges], ls="none", marker="|", ms=6, color="k",
-             label="decision (clk falls)")
+    top.plot(t_us, wave.cols["xy_mv"], lw=0.6, color="tab:blue", label="x - y (transistors, mV)")
     top.axhline(0, lw=0.5, color="k")
-    top.set_ylim(-110, 60)
-    top.set_ylabel("units")
-    top.legend(loc="upper left", fontsize=8)
+    top.set_ylabel("x - y (mV)")
+    # ideal net: the window shifted in at edge n, less its threshold, held during chip n
+    ideal = top.twinx()
+    edges = [(c[0] * PERIOD * 1e6, c[1] - c[2]) for c in exp.chips]
+    ideal.step([e[0] for e in edges], [e[1] for e in edges], where="post", lw=1.0,
+               color="tab:orange", label="ideal sum - threshold (units)")
+    decide = [e[0] + PERIOD * 1e6 / 2 for e in edges]
+    ideal.plot(decide, [e[1] for e in edges], ls="none", marker="|", ms=6, color="k",
+               label="decision (clk falls)")
+    ideal.set_ylim(-110, 60)
+    ideal.set_ylabel("units")
+    lines = top.get_legend_handles_labels()
+    more = ideal.get_legend_handles_labels()
+    top.legend(lines[0] + more[0], lines[1] + more[1], loc="upper left", fontsize=8)
     bot.plot(t_us, wave.cols["decn"], lw=0.6, color="tab:gray", label="dec")
     bot.plot(t_us, wave.cols["flagn"], lw=1.0, color="tab:green", label="flag")
     due = (exp.aligned + 1) * PERIOD * 1e6

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from scitap import measure
-from scitap.ngspice import SimError, corner, env, header, is_number, run
+from scitap.ngspice import OP_OPTIONS, SimError, corner, env, header, is_number, run
 
 UNIT = 0.5e-6
 FULL_SCALE = 105
@@ -115,27 +115,26 @@ def read_sums(log: str, tag: str) -> dict[str, dict[int, float]]:
     return sums
 
 
-def search(workdir: Path, options: tuple[str, ...] = ()) -> tuple[int, int, dict]:
-    """Both trim codes at 27 C and 1.8 V, then the full scale with them at
-    the corner's supply and temperature, in one ngspice run.  Returns the
-    codes and {"p"|"n": {code: units read}, "fs_p"|"fs_n": units at the
-    corner, signed}.  The corner's currents are echoed in amperes, so that
-    ngspice's six digits give 0.001 unit.  options are control lines
-    set before the first analysis (a solver's settings)."""
+def search(workdir: Path, at_corner: bool = True) -> tuple[int, int, dict]:
+    """Both trim codes at 27 C and 1.8 V, then (at_corner) the full scale
+    with them at the corner's supply and temperature, in a second run.
+    Returns the codes and {"p"|"n": {code: units read}, "fs_p"|"fs_n":
+    units at the corner, signed}.  The corner's currents are echoed in
+    amperes, so that ngspice's six digits give 0.001 unit."""
     vdd, vdd_logic, temp = corner()
-    ctl = ["set num_threads=1", *options, "alter vdda dc=1.8", "alter vlog dc=1.8", "option temp=27"]
+    ctl = ["set num_threads=1", *OP_OPTIONS, "alter vdda dc=1.8", "alter vlog dc=1.8", "option temp=27"]
     for side in "pn":
         other = "n" if side == "p" else "p"
         ctl += [f"alter v{side}on dc=1", f"alter v{other}on dc=0"] + search_control(side, FULL_SCALE)
     ctl += ["echo SEARCH DONE"]
-    # the python side picks the codes; ngspice then reads the full scale at
-    # the corner from the same circuit (a second run would read it again)
     text = "Scitap trim search\n" + header() + fixture() + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
     log = run(text, "trim_search", workdir)
     sums = read_sums(log, "SUM")
     code_p = pick(sums["p"], FULL_SCALE)
     code_n = pick(sums["n"], FULL_SCALE)
-    ctl = ["set num_threads=1", *options, f"alter vcodep dc={code_p}", f"alter vcoden dc={code_n}",
+    if not at_corner:
+        return code_p, code_n, {"p": sums["p"], "n": sums["n"]}
+    ctl = ["set num_threads=1", *OP_OPTIONS, f"alter vcodep dc={code_p}", f"alter vcoden dc={code_n}",
            f"alter vdda dc={vdd}", f"alter vlog dc={vdd_logic}", f"option temp={temp}"]
     for side, code in (("p", code_p), ("n", code_n)):
         other = "n" if side == "p" else "p"

@@ -5,7 +5,7 @@
 module scitap_logic_tb;
 
     localparam int TAPS       = 15;
-    localparam int BLANK      = 12;    // edges after a release with flag held at 0
+    localparam int BLANK      = 5;     // edges after a release with flag held at 0
     localparam int BOOST_FALL = 3;     // boost ends at this edge after a release
     localparam int CHIPS      = 20000;
     localparam int SHOW       = 12;    // mismatches printed in words
@@ -245,7 +245,7 @@ module scitap_logic_tb;
             repeat (3) @(posedge clk);
             at_phase(phase); set_pd(1'b0);
             // pd again within the blanking
-            repeat (6) @(posedge clk);
+            repeat (BLANK - 2) @(posedge clk);
             at_phase(1 - phase); set_pd(1'b1);
             repeat (2) @(posedge clk);
             at_phase(1 - phase); set_pd(1'b0);

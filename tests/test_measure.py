@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from scitap import measure as m
@@ -208,3 +210,52 @@ def test_main_fails_on_missing_wave(tmp_path, capsys):
     e = write(tmp_path, "e", expect_text([(0, 0, 0, "3u"), (0, 0, 0, "6u")]))
     assert m.main(["decide", str(e), "--dir", str(tmp_path)]) == 1
     assert "measure error" in capsys.readouterr().err
+
+
+def settling_wave(taus, v0s, vfs):
+    """x - y in each chip: vf + (v0 - vf) exp(-(t - t_chip) / tau), on x
+    with y at 0.9 V; dec and flag at 0."""
+    rows = []
+    for n, (tau, v0, vf) in enumerate(zip(taus, v0s, vfs)):
+        for i in range(1000):
+            t = i * 0.1e-9
+            xy = vf + (v0 - vf) * math.exp(-t / tau)
+            rows.append((n * P + t, 0, 0, 0.9 + xy, 0.9))
+    return wave_text(rows, ("decn", "flagn", "xcore.x", "xcore.y"))
+
+
+def settle_answer(tau, v0, vf, band):
+    return -tau * math.log(band / abs(v0 - vf) + math.exp(-m.DECIDE_AT / tau)) * 1e9
+
+
+@pytest.mark.parametrize("tau1, tau2", [(5e-9, 8e-9), (8e-9, 5e-9)])
+def test_settle_known_answer_and_worst_in_both_orders(tmp_path, tau1, tau2):
+    chips = [(-40, 0, 0, "prestep0"), (1, 0, 1, "step0"), (40, 0, 0, "prestep1"), (-1, 0, 0, "step1")]
+    e = m.read_expect(write(tmp_path, "e", expect_text(chips, "recovery")))
+    w = m.read_wave(write(tmp_path, "w", settling_wave(
+        [1e-9, tau1, 1e-9, tau2], [0, -0.030, 0, 0.030], [-0.030, 0.002, 0.030, -0.002])))
+    unit = m.unit_volts(w, e, "step")
+    at_dec = [vf + (v0 - vf) * math.exp(-m.DECIDE_AT / tau) for tau, v0, vf in ((tau1, -0.030, 0.002), (tau2, 0.030, -0.002))]
+    assert unit == pytest.approx((at_dec[0] - at_dec[1]) / 2, rel=1e-4)
+    assert unit == pytest.approx(0.002, rel=0.03)
+    band = unit / 4
+    want = max(settle_answer(tau1, -0.030, 0.002, band), settle_answer(tau2, 0.030, -0.002, band))
+    assert m.settle_ns(w, e, "step", unit) == pytest.approx(want, abs=0.05)
+    assert 20 < want < 34
+    # a quarter of the unit by default; half of it settles sooner
+    assert m.settle_ns(w, e, "step", unit, fraction=0.5) < want
+
+
+def test_settle_refuses_swapped_inputs_and_missing_columns(tmp_path):
+    chips = [(-40, 0, 0, "prestep0"), (1, 0, 1, "step0"), (40, 0, 0, "prestep1"), (-1, 0, 0, "step1")]
+    e = m.read_expect(write(tmp_path, "e", expect_text(chips, "recovery")))
+    # x and y swapped: x - y falls for a positive net
+    w = m.read_wave(write(tmp_path, "w", settling_wave(
+        [1e-9, 5e-9, 1e-9, 5e-9], [0, 0.030, 0, -0.030], [0.030, -0.002, -0.030, 0.002])))
+    with pytest.raises(m.MeasureError):
+        m.unit_volts(w, e, "step")
+    w = m.read_wave(write(tmp_path, "w2", wave_text(steps([(0, 0)] * 4, (1e-9, 99e-9)))))
+    with pytest.raises(m.MeasureError):
+        m.unit_volts(w, e, "step")
+    with pytest.raises(m.MeasureError):
+        m.settle_ns(w, e, "deep", 0.002)

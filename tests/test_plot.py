@@ -15,7 +15,7 @@ def test_plot_writes_png(tmp_path):
     chips = [(0, 64, 0, "-"), (105, 64, 1, "-"), (0, 64, 0, "-")]
     write(tmp_path, "e.expect", expect_text(chips, kind="flag", aligned=1))
     rows = [(n * P + dt, 0.0, float(n == 2), 105.0 * (n == 1)) for n in range(3) for dt in (1e-9, 90e-9)]
-    write(tmp_path, "wave.txt", wave_text(rows, names=("decn", "flagn", "net_units")))
+    write(tmp_path, "wave.txt", wave_text(rows, names=("decn", "flagn", "xy_mv")))
     out = tmp_path / "f.png"
     plot.plot(tmp_path, tmp_path / "e.expect", out)
     assert out.read_bytes()[:8] == PNG

@@ -31,14 +31,16 @@ Cw wire 0 60f
 Cx x 0 10f
 Cy y 0 10f
 Cdn dump_n 0 30f
-Xdut vdda 0 pd wire x y vbp vcp vbn vcn vbb scitap_rgc
+* scitap_rgc_loop: scitap_rgc with the booster's gate on its inner node brk
+* (scitap.loop finds the booster by its terminals: gate on wire, drain on g1)
+Xdut vdda 0 pd wire x y vbp vcp vbn vcn vbb scitap_rgc_loop
 Inet 0 wire dc {net*0.5u}
 
-* loop break at the booster: XMb1 off, a bench copy on brk
-XMb1b xdut.g1 brk vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Lbrk wire brk 1k
-Cbrk brk inj 1
-Vinj inj 0 dc 0 ac 1
+* loop break at the booster's gate, by double injection (Middlebrook; Tian et al.):
+* Vpr in series from the wire to the gate, Ipr into the gate side; 0 V and
+* 0 A at DC, so the operating point is the closed loop's
+Vpr xdut.brk wire dc 0 ac 0
+Ipr 0 xdut.brk dc 0 ac 0
 
 .control
 set num_threads=1
@@ -61,9 +63,19 @@ while k < 9
   let nv = nets[k]
   alterparam net = $&nv
   reset
-  alter @m.xdut.xmb1.msky130_fd_pr__pfet_01v8_lvt[delvto] = -5
+* voltage injection: tv = -v(wire)/v(brk); current injection: ti = i(vpr)/i(gate side)
+  alter vpr ac = 1
+  alter ipr ac = 0
   ac dec 40 1k 20g
-  let tl = -v(wire)/v(brk)
+  let tv = -v(wire)/v(xdut.brk)
+  set pv = $curplot
+  alter vpr ac = 0
+  alter ipr ac = 1
+  ac dec 40 1k 20g
+  let ti = i(vpr)/(1 - i(vpr))
+  let tvv = {$pv}.tv
+* return ratio: 1/(1 + tl) = 1/(1 + tv) + 1/(1 + ti)
+  let tl = (tvv*ti - 1)/(tvv + ti + 2)
   let mg = db(tl)
   let ph = 180/pi*cph(tl)
   let fr = real(frequency)

@@ -7,7 +7,8 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "hvtp": (78, 44), "lvtn": (125, 44),
+    "hvtp": (78, 44), "lvtn": (125, 44), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "rpm": (86, 20), "polyres": (66, 13),
 }
 LABELS = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5)}
 
@@ -74,6 +75,47 @@ class Pen:
         self.box("via2", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
         self.box("m2", xc - 0.185, yc - 0.185, xc + 0.185, yc + 0.185)
         self.box("m3", xc - 0.245, yc - 0.245, xc + 0.245, yc + 0.245)
+
+    def via3(self, xc, yc):
+        self.box("via3", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
+        self.box("m3", xc - 0.25, yc - 0.25, xc + 0.25, yc + 0.25)
+        self.box("m4", xc - 0.25, yc - 0.25, xc + 0.25, yc + 0.25)
+
+    def mim(self, x1, y1, x2, y2):
+        """sky130_fd_pr__cap_mim_m3_1 with capm from (x1, y1) to (x2, y2), as
+        Magic draws it: the bottom plate in metal 3, 0.14 past capm; via3 over
+        all of capm but 0.26 at its edges; the top plate in metal 4, 0.195
+        inside capm."""
+        self.box("capm", x1, y1, x2, y2)
+        self.box("m3", x1 - 0.14, y1 - 0.14, x2 + 0.14, y2 + 0.14)
+        self.box("m4", x1 + 0.195, y1 + 0.195, x2 - 0.195, y2 - 0.195)
+        for (a, b), put in (((x1, x2), "x"), ((y1, y2), "y")):
+            n = int((b - a - 0.52 - 0.2) / 0.4 + 1e-9) + 1
+            start = round(((a + b) / 2 - (n - 1) * 0.2) / GRID) * GRID
+            if put == "x":
+                xs = [start + 0.4 * i for i in range(n)]
+            else:
+                ys = [start + 0.4 * i for i in range(n)]
+        for xc in xs:
+            for yc in ys:
+                self.box("via3", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
+
+    def hipo(self, x0, y0, length):
+        """One segment of sky130_fd_pr__res_high_po_0p35 along x: its body
+        (poly.res, which Magic extracts as l) from x0 to x0 + length, y0 to
+        y0 + 0.35, and a head of 2.08 um of poly at each end with a 0.19 x 2.0
+        licon under li.  rpm, psdm and npc go over the marks ("hipo").
+        Returns the two heads' li boxes."""
+        w, head = 0.35, 2.08
+        self.box("poly", x0 - head, y0, x0 + length + head, y0 + w)
+        self.box("polyres", x0, y0, x0 + length, y0 + w)
+        self.mark("hipo", x0 - head, y0, x0 + length + head, y0 + w)
+        heads = []
+        for a, b in ((x0 - 2.0, x0), (x0 + length, x0 + length + 2.0)):
+            self.box("licon", a, y0 + 0.08, b, y0 + 0.27)
+            heads.append((a - 0.08, y0, b + 0.08, y0 + w))
+            self.box("li", *heads[-1])
+        return heads
 
     def poly_contact(self, xc, yc, along):
         """licon on a poly pad, with its li pad and npc; the pads reach 0.08

@@ -54,8 +54,4 @@ XPu pi vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=
 XPc wire vcp pi vdda sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=20 m=20 $ the array's P cascode
 XPur pir vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=20 m=20 $ replica I_B, separate instance
 XPcr wr vcp pir vdda sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=20 m=20 $ replica cascode
-
-* wire estimates
-Cwire_est_g1 g1 vssa 2f $ g1 beside its devices
-Cwire_est_g1r g1r vssa 2f $ g1r, drawn like g1
 .ends scitap_rgc

@@ -691,12 +691,21 @@ and adds it as a [[bench]].
 
 ### The loop bench
 
-The loop is broken at the booster's input: XMb1 is turned off (delvto
--5 V after each reset) and a bench copy of it, the same kit device and
-size, drives g1 with its gate on node brk, which takes the wire's DC level
-through 1 kH and the AC signal through 1 F. T = -v(wire)/v(brk) is the
-return ratio of every loop through the booster: the common gate, and in
-clamp the push through s. A bench DC current sets the net: -16, -10, 0,
+The loop is broken at the booster's gate. `scitap.loop` (a command bench)
+copies scitap_rgc from the netlist that signoff gives, schematic or
+extracted, as scitap_rgc_loop with the gate of every pfet whose gate is on
+wire and drain on g1 (XMb1, or its fingers: extraction renames devices)
+moved to an inner node brk; the deck joins brk to the wire through Vpr (0 V)
+and injects Ipr into brk (0 A), so the operating point is the closed
+loop's. Two AC runs a state, voltage (tv = -v(wire)/v(brk)) and current
+(ti = i(Vpr)/i(gate side)) injection, give the return ratio by 1/(1 + T) =
+1/(1 + tv) + 1/(1 + ti) (Middlebrook's double injection, as in Tian et al.),
+loading included: of every loop through the booster, the common gate, and
+in clamp the push through s. Until this layout the bench turned XMb1 off
+(delvto -5 V) and drove g1 from a bench copy on brk (1 kH to the wire, 1 F
+to the source); that reads @m.xdut.xmb1, which an extraction does not
+have, and left the off device's gate-drain overlap across the break (see
+Layout: scitap_rgc, the loop bench). A bench DC current sets the net: -16, -10, 0,
 +10, +16 units (the linear range, pm_deg) and -24, -64, -232, +105 units
 (clamped, pm_clamped_deg). The phase margin is taken at every falling
 unity crossing, the smallest counting.
@@ -777,7 +786,7 @@ counts; the logic supply does not. iq_na is the worse window.
 
 ### Figures (schematic, real loads)
 
-loop (bias, array with every cell dumped, DAC, latch and the core's wire
+loop (the bench before the layout: XMb1 off and a bench copy; bias, array with every cell dumped, DAC, latch and the core's wire
 estimates; phase margin in deg, gain in dB):
 
 | corner | pm_deg | pm_clamped_deg | peak_gain_db | ugf_mhz at 0 | +105 units |
@@ -1333,3 +1342,143 @@ missed, agree_pct 32.31 and 27.46 % FS at samples 1 and 2 (0.034 and
 set is 33.93 units off, those with bit 6 alone 0.7 to 2.2 units; the other
 figures are those of the clean run.  A [[fault]] reruns its row at every
 corner and sample: 9 runs of the model bench, 10 to 16 minutes each here.
+
+## Layout: scitap_rgc
+
+Script `layout/scitap_rgc.py` (klayout.db, `make gds`), configuration
+`signoff/scitap_rgc.toml` (the locked stability row, and the project's
+stability_clamped and loop_gain_under_unity rows on the extraction).
+
+### Arrangement
+
+The main side is drawn left of a vertical axis, the replica as its mirror
+image; the matched pairs straddle the axis. From the top, 55.88 x 54.99 um
+(3,073 um2, signoff's scitap_rgc.area_um2):
+
+- vdda rail over an ntap.
+- I_B: one diffusion of 42 gates (W=4 L=1) sharing their vdda sources: 20
+  groups of two units, main and replica alternating (A B A B ... A B, a
+  mirror image with the names swapped), a dummy gate on vdda at each end.
+  Under each group's drain its two cascodes (W=2 L=0.5) in an island; a
+  dummy island at each end. Tracks pi, pir, the vcp bar.
+- Tracks wire, wr, vdda; XMcg/XMs with replicas: four islands of one XMcg
+  and one XMs finger (W=10 L=0.35) on a shared source, main and replica
+  alternating across the axis (XMcg, XMs at -2 and +1 island pitches,
+  XMcgr, XMsr at -1 and +2), a dummy island on vdda at each end. Tracks
+  x, y, s, sr, g1, g1r.
+- XMb1 and XMb1r, one finger each (W=4 L=0.5), mirror images beside the
+  axis, a dummy gate on vdda outside each. Tracks wire, wr (their gates).
+- vdda rail over an ntap; XMpe (two fingers W=10, hvt), XMp (W=4.8),
+  XMg1u and the pd receiver's pfets on each side, XMq1 and XMq2 on the
+  axis. Channel E: ps, wire, wq, g1q, g1, pdb, pdi, pd, s.
+- N sinks as columns, the vbb device (L=2) over its pd cut (L=0.15), in
+  the order XMbs XMis XMqs XMisr XMbsr on two shared poly strips (vbb,
+  pdb); XMsd and the receiver's nfets at the sides. vssa rail over a ptap.
+- XR1 and XR1r as two series segments of 31 um each (res_high_po_0p35, no
+  bend), common centroid A B B A; Rz and Rzr (4 um) at the sides.
+- Cc and Ccr (cap_mim_m3_1, 10 x 10 um) at the sides: the bottom plate
+  (wire) reaches the wire riser by a metal-3 tab, the top plate (sz) leaves
+  by a metal-4 strap to Rz's outer head.
+
+Metal 1 runs along x in channels between the rows, metal 2 along y in
+lanes beside the core (vdda, wire, g1, s a side). Dummies have gate,
+source and drain on vdda, so LVS drops them; the schematic changed only by
+its two wire estimates, dropped (the extraction replaces them). Fingers
+keep the schematic device's model bin (see the failures below).
+
+### DRC, LVS, extraction
+
+`signoff run -j 2 signoff/scitap_rgc.toml --only drc,lvs,pex -v` (work
+tree on 35b7d4c): zero errors in KLayout's deck and Magic's rules; LVS: 40
+devices (parallel and series merged, dummies dropped) and 11 ports match;
+Magic extracts XR1 as two l=31 segments and the MIMs as w=10 l=10.
+Wiring capacitance (`python3 -m scitap.wirecap build/extracted/scitap_rgc.spice ...`,
+fF, with the three largest parts; devices excluded):
+
+| net | total | largest parts |
+|---|---|---|
+| g1 | 13.8 | s 3.4, wire 3.0, vdda 2.5 |
+| g1r | 13.9 | sr 3.4, wr 3.0, vdda 2.6 |
+| s | 12.8 | g1 3.4, vssa 2.7, vdda 2.6 |
+| x | 3.3 | wire 0.9, vdda 0.8, g1 0.6 |
+| y | 3.6 | wr 0.9, vdda 0.9, s 0.6 |
+| wire | 38.1 | vdda 10.5, sz 8.7, wr 6.4 |
+
+The schematic's estimates were 2 fF on g1 and g1r.
+
+### Loop figures
+
+`signoff sim -j 2 signoff/scitap_rgc.toml loop` (extracted stage) and the
+same with `--schematic`, work tree on 35b7d4c; the bias, array, DAC and
+latch from their SPICE in both (phase margins in deg, gain in dB, ugf at 0
+units in MHz):
+
+| corner | netlist | pm_deg | pm_clamped_deg | peak_gain_db | clamped states crossing | ugf_mhz |
+|---|---|---|---|---|---|---|
+| tt | extracted | 76.18 | 79.28 | -3.04 | 3 | 66.0 |
+| ss_cold | extracted | 76.61 | 76.31 | -14.39 | 3 | 60.6 |
+| ff_hot | extracted | 82.74 | 88.99 | -25.61 | 4 | 59.1 |
+| tt | schematic | 74.47 | 85.66 | -3.14 | 3 | 85.7 |
+| ss_cold | schematic | 76.08 | 82.80 | -13.86 | 3 | 78.8 |
+| ff_hot | schematic | 81.20 | 94.19 | -26.49 | 4 | 75.7 |
+
+The extraction's wire capacitance lowers the crossover (85.7 to 66.0 MHz at
+0 units, tt), which lifts the linear range's margin and lowers the clamped
+states' (worst -232 units at tt, -64 at ss_cold). The whole
+`signoff run -j 2 signoff/scitap_rgc.toml` (work tree equal to c49000c): SIGNOFF PASS
+(177 s), the three rows at the figures of the extracted lines above.
+
+With scitap.toml's loads (extracted array, schematic stage), the new bench
+through a local configuration that includes `signoff/scitap.toml` and adds
+it as a command bench (work tree on c49000c): tt 74.60 / 81.16 / -3.14,
+ss_cold 77.57 / 73.28 / -15.11, ff_hot 80.60 / 88.39 / -28.42 (pm_deg /
+pm_clamped_deg / peak_gain_db). The planted fault cc_plate_vssa (same
+configuration, patch applied) reads pm_clamped_deg 40.1, 32.6, 47.4 deg at
+tt, ss_cold, ff_hot: still caught.
+
+### The loop bench: old against new
+
+At tt through the local configuration above, on c393827's schematic (the
+wire estimates still in), extracted array; phase margin a state, deg:
+
+| net (units) | old bench | gate moved, 1 kH / 1 F break | double injection (kept) | gate moved plus the old bench's off copy |
+|---|---|---|---|---|
+| -16 | 76.90 | 77.54 | 77.42 | 76.90 |
+| -10 | 74.59 | 74.54 | 74.61 | 74.59 |
+| 0 | 79.15 | 79.02 | 78.97 | 79.15 |
+| +10 | 83.75 | 83.65 | 83.48 | 83.75 |
+| +16 | 86.14 | 86.04 | 85.84 | 86.14 |
+| -24 | 79.57 | 81.27 | 80.76 | 79.57 |
+| -64 | 81.03 | 82.59 | 82.18 | 81.03 |
+| -232 | 80.74 | 81.96 | 81.74 | 80.74 |
+| +105 | no crossing, -3.14 dB | the same | the same | the same |
+
+pm_deg (the worst of -16 to +16) is 74.59 old and 74.61 new; the linear
+states agree within 0.52 deg, the clamped ones differ by up to 1.7 deg.
+Cause: the old bench left XMb1, off, on wire and g1 beside its copy, so
+its gate-drain overlap bridged the break and its drain loaded g1; adding
+such an off copy to the new bench gives the old figures to every printed
+digit. The double injection keeps the booster's gate load on the loop,
+which a break through 1 kH and 1 F drops (within 0.5 deg of it but -24
+units, 0.51). The double injection costs a second AC run a state: 110 s
+for the nine states against 65 s (tt, one core).
+
+### Failures met (cause and fix)
+
+- First cut with the booster in four fingers of W=1 and the common gates
+  and comparators in fingers of W=5: the extraction simulated other model
+  bins than the schematic's devices (pfet_01v8_lvt is binned at W = 1, 3,
+  5 and 7 um): at tt and 0 units the wire sat 37 mV and g1 48 mV higher,
+  and the loop gain at +105 units rose from -3.14 to -0.05 dB, under unity
+  by 0.05 dB (loop, tt, extracted, work tree). Fix: fingers in the
+  schematic device's bin: XMcg, XMs W=10 (two each), XMb1 one finger of
+  W=4, XMp one of W=4.8, XMpe two of W=10; -3.04 dB. XMb1 and XMb1r are
+  therefore mirror images side by side, not interdigitated.
+- LVS: g1, g1r and pdi shorted: an N column's drain strip (across the
+  column) was stretched to its track at full width, over another net's li.
+  Fix: only the strip's middle 0.17 um goes to the track.
+- DRC: li spacing where a gate contact sat 0.32 um below a strip going the
+  other way (W=1 and W=2.4 strips end within 0.02 um of the diffusion
+  edge); the contact row moved to 0.40 um. rpm narrower than 1.27 um over the lone Rz
+  strip, and psdm gaps of 0.28 um between resistor strips: both masks
+  widened.

@@ -44,7 +44,7 @@ wirecap: build/gds/scitap_array.gds
 	$(PYTHON) -m scitap.wirecap build/extracted/scitap_array.spice wire dump_p dump_n vbp vcp vbn vcn pd
 
 # the project's own tests, then the sign-off, whole, of each configuration
-CONFIGS := signoff/scitap_array.toml signoff/scitap.toml
+CONFIGS := signoff/scitap_array.toml signoff/scitap_rgc.toml signoff/scitap.toml
 test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff

@@ -18,15 +18,15 @@ ISLAND = 2.2              # their pitch
 BOOST = (4.0, 0.5)        # XMb1, XMb1r: one finger each, beside the axis
 PUSH = (4.8, 0.18)        # XMp: one finger
 CUTP = (10.0, 0.15)       # XMpe: two fingers, hvt
-Q1 = (2.0, 0.5)
-Q2 = (3.0, 0.35)
+Q1 = (2.0, 0.5)           # XMq1
+Q2 = (3.0, 0.35)          # XMq2
 SMALL_P = (0.42, 0.15)    # XMg1u, XMpd1 (hvt), XMpd2
 SMALL_N = (0.42, 0.35)    # XMsd, XMnd1, XMnd2
 SINK = (2.0, 1.0, 1.0)    # W of XMbs, XMis, XMqs; their L is 2, the pd cuts' 0.15
 N_GAP = 0.75              # between N columns: a poly contact fits
 R1_SEG = 31.0             # XR1, XR1r: two segments of 31 um each
-RZ = 4.0
-CAP = 10.0
+RZ = 4.0                  # Rz, Rzr
+CAP = 10.0                # Cc, Ccr: capm side
 BAR = PC_PDIFF + CUT / 2 + 0.08   # a diffusion edge to its gates' contact row, clear of a strip's li
 LANES = {"vdda": -11.4, "wire": -12.0, "g1": -12.6, "s": -13.2}   # metal-2 risers, main side
 REPLICA = {"wire": "wr", "x": "y", "g1": "g1r", "s": "sr", "ps": "psr", "sz": "szr"}
@@ -172,7 +172,7 @@ class Rgc:
         for g1, g2 in gates:
             p.box("poly", g1, y["pu_top"], g2, y["vbp"] + 0.165)
         p.box("poly", gates[1][0], y["vbp"] - 0.165, gates[-2][1], y["vbp"] + 0.165)
-        for k, (g1, g2) in enumerate(gates[1:-1]):
+        for g1, g2 in gates[1:-1]:
             xg = (g1 + g2) / 2
             p.poly_contact(xg, y["vbp"], along="y")
             p.mcon(xg, y["vbp"])
@@ -185,7 +185,6 @@ class Rgc:
             if i % 2 == 0 and 0 < i < len(st) - 1:
                 continue
             self.to_rail(p, strip, y["vdda_top"])
-        self.ib_x = []
         for k in range(GROUPS):
             side = "main" if k % 2 == 0 else "rep"
             drain = st[2 * k + 2]
@@ -197,13 +196,12 @@ class Rgc:
                 p.poly_contact((g1 + g2) / 2, y["vcp"], along="y")
                 p.mcon((g1 + g2) / 2, y["vcp"])
             p.box("li", drain[0], cs[1][3], drain[2], drain[1])
-            self_net = ("pi", "pi") if side == "main" else ("pir", "pir")
-            p.mcon(xd, y[self_net[0]])
-            self.hook(self_net[0], y[self_net[0]], xd)
+            pnet = "pi" if side == "main" else "pir"
+            p.mcon(xd, y[pnet])
+            self.hook(pnet, y[pnet], xd)
             wnet, wy = ("wire", y["wire_b"]) if side == "main" else ("wr", y["wr_b"])
             for s in (cs[0], cs[2]):
                 self.to_track(p, 1, s, wnet, wy)
-            self.ib_x.append(cs[0][0])
         # cascode dummies under the row's end sources
         for end in (0, -1):
             s = st[end]
@@ -247,7 +245,6 @@ class Rgc:
             self.to_track(p, 1, right, n["d"], y["x"] if main else y["y"])
             self.bar(p, g, y["cg"], y["cg_bar"])
             self.contact(p, 1, mid(st[1]), y["cg_bar"], n["g"], y["g1_c"] if main else y["g1r_c"])
-        self.cg_edge = 2.5 * ISLAND + width([L]) / 2
 
     # --- boosters: XMb1 left of the axis, XMb1r its mirror; a dummy outside --
 
@@ -403,7 +400,6 @@ class Rgc:
                 xg = x - 0.4
                 p.box("poly", xg, g[0][0], x, g[0][1])
                 self.contact(p, sx, xg, yg, gnet, y[gnet])
-        self.n_edge = edge + 1.2 + W + 1.6 + W + 0.6
 
     # --- poly resistors --------------------------------------------------------
 
@@ -419,16 +415,16 @@ class Rgc:
         hi = (x0 - 0.5, x0 + R1_SEG + 0.5)                        # inner end
         yc = {k: (v[0][1] + v[0][3]) / 2 for k, v in rows.items()}
         # A1 left: g1, up; A2 left: g1q, down; A1 right to A2 right on metal 2
-        self.stack(hi[0], yc["A1"], "g1", up=True)
-        self.stack(hi[0], yc["A2"], "g1q", up=False)
+        self.stack(hi[0], yc["A1"], "g1")
+        self.stack(hi[0], yc["A2"], "g1q")
         for k in ("A1", "A2"):
             p.mcon(hx[1], yc[k])
             p.via(hx[1], yc[k])
         p.box("m2", hx[1] - 0.16, yc["A2"], hx[1] + 0.16, yc["A1"])
         # B1 left to B2 left in li; B1 right: g1r, up; B2 right: g1q, down
         p.box("li", rows["B1"][0][0], yc["B2"], rows["B1"][0][2], yc["B1"])
-        self.stack(-hi[0], yc["B1"], "g1r", up=True)
-        self.stack(-hi[0], yc["B2"], "g1q", up=False)
+        self.stack(-hi[0], yc["B1"], "g1r")
+        self.stack(-hi[0], yc["B2"], "g1q")
         self.hook("g1q", y["g1q_r"], 0.0)
         self.r_edge = x0 + R1_SEG + 2.08
         # Rz: s at its inner head, sz at its outer
@@ -439,7 +435,7 @@ class Rgc:
             heads = ph.hipo(xz, y["r"], RZ)
             self.rz[sx] = (xz, heads)
 
-    def stack(self, x, yc, net, up):
+    def stack(self, x, yc, net):
         """mcon and via on a resistor head; metal 2 to the net's riser end."""
         p = self.pen
         p.mcon(x, yc)
@@ -505,7 +501,7 @@ class Rgc:
             yt = self.y["g1q_r"] if net == "g1q" else self.y["g1_e"]
             self.pen.via(x, yt)
             self.pen.box("m2", x - 0.16, min(yc, yt), x + 0.16, max(yc, yt))
-            self.hook(net if net != "g1r" else "g1r", yt, x)
+            self.hook(net, yt, x)
         # g1q: the resistors' track up to channel E on the axis
         self.pen.via(0.0, y["g1q_r"])
         self.pen.via(0.0, y["g1q_e"])

@@ -1426,7 +1426,8 @@ The extraction's wire capacitance lowers the crossover (85.7 to 66.0 MHz at
 0 units, tt), which lifts the linear range's margin and lowers the clamped
 states' (worst -232 units at tt, -64 at ss_cold). The whole
 `signoff run -j 2 signoff/scitap_rgc.toml` (work tree equal to c49000c): SIGNOFF PASS
-(177 s), the three rows at the figures of the extracted lines above.
+(177 s), the three rows at the figures of the extracted lines above; again
+on dfd3ca8 (same GDS): SIGNOFF PASS, 189 s.
 
 With scitap.toml's loads (extracted array, schematic stage), the new bench
 through a local configuration that includes `signoff/scitap.toml` and adds

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 # the layout scripts need the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-DRAWN  := scitap_array scitap_dac
+DRAWN  := scitap_array scitap_dac scitap_rgc
 GDS    := $(patsubst %,build/gds/%.gds,$(DRAWN))
 CASES  := $(wildcard tests/cases/*.toml)
 STIM   := $(patsubst tests/cases/%.toml,build/stim/%.dsrc,$(CASES))
@@ -46,7 +46,7 @@ wirecap: build/gds/scitap_array.gds
 	$(PYTHON) -m scitap.wirecap build/extracted/scitap_array.spice wire dump_p dump_n vbp vcp vbn vcn pd
 
 # the project's own tests, then the sign-off, whole, of each configuration
-CONFIGS := signoff/scitap_array.toml signoff/scitap_dac.toml signoff/scitap.toml
+CONFIGS := signoff/scitap_array.toml signoff/scitap_dac.toml signoff/scitap_rgc.toml signoff/scitap.toml
 test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from scitap import trim
+from scitap import ngspice, trim
 
 CELL = "scitap_rgc"
 BROKEN = "scitap_rgc_loop"     # the cell with the booster's gate on brk
@@ -101,7 +101,7 @@ def source(netlist: Path, root: Path) -> str:
         raise LoopError(f"the netlist {netlist} can't be read: {err}") from None
     if re.search(rf"(?im)^\s*\.subckt\s+{CELL}\s", text):
         return text
-    if CELL in trim.defined_subckts(netlist):
+    if CELL in ngspice.defined_subckts(netlist):
         raise LoopError(f"{CELL} is defined in a file that {netlist} includes: not read")
     return (root / "spice" / f"{CELL}.sp").read_text()
 
@@ -133,7 +133,7 @@ def deck(path: Path, root: Path, cell_file: Path) -> str:
     text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), path.read_text())
     lines = text.split("\n")
     body = trim.CELL_FILES.sub("", "\n".join(lines[1:]))
-    return f"{lines[0]}\n{trim._header(root)}.include {cell_file}\n{body}"
+    return f"{lines[0]}\n{ngspice.header(root)}.include {cell_file}\n{body}"
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -142,14 +142,14 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("deck")
     args = ap.parse_args(argv)
     try:
-        workdir = Path(trim._env("SIGNOFF_DIR"))
+        workdir = Path(ngspice.env("SIGNOFF_DIR"))
         root = Path.cwd()
-        cell, width = broken(source(Path(trim._env("SIGNOFF_NETLIST")), root))
+        cell, width = broken(source(Path(ngspice.env("SIGNOFF_NETLIST")), root))
         cell_file = workdir / f"{BROKEN}.spice"
         cell_file.write_text(f"* {CELL} with the booster's gate on {BREAK} ({width:g} um of W moved)\n" + cell)
-        log = trim.run_ngspice(deck(Path(args.deck), root, cell_file), "loop", workdir)
+        log = ngspice.run(deck(Path(args.deck), root, cell_file), "loop", workdir)
         got = figures(log)
-    except (LoopError, trim.TrimError, OSError) as err:
+    except (LoopError, ngspice.SimError, OSError) as err:
         print(f"loop error: {err}", file=sys.stderr)
         return 1
     for line in log.splitlines():

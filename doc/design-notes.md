@@ -148,6 +148,43 @@ were simple stand-ins with the real ports, before the blocks were joined.
   could share one read of the kit.  Not done yet (signoff/pending:
   ci_wall_time).
 
+- The model run against its aim of about 90 s at one thread (attempts,
+  each on tt sample 1 outside signoff with signoff's header and netlist,
+  one thread, the machine shared with two or three other runs):
+  - Attempt 1 (the earlier round): a nodeset from the first operating
+    point, sparse solver: 2.5 s against 3.9 s an operating point.
+  - Attempt 2: the cells stepped in turn in one transient, the latch
+    equalised, read at each window's end.  200 ns windows: 30 time points
+    and about 110 iterations a cell, but the currents 5 to 40 % off the
+    operating points (1-unit cell 4.78e-7 A against 4.85e-7 A; 2-unit cell
+    6.87e-7 against 9.51e-7 A, 20 ns and 50 ns steps alike); 20 us windows
+    had not reached the first read after 10 minutes.  Dropped.
+  - Attempt 3: the cause.  A DC sweep of vdda in 20 uV steps falls back to
+    gmin stepping at every point (about 420 iterations each), so Newton
+    does not converge even from the converged neighbour; it does not
+    change with itl1, itl2 (to 1000), reltol (to 1e-2), vntol, abstol,
+    rshunt (1e12 to 1e8), gmin (to 1e-9), KLU or sparse, ngbehavior (a, hs,
+    ps, hsa) or the mismatch switch.  scitap_bias alone shows it; with the
+    poly resistors ideal it stays; removing any one of XMSREF, XMC or XMPV
+    (the reference branch and its cascode's gate) cures it, so it lives in
+    nr's cascoded diode, but shorting XMSREF does not.  Source stepping
+    (gmin stepping off) ended in another state: baseline -1.2e-7 A against
+    -4.9e-11 A.  Not mended: what holds the reference branch's Newton
+    iteration from converging is not found yet.
+  - What was kept: no direct Newton attempt before gmin stepping (`option
+    noopiter`: 717 against 818 iterations an operating point), in every
+    trim search too (scitap.ngspice.OP_OPTIONS); the cells, the offset
+    bisection, the two .noise runs and the poly resistor's check in one run
+    (the solver switched to sparse for the .noise runs, each checked by its
+    log line), and the corner's full scales taken from the model's own
+    patterns 0 and 1 (every tap at +7 and -7, threshold 0), so two reads of
+    the kit in place of five.  tt sample 1: every printed figure equal to
+    the last digit (trim codes 13 and 21, G_P 0.997886, agree_pct
+    0.0341469, detect_prob 0.92865, false_per_chip 0.000471186; pattern
+    file identical); 324 s against 285 s before on a busier machine, so
+    the cut is within the machine's noise.  The aim stays open (signoff/
+    pending: ci_wall_time).
+
 ## Start-up (startup row) and power-down at ff_hot (pd_current row)
 
 - The start-up stimulus was uninformative for 15 chips after each reset: a
@@ -206,6 +243,50 @@ were simple stand-ins with the real ports, before the blocks were joined.
   leak at Vgs = 0 whatever their gate's pull-up, so the fix is in the
   paths (a pd switch in the dump_p diode, x and y not clamped while their
   sources leak) or in a regular-Vt copy.
+
+### Start-up on both power-ups, and the blanking (S1, S3)
+
+- Case (b), the supply ramp, judged nothing: after the ramp reset clears
+  the register, the window fills from zeros, and every chip whose partial
+  sum was under +20 expected 0, so a comparator stuck at 0 passed it.  Now
+  (b)'s decisions alternate from the first chip after reset ends.  With the
+  threshold in 0..127 a 1 needs S >= m and a 0 needs S >= -m (S the
+  window's sum, m the margin).  An exhaustive depth-first search over
+  samples -7..7 from a cleared register (this code, 40 chips, both phases)
+  found alternation for margins of 1 to 3 units and none for 4, 5 or 6
+  (the 4-unit search died at the 16th chip, when the first sample leaves
+  the window); 3 units for the first 6 chips and 6 units after them
+  alternates in both phases.  So (b) takes 3 units (the function_tt row's
+  margin) for its first 6 chips and 6 units (the function row's) after
+  them (tests/cases/startup.toml, scitap.stimulus._alternating; a test
+  holds the alternation from the first judged chip and that 6 units from
+  the first chip has no solution).  Case (a) is unchanged: 20 units from a
+  full window.
+- The samples are drawn depth-first at random among those that keep the
+  next chip reachable, largest slack above the bound first: with the
+  smallest slack first the search dead-ended for each of 20 seeds, with
+  the largest it finished for 50 seeds in both phases.
+- Blanking (S3): flag was blanked 12 chips, and that, not the analog, set
+  the figure (13).  Read at dec, the analog part is right from the 4th chip
+  after pd falls in (a) (the first correct 1 is chip 22, pd falls in chip
+  18, the first edge after it is 19) and from the 2nd chip after reset ends
+  in (b) (chip 76; in (b) the bias runs during the ramp and the reset
+  chips), both at ss_cold, the worst of the three corners
+  (`signoff sim signoff/scitap.toml startup --corner ss_cold`, work tree,
+  schematic blocks, the record read chip by chip).  The logic's count:
+  flag first carries the decision of the B-th chip after the release (B
+  the blanking).  B = 5 leaves one chip of margin over (a)'s settling at
+  ss_cold; B = 4 would leave none.  rtl/scitap_logic.sv BLANK_CHIPS = 5,
+  the logic bench's model the same, its pd-within-blanking case at
+  BLANK - 2 edges; the planted fault flag_blank_early still caught
+  (failures = 1904 on a patched copy).
+- startup, ss_cold, B = 5 (same run): chips_pd 7, chips_ramp 9, dec_chips
+  4 and 5; the row's figure 9 (was 15 with B = 12 and the new (b), 13
+  before it).  (b) counts from the start of the 200 ns ramp, 3 chips before
+  reset ends (ramp and the stimulus's reset release half a low phase before
+  edge 75), so (b) reads B + 4: the aim of 8 would need B = 4, with no
+  margin at ss_cold.  Aim missed by one chip at ss_cold; the row (16) is
+  met.
 
 ## Benches: chip timing, records and reading
 
@@ -1174,8 +1255,9 @@ signoff/scitap.toml model` (array extracted, the other blocks schematic).
 
 ### Block runs (one command run a corner and sample)
 
-- The trim search (scitap.trim.search, 27 C and 1.8 V, then the full
-  scales at the corner).
+- The trim search (scitap.trim.search, 27 C and 1.8 V); the corner's
+  full scales are the model run's patterns 0 and 1 (every tap at +7 and at
+  -7, threshold 0).
 - `model_cells`: the fixture of scitap.trim with one logic source a cell
   bit (45 P, 45 N, 7 DAC, each through 1k), the trim codes as static bits,
   a 0 V source `vsum` between the wire and the input stage, a DC current
@@ -1195,12 +1277,15 @@ signoff/scitap.toml model` (array extracted, the other blocks schematic).
   copies of the comparator: copies are new instances with their own draws,
   which give the spread (the offset row's job) but not this sample's
   offset.
-- `model_noise`: .noise of the same fixture in the equalise state (clk
-  high, every cell dumped), input iin, with `.options sparse` and `option
-  sparse` over the header's klu; the run stops unless every "Using ... as
-  Direct Linear Solver" line of its log names SPARSE (tt: "SPARSE 1.3").
+- The noise, in the same run after the offset: .noise of the fixture in
+  the equalise state (clk high, every cell dumped, iin 0), input iin, with
+  `option sparse` over the header's klu; the run stops unless every "Using
+  ... as Direct Linear Solver" line after the noise runs' start names
+  SPARSE (tt: "SPARSE 1.3").
   Outputs v(x, y) (the input stage) and v(xlatch.p, xlatch.q) (the latch's
-  input pair).  `model_polynoise`: one res_high_po_0p35, l=62, fed 1 uA:
+  input pair).  The poly check, last in the same run: one res_high_po_0p35,
+  l=62, fed 1 uA, apart from the fixture and after it in the netlist (the
+  fixture's devices keep their draws):
   its noise density over sqrt(4kTR) is 1.0000 at tt, so the kit's poly
   resistors make noise (the bench stops outside 0.7..1.3).
 - Operating points: each one of this fixture falls back to dynamic gmin

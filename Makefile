@@ -45,15 +45,26 @@ wirecap: build/gds/scitap_array.gds
 	signoff extract signoff/scitap_array.toml scitap_array
 	$(PYTHON) -m scitap.wirecap build/extracted/scitap_array.spice wire dump_p dump_n vbp vcp vbn vcn pd
 
-# the project's own tests, then the sign-off, whole, of each configuration
-CONFIGS := signoff/scitap_array.toml signoff/scitap_dac.toml signoff/scitap_rgc.toml signoff/scitap.toml
+# the project's own tests, then the sign-off, whole, of each configuration:
+# the drawn blocks' configurations one after another on DRAWN_CORES, beside
+# the main one on MAIN_CORES; each one's output is in build/logs/
+DRAWN_CONFIGS := signoff/scitap_array.toml signoff/scitap_dac.toml signoff/scitap_rgc.toml
+MAIN_CONFIG   := signoff/scitap.toml
+CONFIGS       := $(DRAWN_CONFIGS) $(MAIN_CONFIG)
+DRAWN_CORES   ?= 2
+MAIN_CORES    ?= 6
 test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
 signoff: all
-	for c in $(CONFIGS); do t0=$$(date +%s); signoff run $$c || exit 1; \
-	    echo "== wall time of $$c: $$(( $$(date +%s) - t0 )) s"; done
+	@mkdir -p build/logs
+	@( for c in $(DRAWN_CONFIGS); do t0=$$(date +%s); signoff run -j $(DRAWN_CORES) $$c; s=$$?; \
+	    echo "== wall time of $$c: $$(( $$(date +%s) - t0 )) s"; [ $$s -eq 0 ] || exit $$s; done \
+	  ) > build/logs/drawn.log 2>&1 & drawn=$$!; \
+	t0=$$(date +%s); signoff run -j $(MAIN_CORES) $(MAIN_CONFIG) > build/logs/main.log 2>&1; s=$$?; \
+	echo "== wall time of $(MAIN_CONFIG): $$(( $$(date +%s) - t0 )) s" >> build/logs/main.log; \
+	wait $$drawn; d=$$?; cat build/logs/drawn.log build/logs/main.log; [ $$s -eq 0 ] && [ $$d -eq 0 ]
 
 # the main job: the flag test at tt, with its plot in doc/
 flag: all

@@ -242,6 +242,60 @@ Found while building the model, the logic's bench and the datasheet
        against the transistors on 24 patterns
      - row model_agree; the planted fault dac_dump_node
 
+Review of the signed-off core
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - the supply-ramp start-up (b) judged nothing: after reset the window
+       fills from zeros and every chip under +20 expected 0, so a
+       comparator stuck at 0 passed it
+     - high
+     - (b)'s decisions alternate from the first chip after reset: 3 units
+       from the partial window's sum for 6 chips (no samples alternate
+       from an empty window with 4 units or more), 6 units after them;
+       judged at flag; the row takes the worse of (a) and (b)
+     - row startup at every corner; tests/test_stimulus.py (alternation
+       from the first judged chip of both cases; 6 units from the first
+       chip has no solution); the start-up plot (both cases, each chip
+       judged on flag and on dec)
+   * - S2
+     - CI took 5778 s against 1800: the model run (121 operating points,
+       each in gmin stepping, five reads of the kit) nine times, and nine
+       more for its fault
+     - medium
+     - the model's cells, offset, noise and poly check in one run, full
+       scales from its patterns, operating points without the direct
+       Newton attempt (figures equal to the last digit); the drawn blocks'
+       configurations run beside the main one; what keeps each operating
+       point in gmin stepping is in the bias's reference branch, not
+       mended
+     - the wall times that .ci/run prints; signoff/pending: ci_wall_time
+   * - S3
+     - the 12-chip blanking, not the analog part, set the start-up figure
+     - medium
+     - blanking 5 chips: the analog part is right from the 4th chip after
+       pd falls at ss_cold (the worst case and corner), one chip of margin
+     - row startup; row logic_bench (the blanking's count and the
+       pd-within-blanking case); planted fault flag_blank_early
+   * - S4
+     - the recovery row reads the clock's 55 ns, whatever the input stage
+       does, so it shows no analog margin
+     - medium
+     - the recovery bench prints the input's own settling: the last time
+       before the decision that x - y lies more than a quarter of the
+       1-unit overdrive's x - y from its value at the decision
+     - recovery's settle_ns and deep_settle_ns at ss_cold, schematic and
+       extracted (datasheet); tests/test_measure.py
+
 Planted faults
 --------------
 

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 # the layout scripts need the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-DRAWN  := scitap_array
+DRAWN  := scitap_array scitap_latch
 GDS    := $(patsubst %,build/gds/%.gds,$(DRAWN))
 CASES  := $(wildcard tests/cases/*.toml)
 STIM   := $(patsubst tests/cases/%.toml,build/stim/%.dsrc,$(CASES))

@@ -27,7 +27,7 @@ XMCy y pdi vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 p
 
 * latch
 XMIx p x vssa vssa sky130_fd_pr__nfet_01v8 W=3.4 L=4 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ 0.85 copy of MDx: 8.5 uA in equalise; 13.6 um2 for matching
-XMIy q y vssa vssa sky130_fd_pr__nfet_01v8 W=3.417 L=4 ad=0.9909 as=0.9909 pd=7.414 ps=7.414 $ 0.5 % wider: 0.1 unit of bias, zero input gives dec = 0
+XMIy q y vssa vssa sky130_fd_pr__nfet_01v8 W=3.417 L=4 ad=0.9909 as=0.9909 pd=7.414 ps=7.414 $ 0.5 % wider: 0.1 unit of bias, zero input gives dec = 0; drawn 2 x 1.71 (3.42 on the 5 nm grid)
 XMNa outa outb p vssa sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.5, 1 um2: offset divided by the integration gain
 XMNb outb outa q vssa sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to MNa, separate instance
 XMPa outa outb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled pfet: holds the losing side at vdda; L=0.5 for matching
@@ -56,13 +56,4 @@ XMNk2 qb qs vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 
 XMPo dec qb vdda vdda sky130_fd_pr__pfet_01v8_hvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.15 ns rise into 20 fF at ss_cold; hvt: off in pd
 XMNo dec qb vssa vssa sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 2:1 p/n
 
-* wire estimates
-Cwire_est_x x vssa 2f $ wire estimate: x from the rgc to MDx/MIx
-Cwire_est_y y vssa 2f $ wire estimate: y, drawn like x
-Cwire_est_outa outa vssa 1f $ wire estimate
-Cwire_est_outb outb vssa 1f $ wire estimate
-Cwire_est_p p vssa 0.5f $ wire estimate
-Cwire_est_q q vssa 0.5f $ wire estimate
-Cwire_est_en en vssa 2f $ wire estimate: en to the four precharge gates
-Cwire_est_dec dec vssa 2f $ wire estimate: dec to the block edge
 .ends scitap_latch

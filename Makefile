@@ -34,9 +34,11 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/$*.py $@
 
-# generates doc/scitap_array.png: the first tap of the drawn array
+# generates doc/scitap_array.png (the first tap of the drawn array) and
+# doc/scitap_latch.png (the drawn latch)
 layout_png: $(GDS)
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/scitap_array.gds doc/scitap_array.png
+	$(LAYOUT_PYTHON) layout/plot.py build/gds/scitap_latch.gds doc/scitap_latch.png --width 42 --size 1280x500
 
 # the extracted array's wiring capacitance on the wire, dumps and bias lines
 wirecap: build/gds/scitap_array.gds

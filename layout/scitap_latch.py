@@ -6,12 +6,8 @@ import klayout.db as db
 
 from draw import CUT, IMPLANT, SD_END, TRACK, VT_ENCL, Pen, mid
 
-# The matched core is drawn about a horizontal axis (y = 0): the half below is
-# the mirror image of the half above with the x and y sides exchanged, so each
-# pair is a cross-quad (A B above, B A below, one finger a quadrant) and each
-# net of the x side is routed as the image of its y-side partner.  Signals run
-# in pairs of tracks at mirrored heights; where a pair crosses the axis one of
-# the two runs in li and the other in metal 2.
+# the core about y = 0: the lower half mirrors the upper with x and y sides
+# exchanged (cross-quads: A B above, B A below)
 
 # y levels above the axis (um)
 Y_PQ = 0.45                 # p and q tracks
@@ -61,10 +57,10 @@ X_VDD_R = 40.40             # vdda strap
 X_VSS_R = 41.10             # vssa strap
 X_END = 41.50
 
-# which half draws its axis-crossing stubs in li (the other in metal 2), for
-# x/y at the fingers and at the clamps, for p/q in the core and in the latch, for outa/outb in the latch and
-# to the SR's inverters: each of x, y, p, q, outa and outb crosses twice,
-# once in each layer
+# the half whose axis-crossing stubs are li (the other's are metal 2), at the
+# L=4 fingers and clamps (x/y), copies and latch sources (p/q), latch drains
+# and SR inverters (outa/outb): each net crosses once in each layer, and x's
+# and p's stubs lie in different layers, as do y's and q's
 LONG_LI = {"xy": 1, "xy_clamp": -1, "pq": -1, "pq_latch": 1, "oo": -1, "oo_sr": 1}
 
 

@@ -1333,3 +1333,117 @@ missed, agree_pct 32.31 and 27.46 % FS at samples 1 and 2 (0.034 and
 set is 33.93 units off, those with bit 6 alone 0.7 to 2.2 units; the other
 figures are those of the clean run.  A [[fault]] reruns its row at every
 corner and sample: 9 runs of the model bench, 10 to 16 minutes each here.
+
+## Layout: scitap_latch
+
+Script: `layout/scitap_latch.py` (klayout.db through `layout/draw.py`,
+which is unchanged; `make gds` writes build/gds/scitap_latch.gds, and the
+array's GDS compares equal with KLayout's LayoutDiff against one written
+before). Configuration: `signoff/scitap_latch.toml` (kind analog, the locked
+offset_sigma row, bench `benches/offset.sp` unchanged). Picture:
+`doc/scitap_latch.png` (`make layout_png`).
+
+### Arrangement
+
+- The core is drawn about a horizontal axis: the lower half is the mirror
+  image of the upper with the x and y sides exchanged, so each matched pair
+  is a cross-quad (A B above, B A below, one finger a quadrant; common
+  centroid in x and y) and each x-side net is routed as the image of its
+  y-side partner.
+- MDx/MDy: four fingers W=2 L=4; MIx/MIy: four fingers L=4, W=1.70 (MIx)
+  and W=1.71 (MIy: 3.42, the 0.5 % bias on the 5 nm grid, 0.59 %), each
+  copy finger on the same poly as the diode finger above it; an L=4 dummy on
+  vssa at each end of each row, sharing its vssa strip. The diode's
+  gate-drain join is local, in the gap between the two rows.
+- MNa/MNb under MPa/MPb: one W=1 L=0.5 finger a quadrant, nfet and pfet on
+  one gate, the cross-coupling on metal 1 in the gap; pfet dummies on vdda
+  at the row ends, nfet dummies in islands of their own on vssa.
+- Signals run in pairs of metal-1 tracks at mirrored heights (p/q at
+  +-0.45 um, x/y and outa/outb at +-1.0 um). Each of x, y, p, q, outa and
+  outb crosses the axis twice, once in li and once in metal 2 (x at the L=4
+  fingers and at the pd clamps, p/q at the copies and at the latch sources,
+  outa/outb at the latch drains and at the SR inverters, which read the far
+  half's node), and x's and p's crossings lie in different layers, as do
+  y's and q's.
+- MCx/MCy, MRa/MRb, MRp/MRq, the SR's input inverters and MNset/MNrst are
+  mirrored pairs beside the latch. Receivers, NOR2 clock gate and the en
+  buffers form a logic row above the axis, MNpdr, the keepers and the output
+  inverter one below it; vssa rails with ptaps at both edges and on the
+  axis, vdda rails with ntaps, joined by metal-2 straps. Ports labelled on
+  metal in the top cell: x, y (metal 1, left edge), pd, clk (metal 2, top
+  edge), dec (metal 2, bottom edge), vdda, vssa (rails); p, q, outa, outb,
+  sa, sb, qs, qb, en and pdi are labelled too.
+- Size 41.5 x 15.1 um (626.65 um2, the run's scitap_latch.area_um2).
+
+### Extracted capacitance and checks (work tree at 2cc02fb)
+
+`signoff extract signoff/scitap_latch.toml scitap_latch`, wiring only
+(Magic, capacitance): x 5.99 fF, y 6.07 fF (-1.2 %); p 4.71 fF, q 4.77 fF
+(-1.1 %); outa 4.95 fF, outb 4.94 fF (+0.4 %); x-p 0.46 fF against y-q
+0.51 fF; 72.2 fF on all nets.
+
+`signoff run -j 2 signoff/scitap_latch.toml --only drc,lvs,pex -v`: zero
+errors in the kit's KLayout deck and in Magic's full rules; LVS: 39 devices
+and 7 ports match. The schematic changed only by losing its Cwire_est lines:
+the fingers merge as parallel devices, and every dummy has gate, source and
+drain on one supply, so LVS drops it.
+
+### Figures (extracted latch, other blocks schematic)
+
+| corner | sigma, 30 samples | mean, 30 samples | nominal | nominal, schematic |
+|---|---|---|---|---|
+| tt | 0.471 | +0.242 | +0.0625 | +0.0625 |
+| ss_cold | 0.575 | +0.279 | +0.1875 | +0.0625 |
+| ff_hot | 0.415 | +0.233 | +0.0625 | +0.0625 |
+
+Sigma and mean: `signoff run -j 2 signoff/scitap_latch.toml` on 2cc02fb,
+SIGNOFF PASS, 413 s on 2 cores (the spec check; 143 s for 30 samples at tt
+alone with `signoff sim -j 2 ... --corner tt --samples 30`). Nominal:
+`signoff sim signoff/scitap_latch.toml offset --corner C --samples 0`
+(1/8-unit bins; add `--schematic` for the last column). With 12 bisection
+trials in place of 7 (a copy of the bench, 1/256 unit, not kept) the
+nominal reads +0.111 / +0.127 / +0.100 extracted against +0.072 / +0.076 /
++0.084 schematic: the layout adds 0.02 to 0.05 unit, and ss_cold's +0.1875
+is the bin above +0.125.
+
+Against the schematic (same bench and seeds, `--schematic`, without the
+wire estimates): 30 samples 0.419 / 0.460 / 0.374 (README, with the
+estimates: 0.417 / 0.460 / 0.362). The extracted netlist has more devices,
+so the same seeds draw other values; 100 samples
+(`signoff sim -j 2 ... --samples 100`, work tree at 2cc02fb, 455 to 527 s
+each) settle it: tt 0.446 extracted against 0.471 schematic (means +0.108,
++0.148), ss_cold 0.522 against 0.549 (means +0.124, +0.159). The drawn latch
+does not widen the spread; the 30-sample gaps are sampling error.
+
+### Failures met (cause and fix)
+
+1. **First DRC pass**: poly notches where the dummy and clamp contacts met
+   their gates, contacts at G2 beside L=0.5 pfet gates 0.085 um under the
+   gate's end, mcons of the two halves' source straps overlapping on the
+   axis, metal 1 short of 0.06 um past the p track's last mcon. Fix: pads as
+   wide as their necks, the wide gate brought down to the contact, the
+   halves' straps on common columns, the track lengthened.
+2. **p against q 8 % apart** (p 4.55 fF, q 4.94 fF) with one crossing of the
+   axis per pair: the net whose stub ran in metal 2 coupled less to its
+   neighbours than the one in li. Fix: a second crossing for each net in the
+   other layer (p/q at the copies and at the latch sources): 0.03 fF apart.
+   The offset's sensitivity: with both p/q crossings in one layer p was
+   0.42 fF lighter and the nominal read -0.44 unit at tt (12-trial copy)
+   against +0.11: about 1.3 unit per fF of p - q.
+3. **outa against outb 4.6 % apart**, one crossing in the latch. Fix: each SR
+   inverter reads the far half's node, a second crossing in the other
+   layer; 0.02 fF apart. Its first drawing shorted outa to outb (LVS): the
+   two halves' contacts lay inside each other's crossing; they now sit
+   0.45 um apart, so the stubs never meet.
+4. **Nominal offset +0.3125 unit at tt** (schematic +0.0625) with p/q
+   balanced: x's and p's crossings were both in metal 2 (y's and q's both in
+   li), so x coupled 0.84 fF to p and q against y's 0.78 fF, and the copies'
+   gates were kicked unequally when p and q fell. Fix: x's and p's crossings
+   in different layers (x-p 0.46 fF, y-q 0.51 fF); nominal +0.0625.
+5. **Tried and reverted**: the x/y crossing moved 3.7 um from the p/q one
+   (diode join longer in the gap) to part x-q from y-p; it raised x-p and
+   y-q by 0.25 fF each and the nominal to +0.236 unit at tt (12-trial copy).
+6. qs's crossing from MNrst passed 0.5 um from outa's metal-2 stub (outa-qs
+   0.13 fF against outb-qb 0.005 fF); MNset/MNrst turned to put their
+   drains on the far side: 0.08 fF. Left as it is (outa and outb agree to
+   0.02 fF in all).

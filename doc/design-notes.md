@@ -1368,8 +1368,8 @@ offset_sigma row, bench `benches/offset.sp` unchanged). Picture:
 - MCx/MCy, MRa/MRb, MRp/MRq, the SR's input inverters and MNset/MNrst are
   mirrored pairs beside the latch. Receivers, NOR2 clock gate and the en
   buffers form a logic row above the axis, MNpdr, the keepers and the output
-  inverter one below it; vssa rails with ptaps at both edges and on the
-  axis, vdda rails with ntaps, joined by metal-2 straps. Ports labelled on
+  inverter one below it; vssa rails with ptaps at both edges and a vssa
+  rail on the axis, vdda rails with ntaps, joined by metal-2 straps. Ports labelled on
   metal in the top cell: x, y (metal 1, left edge), pd, clk (metal 2, top
   edge), dec (metal 2, bottom edge), vdda, vssa (rails); p, q, outa, outb,
   sa, sb, qs, qb, en and pdi are labelled too.
@@ -1410,7 +1410,7 @@ Against the schematic (same bench and seeds, `--schematic`, without the
 wire estimates): 30 samples 0.419 / 0.460 / 0.374 (README, with the
 estimates: 0.417 / 0.460 / 0.362). The extracted netlist has more devices,
 so the same seeds draw other values; 100 samples
-(`signoff sim -j 2 ... --samples 100`, work tree at 2cc02fb, 455 to 527 s
+(`signoff sim -j 2 ... --samples 100`, work tree at 2cc02fb, 419 to 527 s
 each) settle it: tt 0.446 extracted against 0.471 schematic (means +0.108,
 +0.148), ss_cold 0.522 against 0.549 (means +0.124, +0.159). The drawn latch
 does not widen the spread; the 30-sample gaps are sampling error.
@@ -1429,7 +1429,7 @@ does not widen the spread; the 30-sample gaps are sampling error.
    other layer (p/q at the copies and at the latch sources): 0.03 fF apart.
    The offset's sensitivity: with both p/q crossings in one layer p was
    0.42 fF lighter and the nominal read -0.44 unit at tt (12-trial copy)
-   against +0.11: about 1.3 unit per fF of p - q.
+   against +0.11 with p 0.05 fF lighter: about 1.5 unit per fF of p - q.
 3. **outa against outb 4.6 % apart**, one crossing in the latch. Fix: each SR
    inverter reads the far half's node, a second crossing in the other
    layer; 0.02 fF apart. Its first drawing shorted outa to outb (LVS): the
@@ -1442,7 +1442,7 @@ does not widen the spread; the 30-sample gaps are sampling error.
    in different layers (x-p 0.46 fF, y-q 0.51 fF); nominal +0.0625.
 5. **Tried and reverted**: the x/y crossing moved 3.7 um from the p/q one
    (diode join longer in the gap) to part x-q from y-p; it raised x-p and
-   y-q by 0.25 fF each and the nominal to +0.236 unit at tt (12-trial copy).
+   y-q by about 0.23 fF each and the nominal to +0.236 unit at tt (12-trial copy).
 6. qs's crossing from MNrst passed 0.5 um from outa's metal-2 stub (outa-qs
    0.13 fF against outb-qb 0.005 fF); MNset/MNrst turned to put their
    drains on the far side: 0.08 fF. Left as it is (outa and outb agree to

@@ -1327,21 +1327,44 @@ and 581 s (one or two runs at once on the shared machine).
 
 ### Planted fault: dac_dump_node (tests/faults/dac_dump_node.patch)
 
-A net-name slip in scitap_dac: bit 5's dump switch on bit 6's cascode
-drain (nc6 for nc5).  The array is drawn and simulated from its
-extraction, so a slip in scitap_tap's SPICE would change nothing that the
-benches run; the DAC is schematic.  A fault that changes one cell's
-current alone is absorbed by the model (it reads each cell alone); this
-one makes the bits interact: with bit 6 set alone, bit 6's current splits
-between the wire and the dump and bit 5's cell has no path; with bits 5
-and 6 set, both reach the wire.  `signoff sim signoff/scitap.toml model
---corner tt --samples 2 -j 1` on a patched copy of the tree
-(build/fault_copy, `git archive`, `patch -p1`, `make`): row model_agree
-missed, agree_pct 32.31 and 27.46 % FS at samples 1 and 2 (0.034 and
-0.036 unpatched); at sample 1 every pattern with threshold bits 5 and 6
-set is 33.93 units off, those with bit 6 alone 0.7 to 2.2 units; the other
-figures are those of the clean run.  A [[fault]] reruns its row at every
-corner and sample: 9 runs of the model bench, 10 to 16 minutes each here.
+A net-name slip in scitap_dac: bit 5's dump switch XMSD5 gated by bit 6's
+dump-gate signal (gd6 for gd5), made alike in spice/scitap_dac.sp and
+layout/scitap_dac.py (a poly contact on bit 5's dump gates, metal 1 at
+level D to bit 6's nx2 gate).  The DAC is simulated from its extraction,
+which stops where the layout does not match the schematic, so a slip in
+the SPICE alone no longer reaches a bench (the earlier patch, XMSD5 on
+nc6, did only that); LVS compares the layout with the schematic, which
+agree here, so it cannot see this one.  A fault that changes one cell's
+or bit's current alone is absorbed by the model (it reads each alone), and
+so is a merge of two bits' nc nodes (the current splits linearly); this
+one makes the bits interact: with bit 5 set and bit 6 clear both of bit
+5's switches are on and its current splits between the wire and dump_n,
+with both set it goes wholly to the wire, with bit 6 alone bit 5 has no
+path.
+
+Checked on a copy of the work tree on ae86f47 (its tracked files, `patch
+-p1`, `make all`): `signoff extract signoff/scitap_dac.toml scitap_dac`
+and `signoff run -j 2 signoff/scitap_dac.toml --only drc,lvs,pex -v`: LVS
+match (62 devices, 14 ports), DRC clean, XMSD5's two fingers on gd6 in
+the extraction.  Then `signoff sim -j 2 signoff/scitap.toml model --corner
+C --samples N` (DAC, array and input stage extracted, latch and bias
+schematic): row model_agree missed at every run.
+
+| corner | agree_pct (% FS), samples 1, 2, 3 | model high, patterns with bits 5 and 6 set (units) | bit 5 without bit 6 (units) | wall time |
+|---|---|---|---|---|
+| tt | 12.624, 14.097 | 13.25, 14.80 | 0.36 to 1.02 | 8 min 19 s (2 samples) |
+| ss_cold | 10.184, 10.618, 13.006 | 10.69, 11.15, 13.66 | 0.93 to 3.81 | 14 min 50 s (3 samples) |
+| ff_hot | 12.906, 14.057, 14.889 | 13.55, 14.76, 15.63 | 0.12 to 0.94 | 9 min 34 s (3 samples) |
+
+Alone, bit 5 put 21.5 and 18.9 of its 32 units on the wire (its e_dac at
+ss_cold and ff_hot sample 1); the split moves with the wire's voltage, so
+the patterns with bit 5 and not bit 6 are also off, by less.  The clean
+tree, the same command at tt (6 min 55 s): agree_pct 0.03575 and 0.03582
+% FS, met.  The old schematic-only patches, each on a copy made alike:
+`signoff extract` fails the LVS match (nc5 and nc6 unmatched; Cc's bottom
+plate on the wire in the layout, on vssa in the schematic).  The fault
+reruns model_agree at every corner and sample: 9 runs of the model bench,
+4.5 to 8 minutes each here (two at once).
 
 ## Layout: scitap_dac
 
@@ -1482,8 +1505,37 @@ through a local configuration that includes `signoff/scitap.toml` and adds
 it as a command bench (work tree on c49000c): tt 74.60 / 81.16 / -3.14,
 ss_cold 77.57 / 73.28 / -15.11, ff_hot 80.60 / 88.39 / -28.42 (pm_deg /
 pm_clamped_deg / peak_gain_db). The planted fault cc_plate_vssa (same
-configuration, patch applied) reads pm_clamped_deg 40.1, 32.6, 47.4 deg at
-tt, ss_cold, ff_hot: still caught.
+configuration, its schematic-only patch of then applied) read
+pm_clamped_deg 40.1, 32.6, 47.4 deg at tt, ss_cold, ff_hot: caught (see
+the planted fault below for the patch that also moves the layout).
+
+### Planted fault: cc_plate_vssa (tests/faults/cc_plate_vssa.patch)
+
+A net-name slip in scitap_rgc: Cc's lower plate on vssa in place of the
+wire, so the Miller capacitor becomes a shunt on s through Rz; made alike
+in spice/scitap_rgc.sp and layout/scitap_rgc.py (Cc's metal-3 plate taken
+down to the vssa rail in place of its tab to the wire riser; Ccr
+unchanged).  The stage is simulated from its extraction, so the
+schematic-only patch no longer reached the loop bench (the LVS match
+failed and extraction stopped); with both changed LVS matches and cannot
+see it.  Copy of the work tree on ae86f47 (tracked files, `patch -p1`,
+`make all`): `signoff extract signoff/scitap_rgc.toml scitap_rgc` and
+`signoff run -j 2 signoff/scitap_rgc.toml --only drc,lvs,pex -v`: LVS
+match (40 devices, 11 ports), DRC clean, Cc between sz and vssa in the
+extraction.  `signoff sim signoff/scitap.toml loop --corner tt` (2 min
+25 s) and `signoff sim -j 2 signoff/scitap.toml loop --corner
+ss_cold,ff_hot` (2 min 10 s), array, DAC and stage extracted, latch and
+bias schematic; the clean tree's figures (same command, all three corners
+with -j 2, 3 min 50 s) beside them:
+
+| corner | pm_clamped_deg, patched | clean | pm_deg, patched | clean | peak_gain_db, patched | clean |
+|---|---|---|---|---|---|---|
+| tt | 39.32 | 76.34 | 67.30 | 75.03 | -3.04 | -3.04 |
+| ss_cold | 28.55 | 69.58 | 68.14 | 76.30 | -15.69 | -15.51 |
+| ff_hot | 48.67 | 84.41 | 72.21 | 80.93 | -26.88 | -27.90 |
+
+Row stability_clamped missed at all three corners (the locked stability
+row, pm_deg, still met: the linear range loses 6 to 9 deg).
 
 ### The loop bench: old against new
 

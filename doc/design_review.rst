@@ -310,11 +310,14 @@ first lines say that it is a deliberate test bug.
      - slip
      - caught by
    * - cc_plate_vssa
-     - scitap_rgc: the compensation capacitor's lower plate on vssa
-     - row stability_clamped (signoff/scitap.toml)
+     - scitap_rgc: the compensation capacitor's lower plate on vssa, in
+       the schematic and the layout alike, so LVS matches
+     - row stability_clamped (signoff/scitap.toml, extracted stage)
    * - dac_dump_node
-     - scitap_dac: bit 5's dump switch on bit 6's cascode drain
-     - row model_agree (signoff/scitap.toml)
+     - scitap_dac: bit 5's dump switch gated by bit 6's dump-gate signal,
+       in the schematic and the layout alike, so LVS matches; the bits no
+       longer add
+     - row model_agree (signoff/scitap.toml, extracted DAC)
    * - wire_mcon
      - the array's layout script: the mcon under the metal-2 strap left
        out on the N switch pairs' wire side, in every tap

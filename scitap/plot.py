@@ -60,6 +60,7 @@ def plot(run_dir: str | Path, expect: str | Path, out: str | Path) -> None:
                label="decision (clk falls)")
     ideal.set_ylim(-110, 60)
     ideal.set_ylabel("units")
+    top.set_ylim(-440, 240)     # zero at the same height on both axes
     lines = top.get_legend_handles_labels()
     more = ideal.get_legend_handles_labels()
     top.legend(lines[0] + more[0], lines[1] + more[1], loc="upper left", fontsize=8)

@@ -17,7 +17,7 @@ blanking, boost one-shot) is synthesisable SystemVerilog.
         |
  +------v---------------------------- rtl/scitap_logic.sv ---------+
  | 15 x 4 shift register -> tap encoder    threshold register      |
- | flag register (blanked 12 chips after pd or reset), boost       |
+ | flag register (blanked 5 chips after pd or reset), boost        |
  +----+---------------------------+----------------+--------^------+
       | pon[44:0], non[44:0]      | thr[6:0]       | boost  | dec
  +----v-------------+      +------v-------+        |   +----+---------+
@@ -37,12 +37,24 @@ blanking, boost one-shot) is synthesisable SystemVerilog.
 Blocks, one SPICE subcircuit a file in `spice/`, written by hand (sizes and
 their reasons are beside each device): `scitap_tap` and `scitap_array`,
 `scitap_dac`, `scitap_rgc`, `scitap_latch`, `scitap_bias`, joined in
-`scitap_core`. The array is drawn by `layout/scitap_array.py` (klayout.db:
-15 taps of 29.1 x 27.0 um, units in the row order 4 2 4 1 4 2 4 with a
-dummy at each end, 11,910 um2 in all) and every bench simulates its
-extraction; the other blocks are simulated from their SPICE.
+`scitap_core`. Four blocks are drawn, each by a short klayout.db script in
+`layout/` on one module of drawing primitives (`layout/draw.py`), and every
+bench simulates their extraction; the bias is simulated from its SPICE, and
+`scitap_core.sp` keeps its estimates of the wiring between blocks until the
+core is assembled.
+
+| block | script | size (um) | matching |
+|---|---|---|---|
+| scitap_array | `layout/scitap_array.py` | 441.2 x 27.0 | 15 taps of 29.1 x 27.0 um, units in the row order 4 2 4 1 4 2 4 with a dummy at each end |
+| scitap_dac | `layout/scitap_dac.py` | 88.0 x 40.7 | 127 units over their cascodes in three rows, the 7 bits point-symmetric about the centre slot (common centroid), dummies at the row ends |
+| scitap_rgc | `layout/scitap_rgc.py` | 55.9 x 55.0 | main and replica sides mirrored about one axis; common gate and comparator copies interleaved; the 40 I_B units alternating in one row; XR1 and XR1r common centroid; MIM capacitors and poly resistors drawn |
+| scitap_latch | `layout/scitap_latch.py` | 41.5 x 15.1 | each matched pair a cross-quad about the core's axis, dummies at every row end; x and y, p and q routed alike |
 
 ![the first tap of the drawn array](doc/scitap_array.png)
+
+![the drawn DAC](doc/scitap_dac.png)
+
+![the drawn input stage](doc/scitap_rgc.png) ![the drawn latch](doc/scitap_latch.png)
 
 ## Results
 
@@ -136,7 +148,7 @@ Outside CI: `make rtl` (the logic's self-checking bench), `make flow` (the
 stock flow and its timing), `make plots` (every PNG in doc/: `flag`,
 `bias_plot`, `trim_plot`, `offset_plot`, `startup_plot`, `detect_plot`,
 `layout_png`), `make crossings` (the crossing runs, recorded in
-`doc/crossings.md`), `make gds` (build/gds/scitap_array.gds), `make
+`doc/crossings.md`), `make gds` (build/gds/, every drawn block), `make
 wirecap` (the extracted wiring capacitance).
 
 ## Documents

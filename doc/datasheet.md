@@ -22,7 +22,7 @@ array is drawn (15 taps of 29.1 x 27.0 um, 11,910 um2).
         |
  +------v---------------------------- rtl/scitap_logic.sv ---------+
  | 15 x 4 shift register -> tap encoder    threshold register      |
- | flag register (blanked 12 chips after pd or reset), boost       |
+ | flag register (blanked 5 chips after pd or reset), boost        |
  +----+---------------------------+----------------+--------^------+
       | pon[44:0], non[44:0]      | thr[6:0]       | boost  | dec
  +----v-------------+      +------v-------+        |   +----+---------+
@@ -81,7 +81,7 @@ doc/crossings.md). dec swings to vdda and is read by the logic.
 | pon[44:0], non[44:0] | output | vccd | tap encoder: t = sign ^ code[k]; pon = ~t & d, non = t & d; 0 in pd and reset |
 | thr[6:0] | output | vccd | registered threshold; 0 in pd and reset |
 | boost | output | vccd | high from the release of pd or reset for 2 synchronised edges (2 to 3 chips) |
-| flag | output | vccd | dec registered at clk's rising edge, so it reports the window of the previous chip; 0 in pd and reset and for 12 edges after either ends |
+| flag | output | vccd | dec registered at clk's rising edge, so it reports the window of the previous chip; 0 in pd and reset and for 5 edges after either ends |
 | sample_out[3:0] | output | vccd | the oldest sample, for a following bank |
 
 ## Operating conditions
@@ -143,6 +143,13 @@ on X.  The logic rows are logic simulation and the flow's own timing.
 | logic bench and reset test, failures | 0 | - | 0 | - | - | logic, rtl |
 | logic: routing violations; worst setup and hold slack, slow and fast, 5 % derate (ns) | 0; at least 0 | - | 0; 5.316; 0.162 | - | - | logic, flow |
 
+The input's own settling after the 40-unit step at ss_cold (recovery
+bench, x - y within a quarter of the 1-unit overdrive's x - y of its value
+at the decision): 20.7 ns with every block schematic and 34.7 ns with the
+array, DAC, input stage and latch extracted; after the deepest clamps
+31.5 and 40.3 ns (design notes, recovery), against the 50 ns equalise
+phase.
+
 The offset bench's wire load is one tap (schematic), the other fourteen
 taps' wire switches and dumped currents, the dump diodes and the extracted
 wiring's capacitance (101.2 fF), hence **S**. The pd current is the higher
@@ -167,45 +174,46 @@ is synchronised by two flip-flops, for boost and for the blanking). `boost` is h
 release for 2 to 3 chips, during which the bias draws 266 to 533 uA from
 vdda (blk_bias, every cell dumped); nr and the four bias lines are within
 1 % of their levels 259 to 300 ns after pd falls (blk_bias, three corners).
-`flag` stays 0 for the first 12 rising edges of `clk` after pd falls and
+`flag` stays 0 for the first 5 rising edges of `clk` after pd falls and
 then reports `dec`, one chip late: the first flag that carries a decision
-shows during the 13th chip after the one in which pd fell, and reports
-the window of the chip before it. In the start-up bench, whose decisions
-alternate from the first chip after pd falls, `dec` was right from the
-first judged chip at tt and ff_hot (dec_chips_pd = 2, the chip in which
-pd falls being 1) and from the 4th at ss_cold, where the bias lines take
-300 ns to settle; the blanking, not the analog part, sets when flags are
-valid.
+reports the 5th chip after the release (the first edge after pd falls
+being the 1st). In the start-up bench, whose decisions alternate from the
+first chip after pd falls, `dec` was right from the chip after pd fell at
+tt (dec_chips_pd = 2, the chip in which pd falls being 1) and from the
+4th chip at ss_cold (dec_chips_pd = 4), where the bias lines take 300 ns
+to settle; the blanking of 5 leaves one chip over that worst case
+(design notes, start-up).
 
 Power-up from off: ramp both supplies with `rst_n` low (the start-up
 bench keeps `pd` low) and release `rst_n` after the supplies are up.
 Reset clears the register: the window then fills over 15 chips (a
 partial window correlates as if the missing samples were 0), and flag is
-blanked for 12 edges after `rst_n` rises, as after pd. In the start-up
-bench (200 ns ramp, rst_n released 25 ns after it) `dec` was right from
-the 4th chip (tt, ff_hot) or the 5th (ss_cold) after the ramp began;
-while the window fills, only thresholds above the sum fit in 0..127, so
-those decisions are all 0 and show less than the ones after pd.
+blanked for 5 edges after `rst_n` rises, as after pd. The start-up
+bench's decisions after the ramp alternate from the first chip after
+reset, with the threshold 3 units from the partial window's sum for 6
+chips (no samples alternate from an empty window with a margin of 4 or
+more) and 6 units after them; `dec` was right from the 5th chip after the
+ramp began (the 2nd after reset ends) at tt and ss_cold: the bias runs
+during the ramp and the reset.
 
-The start-up row's figure, 13 chips at each corner, counts from pd
-falling to the first chip from which every flag matches the expected
-decision (16 must follow, so that a stuck comparator fails): the blanked
-flag (0) is wrong on every other chip, since the decisions alternate, and
-the first flag that carries a decision shows in the 13th or 14th chip.
-After the supply ramp the figure is 5 chips: the window fills after the
-reset, and while it does no sum reaches the +20 units that a decision of
-1 with a 20-unit margin needs, so those decisions are 0 and the blanked
-flag matches them; the row takes the worse of the two, 13.
+The start-up row's figure counts from pd falling, or from the start of
+the supply ramp, to the first chip from which every flag matches the
+expected decision (16 must follow, so that a stuck comparator fails), and
+takes the worse of the two. The blanking sets both: 7 chips after pd and
+9 after the ramp (the ramp and the reset take 3 chips before the first
+edge), at tt and ss_cold (`signoff sim signoff/scitap.toml startup`,
+work tree of this round, array, DAC and input stage extracted at tt, the
+array extracted at ss_cold); the row reads 9.
 
 ![start-up at tt](startup_tt.png)
 
-Start-up at tt (`make startup_plot`: startup bench, tt, extracted array,
-other blocks schematic): vdda and pd as the deck drives them (rst_n, from
-the logic's stimulus, is low for the first 3 chips and from 6.25 to
-7.475 us); dec and flag; and for each judged chip whether the decision
-read on flag and on dec was right, with the row's figure for each
-power-up (blue). The wrong flags after pd falls are decisions of 1 that
-the blanking held at 0.
+Start-up at tt (`make startup_plot`: startup bench, tt, array, DAC and
+input stage extracted, bias and latch schematic): vdda and pd as the deck
+drives them (rst_n, from the logic's stimulus, is low for the first 3
+chips and from 6.25 to 7.475 us); dec and flag; and for each judged chip
+of both power-ups whether the decision read on flag and on dec was right,
+with the row's figure for each (blue). The wrong flags after pd falls and
+after the ramp are decisions of 1 that the blanking held at 0.
 
 ## Trim
 

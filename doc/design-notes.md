@@ -288,6 +288,38 @@ were simple stand-ins with the real ports, before the blocks were joined.
   margin at ss_cold.  Aim missed by one chip at ss_cold; the row (16) is
   met.
 
+### Recovery: the input's own settling (S4)
+
+- The recovery row's figure is the clock's (taps switch at clk's rise, the
+  latch decides at its fall 50 ns later, dec follows), so the bench now
+  also prints the input's own settling: x - y, the latch's input nets, is
+  saved; xy_unit_mv is x - y for one unit (half the difference of x - y at
+  the decision instants of the +1 and -1 chips; it must be positive);
+  settle_ns is the worst, over the two 40-unit steps, of the last time
+  before the decision at which x - y lies more than a quarter of that unit
+  from its value at the decision, counted from the chip's rising edge
+  (the architecture's budget: 0.25 unit by 45 ns); deep_settle_ns the same
+  for -209 to +1 and +105 to -1 (scitap.measure.settle_ns, with tests of a
+  known exponential answer in both orders and of swapped or missing
+  inputs).
+- `signoff sim signoff/scitap.toml recovery --corner ss_cold`, work tree
+  of this round, each run one corner:
+
+  | netlist | decide_ns | settle_ns | deep_settle_ns | xy_unit_mv |
+  |---|---|---|---|---|
+  | every block schematic (`--schematic`) | 55.065 | 20.697 | 31.458 | 6.889 |
+  | array, DAC and input stage extracted | 54.672 | 33.288 | 39.129 | 6.100 |
+  | array, DAC and latch extracted | 56.604 | 33.770 | 39.114 | 6.353 |
+  | array, DAC, input stage and latch extracted | 56.605 | 34.738 | 40.340 | 6.356 |
+
+  The extracted array and DAC (their wiring on the wire) add about 13 ns
+  to the settling and 8 ns to the deepest clamp's; the drawn input stage
+  adds 1 ns more; the drawn latch adds 1.9 ns to the decision
+  (regeneration into the extracted outa, outb, p and q) and nothing to the
+  settling.  All inside the 45 ns budget and the 50 ns equalise phase
+  (deepest: 9.7 ns to spare); the row (60 ns) is met with 3.4 ns.  No
+  mend was tried.
+
 ## Benches: chip timing, records and reading
 
 - Chip timing of the stimuli (scitap/stimulus.py): the clock's rising edge n

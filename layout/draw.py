@@ -168,3 +168,35 @@ class Pen:
 
 def mid(box):
     return (box[0] + box[2]) / 2
+
+
+class Rows:
+    """Driver rows: a P row over an N row, y["p_row"] and y["n_row_top"]
+    their facing edges, with the contact levels between them in y; the
+    inverters and their gate contacts, for a block with self.pen and
+    self.y."""
+
+    # one inverter: P over N, one poly gate through the gap
+    def inverter(self, xg, sizes, mirror=False):
+        p, y = self.pen, self.y
+        (wp, lp), (wn, ln) = sizes
+        _, ps = p.fingers("pfet_hvt", xg - lp / 2 - SD_END, y["p_row"], wp, [lp])
+        _, ns = p.fingers("nfet", xg - ln / 2 - SD_END, y["n_row_top"] - wn, wn, [ln])
+        lg = min(lp, ln)
+        p.box("poly", xg - lg / 2, y["n_row_top"], xg + lg / 2, y["p_row"])
+        src, drn = (1, 0) if mirror else (0, 1)
+        # the output: both drains joined through the gap
+        x1, x2 = min(ps[drn][0], ns[drn][0]), max(ps[drn][2], ns[drn][2])
+        p.box("li", x1, ns[drn][3] - 0.1, x2, ps[drn][1] + 0.1)
+        return {"p_src": ps[src], "n_src": ns[src], "out": (x1, x2), "xg": xg, "side": 1 if mirror else -1}
+
+    def gate_contact(self, inv, level, via=False):
+        """A contact on an inverter's gate in the gap, on its source side."""
+        p, y = self.pen, self.y
+        xc = inv["xg"] + 0.25 * inv["side"]
+        p.box("poly", min(inv["xg"], xc), y[level] - 0.135, max(inv["xg"], xc), y[level] + 0.135)
+        p.poly_contact(xc, y[level], along="x")
+        if via:
+            p.mcon(xc, y[level])
+            p.via(xc, y[level])
+        return xc

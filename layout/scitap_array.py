@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from draw import CUT, ENDCAP, IMPLANT, PC_PDIFF, PITCH, RAIL, SD_END, SD_MID, TRACK, VT_ENCL, Pen, mid, snap
+from draw import CUT, ENDCAP, IMPLANT, PC_PDIFF, PITCH, RAIL, SD_END, SD_MID, TRACK, VT_ENCL, Pen, Rows, mid, snap
 
 # the tap's floor plan (um); device sizes as in spice/scitap_tap.sp
 UNIT_ORDER = [4, 2, 4, 1, 4, 2, 4]   # P and N rows, a dummy at each end
@@ -27,7 +27,7 @@ DIODE_P = (2.0, 1.0)                 # MDP, nfet
 DIODE_N = (5.0, 0.35, 4)             # MDN, pfet lvt, four fingers of W=5
 
 
-class Tap:
+class Tap(Rows):
     """One tap in its own cell, y=0 at its bottom edge: N columns at the
     bottom, then the drivers and switch pairs, then the P units on top."""
 
@@ -113,31 +113,6 @@ class Tap:
                 xg = cols[i] + N_UNIT[0] + (N_PITCH - N_UNIT[0]) / 2
                 p.poly_contact(xg, y[net], along="y")
                 p.mcon(xg, y[net])
-
-    # one inverter: P over N, one poly gate through the gap
-    def inverter(self, xg, sizes, mirror=False):
-        p, y = self.pen, self.y
-        (wp, lp), (wn, ln) = sizes
-        _, ps = p.fingers("pfet_hvt", xg - lp / 2 - SD_END, y["p_row"], wp, [lp])
-        _, ns = p.fingers("nfet", xg - ln / 2 - SD_END, y["n_row_top"] - wn, wn, [ln])
-        lg = min(lp, ln)
-        p.box("poly", xg - lg / 2, y["n_row_top"], xg + lg / 2, y["p_row"])
-        src, drn = (1, 0) if mirror else (0, 1)
-        # the output: both drains joined through the gap
-        x1, x2 = min(ps[drn][0], ns[drn][0]), max(ps[drn][2], ns[drn][2])
-        p.box("li", x1, ns[drn][3] - 0.1, x2, ps[drn][1] + 0.1)
-        return {"p_src": ps[src], "n_src": ns[src], "out": (x1, x2), "xg": xg, "side": 1 if mirror else -1}
-
-    def gate_contact(self, inv, level, via=False):
-        """A contact on an inverter's gate in the gap, on its source side."""
-        p, y = self.pen, self.y
-        xc = inv["xg"] + 0.25 * inv["side"]
-        p.box("poly", min(inv["xg"], xc), y[level] - 0.135, max(inv["xg"], xc), y[level] + 0.135)
-        p.poly_contact(xc, y[level], along="x")
-        if via:
-            p.mcon(xc, y[level])
-            p.via(xc, y[level])
-        return xc
 
     def to_rail(self, strip, net):
         """A contact strip stretched in li to a rail or track, and its mcon."""

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from draw import CUT, ENDCAP, IMPLANT, PITCH, RAIL, SD_END, SD_MID, TRACK, VT_ENCL, Pen, mid, snap
+from draw import CUT, ENDCAP, IMPLANT, PITCH, RAIL, SD_END, SD_MID, TRACK, VT_ENCL, Pen, Rows, mid
 
 # the DAC's floor plan (um); device sizes as in spice/scitap_dac.sp
 BITS = 7
@@ -44,7 +44,7 @@ def arrangement():
     return [[None] + row + [None] for row in grid]
 
 
-class Dac:
+class Dac(Rows):
     """The DAC in one cell: three rows of units over their cascodes at the
     bottom, then the switch pairs and their drivers (N row), the pd receivers
     and the header (P row)."""
@@ -142,30 +142,6 @@ class Dac:
                 p.poly_contact(xg, y[net, r], along="y")
                 p.mcon(xg, y[net, r])
                 self.ends[net, r].append(xg)
-
-    # one inverter: P over N, one poly gate through the gap
-    def inverter(self, xg, sizes, mirror=False):
-        p, y = self.pen, self.y
-        (wp, lp), (wn, ln) = sizes
-        _, ps = p.fingers("pfet_hvt", xg - lp / 2 - SD_END, y["p_row"], wp, [lp])
-        _, ns = p.fingers("nfet", xg - ln / 2 - SD_END, y["n_row_top"] - wn, wn, [ln])
-        lg = min(lp, ln)
-        p.box("poly", xg - lg / 2, y["n_row_top"], xg + lg / 2, y["p_row"])
-        src, drn = (1, 0) if mirror else (0, 1)
-        x1, x2 = min(ps[drn][0], ns[drn][0]), max(ps[drn][2], ns[drn][2])
-        p.box("li", x1, ns[drn][3] - 0.1, x2, ps[drn][1] + 0.1)
-        return {"p_src": ps[src], "n_src": ns[src], "out": (x1, x2), "xg": xg, "side": 1 if mirror else -1}
-
-    def gate_contact(self, inv, level, via=False):
-        """A contact on an inverter's gate in the gap, on its source side."""
-        p, y = self.pen, self.y
-        xc = inv["xg"] + 0.25 * inv["side"]
-        p.box("poly", min(inv["xg"], xc), y[level] - 0.135, max(inv["xg"], xc), y[level] + 0.135)
-        p.poly_contact(xc, y[level], along="x")
-        if via:
-            p.mcon(xc, y[level])
-            p.via(xc, y[level])
-        return xc
 
     def to_rail(self, strip, net, key=None):
         """A contact strip stretched in li to a rail or track, and its mcon."""

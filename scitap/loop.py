@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from scitap import ngspice, trim
+from scitap import ngspice
 
 CELL = "scitap_rgc"
 BROKEN = "scitap_rgc_loop"     # the cell with the booster's gate on brk
@@ -130,10 +130,7 @@ def figures(log: str) -> dict[str, float]:
 def deck(path: Path, root: Path, cell_file: Path) -> str:
     """The bench deck with signoff's header and netlist, the blocks that the
     netlist lacks, and the broken cell, in place of its own includes."""
-    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), path.read_text())
-    lines = text.split("\n")
-    body = trim.CELL_FILES.sub("", "\n".join(lines[1:]))
-    return f"{lines[0]}\n{ngspice.header(root)}.include {cell_file}\n{body}"
+    return ngspice.bench_deck(path, root, f".include {cell_file}\n")
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -12,6 +12,7 @@ BLOCKS = ("scitap_bias", "scitap_array", "scitap_dac", "scitap_rgc", "scitap_lat
 # (doc/design-notes.md, simulation time), so no direct Newton attempt
 # first, and larger gmin steps; the same currents to six digits
 OP_OPTIONS = ("option noopiter", "option gminfactor=30")
+CELL_FILES = re.compile(r"(?im)^\s*\.include\s+\S*/spice/scitap_(bias|tap|array|dac|rgc|latch)\.sp\s*$")
 
 
 class SimError(RuntimeError):
@@ -93,3 +94,13 @@ def missing_blocks(netlist: Path) -> list[str]:
     if "scitap_array" in missing and "scitap_tap" not in have:
         missing.append("scitap_tap")
     return missing
+
+
+def bench_deck(deck: Path, root: Path, extra: str = "") -> str:
+    """A bench deck with $ROOT set, signoff's header and netlist and the
+    blocks that the netlist lacks in place of the deck's own includes of
+    the cell files, and extra lines after them."""
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), deck.read_text())
+    lines = text.split("\n")
+    body = CELL_FILES.sub("", "\n".join(lines[1:]))
+    return f"{lines[0]}\n{header(root)}{extra}{body}"

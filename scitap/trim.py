@@ -6,12 +6,11 @@ import sys
 from pathlib import Path
 
 from scitap import measure
-from scitap.ngspice import OP_OPTIONS, SimError, corner, env, header, is_number, run
+from scitap.ngspice import OP_OPTIONS, SimError, bench_deck, corner, env, header, is_number, run
 
 UNIT = 0.5e-6
 FULL_SCALE = 105
 CODES = range(32)
-CELL_FILES = re.compile(r"(?im)^\s*\.include\s+\S*/spice/scitap_(bias|tap|array|dac|rgc|latch)\.sp\s*$")
 
 
 class TrimError(SimError):
@@ -161,11 +160,7 @@ def fullscale(workdir: Path) -> dict[str, float]:
 def deck_with_trim(deck: Path, code_p: int, code_n: int, root: Path) -> str:
     """A bench deck with the trim codes set and the cells taken from
     $SIGNOFF_NETLIST in place of the deck's own includes of the cell files."""
-    text = deck.read_text()
-    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), text)
-    lines = text.split("\n")
-    body = CELL_FILES.sub("", "\n".join(lines[1:]))
-    return (f"{lines[0]}\n{header(root)}.param trimp_code={code_p} trimn_code={code_n}\n{body}")
+    return bench_deck(deck, root, f".param trimp_code={code_p} trimn_code={code_n}\n")
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -59,69 +59,86 @@ core is assembled.
 ## Results
 
 Figures from the whole sign-off run of `.ci/run` on a clean clone of commit
-94822fe (2026-12-23, 5778 s on 8 cores, `signoff run` of
-`signoff/scitap_array.toml` then `signoff/scitap.toml`), copied from their
-spec/values.csv. Source: **extracted array**, the other four blocks
-**schematic** (signoff labels such a mixed netlist "schematic"), but the
-offset bench, whose wire load is one schematic tap with the extracted
-array's wiring capacitance (schematic); the model rows are the error model
+60381ec (2026-12-23, 5513 s on 8 cores: the four drawn blocks'
+configurations one after another on 2 cores, beside `signoff/scitap.toml`
+on 6), copied from their spec/values.csv and their benches' logs. Source:
+every bench simulates the **extracted** array, DAC, input stage and latch
+with the bias **schematic** (signoff labels such a mixed netlist
+"schematic"; `scitap_core.sp` keeps its wire estimates between blocks),
+but the offset bench, whose wire load is one schematic tap with the
+extracted array's wiring capacitance; the model rows are the error model
 (**model**) against those transistors; the logic rows are Icarus and the
-stock flow's own timing. The full-scale rows are judged a second time in
-`signoff/scitap_array.toml` on the extracted array with the same figures.
-Offset is the sigma of 30 mismatch samples a corner, the model rows the
-worst of 3. Verdicts: SIGNOFF PASS for scitap_array (zero DRC errors in
-KLayout's deck and Magic's rules, LVS match, the planted layout fault
-caught) and SIGNOFF PASS for scitap (every row met, the three planted
-faults of circuits and logic caught); `signoff/pending` holds no row of
-the specification, only the project's own row for the CI wall time, which
-missed its 30-minute aim.
+stock flow's own timing. Offset is the sigma of 30 mismatch samples a
+corner, the model rows the worst of 3. Verdicts: SIGNOFF PASS for each of the five configurations:
+scitap_array, scitap_dac, scitap_rgc and scitap_latch (zero DRC errors in
+KLayout's deck and Magic's rules, LVS match, their rows met, the array's
+planted layout fault caught) and scitap (every row met, the three planted
+faults of circuits and logic caught: cc_plate_vssa by stability_clamped,
+28.4 to 48.6 deg; dac_dump_node by model_agree, 10.2 to 15.1 % FS at all
+9 runs; flag_blank_early by logic_bench, 1904 failures). `signoff/pending` holds
+no row of the specification, only the project's row for the CI wall time,
+which missed its 30-minute aim.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| fullscale_pos (units) | -3 to 3 | -0.177 | -1.380 | -0.155 | met |
+| fullscale_pos (units) | -3 to 3 | -0.180 | -1.410 | -0.155 | met |
 | fullscale_neg (units) | -3 to 3 | 0.089 | 1.387 | -0.647 | met |
-| offset_sigma (units, 30 samples, schematic) | at most 1 | 0.417 | 0.460 | 0.362 | met |
-| recovery (ns, slow corner only) | at most 60 | - | 55.07 | - | met |
-| startup (chips) | at most 16 | 13 | 13 | 13 | met |
-| pd_current (nA, 85 C) | at most 500 | 32.8 | 36.0 | 34.3 | met |
-| mean_current (uA, tt only) | at most 320 | 224.2 | - | - | met |
+| offset_sigma (units, 30 samples) | at most 1 | 0.445 | 0.585 | 0.416 | met |
+| recovery (ns, slow corner only) | at most 60 | - | 56.61 | - | met |
+| startup (chips) | at most 16 | 9 | 9 | 9 | met |
+| pd_current (nA, 85 C) | at most 500 | 36.2 | 39.4 | 37.4 | met |
+| mean_current (uA, tt only) | at most 320 | 224.4 | - | - | met |
 | flag_test (chips) | 0 | 0 | 0 | 0 | met |
 | function_tt (wrong decisions, 3 units) | 0 | 0 | - | - | met |
 | function (wrong decisions, 6 units) | 0 | 0 | 0 | 0 | met |
-| stability (deg, -16 to +16 units) | at least 60 | 74.6 | 76.3 | 80.5 | met |
-| model_agree (% FS, model against transistors, 3 samples) | at most 2 | 0.036 | 0.243 | 0.473 | met |
-| detect_prob (model, stretch, worst of 3 samples) | at least 0.9 | 0.928 | 0.929 | 0.924 | met |
-| false_flags (per chip, model, stretch, worst of 3) | at most 1e-3 | 5.6e-4 | 6.1e-4 | 4.7e-4 | met |
+| stability (deg, -16 to +16 units) | at least 60 | 75.1 | 76.5 | 80.9 | met |
+| model_agree (% FS, model against transistors, 3 samples) | at most 2 | 0.039 | 0.282 | 0.349 | met |
+| detect_prob (model, stretch, worst of 3 samples) | at least 0.9 | 0.914 | 0.917 | 0.911 | met |
+| false_flags (per chip, model, stretch, worst of 3) | at most 1e-3 | 5.8e-4 | 6.7e-4 | 5.2e-4 | met |
 | logic_bench (failures, Icarus) | 0 | 0 | - | - | met |
-| logic_route, logic_setup, logic_hold (stock flow, slow and fast, 5 % derate) | 0, 0 ns, 0 ns | 0, 5.316 ns, 0.162 ns | - | - | met |
-| bias_settle (ns, project row) | at most 400 | 258.9 | 300.0 | 267.9 | met |
-| stability_clamped (deg, project row) | at least 60 | 79.6 | 71.1 | 86.9 | met |
-| loop_gain_under_unity (dB, project row) | at most 0 | -3.14 | -15.28 | -28.01 | met |
+| logic_route, logic_setup, logic_hold (stock flow, slow and fast, 5 % derate) | 0, 0 ns, 0 ns | 0, 5.306 ns, 0.144 ns | - | - | met |
+| bias_settle (ns, project row) | at most 400 | 252.5 | 301.4 | 276.2 | met |
+| stability_clamped (deg, project row) | at least 60 | 76.3 | 69.3 | 84.3 | met |
+| loop_gain_under_unity (dB, project row) | at most 0 | -4.91 | -1.97 | -27.16 | met |
 
-Mean offset over the samples (DR3): +0.233, +0.263 and +0.204 units at tt,
-ss_cold and ff_hot (nominal, without mismatch, +0.0625 at tt). Start-up:
-the row's figure is read at flag, which the logic blanks for 12 chips after
-pd falls or reset ends; its decisions alternate from the first chip after pd
-falls, so the figure is that of the first flag that carries a decision. Read
-at dec the decisions are right from the first judged chip after pd falls at
-tt and ff_hot and from the third at ss_cold, and from the 4th or 5th chip
-after the supply ramp. Recovery from the deepest clamps (deep_ns, ss_cold):
-55.06 ns. The loop has no unity crossing at +105 units at tt and ss_cold;
-its peak gain there is the loop_gain_under_unity row. The model's noise
-estimate (.noise, for a clocked circuit an estimate) is 0.15 to 0.19 unit
-rms; detection uses a sample quantiser step of half the noise rms and a
-threshold of 26 units (doc/datasheet.md). The crossings of the ranges (six
-more corners, each block's shortest bench) met every row:
-`doc/crossings.md`. The datasheet is `doc/datasheet.md`.
+Each drawn block's own configuration, on its extraction with the other
+blocks schematic, same run: scitap_array full scale -0.177 / -1.380 /
+-0.155 and +0.089 / +1.387 / -0.647 units; scitap_dac wrong_6u 0 at each
+corner; scitap_rgc phase margin 76.2 / 76.6 / 82.7 deg, clamped 79.3 /
+76.3 / 89.0 deg, loop gain under unity -3.04 / -14.40 / -25.62 dB;
+scitap_latch offset sigma 0.471 / 0.575 / 0.415 units (tt / ss_cold /
+ff_hot). Each: zero DRC errors in KLayout's deck and Magic's rules, and an
+LVS match.
+
+Mean offset over the samples (DR3): +0.121, +0.129 and +0.104 units at
+tt, ss_cold and ff_hot. Start-up: the row's figure is read at flag, which
+the logic blanks for 5 chips after pd falls or reset ends; the decisions
+alternate from the first judged chip of both power-ups, and the row takes
+the worse: 7 chips after pd falls and 9 after the supply ramp begins at
+each corner (the ramp and the reset take 3 chips). Read at dec, the
+decisions are right from the 2nd chip after pd falls at tt and ff_hot and
+the 4th at ss_cold, and from the 4th or 5th after the ramp begins.
+Recovery: the decision itself is the clock's (the latch decides 50 ns
+after the taps switch); the input's own settling to a quarter of the
+1-unit overdrive takes 34.7 ns after the 40-unit step and 40.3 ns after the
+deepest clamps (deep_ns 56.61 ns), inside the 50 ns equalise phase. The
+model's noise estimate (.noise, for a clocked circuit an estimate) is 0.13
+to 0.19 unit rms; detection uses a sample quantiser step of half the noise
+rms and a threshold of 26 units (doc/datasheet.md). The crossings of the
+ranges (doc/crossings.md) were run on the earlier core, with only the
+array drawn, and not again on this one. The datasheet is
+`doc/datasheet.md`.
 
 ![flag test at tt](doc/flag_tt.png)
 
-The flag test at tt, from `make flag` (extracted array, other blocks
-schematic): the net current as the latch sees it, x - y, against the ideal
-window sum less the threshold, with the decision instants. Below about -15
-units the input stage clamps (the common gate keeps its least current and
-the push sources the rest), so x - y stays near there at idle. flag rises
-once, in the chip after the aligned window.
+The flag test at tt, from `make flag` (array, DAC, input stage and latch
+extracted, bias schematic, work tree of commit 60381ec's round): x - y on
+the latch's input nets in mV, against the ideal window sum less the
+threshold in units (right axis, zero at the same height), with the
+decision instants. Below about -15 units the input stage clamps (the
+common gate keeps its least current and the push sources the rest), so
+x - y stays near its floor at idle. flag rises once, in the chip after the
+aligned window.
 
 ## Commands
 
@@ -139,7 +156,7 @@ core and logic on transistors), with its plot in `doc/flag_tt.png`:
     make flag
 
 The tests: the project's own pytest, then the sign-off, whole, of each
-configuration in `signoff/` (5778 s on 8 cores in the last run, against an aim of 30 minutes: see the design notes, simulation time):
+configuration in `signoff/` (5513 s on 8 cores in the last run, against an aim of 30 minutes: see the design notes, simulation time):
 
     make test
 

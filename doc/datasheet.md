@@ -103,45 +103,54 @@ power-down row at 85 C at each corner's process and supply.
 ## Results
 
 Figures from the whole sign-off run of `.ci/run` on a clean clone of
-commit 94822fe (2026-12-23; `signoff run` of signoff/scitap_array.toml then
-signoff/scitap.toml), from its spec/values.csv and its benches' logs.
-Source, in the last column: **X**, the drawn array extracted (capacitance)
-with the other four blocks schematic (signoff labels such a netlist
-"schematic"); **S**, schematic blocks only. Minimum and maximum are over
-the three corners, typical is tt. Offsets are over 30 mismatch samples a
-corner (sigma with n - 1), the model's over 3; every other figure is the
-nominal sample.  **M**: the error model, its parameters from block runs
-on X.  The logic rows are logic simulation and the flow's own timing.
+commit 60381ec (2026-12-23), from its spec/values.csv and its benches'
+logs. Source, in the last column: **X**, the drawn array, DAC, input stage
+and latch extracted (capacitance) with the bias schematic (signoff labels
+such a netlist "schematic"); **O**, the offset bench: the extracted latch
+and input stage with one schematic tap and the array's extracted wiring
+capacitance as the wire's load. Minimum and maximum are over the three
+corners, typical is tt. Offsets are over 30 mismatch samples a corner
+(sigma with n - 1), the model's over 3; every other figure is the nominal
+sample. **M**: the error model, its parameters from block runs on X. The
+logic rows are logic simulation and the flow's own timing.
 
 | row (unit) | limit | min | typ (tt) | max | corners | source, bench |
 |---|---|---|---|---|---|---|
-| full scale, positive, error after trim (units) | -3 to 3 | -1.380 (ss_cold) | -0.177 | -0.155 (ff_hot) | 3 | X, fullscale |
+| full scale, positive, error after trim (units) | -3 to 3 | -1.410 (ss_cold) | -0.180 | -0.155 (ff_hot) | 3 | X, fullscale |
 | full scale, negative, error after trim (units) | -3 to 3 | -0.647 (ff_hot) | +0.089 | +1.387 (ss_cold) | 3 | X, fullscale |
-| trim codes chosen (P, N) | - | 16, 16 | 16, 16 | 16, 16 | 3 | X, fullscale |
-| comparator offset sigma (units) | at most 1 | 0.362 (ff_hot) | 0.417 | 0.460 (ss_cold) | 3 | S, offset |
-| comparator offset mean (units) | - | +0.204 (ff_hot) | +0.233 | +0.263 (ss_cold) | 3 | S, offset |
-| comparator offset, lowest and highest sample (units) | - | -0.8125 (tt, ss_cold) | -0.8125 to +1.3125 | +1.4375 (ss_cold) | 3 | S, offset |
-| decision after a 40-unit opposite step (ns) | at most 60 | - | - | 55.07 | ss_cold only | X, recovery |
-| decision after the deepest clamps, -209 to +1 and +105 to -1 (ns) | - | - | - | 55.06 | ss_cold only | X, recovery |
-| start-up, row figure (chips) | at most 16 | 13 | 13 | 13 | 3 | X, startup |
-| start-up, decisions right on dec after pd falls (chips) | - | 2 | 2 | 4 (ss_cold) | 3 | X, startup |
-| start-up, decisions right on dec after the supply ramp (chips) | - | 4 | 4 | 5 (ss_cold) | 3 | X, startup |
-| bias lines within 1 % after pd falls (ns) | at most 400 | 258.9 (tt) | 258.9 | 300.0 (ss_cold) | 3 | X, blk_bias |
-| powered-down vdda current at 85 C (nA) | at most 500 | 32.8 (tt) | 32.8 | 36.0 (ss, 1.62 V) | 3 | X, pd |
-| mean vdda current at 10 Mcps (uA) | at most 320 | - | 224.2 | - | tt only | X, power |
-| vdda current during boost, every cell dumped (uA) | - | 266.1 (ss_cold) | 377.9 | 533.3 (ff_hot) | 3 | X, blk_bias |
+| comparator offset sigma (units) | at most 1 | 0.416 (ff_hot) | 0.445 | 0.585 (ss_cold) | 3 | O, offset |
+| comparator offset mean (units) | - | +0.104 (ff_hot) | +0.121 | +0.129 (ss_cold) | 3 | O, offset |
+| comparator offset, lowest and highest sample (units) | - | -0.9375 (ss_cold) | -0.5625 to +1.4375 | +1.8125 (ss_cold) | 3 | O, offset |
+| decision after a 40-unit opposite step (ns) | at most 60 | - | - | 56.61 | ss_cold only | X, recovery |
+| decision after the deepest clamps, -209 to +1 and +105 to -1 (ns) | - | - | - | 56.61 | ss_cold only | X, recovery |
+| input settled to a quarter of 1 unit after the 40-unit step; after the deepest clamps (ns) | - | - | - | 34.74; 40.34 | ss_cold only | X, recovery |
+| start-up, row figure (chips) | at most 16 | 9 | 9 | 9 | 3 | X, startup |
+| start-up after pd falls, on flag; on dec (chips) | - | 7; 2 | 7; 2 | 7; 4 (ss_cold) | 3 | X, startup |
+| start-up after the supply ramp begins, on flag; on dec (chips) | - | 9; 4 (ff_hot) | 9; 5 | 9; 5 | 3 | X, startup |
+| bias lines within 1 % after pd falls (ns) | at most 400 | 252.5 (tt) | 252.5 | 301.4 (ss_cold) | 3 | X, blk_bias |
+| vdda current during boost, every cell dumped (uA) | - | 264.3 (ss_cold) | 376.6 | 533.7 (ff_hot) | 3 | X, blk_bias |
+| powered-down vdda current at 85 C (nA) | at most 500 | 36.2 (tt) | 36.2 | 39.4 (ss, 1.62 V) | 3 | X, pd |
+| mean vdda current at 10 Mcps (uA) | at most 320 | - | 224.4 | - | tt only | X, power |
 | flag test, wrong flags (chips) | 0 | 0 | 0 | 0 | 3 | X, flag |
 | wrong decisions, threshold 3 units from the sum | 0 | - | 0 | - | tt only | X, decide |
 | wrong decisions, threshold 6 units from the sum | 0 | 0 | 0 | 0 | 3 | X, decide |
-| loop phase margin, -16 to +16 units (deg) | at least 60 | 74.6 (tt) | 74.6 | 80.5 (ff_hot) | 3 | X, loop |
-| loop phase margin, clamped states (deg) | at least 60 | 71.1 (ss_cold) | 79.6 | 86.9 (ff_hot) | 3 | X, loop |
-| loop gain where it must stay under unity (dB) | at most 0 | -28.01 (ff_hot) | -3.14 | -3.14 (tt) | 3 | X, loop |
-| loop unity-gain frequency at 0 units (MHz) | - | 59.9 (ff_hot) | 67.2 | 67.2 (tt) | 3 | X, loop |
-| summed current, model against transistors (% FS, 3 samples) | at most 2 | 0.032 (tt) | 0.036 | 0.473 (ff_hot) | 3 | M against X, model |
-| detection at 2 dB chip SNR (stretch, 3 samples) | at least 0.9 | 0.924 (ff_hot) | 0.929 | 0.938 (ss_cold) | 3 | M, model |
-| false flags a chip at 2 dB chip SNR (stretch, 3 samples) | at most 1e-3 | 4.2e-4 (ff_hot) | 4.7e-4 | 6.1e-4 (ss_cold) | 3 | M, model |
+| loop phase margin, -16 to +16 units (deg) | at least 60 | 75.1 (tt) | 75.1 | 80.9 (ff_hot) | 3 | X, loop |
+| loop phase margin, clamped states (deg) | at least 60 | 69.3 (ss_cold) | 76.3 | 84.3 (ff_hot) | 3 | X, loop |
+| loop gain where it must stay under unity (dB) | at most 0 | -27.16 (ff_hot) | -4.91 | -1.97 (ss_cold) | 3 | X, loop |
+| loop unity-gain frequency at 0 units (MHz) | - | 50.4 (ss_cold) | 57.0 | 57.0 (tt) | 3 | X, loop |
+| summed current, model against transistors (% FS, 3 samples) | at most 2 | 0.036 (tt) | 0.039 | 0.349 (ff_hot) | 3 | M against X, model |
+| detection at 2 dB chip SNR (stretch, 3 samples) | at least 0.9 | 0.911 (ff_hot) | 0.914 | 0.941 (ss_cold) | 3 | M, model |
+| false flags a chip at 2 dB chip SNR (stretch, 3 samples) | at most 1e-3 | 3.3e-4 (ff_hot) | 5.8e-4 | 6.7e-4 (ss_cold) | 3 | M, model |
 | logic bench and reset test, failures | 0 | - | 0 | - | - | logic, rtl |
-| logic: routing violations; worst setup and hold slack, slow and fast, 5 % derate (ns) | 0; at least 0 | - | 0; 5.316; 0.162 | - | - | logic, flow |
+| logic: routing violations; worst setup and hold slack, slow and fast, 5 % derate (ns) | 0; at least 0 | - | 0; 5.306; 0.144 | - | - | logic, flow |
+
+The drawn blocks' own configurations, same run, each on its extraction
+with the other blocks schematic: the array's full scale as above at tt
+and ff_hot and -1.380 (positive, ss_cold); the DAC's wrong decisions at 6
+units 0 at each corner; the input stage's phase margin 76.2 to 82.7 deg,
+clamped 76.3 to 89.0 deg, loop gain under unity -3.04 dB at worst; the
+latch's offset sigma 0.415 to 0.575 units. Each has zero DRC errors in
+KLayout's deck and Magic's rules and an LVS match.
 
 The input's own settling after the 40-unit step at ss_cold (recovery
 bench, x - y within a quarter of the 1-unit overdrive's x - y of its value
@@ -152,11 +161,12 @@ phase.
 
 The offset bench's wire load is one tap (schematic), the other fourteen
 taps' wire switches and dumped currents, the dump diodes and the extracted
-wiring's capacitance (101.2 fF), hence **S**. The pd current is the higher
+wiring's capacitance (101.2 fF), hence **O**. The pd current is the higher
 of two entries into power-down (clk high, clk low), 2 us after entry, iref
 included. The crossing runs (six more corners: slow and cold, fast and hot
 at 1.62 V, passives against transistors, vdda and vccd apart) met every row
-of each block's shortest bench: doc/crossings.md.
+of each block's shortest bench: doc/crossings.md; they were run on the
+earlier core, with only the array drawn, and not again on this one.
 
 ## Power-down and start-up
 
@@ -165,15 +175,15 @@ vdda, N to vssa), gates the latch clock and resets the latch and its SR
 stage, so `dec` is 0; the logic sets every tap and threshold output to 0
 (every cell to its dump) and holds `flag` at 0. The shift register keeps
 shifting on `clk` during pd, so the window is full when pd falls. The
-vdda current is then 32.8 to 36.0 nA at 85 C with `clk` running (pd
+vdda current is then 36.2 to 39.4 nA at 85 C with `clk` running (pd
 bench, above); the core gates the clock at the latch, and the logic needs
 it running to count the blanking after pd falls.
 
 Power-up from pd: lower `pd` (its timing against `clk` is free; the release
 is synchronised by two flip-flops, for boost and for the blanking). `boost` is high from the
-release for 2 to 3 chips, during which the bias draws 266 to 533 uA from
+release for 2 to 3 chips, during which the bias draws 264 to 534 uA from
 vdda (blk_bias, every cell dumped); nr and the four bias lines are within
-1 % of their levels 259 to 300 ns after pd falls (blk_bias, three corners).
+1 % of their levels 252 to 301 ns after pd falls (blk_bias, three corners).
 `flag` stays 0 for the first 5 rising edges of `clk` after pd falls and
 then reports `dec`, one chip late: the first flag that carries a decision
 reports the 5th chip after the release (the first edge after pd falls
@@ -269,10 +279,11 @@ detection statistics (below).
 
 ![flag test at tt](flag_tt.png)
 
-The flag test at tt (`make flag`: flag bench, tt, extracted array, other
-blocks schematic): x - y, the net current as the latch sees it, against
-the ideal window sum less the threshold, with the decision instants; below
--15 units or so the input stage runs clamped, so x - y stays there at idle.
+The flag test at tt (`make flag`: flag bench, tt, array, DAC, input stage
+and latch extracted, bias schematic): x - y on the latch's input nets in
+mV, against the ideal window sum less the threshold in units (right axis,
+zero at the same height), with the decision instants; below -15 units or
+so the input stage runs clamped, so x - y stays near its floor at idle.
 flag rises once, in the chip after the aligned window.
 
 ![offset at tt](offset_tt.png)

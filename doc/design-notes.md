@@ -185,6 +185,25 @@ were simple stand-ins with the real ports, before the blocks were joined.
     the cut is within the machine's noise.  The aim stays open (signoff/
     pending: ci_wall_time).
 
+- Whole run of `.ci/run` on a clean clone of 60381ec (array, DAC, input
+  stage and latch drawn and extracted; four drawn blocks' configurations
+  on 2 cores beside signoff/scitap.toml on 6): 5513 s on 8 cores, every
+  configuration SIGNOFF PASS, against the 30-minute aim; open
+  (signoff/pending: ci_wall_time).  Split: scitap_array 140 s, scitap_dac
+  915 s, scitap_rgc 270 s, scitap_latch 577 s, one after another (1902 s),
+  beside scitap.toml 5504 s: its rows 3092 s and its planted faults
+  2410 s.  A run's span (its folder's files, first to last): flag 1551 to
+  1599 s a corner, startup 1142 to 1174 s, power 1204 s, pd 807 to 1182 s,
+  recovery 922 s, decide 525 to 594 s, model 536 to 819 s a sample (its
+  own run_seconds), loop 165 to 189 s, fullscale 85 to 93 s, an offset
+  sample about 25 s.  Alone on an idle machine the same benches took 313 s
+  (flag, tt), 450 s (startup) and 285 to 324 s (model): runs side by side
+  slow each other two to five times on this machine, so eight lanes give
+  far less than eight times one.  The next cuts to measure: the
+  whole-core transients' maximum step (1 ns; their figures are read at
+  chip resolution) and record length, each compared on one run before and
+  after.
+
 ## Start-up (startup row) and power-down at ff_hot (pd_current row)
 
 - The start-up stimulus was uninformative for 15 chips after each reset: a

@@ -581,8 +581,8 @@ def curve(params: Path, out: Path, frames: int = 10000) -> None:
     for ax in (top, bot):
         ax.grid(True, which="both", lw=0.3)
     top.set_title(f"Model, parameters of the model bench at {p.info.get('corner', '?')} sample "
-                  f"{p.info.get('seed', '?')}\n(array extracted, other blocks schematic); "
-                  f"quantiser step {QUANT_STEP_SIGMA} x noise rms,\nthreshold {THRESHOLD_UNITS} units; "
+                  f"{p.info.get('seed', '?')}\n(array, DAC, input stage and latch extracted, bias schematic)\n"
+                  f"quantiser step {QUANT_STEP_SIGMA} x noise rms, threshold {THRESHOLD_UNITS} units;\n"
                   f"{res[0]['aligned_chips']} echoes, {res[0]['other_chips']} other chips a point", fontsize=7)
     fig.tight_layout()
     fig.savefig(out)

@@ -289,9 +289,9 @@ flag rises once, in the chip after the aligned window.
 ![offset at tt](offset_tt.png)
 
 The comparator's input offset at tt (`make offset_plot`: offset bench, tt,
-30 mismatch samples, schematic, the seeds of the sign-off): the samples in
-bins of the bisection's 1/8 unit, their mean (+0.233 unit) and sigma
-(0.417 unit), as in the whole run, and the normal curve that the limit
+30 mismatch samples, the input stage and latch extracted, the seeds of the
+sign-off): the samples in bins of the bisection's 1/8 unit, their mean
+(+0.121 unit) and sigma (0.445 unit), as in the whole run on 60381ec, and the normal curve that the limit
 (sigma 1 unit) would allow about the same mean.
 
 ![bias lines after pd at ss_cold](bias_startup_ss_cold.png)
@@ -332,25 +332,26 @@ aligned one (the echo's sidelobes and noise alone).
 
 **Recommended for noisy echoes:** set the sample quantiser's step to half
 the noise rms (full scale 3.5 rms) and the threshold to 26 units; this
-gave detection 0.92 to 0.94 at 2 dB chip SNR with 4.2e-4 to 6.1e-4 false
+gave detection 0.91 to 0.94 at 2 dB chip SNR with 3.3e-4 to 6.7e-4 false
 flags a chip (below).
 
 ![detection against chip SNR](detect_snr.png)
 
 Detection probability and false flags a chip against chip SNR (`make
 detect_plot`: model with the parameters of the model bench at tt, sample
-1, array extracted and the other blocks schematic; 10,000 echoes a point).
+1, array, DAC, input stage and latch extracted, bias schematic; 10,000
+echoes a point).
 
-Figures of the model bench in the whole sign-off run (three mismatch
-samples a corner; **M** model, its parameters from block runs on the
-extracted array with the other blocks schematic):
+Figures of the model bench in the whole sign-off run on 60381ec (three
+mismatch samples a corner; **M** model, its parameters from block runs on
+X: the array, DAC, input stage and latch extracted, the bias schematic):
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| model against transistors, worst of 24 patterns (% FS) | at most 2 | 0.032 to 0.036 | 0.192 to 0.243 | 0.337 to 0.473 | M against X, model |
-| detection probability at 2 dB chip SNR (stretch) | at least 0.9 | 0.928 to 0.933 | 0.929 to 0.938 | 0.924 to 0.928 | M, model |
-| false flags a chip at 2 dB chip SNR (stretch) | at most 1e-3 | 4.3e-4 to 5.6e-4 | 4.4e-4 to 6.1e-4 | 4.2e-4 to 4.7e-4 | M, model |
-| input-referred noise, .noise estimate (unit rms) | - | 0.177 to 0.179 | 0.147 to 0.148 | 0.189 to 0.191 | M (.noise on X), model |
+| model against transistors, worst of 24 patterns (% FS) | at most 2 | 0.036 to 0.039 | 0.223 to 0.282 | 0.265 to 0.349 | M against X, model |
+| detection probability at 2 dB chip SNR (stretch) | at least 0.9 | 0.914 to 0.936 | 0.917 to 0.941 | 0.911 to 0.931 | M, model |
+| false flags a chip at 2 dB chip SNR (stretch) | at most 1e-3 | 3.6e-4 to 5.8e-4 | 3.8e-4 to 6.7e-4 | 3.3e-4 to 5.2e-4 | M, model |
+| input-referred noise, .noise estimate (unit rms) | - | 0.171 to 0.179 | 0.135 to 0.147 | 0.181 to 0.186 | M (.noise on X), model |
 | 1-unit cells' own error, sigma (%) | - | 3.3 to 4.5 | 3.9 to 5.2 | 3.0 to 4.1 | X, model |
 
 The model's largest error is at full positive scale, where it reads high:
@@ -361,10 +362,10 @@ together than one at a time; the N side agrees within 0.001 unit.
 
 The logic (rtl/scitap_logic.sv) is checked by a self-checking Icarus
 bench (tb/scitap_logic_tb.sv, `make rtl`) against a chip-level reference
-model of its own: 20,002 chips of random samples, codes and thresholds,
+model of its own: 20,007 chips of random samples, codes and thresholds,
 dec fed back at random, pd and rst_n asserted and released in both clock
 phases and pd while running, every output compared five times a chip and
-after every move of pd or rst_n (101,621 checks), the co-simulation
+after every move of pd or rst_n (101,640 checks), the co-simulation
 wrapper's packing with them; its reset test fails on any unknown or
 floating output from time 0.  It goes through the kit's stock
 OpenROAD flow (flow/run.sh, `make flow`, sky130hd) and is timed at the slow
@@ -376,9 +377,9 @@ run (rtl and flow benches):
 |---|---|---|
 | bench and reset test failures | 0 | 0 |
 | routing violations | 0 | 0 |
-| worst setup slack, slow / fast (ns) | at least 0 | 5.316 / 8.419 |
-| worst hold slack, slow / fast (ns) | at least 0 | 0.655 / 0.162 |
-| cells, cell area | - | 515, 4,790 um2 |
+| worst setup slack, slow / fast (ns) | at least 0 | 5.306 / 8.423 |
+| worst hold slack, slow / fast (ns) | at least 0 | 0.603 / 0.144 |
+| cells, cell area | - | 515, 4,836 um2 |
 
 Timing assumed by the SDC: sample_in, code and thresh_in change at clk's
 falling edge; dec arrives 2 to 10 ns after it; every output drives 50 fF

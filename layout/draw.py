@@ -173,8 +173,8 @@ def mid(box):
 class Rows:
     """Driver rows: a P row over an N row, y["p_row"] and y["n_row_top"]
     their facing edges, with the contact levels between them in y; the
-    inverters and their gate contacts, for a block with self.pen and
-    self.y."""
+    inverters, their gate contacts and the pd header, for a block with
+    self.pen, self.y and a to_rail."""
 
     # one inverter: P over N, one poly gate through the gap
     def inverter(self, xg, sizes, mirror=False):
@@ -200,3 +200,29 @@ class Rows:
             p.mcon(xc, y[level])
             p.via(xc, y[level])
         return xc
+
+    def pd_header(self, xs, inv_pd, header, vdda):
+        """The pd receiver, two inverters from x = xs on the rail vdda, and
+        the hvt header of vsw, two fingers, that it turns off in pd;
+        returns the header's x."""
+        p, y = self.pen, self.y
+        pd1, pd2 = self.inverter(xs + 0.47, inv_pd), self.inverter(xs + 1.67, inv_pd)
+        for inv in (pd1, pd2):
+            self.to_rail(inv["p_src"], vdda)
+            self.to_rail(inv["n_src"], "vssa_mid")
+        xc = self.gate_contact(pd1, "B", via=True)
+        p.via2(xc, y["B"])
+        xc = self.gate_contact(pd2, "A")
+        p.box("li", pd1["out"][0], y["A"] - 0.085, xc, y["A"] + 0.085)
+        xh = xs + 1.67 + 0.64
+        hg, hst = p.fingers("pfet_hvt", xh, y["p_row"], header[0], [header[1], header[1]])
+        for g1, g2 in hg:
+            p.box("poly", g1, y["A"] - 0.135, g2, y["p_row"])
+        p.box("poly", hg[0][0] - 0.1, y["A"] - 0.135, hg[1][1], y["A"] + 0.135)
+        xc = (hg[0][0] + hg[0][1]) / 2
+        p.poly_contact(xc, y["A"], along="x")
+        p.box("li", pd2["out"][0], y["A"] - 0.085, xc, y["A"] + 0.085)
+        self.to_rail(hst[0], vdda)
+        self.to_rail(hst[2], vdda)
+        self.to_rail(hst[1], "vsw")
+        return xh

@@ -207,25 +207,7 @@ class Dac(Rows):
         self.switch_span = (X0, xp)
         # pd: two inverters on vdda, then the hvt header of vsw
         xs = xp
-        pd1, pd2 = self.inverter(xs + 0.47, INV_PD), self.inverter(xs + 1.67, INV_PD)
-        for inv in (pd1, pd2):
-            self.to_rail(inv["p_src"], "vdda")
-            self.to_rail(inv["n_src"], "vssa_mid")
-        xc = self.gate_contact(pd1, "B", via=True)
-        p.via2(xc, y["B"])
-        xc = self.gate_contact(pd2, "A")
-        p.box("li", pd1["out"][0], y["A"] - 0.085, xc, y["A"] + 0.085)
-        xh = xs + 1.67 + 0.64
-        hg, hst = p.fingers("pfet_hvt", xh, y["p_row"], HEADER[0], [HEADER[1], HEADER[1]])
-        for g1, g2 in hg:
-            p.box("poly", g1, y["A"] - 0.135, g2, y["p_row"])
-        p.box("poly", hg[0][0] - 0.1, y["A"] - 0.135, hg[1][1], y["A"] + 0.135)
-        xc = (hg[0][0] + hg[0][1]) / 2
-        p.poly_contact(xc, y["A"], along="x")
-        p.box("li", pd2["out"][0], y["A"] - 0.085, xc, y["A"] + 0.085)
-        self.to_rail(hst[0], "vdda")
-        self.to_rail(hst[2], "vdda")
-        self.to_rail(hst[1], "vsw")
+        xh = self.pd_header(xs, INV_PD, HEADER, "vdda")
         self.switch_span = (X0, xh + 1.18 + 0.45)
 
     def rails(self):

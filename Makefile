@@ -46,13 +46,16 @@ wirecap: build/gds/scitap_array.gds
 	$(PYTHON) -m scitap.wirecap build/extracted/scitap_array.spice wire dump_p dump_n vbp vcp vbn vcn pd
 
 # the project's own tests, then the sign-off, whole, of each configuration:
-# the drawn blocks' configurations one after another on DRAWN_CORES, beside
-# the main one on MAIN_CORES; each one's output is in build/logs/
+# the main one on every core, and beside it the drawn blocks' configurations
+# one after another on a quarter of them, so that no core idles while a
+# configuration waits on its last runs (a quarter more runs than cores while
+# the drawn ones last); each one's output is in build/logs/
 DRAWN_CONFIGS := signoff/scitap_array.toml signoff/scitap_dac.toml signoff/scitap_rgc.toml signoff/scitap_latch.toml
 MAIN_CONFIG   := signoff/scitap.toml
 CONFIGS       := $(DRAWN_CONFIGS) $(MAIN_CONFIG)
-DRAWN_CORES   ?= 2
-MAIN_CORES    ?= 6
+CORES         ?= $(shell nproc)
+MAIN_CORES    ?= $(CORES)
+DRAWN_CORES   ?= $(shell echo $$(( ($(CORES) + 3) / 4 )))
 test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff

@@ -343,33 +343,103 @@ def offset_control() -> list[str]:
     ]
 
 
-def cells_run(workdir: Path, code_p: int, code_n: int, pats: list[Pattern], level: float) -> dict:
-    """One ngspice run at the corner: the baseline, each cell alone, each
-    DAC bit alone, the patterns, the offset bisection, then with every cell
-    dumped the noise of the input stage and latch and the poly resistor's
-    noise check.  Returns the tagged currents, the noise figures and the
-    poly resistor's noise against 4kTR."""
+# Two runs at the corner, on the same fixture and draws.  From a cold start
+# each operating point falls back to gmin stepping (doc/design-notes.md,
+# Simulation time).  The first run takes the operating points far from the
+# baseline that way: the baseline (every cell dumped), the DAC bits of 8 to
+# 64 units and the patterns.  The baseline's voltages on the lines between
+# the blocks are the nodesets of the second run, whose operating points
+# (each tap cell and DAC bit of at most 4 units alone) then converge by
+# Newton alone in about 28 iterations.  ngspice visits every node for each nodeset at each
+# iteration that holds them, so the nodesets are these 11 lines and no
+# more: held at every net of the bias, input stage and latch as well, the
+# same 28 iterations took three times as long.
+SEED_NETS = ("vbp", "vcp", "vbn", "vcn", "vbb", "wire", "wr", "x", "y", "dump_p", "dump_n")
+SEED_FILE = "seed_op.txt"
+NEAR_BITS = range(3)            # DAC bits of 1, 2 and 4 units: from the nodesets
+FAR_BITS = range(3, THR_BITS)   # 8 to 64 units: from cold
+# with the nodesets: Newton first (dynamic gmin stepping, the fallback,
+# drops them); larger gmin steps should it fall back
+NODESET_OPTIONS = ("option gminfactor=30",)
+
+
+def read_print_all(path: Path) -> dict[str, float]:
+    """The "name = value" lines of ngspice's print all; a garbled line or
+    a missing file fails."""
+    if not path.is_file():
+        raise ModelError(f"{path.name} is missing: the baseline's operating point was not written")
+    out = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        m = re.fullmatch(r"\s*(\S+) = (\S+)\s*", line)
+        if not m or not ngspice.is_number(m[2]):
+            raise ModelError(f"unreadable line in {path.name}: {line!r}")
+        out[m[1]] = float(m[2])
+    return out
+
+
+def seed_nodesets(values: dict[str, float]) -> list[str]:
+    """.nodeset lines for the lines between the blocks (SEED_NETS), at the
+    baseline's voltages; each must be in the baseline."""
+    missing = [n for n in SEED_NETS if n not in values]
+    if missing:
+        raise ModelError(f"the baseline's operating point has no {', '.join(missing)}")
+    return [f".nodeset v({n})={values[n]:.9g}" for n in SEED_NETS]
+
+
+def model_deck(title: str, code_p: int, code_n: int, ctl: list[str], nodesets: list[str] = ()) -> str:
+    """The fixture, the nodesets and the poly resistor, then ctl."""
+    return (f"Scitap error model: {title}\n" + ngspice.header() + fixture(code_p, code_n) + "\n"
+            + "".join(n + "\n" for n in nodesets) + POLY + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
+
+
+def need_tags(got: dict, need: list[str], run: str) -> None:
+    missing = [k for k in need if k not in got]
+    if missing:
+        raise ModelError(f"{run} gave no {', '.join(missing[:5])}")
+
+
+def far_run(workdir: Path, code_p: int, code_n: int, pats: list[Pattern], level: float) -> dict:
+    """The first run: the baseline, whose operating point is written out,
+    each DAC bit alone and the patterns, each from cold.  Returns the tagged
+    currents and the second run's nodesets."""
     ctl = ["set num_threads=1", *ngspice.OP_OPTIONS]
-    ctl += op_lines("BASE", set_inputs(level=level), ["let rr = v(rpoly) / 1e-6", 'echo "RPOLY $&rr"'])
-    for s in "pn":
-        for k in range(TAPS):
-            for i in range(MAG_BITS):
-                ctl += op_lines(f"CELL_{s}{k}_{i}", set_inputs(only=f"c{s}{k}_{i}", level=level))
-    for j in range(THR_BITS):
+    ctl += op_lines("BASE", set_inputs(level=level), [f"print all > {SEED_FILE}"])
+    for j in FAR_BITS:
         ctl += op_lines(f"CELL_d{j}", set_inputs(only=f"cd{j}", level=level))
     for n, pat in enumerate(pats):
         ctl += op_lines(f"PAT_{n}", set_inputs(pat.sign, pat.mag, pat.thr, level=level))
+    got = read_tagged(ngspice.run(model_deck("baseline, DAC bits and patterns", code_p, code_n, ctl),
+                                  "model_far", workdir))
+    need_tags(got, ["BASE"] + [f"CELL_d{j}" for j in FAR_BITS] + [f"PAT_{n}" for n in range(len(pats))],
+              "model_far")
+    got["nodesets"] = seed_nodesets(read_print_all(workdir / SEED_FILE))
+    return got
+
+
+def cells_run(workdir: Path, code_p: int, code_n: int, level: float, nodesets: list[str]) -> dict:
+    """The second run, from the baseline's nodesets: each tap cell alone,
+    the offset bisection, then with every cell dumped the noise of the
+    input stage and latch and the poly resistor's noise check.  Returns the
+    tagged currents, the noise figures and the poly resistor's noise
+    against 4kTR."""
+    ctl = ["set num_threads=1", *NODESET_OPTIONS]
+    first = ["let rr = v(rpoly) / 1e-6", 'echo "RPOLY $&rr"']
+    for s in "pn":
+        for k in range(TAPS):
+            for i in range(MAG_BITS):
+                ctl += op_lines(f"CELL_{s}{k}_{i}", set_inputs(only=f"c{s}{k}_{i}", level=level), first)
+                first = []
+    for j in NEAR_BITS:
+        ctl += op_lines(f"CELL_d{j}", set_inputs(only=f"cd{j}", level=level))
     ctl += set_inputs(level=level) + offset_control()
     ctl += ["delete all", "destroy all", "alter iin dc = 0", *set_inputs(level=level), *noise_control()]
-    text = ("Scitap error model: cells, patterns, offset and noise\n" + ngspice.header() + fixture(code_p, code_n)
-            + "\n" + POLY + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
-    log = ngspice.run(text, "model_cells", workdir)
+    log = ngspice.run(model_deck("cells, offset and noise", code_p, code_n, ctl, nodesets), "model_cells", workdir)
     got = read_tagged(log)
-    need = ["BASE", "OFFSET"] + [f"CELL_{s}{k}_{i}" for s in "pn" for k in range(TAPS) for i in range(MAG_BITS)]
-    need += [f"CELL_d{j}" for j in range(THR_BITS)] + [f"PAT_{n}" for n in range(len(pats))]
-    missing = [k for k in need if k not in got]
-    if missing:
-        raise ModelError(f"model_cells gave no {', '.join(missing[:5])}")
+    need_tags(got, ["OFFSET"] + [f"CELL_{s}{k}_{i}" for s in "pn" for k in range(TAPS) for i in range(MAG_BITS)]
+              + [f"CELL_d{j}" for j in NEAR_BITS],
+              "model_cells")
     if got["OFFSET"] == 99:
         raise ModelError("the offset bisection's range -8..8 units did not bracket the offset")
     got["noise"] = noise_figures(workdir, log)
@@ -500,7 +570,9 @@ def bench(workdir: Path) -> int:
     code_p, code_n, got = trim.search(workdir, at_corner=False)
     t_trim = time.monotonic() - t0
     pats = patterns(seed)
-    cells = cells_run(workdir, code_p, code_n, pats, level)
+    far = far_run(workdir, code_p, code_n, pats, level)
+    nodesets = far.pop("nodesets")
+    cells = {**far, **cells_run(workdir, code_p, code_n, level, nodesets)}
     t_cells = time.monotonic() - t0 - t_trim
     noise, poly = cells["noise"], cells["poly"]
     if not 0.7 < poly < 1.3:
@@ -520,6 +592,7 @@ def bench(workdir: Path) -> int:
                      "trimp_code": code_p, "trimn_code": code_n,
                      "fs_p_units": fs_p, "fs_n_units": fs_n,
                      "offset_iin_units": cells["OFFSET"], "noise": noise, "poly_noise_ratio": poly,
+                     "nodesets": len(nodesets),
                      "seconds": {"trim": t_trim, "cells_offset_noise": t_cells}})
     save_params(p, workdir / PARAMS_FILE)
     p = load_params(workdir / PARAMS_FILE)

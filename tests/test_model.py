@@ -222,3 +222,34 @@ def test_detection_of_noise_alone_at_the_threshold_rate():
     assert got["detect_prob"] == pytest.approx(expect, rel=0.5)
     assert got["false_per_chip"] == pytest.approx(expect, rel=0.25)
     assert 0.01 < expect < 0.1
+
+
+def test_seed_nodesets_hold_the_lines_between_blocks():
+    vals = {n: 0.5 + 0.01 * k for k, n in enumerate(model.SEED_NETS)}
+    vals.update({"xbias.nr": 0.554, "xarray.n1": 0.5, "m.xrgc.x1.msky130_fd_pr__nfet_01v8#body": 0.3})
+    lines = model.seed_nodesets(vals)
+    assert len(lines) == len(model.SEED_NETS) == 11
+    assert lines[0] == ".nodeset v(vbp)=0.5"
+    assert ".nodeset v(dump_n)=0.6" in lines
+    assert not any("xbias" in ln or "#" in ln for ln in lines)
+
+
+def test_seed_nodesets_refuse_a_baseline_without_the_lines():
+    vals = {n: 0.9 for n in model.SEED_NETS}
+    del vals["vbn"]
+    with pytest.raises(model.ModelError, match="vbn"):
+        model.seed_nodesets(vals)
+
+
+def test_read_print_all(tmp_path):
+    f = tmp_path / "seed_op.txt"
+    f.write_text("vbp = 7.9370359445e-01\nxbias.nr = 5.5442472127e-01\n\n")
+    assert model.read_print_all(f) == {"vbp": 0.79370359445, "xbias.nr": 0.55442472127}
+    f.write_text("vbp = 7.93e-01\nxbias.nr = nan\n")
+    with pytest.raises(model.ModelError, match="unreadable"):
+        model.read_print_all(f)
+    f.write_text("vbp 7.93e-01\n")
+    with pytest.raises(model.ModelError, match="unreadable"):
+        model.read_print_all(f)
+    with pytest.raises(model.ModelError, match="missing"):
+        model.read_print_all(tmp_path / "none.txt")

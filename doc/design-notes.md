@@ -204,6 +204,62 @@ were simple stand-ins with the real ports, before the blocks were joined.
   chip resolution) and record length, each compared on one run before and
   after.
 
+- The model run, attempt 4 (tt sample 1, the model fixture's deck from a
+  `signoff sim` run, its header and netlist, ngspice alone in its
+  process, the machine shared with four to six other runs).  `rusage all`:
+  a cold operating point under signoff's `ngbehavior=hsa` took 406
+  iterations (dynamic gmin stepping) and 2.0 s, 1.41 s of it matrix load,
+  3.5 ms an iteration.  Where a nodeset's cost goes: while an operating
+  point holds its nodesets (its first iterations, until no device limits
+  its step) ngspice's load zeroes each nodeset node's row by looking up,
+  for every node of the circuit, its element in that row; the fixture has
+  6,190 nodes (5,301 of them the kit's three body nodes a MOSFET), so an
+  iteration costs about 0.5 ms more for each nodeset.  Nodesets at the
+  baseline's voltages (every cell dumped), one cell alone switched on:
+  | nodesets | iterations | seconds |
+  |---|---|---|
+  | every net of bias, input stage and latch and the lines between blocks (127) | 26 | 1.2 |
+  | those 127 off the rails (60) | 27 | 0.70 |
+  | without the bias's inner nets (33) | 28 | 0.56 |
+  | the lines between blocks and three latch nets (14) | 28 | 0.39 |
+  | the 11 lines between blocks (vbp vcp vbn vcn vbb wire wr x y dump_p dump_n) | 28 | 0.25 |
+  | nr, pm, vbp, vbn, or the bias lines alone | 879 to 912 (falls back) | 5 |
+  The same currents to six digits in every case.  Far from the baseline
+  Newton does not converge from these nodesets: the 64-unit DAC bit and
+  the patterns of large negative sum fall back to gmin stepping after 100
+  wasted iterations (pattern 0, +105 units, converged in 75).  Also
+  tried: every MOSFET's initial voltages (`alter @m...[ic] = [vds vgs
+  vbs]` from the baseline, 1,767 devices) took 12.5 s to set and did not
+  shorten the next operating point (518 iterations); a transient with one
+  cell switched on (the latch equalised, clock held high) settles with a
+  tail of about 150 ns (4.908e-7 A at 50 ns, 4.868e-7 at 200 ns, 4.846e-7
+  at 400 ns against the operating point's 4.84607e-7), and 800 ns took
+  31 s at a 0.5 ns step, slower than operating points.
+  Kept: two runs on the same fixture and draws, `model_far` (the baseline,
+  whose operating point gives the nodesets, the DAC bits of 8 to 64 units
+  and the 24 patterns, cold as before) and `model_cells` (the 90 tap
+  cells and the DAC bits of 1 to 4 units from the 11 nodesets, Newton
+  first, then the offset bisection and the noise runs).  `signoff sim
+  signoff/scitap.toml model --corner tt` (3 samples at once, machine
+  shared): run_seconds 226 s for sample 1 against 443 s before (trim
+  search 35 s, model_far 71 s, model_cells 118 s, of it about 60 s the
+  offset bisection's 1.4 us transient and 35 s the 93 operating points).
+  Every printed figure of sample 1 is the same to its digits (trim codes,
+  G_P, G_N, unit sigma, baseline, offset, noise, detection, false flags;
+  the pattern currents and DAC bits identical) but agree_pct, 0.0392769
+  against 0.0392807 % FS: the cells' errors moved by at most 1e-5 unit,
+  inside the operating point's convergence tolerance, since Newton from
+  the nodesets and gmin stepping stop at different points within it.  The
+  aim of 90 s a run is not met (signoff/pending: ci_wall_time); what is
+  left: the offset bisection's transient (its 0.5 ns step is needed: 1 ns
+  moved the offset, above), the 32 cold operating points at about 2 s, the
+  trim search's 16 at about 2 s.
+- The planted fault dac_dump_node reran model_agree's 9 model runs; it is
+  aimed now at function_tt, one decide run at tt (Error model, planted
+  fault).  `make signoff` runs the main configuration on every core and
+  the drawn ones one after another on a quarter of them beside it, so
+  that no core idles while one configuration waits on its last runs.
+
 ## Start-up (startup row) and power-down at ff_hot (pd_current row)
 
 - The start-up stimulus was uninformative for 15 chips after each reset: a
@@ -1501,6 +1557,16 @@ tree, the same command at tt (6 min 55 s): agree_pct 0.03575 and 0.03582
 plate on the wire in the layout, on vssa in the schematic).  The fault
 reruns model_agree at every corner and sample: 9 runs of the model bench,
 4.5 to 8 minutes each here (two at once).
+
+Aimed since at function_tt, the shortest row that the slip moves: on a
+copy of the work tree on a379b2b (`git apply` of the patch, `make all`),
+`signoff sim signoff/scitap.toml decide --corner tt` (array, DAC, input
+stage and latch extracted, bias schematic) gave wrong_3u = 1 and wrong_6u
+= 1 (7 min 25 s, machine shared): chip 33 (sum 70, threshold 73 = 64 + 8 +
+1, bit 6 without bit 5, so bit 5's current has no path) and chip 64 (sum
+30, threshold 36 = 32 + 4, bit 5 without bit 6, so its current splits)
+decided 1 for 0.  The clean tree's function_tt at tt is 0 (the run on
+60381ec).  One decide run at tt in place of nine model runs.
 
 ## Layout: scitap_dac
 

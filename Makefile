@@ -1,7 +1,7 @@
 PYTHON ?= python3
 # the layout scripts need the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-DRAWN  := scitap_array scitap_dac scitap_rgc scitap_latch
+DRAWN  := scitap_array scitap_dac scitap_rgc scitap_latch scitap_bias
 GDS    := $(patsubst %,build/gds/%.gds,$(DRAWN))
 CASES  := $(wildcard tests/cases/*.toml)
 STIM   := $(patsubst tests/cases/%.toml,build/stim/%.dsrc,$(CASES))
@@ -48,7 +48,7 @@ wirecap: build/gds/scitap_array.gds
 # the project's own tests, then the sign-off, whole, of each configuration:
 # the drawn blocks' configurations one after another on DRAWN_CORES, beside
 # the main one on MAIN_CORES; each one's output is in build/logs/
-DRAWN_CONFIGS := signoff/scitap_array.toml signoff/scitap_dac.toml signoff/scitap_rgc.toml signoff/scitap_latch.toml
+DRAWN_CONFIGS := signoff/scitap_array.toml signoff/scitap_dac.toml signoff/scitap_rgc.toml signoff/scitap_latch.toml signoff/scitap_bias.toml
 MAIN_CONFIG   := signoff/scitap.toml
 CONFIGS       := $(DRAWN_CONFIGS) $(MAIN_CONFIG)
 DRAWN_CORES   ?= 2

@@ -15,7 +15,8 @@ from draw import CUT, IMPLANT, PITCH, TRACK, VT_ENCL, Pen, mid, snap
 # spice/scitap_bias.sp.
 
 BAR = 0.40          # diffusion edge to a gate contact's centre: poly contact to pdiff (0.235) and its pad
-RAIL_AT = 1.00      # diffusion top to the rail's centre: a gate contact, its metal-1 pad and 0.14 to the rail
+RAIL_AT = 1.00      # diffusion top to the rail's centre over rail-side gate contacts: their metal-1 pads 0.14 clear
+RAIL_NEAR = 0.60    # the same with none: tap 0.45 from the diffusion
 GAP = 0.27          # diffusion to diffusion
 KIND_GAP = 0.90     # an hvt pfet beside a standard one: hvtp 0.18 past the one, 0.18 clear of the other
 FIRST = 0.45        # gate contact level to the first track
@@ -133,21 +134,24 @@ def array_rows():
 
 
 def rows():
-    """The rows from the top: (rail, islands) or ('res', [(l, a, b)])."""
-    out = []
+    """The rows from the top: (rail, islands) or ('res', [(l, a, b)]).
+    The logic sits at the nwell's edge, its pfets over its nfets; the trim
+    switches beside the array; each boost bank beside its switches and
+    resistor."""
+    g = collections.defaultdict(list)
     lp, ln = receivers(["pd", "boost"])
     # hvt pfets of the boost's pd cuts beside the pd and boost receivers
-    out.append(("vdda", lp + [isl("pfet_hvt", 2.0, 0.5, ["boost_b"], ["rbr", "vdda"]),            # XMRBS
+    g["hvt"].append(("vdda", lp + [isl("pfet_hvt", 2.0, 0.5, ["boost_b"], ["rbr", "vdda"]),            # XMRBS
                               isl("pfet_hvt", 4.0, 0.5, ["boost_b"] * 2, ["bnr", "vdda", "bnr"]),  # XMBNS: 2 x 4
                               isl("pfet_hvt", 4.0, 0.5, ["boost_b"], ["cnr", "vdda"])]))           # XMCNBS
     logic_n = [ln]
     for side in "pn":
         p, n = receivers([f"trim{side}{i}" for i in range(5)])
         dp, dn = decoder(side)
-        out.append(("vdda", p + dp))
+        g["logic_p"].append(("vdda", p + dp))
         logic_n.append(n + dn)
     sp = ("pfet", 0.42, 0.15)
-    out.append(("vdda", [
+    g["p_small"].append(("vdda", [
         isl("pfet", 0.42, 4.0, ["pd_t"], ["vdda", "vct"]),              # XMPV
         inv(*sp, "vdda", "pd_b", "vbp"),                                 # XMPUPB
         inv(*sp, "vdda", "pd_b", "vcp"),                                 # XMPUCP
@@ -161,7 +165,7 @@ def rows():
         isl("pfet", 1.0, 0.15, ["boost_b"], ["vcn", "gcn"]),             # XMCNGP
         isl("pfet", 4.0, 0.15, ["boost_b"] * 2, ["vcn", "cnbd", "vcn"]),  # XMCNBDS: 2 x 4
     ]))
-    out.append(("vdda", [
+    g["p_stack"].append(("vdda", [
         bank("pfet", 4.0, 1.0, 10, "vbp", "vdda", "pst"),               # XMPSU: the tap's P unit
         bank("pfet", 2.0, 0.5, 10, "vcp", "pst", "vbp"),                # XMPSC: the tap's P cascode
         bank("pfet", 0.42, 1.5, 8, "vcp", "vdda", "vcp"),               # XMCPD
@@ -174,20 +178,20 @@ def rows():
     strips = ["vdda"]
     for d in order:
         strips += [bottom[d], "vdda"]
-    out.append(("vdda", [dummy("pfet", 2.0, 2.0, 1, "vdda"),
+    g["pm"].append(("vdda", [dummy("pfet", 2.0, 2.0, 1, "vdda"),
                          isl("pfet", 2.0, 2.0, ["pm"] * 18, strips),    # the bottoms, W=2 fingers
                          dummy("pfet", 2.0, 2.0, 1, "vdda")]))
-    out.append(("vdda", [dummy("pfet", 4.0, 0.5, 2, "vdda")] +
+    g["pm"].append(("vdda", [dummy("pfet", 4.0, 0.5, 2, "vdda")] +
                 [isl("pfet", 4.0, 0.5, ["pm"] * 2, [bottom[d], top[d], bottom[d]]) for d in order] +   # tops, W=4 fingers
                 [dummy("pfet", 4.0, 0.5, 2, "vdda")]))
     for n in (40, 40):
-        out.append(("vdda", [bank("pfet", 4.0, 1.0, n, "gbp", "vdda", "bpd")]))     # XMBPD: 80 P units
+        g["bpd"].append(("vdda", [bank("pfet", 4.0, 1.0, n, "gbp", "vdda", "bpd")]))     # XMBPD: 80 P units
     for n in (32, 32):
-        out.append(("vdda", [bank("pfet", 0.42, 1.5, n, "gcp", "vdda", "cpbd")]))   # XMCPBD: 64 x XMCPD's
+        g["cpbd"].append(("vdda", [bank("pfet", 0.42, 1.5, n, "gcp", "vdda", "cpbd")]))   # XMCPBD: 64 x XMCPD's
     # nfets
     for n in logic_n:
-        out.append(("vssa", n))
-    out.append(("vssa", [
+        g["logic_n"].append(("vssa", n))
+    g["n_small"].append(("vssa", [
         isl("nfet", 1.0, 0.5, ["pd_b"], ["nr", "iref"]),                # XMSREF
         isl("nfet", 0.42, 3.5, ["vct"] * 2, ["vssa", "vct", "vssa"]),   # XMW
         isl("nfet", 0.42, 0.5, ["pd_t"], ["vssa", "nr"]),               # XMPDNR
@@ -205,8 +209,8 @@ def rows():
             sw.append(isl("nfet", 0.42, 0.15, [f"trim{s}{i}_t"], [f"t{s}c", f"t{s}{i}"]))    # XMT.S0..2
         for seg, gate in (("a", f"seg{s}a"), ("b", f"trim{s}4_t"), ("c", f"seg{s}c")):
             sw.append(isl("nfet", 0.84, 0.15, [gate], [f"t{s}c", f"t{s}g{seg}"]))           # XMT.SG.
-    out.append(("vssa", sw))
-    out.append(("vssa", [
+    g["trim_sw"].append(("vssa", sw))
+    g["boost_sw"].append(("vssa", [
         isl("nfet", 1.0, 0.15, ["boost_t"], ["nr", "grb"]),             # XMRBGN
         isl("nfet", 2.0, 0.15, ["boost_t"], ["nr", "rbd"]),             # XMRBDS
         isl("nfet", 1.0, 0.15, ["boost_t"], ["vbp", "gbp"]),            # XMBPGN
@@ -223,44 +227,54 @@ def rows():
     casc = [dummy("nfet", 4.0, 0.5, 2, "vssa")]
     for d, s in (("nr", "ra"), ("vbp", "tpc"), ("pm", "tnc")):
         casc.append(isl("nfet", 4.0, 0.5, ["vct"] * 2, [s, d, s]))
-    out.append(("vssa", casc + [dummy("nfet", 4.0, 0.5, 2, "vssa")]))
-    out += array_rows()
-    out.append(("vssa", [bank("nfet", 1.0, 4.0, 20, "vbn", "vssa", "nst")]))       # XMNSU: the tap's N unit
-    out.append(("vssa", [
+    g["casc"].append(("vssa", casc + [dummy("nfet", 4.0, 0.5, 2, "vssa")]))
+    g["array"] += array_rows()
+    g["n_stack"].append(("vssa", [bank("nfet", 1.0, 4.0, 20, "vbn", "vssa", "nst")]))       # XMNSU: the tap's N unit
+    g["n_stack"].append(("vssa", [
         bank("nfet", 1.0, 1.0, 20, "vcn", "nst", "vbn"),                # XMNSC: the tap's N cascode
         isl("nfet", 2.0, 2.0, ["vbb"], ["vssa", "vbb"]),                # XMBBD
         bank("nfet", 1.6, 2.0, 2, "vbb", "vssa", "vcp"),                # XMCPI
     ]))
-    out.append(("vssa", [bank("nfet", 0.42, 8.0, 6, "vcn", "vssa", "vcn")]))       # XMCND
+    g["cnd"].append(("vssa", [bank("nfet", 0.42, 8.0, 6, "vcn", "vssa", "vcn")]))       # XMCND
     for n in (36, 36, 36, 36, 36, 36, 34):
-        out.append(("vssa", [bank("nfet", 0.42, 2.0, n, "grb", "vssa", "rbd")]))  # XMRBD: 250 units
+        g["rbd"].append(("vssa", [bank("nfet", 0.42, 2.0, n, "grb", "vssa", "rbd")]))  # XMRBD: 250 units
     for n in (32,) * 5:
-        out.append(("vssa", [bank("nfet", 0.5, 2.0, n, "gbn", "vssa", "bnd")]))   # XMBND: 160
+        g["bnd"].append(("vssa", [bank("nfet", 0.5, 2.0, n, "gbn", "vssa", "bnd")]))   # XMBND: 160
     for n in (10, 10, 10, 10, 8):
-        out.append(("vssa", [bank("nfet", 0.42, 8.0, n, "gcn", "vssa", "cnbd")])) # XMCNBD: 48
+        g["cnbd"].append(("vssa", [bank("nfet", 0.42, 8.0, n, "gcn", "vssa", "cnbd")])) # XMCNBD: 48
     # poly resistors: XRRB in two 60 um segments, the rest in one row
-    out.append(("res", [(60.0, "rbr", "rrb_m")]))
-    out.append(("res", [(60.0, "rrb_m", "nr")]))
-    out.append(("res", [(15.7, "bpr", "vssa"), (17.0, "cpr", "vssa"), (12.1, "bnr", "vbn"), (16.9, "cnr", "vcn")]))
-    return out
+    g["res"].append(("res", [(60.0, "rbr", "rrb_m")]))
+    g["res"].append(("res", [(60.0, "rrb_m", "nr")]))
+    g["res"].append(("res", [(15.7, "bpr", "vssa"), (17.0, "cpr", "vssa"), (12.1, "bnr", "vbn"), (16.9, "cnr", "vcn")]))
+    order = ["bpd", "cpbd", "p_stack", "pm", "p_small", "hvt", "logic_p",
+             "logic_n", "n_small", "trim_sw", "casc", "array", "n_stack", "boost_sw", "rbd", "res", "bnd", "cnbd", "cnd"]
+    assert sorted(order) == sorted(g), sorted(g)
+    return [r for k in order for r in g[k]]
 
 
 class Bias:
-    def __init__(self, layout):
+    def __init__(self, layout, lanes=None):
         self.pen = Pen(layout, "scitap_bias")
         self.rows = rows()
-        self.lanes = self.plan_lanes()
+        self.lanes = lanes or self.plan_lanes()
         self.lane_y = collections.defaultdict(list)
         self.rails = []          # (net, y, x1, x2)
         self.p_span = [None, None]
         self.right = 0.0
-        y = 0.0
+        y, last = 0.0, None
         for rail, items in self.rows:
+            if last == "vdda" and rail != "vdda":
+                y -= 1.2            # out of the nwell: the ptap 1 um clear of it
             y = self.row(rail, items, y)
+            last = rail
         self.bottom = y
         self.draw_lanes()
         self.draw_rails()
         self.masks()
+
+    def spans(self):
+        return {net: (min(ys) - 0.16, max(ys) + (1.0 if net in PORTS else 0.16))
+                for net, ys in self.lane_y.items() if net not in SUPPLY}
 
     # nets on more than one row, and the ports, rise in lanes
     def plan_lanes(self):
@@ -294,8 +308,8 @@ class Bias:
             top = y - 1.6
             low = top - 0.35
         else:
-            y_rail = y - 0.6
-            top = y_rail - RAIL_AT
+            y_rail = y - 0.15
+            top = y_rail - (RAIL_AT if self.rail_side(rail, items) else RAIL_NEAR)
             low = top - max(it["w"] for it in items)
         first = low - BAR - FIRST
         track = {net: first - PITCH * k for k, net in enumerate(nets)}
@@ -337,6 +351,18 @@ class Bias:
                 x2 = x1 + 0.5
             p.box("m1", x1, track[net] - TRACK / 2, x2, track[net] + TRACK / 2)
         return first - PITCH * len(nets) + PITCH - 0.45
+
+    @staticmethod
+    def short_gates(rail, it):
+        """The gates under 0.5 um that take a rail-side contact."""
+        def chan(net):
+            return net != rail and net is not None and not net.startswith("~")
+        n = len(it["g"])
+        return [i for i, l in enumerate(it["l"]) if l < 0.5 - 1e-6 and not (i == 0 and not chan(it["s"][0]))
+                and not (i == n - 1 and not chan(it["s"][-1]))]
+
+    def rail_side(self, rail, items):
+        return any(self.short_gates(rail, it) for it in items)
 
     def island(self, it, x, top, y_rail, rail, track, hooks):
         p = self.pen
@@ -439,7 +465,7 @@ class Bias:
     def masks(self):
         p = self.pen
         top, low = self.p_span
-        p.box("nwell", -0.6, low - 0.1, self.right + 0.6, top + 0.1)
+        p.box("nwell", -0.6, low - 0.1, self.right + 0.6, top + 0.3)
         pdiff = db.Region()
         for kind in ("pfet", "pfet_hvt", "ptap"):
             pdiff += p.region(kind)
@@ -456,13 +482,33 @@ class Bias:
         p.put("rpm", hipo.sized(snap(0.2), snap(0.5), 2).sized(snap(0.42)).sized(-snap(0.42)))
 
 
+def columns(spans):
+    """Lanes whose spans don't meet share a column, packed from the top;
+    the ports' lanes first, in the columns nearest the rows."""
+    ends, at = [], {}
+    for net, (lo, hi) in sorted(spans.items(), key=lambda kv: (kv[0] not in PORTS, -kv[1][1], kv[0])):
+        for k, end in enumerate(ends):
+            if end > hi + 0.5:
+                ends[k] = lo
+                break
+        else:
+            k = len(ends)
+            ends.append(lo)
+        at[net] = LANE_X0 - LANE_PITCH * k
+    return at
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="draw scitap_bias")
     ap.add_argument("out")
     args = ap.parse_args(argv)
+    # a first pass finds each lane's span, the second draws them packed
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    spans = Bias(scratch).spans()
     layout = db.Layout()
     layout.dbu = 0.001
-    bias = Bias(layout)
+    bias = Bias(layout, columns(spans))
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.out)
     box = bias.pen.cell.bbox()

@@ -37,24 +37,38 @@ blanking, boost one-shot) is synthesisable SystemVerilog.
 Blocks, one SPICE subcircuit a file in `spice/`, written by hand (sizes and
 their reasons are beside each device): `scitap_tap` and `scitap_array`,
 `scitap_dac`, `scitap_rgc`, `scitap_latch`, `scitap_bias`, joined in
-`scitap_core`. Four blocks are drawn, each by a short klayout.db script in
-`layout/` on one module of drawing primitives (`layout/draw.py`), and every
-bench simulates their extraction; the bias is simulated from its SPICE, and
+`scitap_core`. All five blocks are drawn, each by a short klayout.db script
+in `layout/` on one module of drawing primitives (`layout/draw.py`), and
+every bench of `signoff/scitap.toml` simulates their extraction;
 `scitap_core.sp` keeps its estimates of the wiring between blocks until the
 core is assembled.
 
 | block | script | size (um) | matching |
 |---|---|---|---|
 | scitap_array | `layout/scitap_array.py` | 441.2 x 27.0 | 15 taps of 29.1 x 27.0 um, units in the row order 4 2 4 1 4 2 4 with a dummy at each end |
-| scitap_dac | `layout/scitap_dac.py` | 88.0 x 40.7 | 127 units over their cascodes in three rows, the 7 bits point-symmetric about the centre slot (common centroid), dummies at the row ends |
+| scitap_dac | `layout/scitap_dac.py` | 88.0 x 40.8 | 127 units over their cascodes in three rows, the 7 bits point-symmetric about the centre slot (common centroid), dummies at the row ends |
 | scitap_rgc | `layout/scitap_rgc.py` | 55.9 x 55.0 | main and replica sides mirrored about one axis; common gate and comparator copies interleaved; the 40 I_B units alternating in one row; XR1 and XR1r common centroid; MIM capacitors and poly resistors drawn |
 | scitap_latch | `layout/scitap_latch.py` | 41.5 x 15.1 | each matched pair a cross-quad about the core's axis, dummies at every row end; x and y, p and q routed alike |
+| scitap_bias | `layout/scitap_bias.py` | 117.8 x 306.2 (36,087 um2) | the reference and both trim mirrors, 405 T, in one common-centroid array with dummies at its edges; XMC, XMTPC and XMTNC alike side by side; pm's self-cascode mirrors interdigitated; poly resistors drawn; rows over metal-1 channels, metal-2 lanes at the left |
 
 ![the first tap of the drawn array](doc/scitap_array.png)
 
 ![the drawn DAC](doc/scitap_dac.png)
 
 ![the drawn input stage](doc/scitap_rgc.png) ![the drawn latch](doc/scitap_latch.png)
+
+![the drawn bias](doc/scitap_bias.png)
+
+The drawn bias, on its extraction (commit 8610f69, the other blocks
+schematic in its own configuration): `signoff sim signoff/scitap_bias.toml
+startup --corner tt` 9 chips (7 after pd falls, 9 after the supply ramp;
+decisions right from the 4th and 5th chip), against 9 (7, 9; from the 2nd
+and 4th to 5th) with the bias schematic; `signoff sim signoff/scitap.toml
+blk_bias --corner tt`, all five blocks extracted, bias_settle 319.2 ns
+against 252.5 ns, set by a kick on vcn when boost ends (design notes,
+Layout: scitap_bias). Zero DRC errors in KLayout's deck and Magic's rules,
+LVS match (152 devices after merging, 20 ports). The results below are the
+whole run on 60381ec, with the bias schematic.
 
 ## Results
 

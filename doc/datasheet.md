@@ -14,8 +14,7 @@ current DAC subtracts the threshold on the same wire, a regulated cascode
 holds the wire and passes the net current to a current latch, which decides
 once a chip. The logic (shift register, tap encoder, threshold register,
 flag with blanking, boost one-shot) is synthesisable SystemVerilog; the
-analog core is five transistor-level blocks, of which the current-cell
-array is drawn (15 taps of 29.1 x 27.0 um, 11,910 um2).
+analog core is five transistor-level blocks, each drawn (sizes below).
 
 ```
  sample_in[3:0], code[14:0], thresh_in[6:0], pd, rst_n, clk
@@ -43,6 +42,27 @@ The user instantiates `scitap_logic` (rtl/scitap_logic.sv) and the analog
 core `scitap_core` (spice/scitap_core.sp) and joins them by name: `pon`,
 `non`, `thr`, `boost` from the logic to the core, `dec` back; `clk` and `pd`
 go to both.
+
+Drawn blocks (`make gds`, one klayout.db script a block in `layout/`;
+each has zero DRC errors in KLayout's deck and Magic's rules and an LVS
+match; the core is not assembled yet):
+
+| block | size (um) | area (um2) |
+|---|---|---|
+| scitap_array | 441.2 x 27.0 (15 taps of 29.1 x 27.0) | 11,910 |
+| scitap_dac | 88.0 x 40.8 | 3,587 |
+| scitap_rgc | 55.9 x 55.0 | 3,073 |
+| scitap_latch | 41.5 x 15.1 | 627 |
+| scitap_bias | 117.8 x 306.2 | 36,087 |
+
+![the drawn bias](scitap_bias.png)
+
+The drawn bias (layout/scitap_bias.py on 8610f69): at the top the pfet
+rows (boost banks, P stack, pm's interdigitated mirrors, the logic's hvt
+pfets), below them the nfet rows (the logic's nfets, switches, XMC with
+XMTPC and XMTNC, the reference and trim array of 405 T in one common
+centroid, the N stack, the boost banks) and the poly resistors; metal-2
+lanes at the left.
 
 ## Pins and supplies
 

@@ -1833,3 +1833,112 @@ does not widen the spread; the 30-sample gaps are sampling error.
    0.13 fF against outb-qb 0.005 fF); MNset/MNrst turned to put their
    drains on the far side: 0.08 fF. Left as it is (outa and outb agree to
    0.02 fF in all).
+
+## Layout: scitap_bias
+
+Script `layout/scitap_bias.py` (klayout.db on `layout/draw.py`, which is
+unchanged; the other four blocks' GDS, written from a379b2b's scripts and
+from this tree's, compare equal with KLayout's LayoutDiff). Configuration
+`signoff/scitap_bias.toml` (kind analog through the locked
+`signoff/scitap_bias.limits.toml`: the startup row, bench
+`benches/startup.sp` as scitap.toml defines it). Picture
+`doc/scitap_bias.png` (`make layout_png`). The schematic
+(`spice/scitap_bias.sp`) is unchanged.
+
+### Arrangement
+
+- Rows from the top: each row is a rail (ntap on vdda in the pfet rows, ptap
+  on vssa in the nfet rows) over its devices over a channel of metal-1
+  tracks, one a net, which takes the row's gates and every source or drain
+  not on the rail; a source on the rail goes up to it in li. A net on more
+  than one row, and every port, rises in a metal-2 lane at the left; lanes
+  whose spans don't meet share a column (57 columns for 83 lanes). The
+  pfet rows share one nwell at the top; the logic sits at its lower edge,
+  its pfets over its nfets, so the receivers' and decoders' lanes are short.
+- Gates: L >= 0.5 contacted on the channel side at the gate's centre; a
+  shorter gate beside itself, into an end span whose strip stays off the
+  channel, or else on the rail side, up to metal 2 and down to its track
+  (the switches, whose source and drain both go to the channel; gates of one
+  net side by side share a poly bar and one contact).
+- Reference and trims: XMREF (125 T), XMTPB and XMTNB (109 T each), the bits
+  XMTP0..2 and XMTN0..2 and the segments XMTPGA/GB/GC and XMTNGA/GB/GC (8 T
+  each), 405 T W=0.42 L=2, in one array of 15 rows of 28 slots, two slots
+  an island (drain, gate, shared vssa source, gate, drain), a dummy island
+  at each row end and a dummy row above and below (all tied to vssa, so LVS
+  drops them). Each slot and its point mirror through the array's centre
+  hold the same device, but for the odd units: bit 0 P and N side by side
+  at the centre; the bases' odd units a mirrored pair in the centre row, so
+  XMTPB and XMTNB keep one centroid between them; XMREF's with a dummy at
+  the centre row's ends (its centroid 0.28 um off). The bits sit in the
+  centre row and the segments in the rows beside it, P and N interleaved;
+  XMREF, XMTPB and XMTNB fill the rest from the centre out in their ratio
+  62:54:54 (pairs), so that each spreads over every distance from the
+  centre alike. 15 slots are dummies (7 pairs at the outer rows' ends, one
+  at the centre row's end).
+- XMC, XMTPC and XMTNC: two W=4 L=0.5 fingers each (source, gate, drain,
+  gate, source), side by side in one row in the same orientation, 0.27 um
+  apart, a two-finger dummy at each end.
+- pm's self-cascode mirrors interdigitated in pairs about XMBBI at the
+  centre, O a C O B O C a O (O XMPMO, a XMPMa, C XMCNI, B XMBBI): the
+  bottoms as 18 fingers W=2 L=2 in one diffusion (pairs share a drain,
+  sources on vdda), the tops as 9 islands of two W=4 L=0.5 fingers in the
+  same order; a dummy at each end of both rows.
+- The P and N stacks, vcp's and vcn's diodes and the boost banks as fingers
+  of the schematic's unit (XMRBD's 250 T in seven rows, XMBND's 160 in five,
+  XMCNBD's 48 in five, XMBPD's 80 and XMCPBD's 64 in two each), each bank
+  in the rows after its switches; the hvt pfets (XMRBS, XMBNS, XMCNBS) in
+  the receivers' hvt row, 0.9 um from any standard pfet (hvtp 0.18 past
+  the one, 0.18 clear of the other).
+- Poly resistors (sky130_fd_pr__res_high_po_0p35): XRRB in two 60 um
+  segments in series, XRBP, XRCP, XRBN and XRCN one segment each, after the
+  XMRBD rows.
+- Size 117.84 x 306.24 um (36,087 um2, signoff's scitap_bias.area_um2).
+  A quarter of the width is lanes (31 um); the block is three times the
+  array.
+
+### DRC, LVS, extraction (8610f69)
+
+`signoff run signoff/scitap_bias.toml --only drc,lvs` and `--only pex`:
+zero errors in the kit's KLayout deck and Magic's full rules; LVS: 152
+devices (after merging) and 20 ports match. `signoff extract
+signoff/scitap_bias.toml scitap_bias`, capacitance only: 4,468 fF of
+wiring; nr 619 fF (384 fF of it to vssa: its tracks in the 15 array rows
+and the gate poly from each finger to its contact; the 405 T gates are
+about 2.9 pF), ra 322 fF, tpc 263 fF, tnc 310 fF, vbp 68 fF, vcp 90 fF,
+vbn 139 fF, vcn 133 fF, vbb 63 fF, pm 81 fF; boost_b 49 fF, boost_t 64 fF;
+the boost banks' gates grb 298 fF, gbn 224 fF, gcn 229 fF.
+
+### Figures (bias extracted, 8610f69)
+
+| run | corner | bias extracted | bias schematic (60381ec) |
+|---|---|---|---|
+| startup, chips (`signoff sim signoff/scitap_bias.toml startup --corner tt`; the other blocks schematic) | tt | 9 (7 after pd, 9 after the ramp) | 9 (7, 9) |
+| startup, decisions right from chip (dec, pd / ramp) | tt | 4 / 5 | 2 / 4 to 5 |
+| bias_settle, ns (`signoff sim signoff/scitap.toml blk_bias --corner tt`; the five blocks extracted) | tt | 319.2 | 252.5 |
+
+In blk_bias the lines are within 1 % by about 300 ns (nr 224 ns, vbp 238
+ns); the figure is set by a kick when boost ends at 400 ns (vcn falls 1.5 %
+to 0.929 V at 450 ns and is back within 1 % at 519 ns; vbn likewise, 311
+ns). At boost's end boost_b rises before boost_t falls, so each park pull
+(XMCNU, XMBNU) starts to pull its bank's gate to vssa while the gate
+switch (XMCNGN, XMBNGN) still joins it to the line; the drawn bias adds
+49 and 64 fF of wire to boost_b and boost_t, driven by minimum receivers.
+The first drawing (d929f28, the same devices, rows in another order and
+0.6 um more between rows) read 294.5 ns at tt (vcn 248.7 ns).
+
+### Failures met (cause and fix)
+
+1. **First DRC pass, poly.2 (36 in KLayout, 38 in Magic)**: a short gate
+   contacted beside itself met its pad by a poly bar 0.27 um high against a
+   0.33 um pad, a 0.03 um notch. Fix: the bar as high as the pad.
+2. **After bringing the rails 0.45 um nearer the channel above**: the
+   nwell's top edge enclosed the first ntap by 0.1 um (Magic diff/tap.10)
+   and the first nfet row's ptap met the nwell (diff/tap.11, nwell.1). Fix:
+   the nwell 0.3 um past the first rail, and 1.2 um more between the last
+   pfet row's channel and the first nfet row.
+3. **Area of the first drawing**: 130.8 x 348.8 um (45,636 um2), every rail
+   1.6 um from its diffusion and one lane column a net. Fix: rails 0.6 um
+   from the diffusion where no gate is contacted on the rail side, 0.15 um
+   less from the channel above, lanes packed by their spans, the logic at
+   the nwell's edge: 117.8 x 306.2 um (36,087 um2). Left open: the lanes
+   (a quarter of the area) and the pfet rows' empty nwell.

@@ -23,6 +23,8 @@ FIRST = 0.45        # gate contact level to the first track
 LANE_X0 = -2.80     # first signal lane; vssa and vdda lanes nearer the rows
 LANE_PITCH = 0.50
 SUPPLY = {"vssa": -1.0, "vdda": -2.0}
+SWITCHING = {"boost", "boost_b", "boost_t", "pd", "pd_b", "pd_t", "grb", "gbp", "gcp", "gbn", "gcn",
+             "rbd", "bpd", "cpbd", "bnd", "cnbd", "rbr", "bpr", "cpr", "bnr", "cnr", "rrb_m"}
 PORTS = ["iref", "pd", "boost"] + [f"trim{s}{i}" for s in "pn" for i in range(5)] + ["vbp", "vcp", "vbn", "vcn", "vbb"]
 
 LOGIC_P = ("pfet_hvt", 0.42, 0.15)   # receivers and decoders: hvt, off at a logic high from a 1.98 V vdda
@@ -483,18 +485,27 @@ class Bias:
 
 
 def columns(spans):
-    """Lanes whose spans don't meet share a column, packed from the top;
-    the ports' lanes first, in the columns nearest the rows."""
-    ends, at = [], {}
-    for net, (lo, hi) in sorted(spans.items(), key=lambda kv: (kv[0] not in PORTS, -kv[1][1], kv[0])):
-        for k, end in enumerate(ends):
-            if end > hi + 0.5:
-                ends[k] = lo
-                break
-        else:
-            k = len(ends)
-            ends.append(lo)
-        at[net] = LANE_X0 - LANE_PITCH * k
+    """Lanes whose spans don't meet share a column, packed from the top.
+    nr, the weak-inversion gate of every mirror, has the first column to
+    itself, between the vdda lane and an empty one; the static lines next;
+    the nets that switch (boost, pd, the boost banks' nodes) beyond an empty
+    column, so that no edge couples into nr or a line."""
+    at = {"nr": LANE_X0}
+    start = 2
+    for group in (sorted(n for n in spans if n != "nr" and n not in SWITCHING),
+                  sorted(n for n in spans if n in SWITCHING)):
+        ends = []
+        for net in sorted(group, key=lambda n: (-spans[n][1], n)):
+            lo, hi = spans[net]
+            for k, end in enumerate(ends):
+                if end > hi + 0.5:
+                    ends[k] = lo
+                    break
+            else:
+                k = len(ends)
+                ends.append(lo)
+            at[net] = LANE_X0 - LANE_PITCH * (start + k)
+        start += len(ends) + 1
     return at
 
 

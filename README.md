@@ -49,7 +49,7 @@ core is assembled.
 | scitap_dac | `layout/scitap_dac.py` | 88.0 x 40.8 | 127 units over their cascodes in three rows, the 7 bits point-symmetric about the centre slot (common centroid), dummies at the row ends |
 | scitap_rgc | `layout/scitap_rgc.py` | 55.9 x 55.0 | main and replica sides mirrored about one axis; common gate and comparator copies interleaved; the 40 I_B units alternating in one row; XR1 and XR1r common centroid; MIM capacitors and poly resistors drawn |
 | scitap_latch | `layout/scitap_latch.py` | 41.5 x 15.1 | each matched pair a cross-quad about the core's axis, dummies at every row end; x and y, p and q routed alike |
-| scitap_bias | `layout/scitap_bias.py` | 117.8 x 306.2 (36,087 um2) | the reference and both trim mirrors, 405 T, in one common-centroid array with dummies at its edges; XMC, XMTPC and XMTNC alike side by side; pm's self-cascode mirrors interdigitated; poly resistors drawn; rows over metal-1 channels, metal-2 lanes at the left |
+| scitap_bias | `layout/scitap_bias.py` | 118.8 x 306.2 (36,394 um2) | the reference and both trim mirrors, 405 T, in one common-centroid array with dummies at its edges; XMC, XMTPC and XMTNC alike side by side; pm's self-cascode mirrors interdigitated; poly resistors drawn; rows over metal-1 channels, metal-2 lanes at the left |
 
 ![the first tap of the drawn array](doc/scitap_array.png)
 
@@ -59,16 +59,20 @@ core is assembled.
 
 ![the drawn bias](doc/scitap_bias.png)
 
-The drawn bias, on its extraction (commit 8610f69, the other blocks
-schematic in its own configuration): `signoff sim signoff/scitap_bias.toml
-startup --corner tt` 9 chips (7 after pd falls, 9 after the supply ramp;
-decisions right from the 4th and 5th chip), against 9 (7, 9; from the 2nd
-and 4th to 5th) with the bias schematic; `signoff sim signoff/scitap.toml
-blk_bias --corner tt`, all five blocks extracted, bias_settle 319.2 ns
-against 252.5 ns, set by a kick on vcn when boost ends (design notes,
-Layout: scitap_bias). Zero DRC errors in KLayout's deck and Magic's rules,
-LVS match (152 devices after merging, 20 ports). The results below are the
-whole run on 60381ec, with the bias schematic.
+The drawn bias on its extraction (one `signoff sim` a corner; design
+notes, Layout: scitap_bias): the startup row of its own configuration
+(`signoff sim signoff/scitap_bias.toml startup --corner C`, the other
+blocks schematic) 9 chips at tt (c6a8612), ss_cold and ff_hot (8610f69,
+the same devices and rows with lanes in another order), as with the bias
+schematic; the decisions are right from the 4th chip after pd falls at tt
+and ss_cold (2nd with the bias schematic at tt). The project's bias_settle
+row (`signoff sim signoff/scitap.toml blk_bias --corner C`, all five
+blocks extracted, c6a8612): 291.1 ns at tt and 299.9 ns at ff_hot, met;
+407.6 ns at ss_cold, **missed** (limit 400, schematic 301.4): the lines fed
+from pm dip two to three times deeper than the schematic's when boost
+ends; it stands in `signoff/pending`. Zero DRC errors in KLayout's deck and
+Magic's rules, LVS match (152 devices after merging, 20 ports). The
+results below are the whole run on 60381ec, with the bias schematic.
 
 ## Results
 
@@ -89,9 +93,10 @@ KLayout's deck and Magic's rules, LVS match, their rows met, the array's
 planted layout fault caught) and scitap (every row met, the three planted
 faults of circuits and logic caught: cc_plate_vssa by stability_clamped,
 28.4 to 48.6 deg; dac_dump_node by model_agree, 10.2 to 15.1 % FS at all
-9 runs; flag_blank_early by logic_bench, 1904 failures). `signoff/pending` holds
-no row of the specification, only the project's row for the CI wall time,
-which missed its 30-minute aim.
+9 runs; flag_blank_early by logic_bench, 1904 failures). At that run
+`signoff/pending` held no row of the specification, only the project's row
+for the CI wall time, which missed its 30-minute aim; it now holds the
+project's bias_settle row too (above).
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|

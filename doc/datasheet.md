@@ -53,11 +53,11 @@ match; the core is not assembled yet):
 | scitap_dac | 88.0 x 40.8 | 3,587 |
 | scitap_rgc | 55.9 x 55.0 | 3,073 |
 | scitap_latch | 41.5 x 15.1 | 627 |
-| scitap_bias | 117.8 x 306.2 | 36,087 |
+| scitap_bias | 118.8 x 306.2 | 36,394 |
 
 ![the drawn bias](scitap_bias.png)
 
-The drawn bias (layout/scitap_bias.py on 8610f69): at the top the pfet
+The drawn bias (layout/scitap_bias.py on c6a8612): at the top the pfet
 rows (boost banks, P stack, pm's interdigitated mirrors, the logic's hvt
 pfets), below them the nfet rows (the logic's nfets, switches, XMC with
 XMTPC and XMTNC, the reference and trim array of 405 T in one common
@@ -213,6 +213,12 @@ tt (dec_chips_pd = 2, the chip in which pd falls being 1) and from the
 4th chip at ss_cold (dec_chips_pd = 4), where the bias lines take 300 ns
 to settle; the blanking of 5 leaves one chip over that worst case
 (design notes, start-up).
+With the bias drawn and extracted (c6a8612; design notes, Layout:
+scitap_bias), nr and the lines are within 1 % 291.1 ns (tt), 407.6 ns
+(ss_cold, over the project's 400 ns: open) and 299.9 ns (ff_hot) after pd
+falls, and `dec` is right from the 4th chip after pd falls at tt and
+ss_cold and the 2nd at ff_hot (8610f69 at ss_cold and ff_hot): the same
+worst case, so the blanking of 5 still leaves one chip over it.
 
 Power-up from off: ramp both supplies with `rst_n` low (the start-up
 bench keeps `pd` low) and release `rst_n` after the supplies are up.

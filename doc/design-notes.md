@@ -1852,7 +1852,9 @@ from this tree's, compare equal with KLayout's LayoutDiff). Configuration
   tracks, one a net, which takes the row's gates and every source or drain
   not on the rail; a source on the rail goes up to it in li. A net on more
   than one row, and every port, rises in a metal-2 lane at the left; lanes
-  whose spans don't meet share a column (57 columns for 83 lanes). The
+  whose spans don't meet share a column (57 columns for 83 lanes; nr
+  alone in the one nearest the rows, the nets that switch beyond an empty
+  column, see failure 3). The
   pfet rows share one nwell at the top; the logic sits at its lower edge,
   its pfets over its nfets, so the receivers' and decoders' lanes are short.
 - Gates: L >= 0.5 contacted on the channel side at the gate's centre; a
@@ -1892,40 +1894,69 @@ from this tree's, compare equal with KLayout's LayoutDiff). Configuration
 - Poly resistors (sky130_fd_pr__res_high_po_0p35): XRRB in two 60 um
   segments in series, XRBP, XRCP, XRBN and XRCN one segment each, after the
   XMRBD rows.
-- Size 117.84 x 306.24 um (36,087 um2, signoff's scitap_bias.area_um2).
-  A quarter of the width is lanes (31 um); the block is three times the
+- Size 118.84 x 306.24 um (36,394 um2, signoff's scitap_bias.area_um2).
+  A quarter of the width is lanes (32 um); the block is three times the
   array.
 
-### DRC, LVS, extraction (8610f69)
+### DRC, LVS, extraction (c6a8612)
 
 `signoff run signoff/scitap_bias.toml --only drc,lvs` and `--only pex`:
 zero errors in the kit's KLayout deck and Magic's full rules; LVS: 152
 devices (after merging) and 20 ports match. `signoff extract
-signoff/scitap_bias.toml scitap_bias`, capacitance only: 4,468 fF of
-wiring; nr 619 fF (384 fF of it to vssa: its tracks in the 15 array rows
+signoff/scitap_bias.toml scitap_bias`, capacitance only: 4,459 fF of
+wiring; nr 556 fF (381 fF of it to vssa: its tracks in the 15 array rows
 and the gate poly from each finger to its contact; the 405 T gates are
-about 2.9 pF), ra 322 fF, tpc 263 fF, tnc 310 fF, vbp 68 fF, vcp 90 fF,
-vbn 139 fF, vcn 133 fF, vbb 63 fF, pm 81 fF; boost_b 49 fF, boost_t 64 fF;
-the boost banks' gates grb 298 fF, gbn 224 fF, gcn 229 fF.
+about 2.9 pF), ra 305 fF, tpc 264 fF, tnc 314 fF, vbp 69 fF, vcp 87 fF,
+vbn 127 fF, vcn 125 fF, vbb 62 fF, pm 77 fF; boost_b 57 fF, boost_t 60 fF;
+the boost banks' gates grb 311 fF, gbn 240 fF, gcn 240 fF.
 
-### Figures (bias extracted, 8610f69)
+### Figures (bias extracted)
 
-| run | corner | bias extracted | bias schematic (60381ec) |
+Each from one `signoff sim` at one corner (nominal, no mismatch); "bias
+extracted" is the drawn bias's extraction (Magic, capacitance), with the
+commit that drew it; the schematic figures are the whole run on 60381ec
+unless marked.
+
+| run | corner | bias extracted | bias schematic |
 |---|---|---|---|
-| startup, chips (`signoff sim signoff/scitap_bias.toml startup --corner tt`; the other blocks schematic) | tt | 9 (7 after pd, 9 after the ramp) | 9 (7, 9) |
-| startup, decisions right from chip (dec, pd / ramp) | tt | 4 / 5 | 2 / 4 to 5 |
-| bias_settle, ns (`signoff sim signoff/scitap.toml blk_bias --corner tt`; the five blocks extracted) | tt | 319.2 | 252.5 |
+| startup, chips (`signoff sim signoff/scitap_bias.toml startup --corner C`; the other blocks schematic) | tt | 9 (c6a8612; 8610f69 the same) | 9 |
+| | ss_cold | 9 (8610f69) | 9 |
+| | ff_hot | 9 (8610f69) | 9 |
+| startup, chips after pd falls / after the ramp begins | each | 7 / 9 | 7 / 9 |
+| startup, decisions right (dec) from chip, pd / ramp | tt, ss_cold | 4 / 5 | 2 / 4 to 5 (tt), 4 / 4 to 5 (ss_cold) |
+| | ff_hot | 2 / 4 | 2 / 4 to 5 |
+| bias_settle, ns (`signoff sim signoff/scitap.toml blk_bias --corner C`; the five blocks extracted; limit 400) | tt | 319.2 (8610f69), 291.1 (c6a8612) | 252.5 |
+| | ss_cold | 417.0 (8610f69), 407.6 (c6a8612): missed | 301.4 (301.4 again on this tree, the four other blocks extracted) |
+| | ff_hot | 299.9 (c6a8612) | 276.2 |
 
-In blk_bias the lines are within 1 % by about 300 ns (nr 224 ns, vbp 238
-ns); the figure is set by a kick when boost ends at 400 ns (vcn falls 1.5 %
-to 0.929 V at 450 ns and is back within 1 % at 519 ns; vbn likewise, 311
-ns). At boost's end boost_b rises before boost_t falls, so each park pull
-(XMCNU, XMBNU) starts to pull its bank's gate to vssa while the gate
-switch (XMCNGN, XMBNGN) still joins it to the line; the drawn bias adds
-49 and 64 fF of wire to boost_b and boost_t, driven by minimum receivers.
-The first drawing (d929f28, the same devices, rows in another order and
-0.6 um more between rows) read 294.5 ns at tt (vcn 248.7 ns).
+The startup row holds its 9 chips at each corner: it is read at flag,
+which the logic blanks, and the decisions are right from the 4th chip at
+worst. bias_settle does not hold at ss_cold with the drawn bias. In
+blk_bias (pd falls at 200 ns, boost ends at 400 ns) the lines sit off their
+final values while boost is high, alike in both (at 390 ns, extracted: vcp
++8.6 %, vcn +7.5 %, vbp +4.8 %, nr -2.5 %); what sets the figure is the
+transient after boost ends, the same in form as the schematic's but two to
+three times deeper (ss_cold, per cent of the final value):
 
+| | schematic, worst after 400 ns | extracted (c6a8612), worst after 400 ns |
+|---|---|---|
+| nr | -2.46 (405 ns), -0.13 at 450 ns | -2.71 (405 ns), -0.36 at 450 ns |
+| vbn | -3.6 (420 ns) | -10.0 (435 to 450 ns) |
+| vcn | -2.3 (450 ns) | -9.7 (450 ns) |
+| vcp | +21.5 (420 ns) | +32.4 (475 ns) |
+| vbp | -0.65 (450 ns) | -5.6 (525 ns), within 1 % at 608 ns |
+
+The lines that pm feeds (vbn, vcn, and vbb, whose dip would raise vcp
+through XMCPI; vcp in turn pulls vbp down through the P stack's cascodes)
+fall together when boost ends. A reading, tested only in part (attempt 4
+below): each line's boost source (XMBNS, XMCNBS, hvt
+pfets on boost_b) is cut when boost_b rises, while its sinks (the boost
+diodes, joined by XMBNGN and XMCNGN on boost_t) stay until boost_t falls,
+one receiver later; the drawn bias adds 49 fF of wire to boost_b and 64 fF
+(44 fF in a trial order) to boost_t, each driven by a minimum receiver.
+Open: the boost's switching order in the schematic (cut each line's
+source and sinks on one edge, or the sinks first), then bias_settle at the
+three corners again; the row stands in signoff/pending until then.
 ### Failures met (cause and fix)
 
 1. **First DRC pass, poly.2 (36 in KLayout, 38 in Magic)**: a short gate
@@ -1936,9 +1967,23 @@ The first drawing (d929f28, the same devices, rows in another order and
    and the first nfet row's ptap met the nwell (diff/tap.11, nwell.1). Fix:
    the nwell 0.3 um past the first rail, and 1.2 um more between the last
    pfet row's channel and the first nfet row.
-3. **Area of the first drawing**: 130.8 x 348.8 um (45,636 um2), every rail
+3. **bias_settle missed at ss_cold, 417.0 ns (8610f69)**: nr's lane ran
+   200 um beside grb's and boost_b's at 0.18 um (nr to grb 27.6 fF, to
+   boost_b 9.3 fF, to boost_t 4.7 fF): when boost ends, grb's park to vssa
+   kicks nr down, by an estimated 3 to 5 mV, some 15 % of every mirror's
+   current at -40 C (nr is a weak-inversion gate). Fix: nr's lane alone in the first column,
+   beside the vdda lane and an empty column; the static lines next; the
+   switching nets beyond an empty column (nr to grb 3.3 fF, to boost_b 1.5
+   fF, nr 556 fF in all): 407.6 ns (c6a8612). Still missed; see above.
+4. **Tried and reverted**: boost's two receivers five times wider (W=2,
+   a scitap_bias_drv in the schematic) with the boost switches' row moved
+   next to the logic (boost_t 64 -> 44 fF): bias_settle 416.2 ns at
+   ss_cold against 417.0 (vbn 345.5 and vcn 365.4 against 364.6 and 384.5;
+   vbp unchanged), so edge speed alone does not mend it.
+5. **Area of the first drawing**: 130.8 x 348.8 um (45,636 um2), every rail
    1.6 um from its diffusion and one lane column a net. Fix: rails 0.6 um
    from the diffusion where no gate is contacted on the rail side, 0.15 um
    less from the channel above, lanes packed by their spans, the logic at
-   the nwell's edge: 117.8 x 306.2 um (36,087 um2). Left open: the lanes
+   the nwell's edge: 117.8 x 306.2 um (36,087 um2; 118.8 x 306.2 um,
+   36,394 um2, after failure 3's fix). Left open: the lanes
    (a quarter of the area) and the pfet rows' empty nwell.

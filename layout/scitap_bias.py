@@ -11,7 +11,7 @@ from draw import CUT, IMPLANT, PITCH, TRACK, VT_ENCL, Pen, mid, snap
 # over a channel of metal-1 tracks, one a net, that takes the row's gates and
 # every source or drain not on the rail; a net on more than one row or at a
 # port rises in a metal-2 lane at the left.  The pfet rows share one nwell at
-# the top; the poly resistors sit under the nfet rows.  Device sizes as in
+# the top, the nfet rows and the poly resistors follow.  Device sizes as in
 # spice/scitap_bias.sp.
 
 BAR = 0.40          # diffusion edge to a gate contact's centre: poly contact to pdiff (0.235) and its pad

@@ -62,9 +62,8 @@ core is assembled.
 The drawn bias on its extraction (one `signoff sim` a corner; design
 notes, Layout: scitap_bias): the startup row of its own configuration
 (`signoff sim signoff/scitap_bias.toml startup --corner C`, the other
-blocks schematic) 9 chips at tt (c6a8612), ss_cold and ff_hot (8610f69,
-the same devices and rows with lanes in another order), as with the bias
-schematic; the decisions are right from the 4th chip after pd falls at tt
+blocks schematic) 9 chips at tt, ss_cold and ff_hot (c6a8612), as with
+the bias schematic; the decisions are right from the 4th chip after pd falls at tt
 and ss_cold (2nd with the bias schematic at tt). The project's bias_settle
 row (`signoff sim signoff/scitap.toml blk_bias --corner C`, all five
 blocks extracted, c6a8612): 291.1 ns at tt and 299.9 ns at ff_hot, met;

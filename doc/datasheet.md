@@ -217,7 +217,7 @@ With the bias drawn and extracted (c6a8612; design notes, Layout:
 scitap_bias), nr and the lines are within 1 % 291.1 ns (tt), 407.6 ns
 (ss_cold, over the project's 400 ns: open) and 299.9 ns (ff_hot) after pd
 falls, and `dec` is right from the 4th chip after pd falls at tt and
-ss_cold and the 2nd at ff_hot (8610f69 at ss_cold and ff_hot): the same
+ss_cold and the 2nd at ff_hot: the same
 worst case, so the blanking of 5 still leaves one chip over it.
 
 Power-up from off: ramp both supplies with `rst_n` low (the start-up

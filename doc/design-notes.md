@@ -1920,10 +1920,10 @@ unless marked.
 | run | corner | bias extracted | bias schematic |
 |---|---|---|---|
 | startup, chips (`signoff sim signoff/scitap_bias.toml startup --corner C`; the other blocks schematic) | tt | 9 (c6a8612; 8610f69 the same) | 9 |
-| | ss_cold | 9 (8610f69) | 9 |
-| | ff_hot | 9 (8610f69) | 9 |
+| | ss_cold | 9 (c6a8612; 8610f69 the same) | 9 |
+| | ff_hot | 9 (c6a8612; 8610f69 the same) | 9 |
 | startup, chips after pd falls / after the ramp begins | each | 7 / 9 | 7 / 9 |
-| startup, decisions right (dec) from chip, pd / ramp | tt, ss_cold | 4 / 5 | 2 / 4 to 5 (tt), 4 / 4 to 5 (ss_cold) |
+| startup, decisions right (dec) from chip, pd / ramp | tt, ss_cold | 4 / 5 (both commits) | 2 / 4 to 5 (tt), 4 / 4 to 5 (ss_cold) |
 | | ff_hot | 2 / 4 | 2 / 4 to 5 |
 | bias_settle, ns (`signoff sim signoff/scitap.toml blk_bias --corner C`; the five blocks extracted; limit 400) | tt | 319.2 (8610f69), 291.1 (c6a8612) | 252.5 |
 | | ss_cold | 417.0 (8610f69), 407.6 (c6a8612): missed | 301.4 (301.4 again on this tree, the four other blocks extracted) |

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 # the layout scripts need the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-DRAWN  := scitap_array scitap_dac scitap_rgc scitap_latch
+DRAWN  := scitap_array scitap_dac scitap_rgc scitap_latch scitap_bias
 GDS    := $(patsubst %,build/gds/%.gds,$(DRAWN))
 CASES  := $(wildcard tests/cases/*.toml)
 STIM   := $(patsubst tests/cases/%.toml,build/stim/%.dsrc,$(CASES))
@@ -47,10 +47,15 @@ wirecap: build/gds/scitap_array.gds
 
 # the project's own tests, then the sign-off, whole, of each configuration:
 # the main one on every core, and beside it the drawn blocks' configurations
-# one after another on a quarter of them, so that no core idles while a
-# configuration waits on its last runs (a quarter more runs than cores while
-# the drawn ones last); each one's output is in build/logs/
-DRAWN_CONFIGS := signoff/scitap_array.toml signoff/scitap_dac.toml signoff/scitap_rgc.toml signoff/scitap_latch.toml
+# in two chains, one after another in each, on a quarter of the cores each,
+# so that no core idles while a configuration waits on its last runs (half
+# again as many runs as cores while the drawn ones last); the chains hold
+# about equal work (the bias's start-up at three corners; the DAC's decide,
+# the latch's 90 offset samples and the loop).  Every configuration runs,
+# whatever another's verdict; each one's output is in build/logs/
+DRAWN_A       := signoff/scitap_bias.toml signoff/scitap_array.toml
+DRAWN_B       := signoff/scitap_dac.toml signoff/scitap_latch.toml signoff/scitap_rgc.toml
+DRAWN_CONFIGS := $(DRAWN_A) $(DRAWN_B)
 MAIN_CONFIG   := signoff/scitap.toml
 CONFIGS       := $(DRAWN_CONFIGS) $(MAIN_CONFIG)
 CORES         ?= $(shell nproc)
@@ -62,12 +67,14 @@ test: all
 
 signoff: all
 	@mkdir -p build/logs
-	@( for c in $(DRAWN_CONFIGS); do t0=$$(date +%s); signoff run -j $(DRAWN_CORES) $$c; s=$$?; \
-	    echo "== wall time of $$c: $$(( $$(date +%s) - t0 )) s"; [ $$s -eq 0 ] || exit $$s; done \
-	  ) > build/logs/drawn.log 2>&1 & drawn=$$!; \
+	@chain() { s=0; for c in "$$@"; do t0=$$(date +%s); signoff run -j $(DRAWN_CORES) $$c || s=1; \
+	    echo "== wall time of $$c: $$(( $$(date +%s) - t0 )) s"; done; return $$s; }; \
+	chain $(DRAWN_A) > build/logs/drawn_a.log 2>&1 & a=$$!; \
+	chain $(DRAWN_B) > build/logs/drawn_b.log 2>&1 & b=$$!; \
 	t0=$$(date +%s); signoff run -j $(MAIN_CORES) $(MAIN_CONFIG) > build/logs/main.log 2>&1; s=$$?; \
 	echo "== wall time of $(MAIN_CONFIG): $$(( $$(date +%s) - t0 )) s" >> build/logs/main.log; \
-	wait $$drawn; d=$$?; cat build/logs/drawn.log build/logs/main.log; [ $$s -eq 0 ] && [ $$d -eq 0 ]
+	wait $$a; da=$$?; wait $$b; db=$$?; cat build/logs/drawn_a.log build/logs/drawn_b.log build/logs/main.log; \
+	[ $$s -eq 0 ] && [ $$da -eq 0 ] && [ $$db -eq 0 ]
 
 # the main job: the flag test at tt, with its plot in doc/
 flag: all

@@ -1899,3 +1899,157 @@ does not widen the spread; the 30-sample gaps are sampling error.
    0.13 fF against outb-qb 0.005 fF); MNset/MNrst turned to put their
    drains on the far side: 0.08 fF. Left as it is (outa and outb agree to
    0.02 fF in all).
+
+## Layout: scitap_bias
+
+Script `layout/scitap_bias.py` (klayout.db on `layout/draw.py`, which is
+unchanged; the other four blocks' GDS, written from a379b2b's scripts and
+from this tree's, compare equal with KLayout's LayoutDiff). Configuration
+`signoff/scitap_bias.toml` (kind analog through the locked
+`signoff/scitap_bias.limits.toml`: the startup row, bench
+`benches/startup.sp` as scitap.toml defines it). Picture
+`doc/scitap_bias.png` (`make layout_png`). The schematic
+(`spice/scitap_bias.sp`) is unchanged.
+
+### Arrangement
+
+- Rows from the top: each row is a rail (ntap on vdda in the pfet rows, ptap
+  on vssa in the nfet rows) over its devices over a channel of metal-1
+  tracks, one a net, which takes the row's gates and every source or drain
+  not on the rail; a source on the rail goes up to it in li. A net on more
+  than one row, and every port, rises in a metal-2 lane at the left; lanes
+  whose spans don't meet share a column (57 columns for 83 lanes; nr
+  alone in the one nearest the rows, the nets that switch beyond an empty
+  column, see failure 3). The
+  pfet rows share one nwell at the top; the logic sits at its lower edge,
+  its pfets over its nfets, so the receivers' and decoders' lanes are short.
+- Gates: L >= 0.5 contacted on the channel side at the gate's centre; a
+  shorter gate beside itself, into an end span whose strip stays off the
+  channel, or else on the rail side, up to metal 2 and down to its track
+  (the switches, whose source and drain both go to the channel; gates of one
+  net side by side share a poly bar and one contact).
+- Reference and trims: XMREF (125 T), XMTPB and XMTNB (109 T each), the bits
+  XMTP0..2 and XMTN0..2 and the segments XMTPGA/GB/GC and XMTNGA/GB/GC (8 T
+  each), 405 T W=0.42 L=2, in one array of 15 rows of 28 slots, two slots
+  an island (drain, gate, shared vssa source, gate, drain), a dummy island
+  at each row end and a dummy row above and below (all tied to vssa, so LVS
+  drops them). Each slot and its point mirror through the array's centre
+  hold the same device, but for the odd units: bit 0 P and N side by side
+  at the centre; the bases' odd units a mirrored pair in the centre row, so
+  XMTPB and XMTNB keep one centroid between them; XMREF's with a dummy at
+  the centre row's ends (its centroid 0.28 um off). The bits sit in the
+  centre row and the segments in the rows beside it, P and N interleaved;
+  XMREF, XMTPB and XMTNB fill the rest from the centre out in their ratio
+  62:54:54 (pairs), so that each spreads over every distance from the
+  centre alike. 15 slots are dummies (7 pairs at the outer rows' ends, one
+  at the centre row's end).
+- XMC, XMTPC and XMTNC: two W=4 L=0.5 fingers each (source, gate, drain,
+  gate, source), side by side in one row in the same orientation, 0.27 um
+  apart, a two-finger dummy at each end.
+- pm's self-cascode mirrors interdigitated in pairs about XMBBI at the
+  centre, O a C O B O C a O (O XMPMO, a XMPMa, C XMCNI, B XMBBI): the
+  bottoms as 18 fingers W=2 L=2 in one diffusion (pairs share a drain,
+  sources on vdda), the tops as 9 islands of two W=4 L=0.5 fingers in the
+  same order; a dummy at each end of both rows.
+- The P and N stacks, vcp's and vcn's diodes and the boost banks as fingers
+  of the schematic's unit (XMRBD's 250 T in seven rows, XMBND's 160 in five,
+  XMCNBD's 48 in five, XMBPD's 80 and XMCPBD's 64 in two each), each bank
+  in the rows after its switches; the hvt pfets (XMRBS, XMBNS, XMCNBS) in
+  the receivers' hvt row, 0.9 um from any standard pfet (hvtp 0.18 past
+  the one, 0.18 clear of the other).
+- Poly resistors (sky130_fd_pr__res_high_po_0p35): XRRB in two 60 um
+  segments in series, XRBP, XRCP, XRBN and XRCN one segment each, after the
+  XMRBD rows.
+- Size 118.84 x 306.24 um (36,394 um2, signoff's scitap_bias.area_um2).
+  A quarter of the width is lanes (32 um); the block is three times the
+  array.
+
+### DRC, LVS, extraction (c6a8612)
+
+`signoff run signoff/scitap_bias.toml --only drc,lvs` and `--only pex`:
+zero errors in the kit's KLayout deck and Magic's full rules; LVS: 152
+devices (after merging) and 20 ports match. `signoff extract
+signoff/scitap_bias.toml scitap_bias`, capacitance only: 4,459 fF of
+wiring; nr 556 fF (381 fF of it to vssa: its tracks in the 15 array rows
+and the gate poly from each finger to its contact; the 405 T gates are
+about 2.9 pF), ra 305 fF, tpc 264 fF, tnc 314 fF, vbp 69 fF, vcp 87 fF,
+vbn 127 fF, vcn 125 fF, vbb 62 fF, pm 77 fF; boost_b 57 fF, boost_t 60 fF;
+the boost banks' gates grb 311 fF, gbn 240 fF, gcn 240 fF.
+
+### Figures (bias extracted)
+
+Each from one `signoff sim` at one corner (nominal, no mismatch); "bias
+extracted" is the drawn bias's extraction (Magic, capacitance), with the
+commit that drew it; the schematic figures are the whole run on 60381ec
+unless marked.
+
+| run | corner | bias extracted | bias schematic |
+|---|---|---|---|
+| startup, chips (`signoff sim signoff/scitap_bias.toml startup --corner C`; the other blocks schematic) | tt | 9 (c6a8612; 8610f69 the same) | 9 |
+| | ss_cold | 9 (c6a8612; 8610f69 the same) | 9 |
+| | ff_hot | 9 (c6a8612; 8610f69 the same) | 9 |
+| startup, chips after pd falls / after the ramp begins | each | 7 / 9 | 7 / 9 |
+| startup, decisions right (dec) from chip, pd / ramp | tt, ss_cold | 4 / 5 (both commits) | 2 / 4 to 5 (tt), 4 / 4 to 5 (ss_cold) |
+| | ff_hot | 2 / 4 | 2 / 4 to 5 |
+| bias_settle, ns (`signoff sim signoff/scitap.toml blk_bias --corner C`; the five blocks extracted; limit 400) | tt | 319.2 (8610f69), 291.1 (c6a8612) | 252.5 |
+| | ss_cold | 417.0 (8610f69), 407.6 (c6a8612): missed | 301.4 (301.4 again on this tree, the four other blocks extracted) |
+| | ff_hot | 299.9 (c6a8612) | 276.2 |
+
+The startup row holds its 9 chips at each corner: it is read at flag,
+which the logic blanks, and the decisions are right from the 4th chip at
+worst. bias_settle does not hold at ss_cold with the drawn bias. In
+blk_bias (pd falls at 200 ns, boost ends at 400 ns) the lines sit off their
+final values while boost is high, alike in both (at 390 ns, extracted: vcp
++8.6 %, vcn +7.5 %, vbp +4.8 %, nr -2.5 %); what sets the figure is the
+transient after boost ends, the same in form as the schematic's but two to
+three times deeper (ss_cold, per cent of the final value):
+
+| | schematic, worst after 400 ns | extracted (c6a8612), worst after 400 ns |
+|---|---|---|
+| nr | -2.46 (405 ns), -0.13 at 450 ns | -2.71 (405 ns), -0.36 at 450 ns |
+| vbn | -3.6 (420 ns) | -10.0 (435 to 450 ns) |
+| vcn | -2.3 (450 ns) | -9.7 (450 ns) |
+| vcp | +21.5 (420 ns) | +32.4 (475 ns) |
+| vbp | -0.65 (450 ns) | -5.6 (525 ns), within 1 % at 608 ns |
+
+The lines that pm feeds (vbn, vcn, and vbb, whose dip would raise vcp
+through XMCPI; vcp in turn pulls vbp down through the P stack's cascodes)
+fall together when boost ends. A reading, tested only in part (attempt 4
+below): each line's boost source (XMBNS, XMCNBS, hvt
+pfets on boost_b) is cut when boost_b rises, while its sinks (the boost
+diodes, joined by XMBNGN and XMCNGN on boost_t) stay until boost_t falls,
+one receiver later; the drawn bias adds 49 fF of wire to boost_b and 64 fF
+(44 fF in a trial order) to boost_t, each driven by a minimum receiver.
+Open: the boost's switching order in the schematic (cut each line's
+source and sinks on one edge, or the sinks first), then bias_settle at the
+three corners again; the row stands in signoff/pending until then.
+### Failures met (cause and fix)
+
+1. **First DRC pass, poly.2 (36 in KLayout, 38 in Magic)**: a short gate
+   contacted beside itself met its pad by a poly bar 0.27 um high against a
+   0.33 um pad, a 0.03 um notch. Fix: the bar as high as the pad.
+2. **After bringing the rails 0.45 um nearer the channel above**: the
+   nwell's top edge enclosed the first ntap by 0.1 um (Magic diff/tap.10)
+   and the first nfet row's ptap met the nwell (diff/tap.11, nwell.1). Fix:
+   the nwell 0.3 um past the first rail, and 1.2 um more between the last
+   pfet row's channel and the first nfet row.
+3. **bias_settle missed at ss_cold, 417.0 ns (8610f69)**: nr's lane ran
+   200 um beside grb's and boost_b's at 0.18 um (nr to grb 27.6 fF, to
+   boost_b 9.3 fF, to boost_t 4.7 fF): when boost ends, grb's park to vssa
+   kicks nr down, by an estimated 3 to 5 mV, some 15 % of every mirror's
+   current at -40 C (nr is a weak-inversion gate). Fix: nr's lane alone in the first column,
+   beside the vdda lane and an empty column; the static lines next; the
+   switching nets beyond an empty column (nr to grb 3.3 fF, to boost_b 1.5
+   fF, nr 556 fF in all): 407.6 ns (c6a8612). Still missed; see above.
+4. **Tried and reverted**: boost's two receivers five times wider (W=2,
+   a scitap_bias_drv in the schematic) with the boost switches' row moved
+   next to the logic (boost_t 64 -> 44 fF): bias_settle 416.2 ns at
+   ss_cold against 417.0 (vbn 345.5 and vcn 365.4 against 364.6 and 384.5;
+   vbp unchanged), so edge speed alone does not mend it.
+5. **Area of the first drawing**: 130.8 x 348.8 um (45,636 um2), every rail
+   1.6 um from its diffusion and one lane column a net. Fix: rails 0.6 um
+   from the diffusion where no gate is contacted on the rail side, 0.15 um
+   less from the channel above, lanes packed by their spans, the logic at
+   the nwell's edge: 117.8 x 306.2 um (36,087 um2; 118.8 x 306.2 um,
+   36,394 um2, after failure 3's fix). Left open: the lanes
+   (a quarter of the area) and the pfet rows' empty nwell.

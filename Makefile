@@ -6,6 +6,7 @@ GDS    := $(patsubst %,build/gds/%.gds,$(DRAWN))
 CASES  := $(wildcard tests/cases/*.toml)
 STIM   := $(patsubst tests/cases/%.toml,build/stim/%.dsrc,$(CASES))
 RTL    := rtl/scitap_logic.sv rtl/scitap_cosim.sv
+MERGED := build/extracted/scitap_bias.merged.spice
 
 .PHONY: all logic stim gds test signoff flag bias_plot trim_plot offset_plot startup_plot detect_plot plots crossings layout_png wirecap rtl flow clean
 all: logic stim gds
@@ -28,11 +29,16 @@ build/stim/%.dsrc: tests/cases/%.toml scitap/stimulus.py
 	@mkdir -p build/stim
 	$(PYTHON) -m scitap.stimulus $< build/stim
 
-# every drawn block, each from its script in layout/
-gds: $(GDS)
+# every drawn block, each from its script in layout/, and the netlist that
+# the benches simulate for the bias: Magic's extraction with its parallel
+# units merged (1,392 devices as 157, each group m = mult = its units)
+gds: $(GDS) $(MERGED)
 build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/$*.py $@
+$(MERGED): build/gds/scitap_bias.gds spice/scitap_bias.sp scitap/merge.py
+	signoff extract benches/extract.toml scitap_bias
+	$(PYTHON) -m scitap.merge build/extracted/scitap_bias.spice $@
 
 # generates doc/scitap_*.png: each drawn block (of the array, the first tap)
 layout_png: $(GDS)

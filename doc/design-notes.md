@@ -2023,6 +2023,26 @@ one receiver later; the drawn bias adds 49 fF of wire to boost_b and 64 fF
 Open: the boost's switching order in the schematic (cut each line's
 source and sinks on one edge, or the sinks first), then bias_settle at the
 three corners again; the row stands in signoff/pending until then.
+### The netlist that the benches simulate: parallel units merged
+
+Magic's extraction of the bias holds 1,392 MOSFETs, one a drawn unit (the
+reference and trim array alone 405, the boost banks 602, 149 dummies),
+where the schematic has about 100 instances with m = mult.  The fixture
+of the error model had 1,767 MOSFETs with the bias schematic, each with
+three body nodes of the kit's model, and an operating point's iteration
+costs in proportion (Simulation time): the drawn bias would have made
+every whole-core bench about 1.7 times slower.  `scitap.merge` (`make
+gds`, from `signoff extract benches/extract.toml scitap_bias`) writes the
+extraction with the units in parallel (same model, gate, bulk, w and l,
+and the same two diffusion nets in either order) as one instance of m =
+mult = their count, the units' mean areas and perimeters, every
+capacitor and resistor kept: 157 devices.  The kit's mismatch divides by
+sqrt(w*l*mult), so a group's spread is that of its units, as in the
+schematic; the groups' draws are not the units' own.  Both configurations
+that simulate the bias name it as signoff's `extracted` netlist, which
+signoff matches against the schematic (LVS) and whose capacitance it
+compares with Magic's (pex): both pass (f20ee5a).
+
 ### Failures met (cause and fix)
 
 1. **First DRC pass, poly.2 (36 in KLayout, 38 in Magic)**: a short gate

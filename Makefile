@@ -7,7 +7,7 @@ CASES  := $(wildcard tests/cases/*.toml)
 STIM   := $(patsubst tests/cases/%.toml,build/stim/%.dsrc,$(CASES))
 RTL    := rtl/scitap_logic.sv rtl/scitap_cosim.sv
 
-.PHONY: all logic stim gds test signoff flag bias_plot trim_plot offset_plot startup_plot detect_plot plots crossings layout_png wirecap rtl flow clean
+.PHONY: all logic stim gds test signoff flag bias_plot trim_plot offset_plot startup_plot startup_slow detect_plot plots crossings layout_png wirecap rtl flow clean
 all: logic stim gds
 
 logic: build/scitap_cosim.vvp
@@ -94,6 +94,11 @@ startup_plot: all
 	signoff sim signoff/scitap.toml startup --corner tt
 	$(PYTHON) -m scitap.plot startup build/signoff/scitap.sim.startup/spec/startup/tt \
 	    build/stim/startup.expect benches/startup.sp signoff/scitap.toml doc/startup_tt.png
+
+# the start-up bench with a 10 us supply ramp at tt, outside CI; its
+# record is in doc/design-notes.md (start-up)
+startup_slow: all
+	signoff sim benches/plots.toml startup_slow --corner tt
 
 # generates every PNG in doc/
 plots: flag bias_plot trim_plot offset_plot startup_plot detect_plot layout_png

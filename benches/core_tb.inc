@@ -1,30 +1,32 @@
-* reference current, mirrored from vdda
+* reference current, mirrored from vdda; the 5 uA sink has 50 mV of
+* compliance, as a transistor's would (within 10 ppm from 0.3 V), so it
+* can't pull gref below vssa while vdda is down
 Erefsup vrefsup 0 vdda 0 1
 XPref1 gref gref vrefsup vrefsup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Iref0 gref 0 5u
+Bref0 gref 0 I = 5u * tanh(v(gref) / 0.05)
 XPref2 iref gref vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* trim codes, offset binary
+* trim codes, offset binary, at the logic supply vccd (the deck's)
 .func trimbit(c, i) {floor(c / pow(2, i)) - 2 * floor(c / pow(2, i + 1))}
-Vtrimp0 trimp0_s 0 {vdd_logic * trimbit(trimp_code, 0)}
+Btrimp0 trimp0_s 0 V = v(vccd) * {trimbit(trimp_code, 0)}
 Rtrimp0 trimp0_s trim_ap0 1k
-Vtrimp1 trimp1_s 0 {vdd_logic * trimbit(trimp_code, 1)}
+Btrimp1 trimp1_s 0 V = v(vccd) * {trimbit(trimp_code, 1)}
 Rtrimp1 trimp1_s trim_ap1 1k
-Vtrimp2 trimp2_s 0 {vdd_logic * trimbit(trimp_code, 2)}
+Btrimp2 trimp2_s 0 V = v(vccd) * {trimbit(trimp_code, 2)}
 Rtrimp2 trimp2_s trim_ap2 1k
-Vtrimp3 trimp3_s 0 {vdd_logic * trimbit(trimp_code, 3)}
+Btrimp3 trimp3_s 0 V = v(vccd) * {trimbit(trimp_code, 3)}
 Rtrimp3 trimp3_s trim_ap3 1k
-Vtrimp4 trimp4_s 0 {vdd_logic * trimbit(trimp_code, 4)}
+Btrimp4 trimp4_s 0 V = v(vccd) * {trimbit(trimp_code, 4)}
 Rtrimp4 trimp4_s trim_ap4 1k
-Vtrimn0 trimn0_s 0 {vdd_logic * trimbit(trimn_code, 0)}
+Btrimn0 trimn0_s 0 V = v(vccd) * {trimbit(trimn_code, 0)}
 Rtrimn0 trimn0_s trim_an0 1k
-Vtrimn1 trimn1_s 0 {vdd_logic * trimbit(trimn_code, 1)}
+Btrimn1 trimn1_s 0 V = v(vccd) * {trimbit(trimn_code, 1)}
 Rtrimn1 trimn1_s trim_an1 1k
-Vtrimn2 trimn2_s 0 {vdd_logic * trimbit(trimn_code, 2)}
+Btrimn2 trimn2_s 0 V = v(vccd) * {trimbit(trimn_code, 2)}
 Rtrimn2 trimn2_s trim_an2 1k
-Vtrimn3 trimn3_s 0 {vdd_logic * trimbit(trimn_code, 3)}
+Btrimn3 trimn3_s 0 V = v(vccd) * {trimbit(trimn_code, 3)}
 Rtrimn3 trimn3_s trim_an3 1k
-Vtrimn4 trimn4_s 0 {vdd_logic * trimbit(trimn_code, 4)}
+Btrimn4 trimn4_s 0 V = v(vccd) * {trimbit(trimn_code, 4)}
 Rtrimn4 trimn4_s trim_an4 1k
 
 * clock, 10 MHz

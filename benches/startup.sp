@@ -12,16 +12,19 @@ Scitap start-up: chips from power-up to the first correct decision
 .model stim d_source(input_file="$ROOT/build/stim/startup.dsrc")
 
 .param trimp_code=16 trimn_code=16
-Vdda vdda 0 PWL(0 {vdd} 6.3u {vdd} 6.35u 0 7.25u 0 7.45u {vdd})
-Vccd vccd 0 PWL(0 {vdd_logic} 6.3u {vdd_logic} 6.35u 0 7.25u 0 7.45u {vdd_logic})
-Vpd pd_s 0 PWL(0 {vdd_logic} 1.85u {vdd_logic} 1.851u 0)
+* (b) from a discharged circuit: both supplies at 0 V, ramped over 200 ns
+* from 50 ns; (a) pd from 75 ns into chip 45 (chip 44's flag read) to 50 ns
+* before edge 61
+Vdda vdda 0 PWL(0 0 50n 0 250n {vdd})
+Vccd vccd 0 PWL(0 0 50n 0 250n {vdd_logic})
+Vpd pd_s 0 PWL(0 0 4.575u 0 4.576u {vdd_logic} 6.05u {vdd_logic} 6.051u 0)
 
 .control
 set num_threads=1
 save v(decn) v(flagn)
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 11.8u 0 1n
+tran 0.1n 10.6u 0 1n
 wrdata wave.txt v(decn) v(flagn)
 .endc
 .end

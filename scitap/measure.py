@@ -14,6 +14,7 @@ FLAG_READ = 60e-9     # flag is read mid-chip, after its register and bridge
 DECIDE_AT = 50e-9     # the latch decides at clk's fall, 50 ns into the chip
 SETTLE_FRACTION = 0.25  # the input has settled within a quarter of the 1-unit overdrive
 NONE_FOUND = 999      # the figure when no chip qualifies
+COLD_MV = 1.0         # a discharged circuit: every node within 1 mV of 0 at t = 0
 
 
 class MeasureError(ValueError):
@@ -191,6 +192,45 @@ def startup_chips(wave: Wave, exp: Expect, kind: str, t_event: float, t0: float 
     return shown - event_chip + 1
 
 
+def start_max_mv(path: str | Path) -> tuple[float, str, int]:
+    """The largest node voltage at t = 0, in mV, its node, and the count of
+    nodes read, from the table that ngspice prints under 'Initial Transient
+    Solution' in its log (lines 'name value' from the 'Node Voltage' header
+    to the first blank line; branch currents, NAME#branch..., left out)."""
+    path = Path(path)
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as err:
+        raise MeasureError(f"{path}: {err}") from err
+    heads = [k for k, ln in enumerate(lines) if ln.strip() == "Initial Transient Solution"]
+    if len(heads) != 1:
+        raise MeasureError(f"{path}: {len(heads)} initial transient solutions, not one")
+    k = heads[0] + 1
+    while k < len(lines) and lines[k].split() != ["Node", "Voltage"]:
+        k += 1
+    if k >= len(lines) - 1 or set(lines[k + 1].split()) != {"----", "-------"}:
+        raise MeasureError(f"{path}: no 'Node Voltage' table after the initial transient solution")
+    worst, name, count = -1.0, "", 0
+    for n, ln in enumerate(lines[k + 2:], start=k + 3):
+        if not ln.strip():
+            break
+        parts = ln.split()
+        if len(parts) != 2:
+            raise MeasureError(f"{path}:{n}: expected 'node value'")
+        if "#branch" in parts[0].lower():
+            continue
+        try:
+            v = abs(float(parts[1])) * 1e3
+        except ValueError as err:
+            raise MeasureError(f"{path}:{n}: {err}") from err
+        count += 1
+        if v > worst:
+            worst, name = v, parts[0]
+    if not count:
+        raise MeasureError(f"{path}: no node voltages at t = 0")
+    return worst, name, count
+
+
 def decide_time_ns(wave: Wave, exp: Expect, prefix: str, t0: float = 0.0) -> float:
     """The worst, over the chips whose kind starts with prefix, of the time
     from the chip's rising edge to dec's last crossing of half supply the
@@ -281,6 +321,12 @@ def main(argv: list[str] | None = None) -> int:
             events = dict(item.split("=", 1) for item in args.events.split(",") if item)
             if set(events) != {"sa", "sb"}:
                 raise MeasureError("startup needs --events sa=T,sb=T")
+            # (b) must start from a discharged circuit: the deck's log
+            v0, node, count = start_max_mv(run / "run.log")
+            if v0 > COLD_MV:
+                raise MeasureError(f"not a cold start: {node} at {v0:.4g} mV at t = 0 (limit {COLD_MV} mV)")
+            print(f"start_max_mv = {v0:.4f}")
+            print(f"start_nodes = {count}")
             w = read_wave(run / "wave.txt")
             worst = 0
             for kind, name in (("sa", "pd"), ("sb", "ramp")):

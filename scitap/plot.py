@@ -305,7 +305,7 @@ def chip_verdicts(wave: Wave, exp: measure.Expect, kind: str, t_event: float,
     return out
 
 
-STARTUP_KINDS = (("sa", "pd falls"), ("sb", "supply ramp"))
+STARTUP_KINDS = (("sb", "supply ramp from 0 V"), ("sa", "pd falls"))
 
 
 def plot_startup(run_dir: str | Path, expect: str | Path, deck: str | Path, config: str | Path,
@@ -348,7 +348,7 @@ def plot_startup(run_dir: str | Path, expect: str | Path, deck: str | Path, conf
                 xs = [(c + 0.5) * PERIOD * 1e6 for c, v in verdicts if v == ok]
                 strip.plot(xs, [y] * len(xs), ls="none", marker=mark, ms=size, mew=1.5,
                            color="tab:green" if ok else "tab:red", zorder=3 - ok,
-                           label=("right" if ok else "wrong") if (kind, on) == ("sa", "flag") else None)
+                           label=("right" if ok else "wrong") if (kind, on) == (STARTUP_KINDS[0][0], "flag") else None)
         n = measure.startup_chips(wave, exp, kind, t_ev)
         for ax in (sup, sig, strip):
             ax.axvline(t_ev * 1e6, color="k", lw=0.6, ls=":")
@@ -363,7 +363,7 @@ def plot_startup(run_dir: str | Path, expect: str | Path, deck: str | Path, conf
     strip.set_yticks([0, 1], ["dec", "flag"])
     strip.set_ylim(-0.6, 1.8)
     strip.set_xlim(0, end_us)
-    strip.set_xlabel("time (us); dotted: pd falls, supply ramp starts; blue: first chip of all correct")
+    strip.set_xlabel("time (us); dotted: supply ramp starts, pd falls; blue: first chip of all correct")
     strip.legend(loc="lower right", fontsize=8, ncol=2)
     _save(fig, plt, out)
 

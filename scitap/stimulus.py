@@ -87,7 +87,7 @@ class Stimulus:
 _SCHEMA = {
     "flag": {"idle_before": int, "idle_after": int, "threshold": int, "reset_chips": int},
     "decide": {"seed": int, "chips": int, "reset_chips": int, "margins": list},
-    "startup": {"seed": int, "chips": int, "pd_chips": int, "chips_b": int, "reset_chips": int, "off_chips": int,
+    "startup": {"seed": int, "chips": int, "pd_chips": int, "chips_b": int, "off_chips": int,
                 "margin": int, "margin_b": int, "margin_fill": int, "fill_chips": int},
     "power": {"seed": int, "chips": int, "reset_chips": int, "threshold": int},
     "recovery": {"seed": int, "reset_chips": int, "threshold": int, "steps": list, "deep_steps": list},
@@ -198,42 +198,38 @@ def _decide(title: str, p: dict) -> Stimulus:
 
 
 def _startup(title: str, p: dict) -> Stimulus:
-    """Two power-ups in one record: (a) reset, then pd falls with the
-    supplies up (kind sa); (b) both supplies off, then ramped, rst_n low
-    until the ramp ends (kind sb).  In both the expected decisions alternate
-    from the first judged chip: (a) with thresholds margin units from the
-    full window's sum, (b) from the first chip after reset, while the window
-    fills, with thresholds margin_fill units from its sum for fill_chips
-    chips and margin_b units after them."""
+    """Two power-ups in one record: (b) from a discharged circuit, both
+    supplies at 0 V and then ramped, rst_n low until the ramp ends (kind
+    sb); then (a) pd rises and falls with the supplies up (kind sa).  In
+    both the expected decisions alternate from the first judged chip: (b)
+    from the first chip after reset, while the window fills, with
+    thresholds margin_fill units from its sum for fill_chips chips and
+    margin_b units after them; (a) with thresholds margin units from the
+    full window's sum."""
     rng = random.Random(p["seed"])
     code = code_bits()
-    chips = _reset_pad(p)
-    start = len(chips)
     if not TAPS <= p["pd_chips"] < p["chips"] - 2:
         raise CaseError(f"pd_chips must lie in {TAPS}..{p['chips'] - 3}: the window is full when pd falls")
-    # (a) samples alternating -7 and +6 (phase chosen by the seed): the full
-    # window's sum alternates +20 and -19; the chips in pd fill the window
-    # and are not judged
-    phase = rng.randrange(2)
-    chips += [Chip(STARTUP_PATTERN[(i + phase) % 2], 0, "sa" if i >= p["pd_chips"] else "-")
-              for i in range(p["chips"])]
-    # the last two chips of (a) are not judged: flag shows their decisions
-    # after rst_n falls for (b) (at the last chip's falling edge) or while
-    # the supplies fall
-    for n in (len(chips) - 2, len(chips) - 1):
-        chips[n].kind = "-"
-    chips += _reset_pad(p, "off_chips")
-    first_b = len(chips)
-    # (b) from a cleared register, so its first windows are partial: with
-    # this code no samples alternate from the first chip with a margin of 4
-    # units or more (doc/design-notes.md, start-up), so the first fill_chips
-    # take margin_fill and the rest margin_b
     if not 0 < p["margin_fill"] <= p["margin_b"] or p["fill_chips"] > p["chips_b"]:
         raise CaseError("need 0 < margin_fill <= margin_b and fill_chips <= chips_b")
+    # (b) rst_n low while the supplies are off and ramp (the deck), then
+    # from a cleared register, so its first windows are partial: with this
+    # code no samples alternate from the first chip with a margin of 4
+    # units or more (doc/design-notes.md, start-up), so the first
+    # fill_chips take margin_fill and the rest margin_b
+    chips = _reset_pad(p, "off_chips")
+    first_b = len(chips)
     margins = [p["margin_fill"]] * p["fill_chips"] + [p["margin_b"]] * (p["chips_b"] - p["fill_chips"])
     phase_b = rng.randrange(2)
     chips += [Chip(v, 0, "sb") for v in _alternating(rng, code, margins, phase_b)]
-    stim = Stimulus(title, "startup", chips, start, code)
+    # (a) pd rises after the last (b) chip's flag has shown (the deck); the
+    # register shifts during pd, so its pd_chips fill the window and are not
+    # judged; samples alternate -7 and +6 (phase chosen by the seed): the
+    # full window's sum alternates +20 and -19
+    phase = rng.randrange(2)
+    chips += [Chip(STARTUP_PATTERN[(i + phase) % 2], 0, "sa" if i >= p["pd_chips"] else "-")
+              for i in range(p["chips"])]
+    stim = Stimulus(title, "startup", chips, first_b, code)
     sums = stim.sums()
     for n, c in enumerate(chips):
         if c.kind == "sa":

@@ -148,7 +148,18 @@ def _two_powerups(tmp_path, late_a, late_b, name):
     run = tmp_path / name
     run.mkdir()
     write(run, "wave.txt", wave_text(steps(levels, (1e-9, 99e-9))))
+    write(run, "run.log", COLD_OP)
     return e, run
+
+
+# the initial transient solution as ngspice's log prints it: node voltages,
+# and branch currents that the cold-start check leaves out
+COLD_HEAD = ("Circuit: x\n\nInitial Transient Solution\n--------------------------\n\n"
+             "Node                                   Voltage\n----                                   -------\n")
+COLD_ROWS = ["vdda                                         0", "vdda#branch                             5e-06",
+             "xcore.xbias.nr                       3.78e-17", "gref                             -2.5e-07",
+             "flag                                  1.2e-07"]
+COLD_OP = COLD_HEAD + "\n".join(COLD_ROWS) + "\n\n\nNo. of Data Rows : 3\n"
 
 
 def test_startup_main_prints_the_worse_in_both_orders(tmp_path, capsys):
@@ -160,6 +171,7 @@ def test_startup_main_prints_the_worse_in_both_orders(tmp_path, capsys):
     got = printed(capsys.readouterr().out)
     assert (got["chips_pd"], got["chips_ramp"], got["chips"]) == ("5", "2", "5")
     assert (got["dec_chips_pd"], got["dec_chips_ramp"]) == ("1", "1")
+    assert (got["start_max_mv"], got["start_nodes"]) == ("0.0003", "4")
     # the other way round
     e, run = _two_powerups(tmp_path, 0, 7, "b_worse")
     assert m.main(["startup", str(e), "--dir", str(run), events]) == 0
@@ -176,6 +188,42 @@ def test_startup_main_fails_without_events_or_wave(tmp_path, capsys):
     e, run = _two_powerups(tmp_path, 0, 0, "ok")
     assert m.main(["startup", str(e), "--dir", str(run)]) == 1
     assert m.main(["startup", str(e), "--dir", str(tmp_path), "--events=sa=50e-9,sb=2.45e-6"]) == 1
+    assert "measure error" in capsys.readouterr().err
+
+
+def test_start_max_known_answer_in_both_orders(tmp_path):
+    # the largest node voltage in mV, whatever its place; branch currents left out
+    v, node, n = m.start_max_mv(write(tmp_path, "log", COLD_OP))
+    assert v == pytest.approx(2.5e-4) and node == "gref" and n == 4
+    flipped = COLD_HEAD + "\n".join(reversed(COLD_ROWS)) + "\n\n"
+    v2, node2, _ = m.start_max_mv(write(tmp_path, "log2", flipped))
+    assert (v2, node2) == (v, node)
+    # a node twice as high reads twice as high; a branch current never counts
+    rows = COLD_ROWS + ["iref#branch 9", "xcore.wire -5e-07"]
+    v3, node3, _ = m.start_max_mv(write(tmp_path, "log3", COLD_HEAD + "\n".join(rows) + "\n\n"))
+    assert (v3, node3) == (pytest.approx(5e-4), "xcore.wire")
+    # the table ends at the first blank line
+    v4, _, n4 = m.start_max_mv(write(tmp_path, "log4", COLD_OP + "\nnr 0.4\n"))
+    assert (v4, n4) == (v, n)
+
+
+def test_start_refuses_a_charged_or_garbled_log(tmp_path, capsys):
+    for text in ["", COLD_HEAD, COLD_HEAD + "vdda#branch 0\n\n", COLD_HEAD + "vdda = 0\n\n",
+                 COLD_HEAD + "vdda x\n\n", COLD_OP.replace("Initial Transient Solution", "Initial Solution"),
+                 COLD_OP + COLD_OP, COLD_OP.replace("Voltage", "Volts")]:
+        with pytest.raises(m.MeasureError):
+            m.start_max_mv(write(tmp_path, "log", text))
+    with pytest.raises(m.MeasureError):
+        m.start_max_mv(tmp_path / "none.log")
+    events = f"--events=sa=50e-9,sb={24 * P + 50e-9!r}"
+    # a node left charged (a brown-out's 0.4 V on nr) fails the bench
+    e, run = _two_powerups(tmp_path, 0, 0, "warm")
+    write(run, "run.log", COLD_HEAD + "\n".join(COLD_ROWS + ["xcore.xbias.nr 0.40"]) + "\n\n")
+    assert m.main(["startup", str(e), "--dir", str(run), events]) == 1
+    assert "not a cold start" in capsys.readouterr().err
+    # and so does a missing log
+    (run / "run.log").unlink()
+    assert m.main(["startup", str(e), "--dir", str(run), events]) == 1
     assert "measure error" in capsys.readouterr().err
 
 

@@ -55,28 +55,36 @@ def test_decide_margins_are_three_and_six_units():
     assert max(sums) >= 60      # the echo-like runs reach high sums
 
 
-def test_startup_margins_and_alternation():
-    case = st.load_case(CASES / "startup.toml")
+@pytest.mark.parametrize("stem", ["startup", "startup_slow"])
+def test_startup_margins_and_alternation(stem):
+    case = st.load_case(CASES / f"{stem}.toml")
     p = case["stimulus"]
     stim = st.build(case)
     sums = stim.sums()
+    # the record begins with (b): rst_n low from the first chip
+    assert all(c.rst for c in stim.chips[:p["off_chips"]])
     for kind in ("sa", "sb"):
         judged = [n for n, c in enumerate(stim.chips) if c.kind == kind]
         dec = [int(sums[n] > stim.chips[n].thresh) for n in judged]
         # every judged decision alternates, from the first judged chip
-        assert len(dec) > 16 and all(x != y for x, y in zip(dec, dec[1:]))
+        assert len(dec) >= 40 and all(x != y for x, y in zip(dec, dec[1:]))
+        assert judged == list(range(judged[0], judged[0] + len(judged)))
         assert all(0 <= stim.chips[n].thresh <= st.THR_MAX for n in judged)
         if kind == "sa":
-            # after pd falls the window is full
-            assert judged[0] == 3 + 16
+            # after pd falls the window is full; (a) follows (b)
+            assert judged[0] == p["off_chips"] + p["chips_b"] + p["pd_chips"]
+            assert judged[-1] == len(stim.chips) - 1
             assert all(abs(stim.chips[n].thresh - sums[n]) == 20 for n in judged)
         else:
             # (b) starts at the first chip after reset, with the window empty
             first = judged[0]
             assert stim.chips[first - 1].rst and not stim.chips[first].rst
-            assert first == 3 + p["chips"] + p["off_chips"]
+            assert first == p["off_chips"] == stim.reset_release_edge
+            assert sums[first] == st.window_sum([stim.chips[first].sample], 0, stim.code)
             gaps = [abs(stim.chips[n].thresh - sums[n]) for n in judged]
             assert gaps == [3] * 6 + [6] * (len(judged) - 6)
+            # a comparator stuck at either level is wrong on the first or second chip
+            assert dec[:2] in ([0, 1], [1, 0])
 
 
 def test_alternation_from_an_empty_window():
@@ -90,13 +98,52 @@ def test_alternation_from_an_empty_window():
             st._alternating(random.Random(1), code, [6] * 20, phase)
 
 
-def test_startup_deck_drops_pd_where_the_case_says():
-    case = st.load_case(CASES / "startup.toml")["stimulus"]
-    deck = (Path(__file__).resolve().parent.parent / "benches" / "startup.sp").read_text()
-    m = re.search(r"(?m)^Vpd pd_s 0 PWL\(0 \{vdd_logic\} (\S+)u \{vdd_logic\} \S+ 0\)$", deck)
-    assert m, "the deck's pd source is not a single fall"
-    fall_chip = (float(m[1]) * 1e3 + 50.0) / st.PERIOD_NS
-    assert fall_chip == pytest.approx(case["reset_chips"] + case["pd_chips"])
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def _pwl(deck: str, name: str) -> list[tuple[float, str]]:
+    m = re.search(rf"(?m)^{name} \S+ 0 PWL\(([^)]*)\)$", deck)
+    assert m, f"the deck's {name} is not one PWL line"
+    w = m[1].split()
+    scale = {"n": 1e-9, "u": 1e-6}
+    return [(float(t[:-1]) * scale[t[-1]] if t[-1] in scale else float(t), v) for t, v in zip(w[0::2], w[1::2])]
+
+
+@pytest.mark.parametrize("stem, config, ramp_ns, sb_at", [
+    ("startup", "signoff/scitap.toml", 200, "start"),          # the row's bench
+    ("startup_slow", "benches/plots.toml", 10000, "end"),      # make startup_slow
+])
+def test_startup_deck_matches_the_case_and_the_events(stem, config, ramp_ns, sb_at):
+    case = st.load_case(CASES / f"{stem}.toml")["stimulus"]
+    deck = (ROOT / "benches" / f"{stem}.sp").read_text()
+    assert f"build/stim/{stem}.dsrc" in deck
+    ns = 1e-9
+    release = (case["off_chips"] * st.PERIOD_NS - 25.0) * ns     # rst_n rises
+    for name, full in (("Vdda", "{vdd}"), ("Vccd", "{vdd_logic}")):
+        # from 0 V at t = 0, one ramp of 200 ns that ends before rst_n rises
+        pts = _pwl(deck, name)
+        assert pts[0] == (0.0, "0") and pts[1][1] == "0" and [v for _, v in pts[2:]] == [full]
+        assert pts[2][0] - pts[1][0] == pytest.approx(ramp_ns * ns)
+        assert pts[2][0] < release
+        ramp = pts[1][0] if sb_at == "start" else pts[2][0]
+    # pd: low through (b); rises after the last (b) chip's flag is read (60 ns
+    # into the next chip) and before that chip's decision (50 ns into the
+    # chip after); falls 50 ns before the first judged chip of (a)
+    pts = _pwl(deck, "Vpd")
+    assert [v for _, v in pts] == ["0", "0", "{vdd_logic}", "{vdd_logic}", "0"]
+    first_pd = case["off_chips"] + case["chips_b"]
+    rise = pts[1][0] / ns - first_pd * st.PERIOD_NS
+    assert 60.0 < rise < st.PERIOD_NS
+    fall_chip = (pts[3][0] / ns + 50.0) / st.PERIOD_NS
+    assert fall_chip == pytest.approx(first_pd + case["pd_chips"])
+    # the record holds the last chip's flag (shown 60 ns into the chip after it)
+    m = re.search(r"(?m)^tran \S+ (\S+)u ", deck)
+    n_chips = case["off_chips"] + case["chips_b"] + case["chips"]
+    assert float(m[1]) * 1e3 >= n_chips * st.PERIOD_NS + 60.0
+    # the measure's events in the configuration: sb at the ramp's start, sa at pd's fall
+    conf = (ROOT / config).read_text()
+    ev = re.search(rf"{stem}\.expect --events sa=(\S+),sb=(\S+)\"", conf)
+    assert ev and float(ev[1]) == pytest.approx(pts[3][0]) and float(ev[2]) == pytest.approx(ramp)
 
 
 def test_recovery_steps_hit_their_nets():

@@ -386,8 +386,11 @@ What each deck does (the deck keeps its title line; these were its header):
   would be: its drain saturates at 5 uA and its current falls to leakage
   when the bias block opens iref in power-down, so the bench counts iref in
   the vdda current and limits its compliance to vdda; the mirror's diode
-  side runs from a copy of vdda so that it isn't counted.  Trim codes are 5
-  bits each, offset binary (16 nominal), static logic levels through 1 kOhm.
+  side runs from a copy of vdda so that it isn't counted, and its 5 uA sink
+  has 50 mV of compliance (5u tanh(v/50 mV)), so that with vdda at 0 it
+  can't pull gref below vssa (an ideal sink held it at -1.28 V).  Trim codes
+  are 5 bits each, offset binary (16 nominal), static logic levels at the
+  deck's vccd through 1 kOhm.
   The clock is 10 MHz, high for the first 50 ns of each chip, rising edge n
   at n * 100 ns, 1 ns edges at vdd_logic through 1 kOhm.  decn and flagn
   are bench-side behavioural sources that load nothing.
@@ -406,19 +409,25 @@ What each deck does (the deck keeps its title line; these were its header):
 - power: 2 chips of reset, 52 chips of seeded random samples, threshold 64,
   trims at mid code; iavg_ua = mean vdda current over the last 40 chips,
   the bench's reference current included.
-- startup: trims at mid code, two power-ups in one record: (a) supplies up,
-  3 chips of reset, pd high until 1.85 us, then falls: the register shifts
+- startup: trims at mid code, two power-ups in one record, (b) first: (b)
+  from a discharged circuit, both supplies (vdda and vccd) at 0 V at t = 0
+  and every node at 0 (the deck prints the operating point at t = 0 to
+  op0.txt and the measure refuses a record in which any node is above
+  1 mV: start_max_mv, start_nodes), rst_n low, both supplies ramped from 0
+  over 200 ns from 50 ns; rst_n rises at 275 ns, after the ramp, and the
+  register fills from zeros; (a) pd rises at 4.575 us (75 ns into chip 45,
+  after chip 44's flag is read) and falls at 6.05 us: the register shifts
   during pd, so the window is full when pd falls and the decisions
-  alternate from the first chip after it; (b) rst_n falls at 6.25 us, both
-  supplies fall to 0 at 6.3 us, stay off, and ramp from 0 over 200 ns from
-  7.25 us; rst_n rises at 7.475 us, after the ramp.  After a reset the
-  window fills for 15 chips, when only thresholds above the sum fit in
-  0..127: those decisions are 0.  Thresholds alternate 20 units above and
-  below the ideal sum; each decision is read at flag (the user's output, one
-  chip after dec, with its blanking); chips_pd, chips_ramp and chips (the
-  worse) are counted from pd falling and from the start of the ramp; 999
-  when no chip qualifies (DR10).  The clock keeps its vdd_logic swing while
-  vdda is off.
+  alternate from the first chip after it.  (b)'s decisions alternate from
+  its first judged chip (3 units from the partial window's sum for 6 chips,
+  6 after), (a)'s 20 units from the full window's sum; each decision is
+  read at flag (the user's output, one chip after dec, with its blanking);
+  chips_ramp, chips_pd and chips (the worse) are counted from the start of
+  the ramp (sb = 50 ns) and from pd falling (sa = 6.05 us); 999 when no
+  chip qualifies (DR10).  dec_chips_* are the same read at dec.  The trim
+  levels follow vccd (core_tb.inc); the clock is 0 at t = 0 and keeps its
+  vdd_logic swing through the 200 ns ramp.  startup_slow (make
+  startup_slow, outside CI) is the same with a 10 us ramp.
 - offset: input stage, latch and bias; the wire's load is the array with
   every cell dumped, lightened: one tap, the other fourteen taps' wire
   switches (off: P gates at vdda, N gates at vssa, their cell sides on the

@@ -24,7 +24,7 @@ set num_threads=1
 save v(decn) v(flagn)
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 10.6u 0 1n
+tran 1n 10.6u 0 2n
 wrdata wave.txt v(decn) v(flagn)
 .endc
 .end

@@ -295,6 +295,19 @@ Review of the signed-off core
        1-unit overdrive's x - y from its value at the decision
      - recovery's settle_ns and deep_settle_ns at ss_cold, schematic and
        extracted (datasheet); tests/test_measure.py
+   * - S7
+     - the supply-ramp start-up (b) was a brown-out after (a): nodes held
+       by leakage (nr, vbn, the wire, x, y at 0.37 to 0.48 V at tt) started
+       where (a) left them, not from 0 V
+     - medium
+     - the record begins with (b): both supplies and every node at 0 V at
+       t = 0, then the 200 ns ramp, then (a); the measure refuses a record
+       with any node above 1 mV at t = 0; a 10 us ramp as make
+       startup_slow, recorded in the design notes
+     - row startup at every corner (start_max_mv, start_nodes beside it);
+       tests/test_stimulus.py (deck, case and events agree; (b) alternates
+       from its first judged chip); tests/test_measure.py (the cold-start
+       check); the start-up plot
 
 Planted faults
 --------------

@@ -85,7 +85,7 @@ which missed its 30-minute aim.
 | fullscale_neg (units) | -3 to 3 | 0.089 | 1.387 | -0.647 | met |
 | offset_sigma (units, 30 samples) | at most 1 | 0.445 | 0.585 | 0.416 | met |
 | recovery (ns, slow corner only) | at most 60 | - | 56.61 | - | met |
-| startup (chips) | at most 16 | 9 | 9 | 9 | met |
+| startup (chips) | at most 16 | 9 | 9 | 9 | met (bench run on f43541e, below) |
 | pd_current (nA, 85 C) | at most 500 | 36.2 | 39.4 | 37.4 | met |
 | mean_current (uA, tt only) | at most 320 | 224.4 | - | - | met |
 | flag_test (chips) | 0 | 0 | 0 | 0 | met |
@@ -114,10 +114,15 @@ Mean offset over the samples (DR3): +0.121, +0.129 and +0.104 units at
 tt, ss_cold and ff_hot. Start-up: the row's figure is read at flag, which
 the logic blanks for 5 chips after pd falls or reset ends; the decisions
 alternate from the first judged chip of both power-ups, and the row takes
-the worse: 7 chips after pd falls and 9 after the supply ramp begins at
-each corner (the ramp and the reset take 3 chips). Read at dec, the
-decisions are right from the 2nd chip after pd falls at tt and ff_hot and
-the 4th at ss_cold, and from the 4th or 5th after the ramp begins.
+the worse. The bench now starts from a discharged circuit (both supplies
+and every node at 0 V at t = 0, then the 200 ns ramp, then pd's release;
+design notes, S7), so the startup row's figures are from
+`signoff sim signoff/scitap.toml startup --corner C` on f43541e (tt,
+ss_cold, ff_hot, one at a time; netlists as above), not from the whole
+run: 9 chips after the supply ramp begins (the ramp and the reset take 3
+chips) and 6 after pd falls at each corner, the row 9. Read at dec, the
+decisions are right from the 4th, 5th and 4th chip after the ramp begins
+(tt, ss_cold, ff_hot) and from the 3rd after pd falls at each corner.
 Recovery: the decision itself is the clock's (the latch decides 50 ns
 after the taps switch); the input's own settling to a quarter of the
 1-unit overdrive takes 34.7 ns after the 40-unit step and 40.3 ns after the

@@ -125,8 +125,8 @@ logic rows are logic simulation and the flow's own timing.
 | decision after the deepest clamps, -209 to +1 and +105 to -1 (ns) | - | - | - | 56.61 | ss_cold only | X, recovery |
 | input settled to a quarter of 1 unit after the 40-unit step; after the deepest clamps (ns) | - | - | - | 34.74; 40.34 | ss_cold only | X, recovery |
 | start-up, row figure (chips) | at most 16 | 9 | 9 | 9 | 3 | X, startup |
-| start-up after pd falls, on flag; on dec (chips) | - | 7; 2 | 7; 2 | 7; 4 (ss_cold) | 3 | X, startup |
-| start-up after the supply ramp begins, on flag; on dec (chips) | - | 9; 4 (ff_hot) | 9; 5 | 9; 5 | 3 | X, startup |
+| start-up after pd falls, on flag; on dec (chips) | - | 6; 3 | 6; 3 | 6; 3 | 3 | X, startup |
+| start-up from 0 V, after the supply ramp begins, on flag; on dec (chips) | - | 9; 4 (tt, ff_hot) | 9; 4 | 9; 5 (ss_cold) | 3 | X, startup |
 | bias lines within 1 % after pd falls (ns) | at most 400 | 252.5 (tt) | 252.5 | 301.4 (ss_cold) | 3 | X, blk_bias |
 | vdda current during boost, every cell dumped (uA) | - | 264.3 (ss_cold) | 376.6 | 533.7 (ff_hot) | 3 | X, blk_bias |
 | powered-down vdda current at 85 C (nA) | at most 500 | 36.2 (tt) | 36.2 | 39.4 (ss, 1.62 V) | 3 | X, pd |
@@ -188,42 +188,52 @@ vdda (blk_bias, every cell dumped); nr and the four bias lines are within
 then reports `dec`, one chip late: the first flag that carries a decision
 reports the 5th chip after the release (the first edge after pd falls
 being the 1st). In the start-up bench, whose decisions alternate from the
-first chip after pd falls, `dec` was right from the chip after pd fell at
-tt (dec_chips_pd = 2, the chip in which pd falls being 1) and from the
-4th chip at ss_cold (dec_chips_pd = 4), where the bias lines take 300 ns
-to settle; the blanking of 5 leaves one chip over that worst case
-(design notes, start-up).
+first chip after pd falls, `dec` was right from the 3rd chip after pd fell
+(dec_chips_pd = 3, the chip in which pd falls being 1) at tt, ss_cold and
+ff_hot, after 1.5 us in pd entered from running; in the earlier record,
+which started in pd, from the 4th at ss_cold. The blanking of 5 leaves one
+chip over that worst case (design notes, start-up).
 
 Power-up from off: ramp both supplies with `rst_n` low (the start-up
 bench keeps `pd` low) and release `rst_n` after the supplies are up.
 Reset clears the register: the window then fills over 15 chips (a
 partial window correlates as if the missing samples were 0), and flag is
-blanked for 5 edges after `rst_n` rises, as after pd. The start-up
-bench's decisions after the ramp alternate from the first chip after
-reset, with the threshold 3 units from the partial window's sum for 6
-chips (no samples alternate from an empty window with a margin of 4 or
-more) and 6 units after them; `dec` was right from the 5th chip after the
-ramp began (the 2nd after reset ends) at tt and ss_cold: the bias runs
-during the ramp and the reset.
+blanked for 5 edges after `rst_n` rises, as after pd. The start-up bench
+powers up from a discharged circuit: both supplies and every node at 0 V
+at t = 0 (800 nodes, none above 0.1 uV), then a 200 ns ramp of vdda and
+vccd, `rst_n` rising 25 ns after it. Its decisions after the ramp
+alternate from the first chip after reset, with the threshold 3 units
+from the partial window's sum for 6 chips (no samples alternate from an
+empty window with a margin of 4 or more) and 6 units after them; `dec` was
+right from the 4th chip after the ramp began (the 1st after reset ends)
+at tt and ff_hot and from the 5th at ss_cold (the 6th with a 1 ns time
+step: the first two decisions after reset are not settled there, and
+which of them happens to match depends on the step); the bias starts
+during the ramp and the reset. With a 10 us ramp (`make startup_slow`, tt) see the
+design notes, start-up.
 
-The start-up row's figure counts from pd falling, or from the start of
-the supply ramp, to the first chip from which every flag matches the
+The start-up row's figure counts from the start of the supply ramp, or
+from pd falling, to the first chip from which every flag matches the
 expected decision (16 must follow, so that a stuck comparator fails), and
-takes the worse of the two. The blanking sets both: 7 chips after pd and
-9 after the ramp (the ramp and the reset take 3 chips before the first
-edge), at tt and ss_cold (`signoff sim signoff/scitap.toml startup`,
-work tree of this round, array, DAC and input stage extracted at tt, the
-array extracted at ss_cold); the row reads 9.
+takes the worse of the two. The blanking sets both: 9 chips after the
+ramp begins (the ramp and the reset take 3 chips before the first edge)
+and 6 after pd falls, at tt, ss_cold and ff_hot
+(`signoff sim signoff/scitap.toml startup --corner C`, one corner at a
+time, commit f43541e, array, DAC, input stage and latch extracted, bias
+schematic); the row reads 9. The design aim of 8 is missed by one chip:
+it would need a blanking of 4, which leaves no chip over pd's release at
+ss_cold from a long sleep.
 
 ![start-up at tt](startup_tt.png)
 
-Start-up at tt (`make startup_plot`: startup bench, tt, array, DAC and
-input stage extracted, bias and latch schematic): vdda and pd as the deck
-drives them (rst_n, from the logic's stimulus, is low for the first 3
-chips and from 6.25 to 7.475 us); dec and flag; and for each judged chip
+Start-up at tt (`make startup_plot`: startup bench, tt, commit f43541e,
+array, DAC, input stage and latch extracted, bias schematic): vdda (and
+vccd with it) and pd as the deck drives them: the supplies ramp from 0 V
+at 50 ns, rst_n (from the logic's stimulus) is low for the first 3 chips,
+pd is high from 4.575 to 6.05 us; dec and flag; and for each judged chip
 of both power-ups whether the decision read on flag and on dec was right,
-with the row's figure for each (blue). The wrong flags after pd falls and
-after the ramp are decisions of 1 that the blanking held at 0.
+with the row's figure for each (blue). The wrong flags after the ramp and
+after pd falls are decisions of 1 that the blanking held at 0.
 
 ## Trim
 

@@ -307,6 +307,92 @@ were simple stand-ins with the real ports, before the blocks were joined.
   margin at ss_cold.  Aim missed by one chip at ss_cold; the row (16) is
   met.
 
+### Start-up from a discharged circuit (S7)
+
+- Case (b) was a brown-out: the supplies fell to 0 for 0.9 us after (a) and
+  ramped back, so nodes held by leakage started where (a) left them (at tt
+  nr 0.40 V, vbn 0.48 V, the wire, x and y 0.37 to 0.39 V).  Now the record
+  begins with (b): both supplies at 0 V and every node at 0 at t = 0, the
+  200 ns ramp from 50 ns, rst_n low until 25 ns after it; then (a), pd
+  rising from running and falling 16 chips later.  The measure reads the
+  initial transient solution from the deck's log and refuses the record if
+  any node lies above 1 mV (start_max_mv, start_nodes: 800 nodes, the
+  largest 0.0000 mV at every corner).
+- Failures met on the way (each a bench fault, not the circuit's):
+  - The first cold operating point had trimp4, trimn4 at 1.8 V (the trim
+    sources at a fixed vdd_logic) and gref at -1.28 V: the testbench's ideal
+    5 uA sink pulled the reference mirror's diode below vssa with vdda at 0.
+    Fix (benches/core_tb.inc): the trim levels are v(vccd) times their bit,
+    and the sink is 5u tanh(v(gref) / 50 mV), a sink with a transistor's
+    compliance (within 10 ppm from 0.3 V; gref sits at 0.4 V or more at
+    every corner, so the other benches see the same 5 uA).
+  - A sink that followed vdda with min() and max() (none below 0.6 V, full
+    from 1.5 V) stalled the transient: over 4.6 min of CPU for the first
+    1 us against 1 min for the first 0.5 us with the tanh sink.  Its kinks
+    are gone with tanh.
+  - The clock gated by vccd through a B-source (V = v(clk) v(vccd) / vdd)
+    more than doubled the time per chip after the ramp (1.5 us not done in
+    3.5 min of CPU against 2 min without it).  Not kept: the clock is 0 at
+    t = 0 and keeps its swing through the 200 ns ramp, as before.
+  - An `op` before the `tran`, to print every node at t = 0, used up the
+    logic's co-simulation ("This VVP simulation has already run and can not
+    be reused"): the logic sat dead through the transient and signoff voided
+    the run.  Fix: no `op`; ngspice's own initial transient solution, which
+    it prints in the log, is the record at t = 0.
+- (a) now follows 1.475 us of pd entered from running, where it followed an
+  operating point in pd before.  It is not easier: dec is right from the
+  3rd chip after pd falls at tt (the 2nd before).
+- Waste cut, tt, same record (`signoff sim signoff/scitap.toml startup
+  --corner tt` on 722d0f3, and the same deck with only its `tran` line
+  changed, schematic bias and latch, array, DAC and input stage as in
+  scitap.toml):
+
+  | tran | time points | wall time | chips_pd, chips_ramp, chips | dec_chips_pd, dec_chips_ramp | reads differing from 1 ns |
+  |---|---|---|---|---|---|
+  | 0.1n, max 1 ns (before) | 13858 | 6 min 13 s | 6, 9, 9 | 3, 4 | - |
+  | 1n, max 2 ns (kept) | 9064 | 5 min 4 s | 6, 9, 9 | 3, 4 | 0 of 172 |
+  | 1n, max 5 ns | 6504 | 3 min 46 s | 6, 9, 9 | 3, 5 | 1 of 172 |
+
+  The reads are each judged chip's flag and dec at their read instants.  At
+  5 ns the first judged chip of (b) (3 units from a partial window, 50 ns
+  after reset) read 1 on dec where 1 ns read 0, so 5 ns is not kept.  The
+  record is 10.6 us (the old 11.8 us held 0.9 us with the supplies off);
+  nothing is judged on fewer chips: (b) 42, (a) 44 (was 42).  Two nodes
+  are saved, as before.  Wall times are with 4 to 8 other simulations on
+  the 8 cores; the old record at 1 ns took 7 min 18 s (15229 points) with
+  2 or 3 beside it.
+
+- A 10 us supply ramp (`make startup_slow`: `signoff sim benches/plots.toml
+  startup_slow --corner tt` on f43541e, netlists as scitap.toml's; its
+  case tests/cases/startup_slow.toml holds rst_n low for 101 chips, until
+  25 ns after the ramp ends at 10.05 us; (b) counted from the ramp's end):
+  start_max_mv 0.0000 over 800 nodes, chips_ramp 7 (107 from the ramp's
+  start), dec_chips_ramp 2 (dec right from the first chip after reset),
+  chips_pd 6, dec_chips_pd 3; 7 min 27 s for the 20.4 us record.  The
+  bias is up well before reset ends, so the blanking alone sets (b)'s
+  figure there.
+- Per corner, `signoff sim signoff/scitap.toml startup --corner C` on
+  f43541e, one corner at a time (ss_cold and ff_hot with `--out`), array,
+  DAC, input stage and latch extracted, bias schematic:
+
+  | corner | chips_ramp (b) | chips_pd (a) | chips (row) | dec_chips_ramp | dec_chips_pd |
+  |---|---|---|---|---|---|
+  | tt | 9 | 6 | 9 | 4 | 3 |
+  | ss_cold | 9 | 6 | 9 | 5 | 3 |
+  | ff_hot | 9 | 6 | 9 | 4 | 3 |
+
+  The row (16) is met at every corner; the aim of 8 is missed by one chip,
+  as before: (b) reads B + 4 (3 chips of ramp and reset before the first
+  judged edge, and the decision shows on flag one chip late) with the
+  blanking B = 5.  chips_pd moved from 7 to 6 only because (a)'s
+  alternation now starts in the other phase (the seed's draws come in
+  another order), so a blanked flag matches one more expected 0.  At
+  ss_cold the first two decisions after reset are not settled (3 units
+  from a partial window 25 ns after rst_n rises): at a 1 ns step chip 3
+  read 0 (right) and chip 4 0 (wrong), at 2 ns chip 3 read 1 (wrong) and
+  chip 4 1 (right), so dec_chips_ramp reads 6 or 5; every decision from
+  chip 5 on, and every flag, is the same at both steps.
+
 ### Recovery: the input's own settling (S4)
 
 - The recovery row's figure is the clock's (taps switch at clk's rise, the

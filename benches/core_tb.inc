@@ -1,9 +1,10 @@
-* reference current, mirrored from vdda; the 5 uA sink has 50 mV of
-* compliance, as a transistor's would (within 10 ppm from 0.3 V), so it
-* can't pull gref below vssa while vdda is down
+* reference current, mirrored from vdda; the 5 uA sink has 20 mV of
+* compliance, as a transistor's would (within 1 ppb from 0.2 V; gref is
+* 0.25 V at ss, 1.62 V, -40 C), so it can't pull gref below vssa while
+* vdda is down
 Erefsup vrefsup 0 vdda 0 1
 XPref1 gref gref vrefsup vrefsup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Bref0 gref 0 I = 5u * tanh(v(gref) / 0.05)
+Bref0 gref 0 I = 5u * tanh(v(gref) / 0.02)
 XPref2 iref gref vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * trim codes, offset binary, at the logic supply vccd (the deck's)

@@ -323,9 +323,11 @@ were simple stand-ins with the real ports, before the blocks were joined.
     sources at a fixed vdd_logic) and gref at -1.28 V: the testbench's ideal
     5 uA sink pulled the reference mirror's diode below vssa with vdda at 0.
     Fix (benches/core_tb.inc): the trim levels are v(vccd) times their bit,
-    and the sink is 5u tanh(v(gref) / 50 mV), a sink with a transistor's
-    compliance (within 10 ppm from 0.3 V; gref sits at 0.4 V or more at
-    every corner, so the other benches see the same 5 uA).
+    and the sink is 5u tanh(v(gref) / 20 mV), a sink with a transistor's
+    compliance.  With 50 mV first, gref's 0.251 V at ss, 1.62 V, -40 C (an
+    operating point of the mirror alone, 4.98 uA into iref at 0.5 V) left
+    the sink 86 ppm short; with 20 mV it is within 1 ppb from 0.2 V, so
+    the other benches see the same 5 uA at every corner.
   - A sink that followed vdda with min() and max() (none below 0.6 V, full
     from 1.5 V) stalled the transient: over 4.6 min of CPU for the first
     1 us against 1 min for the first 0.5 us with the tanh sink.  Its kinks
@@ -473,7 +475,7 @@ What each deck does (the deck keeps its title line; these were its header):
   when the bias block opens iref in power-down, so the bench counts iref in
   the vdda current and limits its compliance to vdda; the mirror's diode
   side runs from a copy of vdda so that it isn't counted, and its 5 uA sink
-  has 50 mV of compliance (5u tanh(v/50 mV)), so that with vdda at 0 it
+  has 20 mV of compliance (5u tanh(v/20 mV)), so that with vdda at 0 it
   can't pull gref below vssa (an ideal sink held it at -1.28 V).  Trim codes
   are 5 bits each, offset binary (16 nominal), static logic levels at the
   deck's vccd through 1 kOhm.

@@ -85,7 +85,7 @@ which missed its 30-minute aim.
 | fullscale_neg (units) | -3 to 3 | 0.089 | 1.387 | -0.647 | met |
 | offset_sigma (units, 30 samples) | at most 1 | 0.445 | 0.585 | 0.416 | met |
 | recovery (ns, slow corner only) | at most 60 | - | 56.61 | - | met |
-| startup (chips) | at most 16 | 9 | 9 | 9 | met (bench run on f43541e, below) |
+| startup (chips) | at most 16 | 9 | 9 | 9 | met (bench runs on f43541e and 5f1579f, below) |
 | pd_current (nA, 85 C) | at most 500 | 36.2 | 39.4 | 37.4 | met |
 | mean_current (uA, tt only) | at most 320 | 224.4 | - | - | met |
 | flag_test (chips) | 0 | 0 | 0 | 0 | met |
@@ -117,8 +117,9 @@ alternate from the first judged chip of both power-ups, and the row takes
 the worse. The bench now starts from a discharged circuit (both supplies
 and every node at 0 V at t = 0, then the 200 ns ramp, then pd's release;
 design notes, S7), so the startup row's figures are from
-`signoff sim signoff/scitap.toml startup --corner C` on f43541e (tt,
-ss_cold, ff_hot, one at a time; netlists as above), not from the whole
+`signoff sim signoff/scitap.toml startup --corner C`, one corner at a
+time, on f43541e (tt, ff_hot) and 5f1579f (ss_cold; the testbench's
+reference sink made exact there); netlists as above; not from the whole
 run: 9 chips after the supply ramp begins (the ramp and the reset take 3
 chips) and 6 after pd falls at each corner, the row 9. Read at dec, the
 decisions are right from the 4th, 5th and 4th chip after the ramp begins

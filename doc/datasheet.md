@@ -219,8 +219,8 @@ takes the worse of the two. The blanking sets both: 9 chips after the
 ramp begins (the ramp and the reset take 3 chips before the first edge)
 and 6 after pd falls, at tt, ss_cold and ff_hot
 (`signoff sim signoff/scitap.toml startup --corner C`, one corner at a
-time, commit f43541e, array, DAC, input stage and latch extracted, bias
-schematic); the row reads 9. The design aim of 8 is missed by one chip:
+time, commit f43541e at tt and ff_hot, 5f1579f at ss_cold; array, DAC,
+input stage and latch extracted, bias schematic); the row reads 9. The design aim of 8 is missed by one chip:
 it would need a blanking of 4, which leaves no chip over pd's release at
 ss_cold from a long sleep.
 

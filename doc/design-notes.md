@@ -373,9 +373,12 @@ were simple stand-ins with the real ports, before the blocks were joined.
   chips_pd 6, dec_chips_pd 3; 7 min 27 s for the 20.4 us record.  The
   bias is up well before reset ends, so the blanking alone sets (b)'s
   figure there.
-- Per corner, `signoff sim signoff/scitap.toml startup --corner C` on
-  f43541e, one corner at a time (ss_cold and ff_hot with `--out`), array,
-  DAC, input stage and latch extracted, bias schematic:
+- Per corner, `signoff sim signoff/scitap.toml startup --corner C`, one
+  corner at a time (ss_cold and ff_hot with `--out`), on f43541e at tt and
+  ff_hot and on 5f1579f at ss_cold (the reference sink of 20 mV; on
+  f43541e's 50 mV sink ss_cold gave the same figures and the same level
+  at every read), array, DAC, input stage and latch extracted, bias
+  schematic:
 
   | corner | chips_ramp (b) | chips_pd (a) | chips (row) | dec_chips_ramp | dec_chips_pd |
   |---|---|---|---|---|---|

@@ -190,9 +190,10 @@ reports the 5th chip after the release (the first edge after pd falls
 being the 1st). In the start-up bench, whose decisions alternate from the
 first chip after pd falls, `dec` was right from the 3rd chip after pd fell
 (dec_chips_pd = 3, the chip in which pd falls being 1) at tt, ss_cold and
-ff_hot, after 1.5 us in pd entered from running; in the earlier record,
-which started in pd, from the 4th at ss_cold. The blanking of 5 leaves one
-chip over that worst case (design notes, start-up).
+ff_hot, after 1.5 us in pd entered from running; after a long sleep (the
+earlier record, which started from the operating point in pd; a probe run
+at ss_cold on this circuit) from the 4th at ss_cold. The blanking of 5
+leaves one chip over that worst case (design notes, start-up).
 
 Power-up from off: ramp both supplies with `rst_n` low (the start-up
 bench keeps `pd` low) and release `rst_n` after the supplies are up.

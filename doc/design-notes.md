@@ -342,8 +342,22 @@ were simple stand-ins with the real ports, before the blocks were joined.
     the run.  Fix: no `op`; ngspice's own initial transient solution, which
     it prints in the log, is the record at t = 0.
 - (a) now follows 1.475 us of pd entered from running, where it followed an
-  operating point in pd before.  It is not easier: dec is right from the
-  3rd chip after pd falls at tt (the 2nd before).
+  operating point in pd (a long sleep) before, and that makes it a little
+  easier at ss_cold.  Probe runs at ss_cold, same circuit, bench decks
+  outside the tree (`signoff sim` of a probe configuration that includes
+  scitap.toml), schematic bias: this record with pd held 4.475 us instead
+  of 1.475 us gave the same figures (dec_chips_pd 3, chips_pd 6); the old
+  record of a379b2b (a from the pd operating point, b a brown-out), read
+  with a379b2b's measure, gave dec_chips_pd 4, chips_pd 7, dec_chips_ramp
+  5, chips_ramp 9, chips 9.  So a wake from a long sleep at ss_cold settles
+  one chip later than the record's (a) (nodes that only leakage moves in
+  pd, nr among them, keep their running levels for microseconds); the
+  blanking of 5 still covers it with one chip, and the row's figure (9) is
+  (b)'s either way.  The bias's own wake from the pd operating point is
+  the blk_bias bench's (bias_settle, 301 ns at ss_cold).  Open: the
+  whole-core wake from a long sleep is no longer in the startup row's
+  record; a transient can't begin both discharged and in pd's steady
+  state, and a second analysis can't reuse the logic's co-simulation.
 - Waste cut, tt, same record (`signoff sim signoff/scitap.toml startup
   --corner tt` on 722d0f3, and the same deck with only its `tran` line
   changed, schematic bias and latch, array, DAC and input stage as in

@@ -170,8 +170,9 @@ configuration in `signoff/` (5513 s on 8 cores in the last run, against an aim o
 Outside CI: `make rtl` (the logic's self-checking bench), `make flow` (the
 stock flow and its timing), `make plots` (every PNG in doc/: `flag`,
 `bias_plot`, `trim_plot`, `offset_plot`, `startup_plot`, `detect_plot`,
-`layout_png`), `make crossings` (the crossing runs, recorded in
-`doc/crossings.md`), `make gds` (build/gds/, every drawn block), `make
+`layout_png`), `make startup_slow` (the start-up bench with a 10 us
+supply ramp at tt, recorded in the design notes), `make crossings` (the
+crossing runs, recorded in `doc/crossings.md`), `make gds` (build/gds/, every drawn block), `make
 wirecap` (the extracted wiring capacitance).
 
 ## Documents

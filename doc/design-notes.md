@@ -351,7 +351,7 @@ were simple stand-ins with the real ports, before the blocks were joined.
   with a379b2b's measure, gave dec_chips_pd 4, chips_pd 7, dec_chips_ramp
   5, chips_ramp 9, chips 9.  So a wake from a long sleep at ss_cold settles
   one chip later than the record's (a) (nodes that only leakage moves in
-  pd, nr among them, keep their running levels for microseconds); the
+  pd keep their running levels for microseconds); the
   blanking of 5 still covers it with one chip, and the row's figure (9) is
   (b)'s either way.  The bias's own wake from the pd operating point is
   the blk_bias bench's (bias_settle, 301 ns at ss_cold).  Open: the

@@ -354,7 +354,18 @@ were simple stand-ins with the real ports, before the blocks were joined.
   pd keep their running levels for microseconds); the
   blanking of 5 still covers it with one chip, and the row's figure (9) is
   (b)'s either way.  The bias's own wake from the pd operating point is
-  the blk_bias bench's (bias_settle, 301 ns at ss_cold).  Open: the
+  the blk_bias bench's (bias_settle, 301 ns at ss_cold).  Which nodes: a
+  probe at ss_cold (this record to 6.04 us, 562 core nets saved, against
+  the old record's operating point in pd): the input stage's wr (0.36 V
+  against 1.60 V in steady pd), psr (0.72 against 1.60) and the wire
+  (0.55 against 0.92); about 10 nets of the bias, input stage and latch
+  (pm_m, pmo_m, bbi_m, cni_m, pi, pir, nr1, cpbd) at 1.98 to 2.08 V, up to
+  0.46 V above vdda (1.62 V), and the DAC's gate rail vsw, gd0..gd6 at
+  1.72 V; and about 20 nets (DAC, array and bias nfet stack sources, nst,
+  ns1, ns2, xt*_ns4) at -0.31 V.  So pd's entry from running kicks
+  floating nets 0.3 to 0.46 V outside the rails, where junction leakage
+  alone brings them back.  Not mended here; the pd and bias benches are
+  where it belongs.  Open: the
   whole-core wake from a long sleep is no longer in the startup row's
   record; a transient can't begin both discharged and in pd's steady
   state, and a second analysis can't reuse the logic's co-simulation.

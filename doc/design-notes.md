@@ -371,8 +371,7 @@ were simple stand-ins with the real ports, before the blocks were joined.
   state, and a second analysis can't reuse the logic's co-simulation.
 - Waste cut, tt, same record (`signoff sim signoff/scitap.toml startup
   --corner tt` on 722d0f3, and the same deck with only its `tran` line
-  changed, schematic bias and latch, array, DAC and input stage as in
-  scitap.toml):
+  changed; array, DAC, input stage and latch extracted, bias schematic):
 
   | tran | time points | wall time | chips_pd, chips_ramp, chips | dec_chips_pd, dec_chips_ramp | reads differing from 1 ns |
   |---|---|---|---|---|---|
@@ -414,9 +413,10 @@ were simple stand-ins with the real ports, before the blocks were joined.
   The row (16) is met at every corner; the aim of 8 is missed by one chip,
   as before: (b) reads B + 4 (3 chips of ramp and reset before the first
   judged edge, and the decision shows on flag one chip late) with the
-  blanking B = 5.  chips_pd moved from 7 to 6 only because (a)'s
-  alternation now starts in the other phase (the seed's draws come in
-  another order), so a blanked flag matches one more expected 0.  At
+  blanking B = 5.  chips_pd moved from 7 to 6 because (a)'s alternation
+  now starts in the other phase (the seed's draws come in another order):
+  the last blanked chip now expects 0, so the blanked flag matches it and
+  the correct tail starts one chip earlier.  At
   ss_cold the first two decisions after reset are not settled (3 units
   from a partial window 25 ns after rst_n rises): at a 1 ns step chip 3
   read 0 (right) and chip 4 0 (wrong), at 2 ns chip 3 read 1 (wrong) and

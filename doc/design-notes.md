@@ -363,6 +363,122 @@ were simple stand-ins with the real ports, before the blocks were joined.
   margin at ss_cold.  Aim missed by one chip at ss_cold; the row (16) is
   met.
 
+### Start-up from a discharged circuit (S7)
+
+- Case (b) was a brown-out: the supplies fell to 0 for 0.9 us after (a) and
+  ramped back, so nodes held by leakage started where (a) left them (at tt
+  nr 0.40 V, vbn 0.48 V, the wire, x and y 0.37 to 0.39 V).  Now the record
+  begins with (b): both supplies at 0 V and every node at 0 at t = 0, the
+  200 ns ramp from 50 ns, rst_n low until 25 ns after it; then (a), pd
+  rising from running and falling 16 chips later.  The measure reads the
+  initial transient solution from the deck's log and refuses the record if
+  any node lies above 1 mV (start_max_mv, start_nodes: 800 nodes, the
+  largest 0.0000 mV at every corner).
+- Failures met on the way (each a bench fault, not the circuit's):
+  - The first cold operating point had trimp4, trimn4 at 1.8 V (the trim
+    sources at a fixed vdd_logic) and gref at -1.28 V: the testbench's ideal
+    5 uA sink pulled the reference mirror's diode below vssa with vdda at 0.
+    Fix (benches/core_tb.inc): the trim levels are v(vccd) times their bit,
+    and the sink is 5u tanh(v(gref) / 20 mV), a sink with a transistor's
+    compliance.  With 50 mV first, gref's 0.251 V at ss, 1.62 V, -40 C (an
+    operating point of the mirror alone, 4.98 uA into iref at 0.5 V) left
+    the sink 86 ppm short; with 20 mV it is within 1 ppb from 0.2 V, so
+    the other benches see the same 5 uA at every corner.
+  - A sink that followed vdda with min() and max() (none below 0.6 V, full
+    from 1.5 V) stalled the transient: over 4.6 min of CPU for the first
+    1 us against 1 min for the first 0.5 us with the tanh sink.  Its kinks
+    are gone with tanh.
+  - The clock gated by vccd through a B-source (V = v(clk) v(vccd) / vdd)
+    more than doubled the time per chip after the ramp (1.5 us not done in
+    3.5 min of CPU against 2 min without it).  Not kept: the clock is 0 at
+    t = 0 and keeps its swing through the 200 ns ramp, as before.
+  - An `op` before the `tran`, to print every node at t = 0, used up the
+    logic's co-simulation ("This VVP simulation has already run and can not
+    be reused"): the logic sat dead through the transient and signoff voided
+    the run.  Fix: no `op`; ngspice's own initial transient solution, which
+    it prints in the log, is the record at t = 0.
+- (a) now follows 1.475 us of pd entered from running, where it followed an
+  operating point in pd (a long sleep) before, and that makes it a little
+  easier at ss_cold.  Probe runs at ss_cold, same circuit, bench decks
+  outside the tree (`signoff sim` of a probe configuration that includes
+  scitap.toml), schematic bias: this record with pd held 4.475 us instead
+  of 1.475 us gave the same figures (dec_chips_pd 3, chips_pd 6); the old
+  record of a379b2b (a from the pd operating point, b a brown-out), read
+  with a379b2b's measure, gave dec_chips_pd 4, chips_pd 7, dec_chips_ramp
+  5, chips_ramp 9, chips 9.  So a wake from a long sleep at ss_cold settles
+  one chip later than the record's (a) (nodes that only leakage moves in
+  pd keep their running levels for microseconds); the
+  blanking of 5 still covers it with one chip, and the row's figure (9) is
+  (b)'s either way.  The bias's own wake from the pd operating point is
+  the blk_bias bench's (bias_settle, 301 ns at ss_cold).  Which nodes: a
+  probe at ss_cold (this record to 6.04 us, 562 core nets saved, against
+  the old record's operating point in pd): the input stage's wr (0.36 V
+  against 1.60 V in steady pd), psr (0.72 against 1.60) and the wire
+  (0.55 against 0.92); about 10 nets of the bias, input stage and latch
+  (pm_m, pmo_m, bbi_m, cni_m, pi, pir, nr1, cpbd) at 1.98 to 2.08 V, up to
+  0.46 V above vdda (1.62 V), and the DAC's gate rail vsw, gd0..gd6 at
+  1.72 V; and about 20 nets (DAC, array and bias nfet stack sources, nst,
+  ns1, ns2, xt*_ns4) at -0.31 V.  So pd's entry from running kicks
+  floating nets 0.3 to 0.46 V outside the rails, where junction leakage
+  alone brings them back.  Not mended here; the pd and bias benches are
+  where it belongs.  Open: the
+  whole-core wake from a long sleep is no longer in the startup row's
+  record; a transient can't begin both discharged and in pd's steady
+  state, and a second analysis can't reuse the logic's co-simulation.
+- Waste cut, tt, same record (`signoff sim signoff/scitap.toml startup
+  --corner tt` on 722d0f3, and the same deck with only its `tran` line
+  changed; array, DAC, input stage and latch extracted, bias schematic):
+
+  | tran | time points | wall time | chips_pd, chips_ramp, chips | dec_chips_pd, dec_chips_ramp | reads differing from 1 ns |
+  |---|---|---|---|---|---|
+  | 0.1n, max 1 ns (before) | 13858 | 6 min 13 s | 6, 9, 9 | 3, 4 | - |
+  | 1n, max 2 ns (kept) | 9064 | 5 min 4 s | 6, 9, 9 | 3, 4 | 0 of 172 |
+  | 1n, max 5 ns | 6504 | 3 min 46 s | 6, 9, 9 | 3, 5 | 1 of 172 |
+
+  The reads are each judged chip's flag and dec at their read instants.  At
+  5 ns the first judged chip of (b) (3 units from a partial window, 50 ns
+  after reset) read 1 on dec where 1 ns read 0, so 5 ns is not kept.  The
+  record is 10.6 us (the old 11.8 us held 0.9 us with the supplies off);
+  nothing is judged on fewer chips: (b) 42, (a) 44 (was 42).  Two nodes
+  are saved, as before.  Wall times are with 4 to 8 other simulations on
+  the 8 cores; the old record at 1 ns took 7 min 18 s (15229 points) with
+  2 or 3 beside it.
+
+- A 10 us supply ramp (`make startup_slow`: `signoff sim benches/plots.toml
+  startup_slow --corner tt` on f43541e, netlists as scitap.toml's; its
+  case tests/cases/startup_slow.toml holds rst_n low for 101 chips, until
+  25 ns after the ramp ends at 10.05 us; (b) counted from the ramp's end):
+  start_max_mv 0.0000 over 800 nodes, chips_ramp 7 (107 from the ramp's
+  start), dec_chips_ramp 2 (dec right from the first chip after reset),
+  chips_pd 6, dec_chips_pd 3; 7 min 27 s for the 20.4 us record.  The
+  bias is up well before reset ends, so the blanking alone sets (b)'s
+  figure there.
+- Per corner, `signoff sim signoff/scitap.toml startup --corner C`, one
+  corner at a time (ss_cold and ff_hot with `--out`), on f43541e at tt and
+  ff_hot and on 5f1579f at ss_cold (the reference sink of 20 mV; on
+  f43541e's 50 mV sink ss_cold gave the same figures and the same level
+  at every read), array, DAC, input stage and latch extracted, bias
+  schematic:
+
+  | corner | chips_ramp (b) | chips_pd (a) | chips (row) | dec_chips_ramp | dec_chips_pd |
+  |---|---|---|---|---|---|
+  | tt | 9 | 6 | 9 | 4 | 3 |
+  | ss_cold | 9 | 6 | 9 | 5 | 3 |
+  | ff_hot | 9 | 6 | 9 | 4 | 3 |
+
+  The row (16) is met at every corner; the aim of 8 is missed by one chip,
+  as before: (b) reads B + 4 (3 chips of ramp and reset before the first
+  judged edge, and the decision shows on flag one chip late) with the
+  blanking B = 5.  chips_pd moved from 7 to 6 because (a)'s alternation
+  now starts in the other phase (the seed's draws come in another order):
+  the last blanked chip now expects 0, so the blanked flag matches it and
+  the correct tail starts one chip earlier.  At
+  ss_cold the first two decisions after reset are not settled (3 units
+  from a partial window 25 ns after rst_n rises): at a 1 ns step chip 3
+  read 0 (right) and chip 4 0 (wrong), at 2 ns chip 3 read 1 (wrong) and
+  chip 4 1 (right), so dec_chips_ramp reads 6 or 5; every decision from
+  chip 5 on, and every flag, is the same at both steps.
+
 ### Recovery: the input's own settling (S4)
 
 - The recovery row's figure is the clock's (taps switch at clk's rise, the
@@ -442,8 +558,11 @@ What each deck does (the deck keeps its title line; these were its header):
   would be: its drain saturates at 5 uA and its current falls to leakage
   when the bias block opens iref in power-down, so the bench counts iref in
   the vdda current and limits its compliance to vdda; the mirror's diode
-  side runs from a copy of vdda so that it isn't counted.  Trim codes are 5
-  bits each, offset binary (16 nominal), static logic levels through 1 kOhm.
+  side runs from a copy of vdda so that it isn't counted, and its 5 uA sink
+  has 20 mV of compliance (5u tanh(v/20 mV)), so that with vdda at 0 it
+  can't pull gref below vssa (an ideal sink held it at -1.28 V).  Trim codes
+  are 5 bits each, offset binary (16 nominal), static logic levels at the
+  deck's vccd through 1 kOhm.
   The clock is 10 MHz, high for the first 50 ns of each chip, rising edge n
   at n * 100 ns, 1 ns edges at vdd_logic through 1 kOhm.  decn and flagn
   are bench-side behavioural sources that load nothing.
@@ -462,19 +581,25 @@ What each deck does (the deck keeps its title line; these were its header):
 - power: 2 chips of reset, 52 chips of seeded random samples, threshold 64,
   trims at mid code; iavg_ua = mean vdda current over the last 40 chips,
   the bench's reference current included.
-- startup: trims at mid code, two power-ups in one record: (a) supplies up,
-  3 chips of reset, pd high until 1.85 us, then falls: the register shifts
+- startup: trims at mid code, two power-ups in one record, (b) first: (b)
+  from a discharged circuit, both supplies (vdda and vccd) at 0 V at t = 0
+  and every node at 0 (the deck prints the operating point at t = 0 to
+  op0.txt and the measure refuses a record in which any node is above
+  1 mV: start_max_mv, start_nodes), rst_n low, both supplies ramped from 0
+  over 200 ns from 50 ns; rst_n rises at 275 ns, after the ramp, and the
+  register fills from zeros; (a) pd rises at 4.575 us (75 ns into chip 45,
+  after chip 44's flag is read) and falls at 6.05 us: the register shifts
   during pd, so the window is full when pd falls and the decisions
-  alternate from the first chip after it; (b) rst_n falls at 6.25 us, both
-  supplies fall to 0 at 6.3 us, stay off, and ramp from 0 over 200 ns from
-  7.25 us; rst_n rises at 7.475 us, after the ramp.  After a reset the
-  window fills for 15 chips, when only thresholds above the sum fit in
-  0..127: those decisions are 0.  Thresholds alternate 20 units above and
-  below the ideal sum; each decision is read at flag (the user's output, one
-  chip after dec, with its blanking); chips_pd, chips_ramp and chips (the
-  worse) are counted from pd falling and from the start of the ramp; 999
-  when no chip qualifies (DR10).  The clock keeps its vdd_logic swing while
-  vdda is off.
+  alternate from the first chip after it.  (b)'s decisions alternate from
+  its first judged chip (3 units from the partial window's sum for 6 chips,
+  6 after), (a)'s 20 units from the full window's sum; each decision is
+  read at flag (the user's output, one chip after dec, with its blanking);
+  chips_ramp, chips_pd and chips (the worse) are counted from the start of
+  the ramp (sb = 50 ns) and from pd falling (sa = 6.05 us); 999 when no
+  chip qualifies (DR10).  dec_chips_* are the same read at dec.  The trim
+  levels follow vccd (core_tb.inc); the clock is 0 at t = 0 and keeps its
+  vdd_logic swing through the 200 ns ramp.  startup_slow (make
+  startup_slow, outside CI) is the same with a 10 us ramp.
 - offset: input stage, latch and bias; the wire's load is the array with
   every cell dumped, lightened: one tap, the other fourteen taps' wire
   switches (off: P gates at vdda, N gates at vssa, their cell sides on the

@@ -20,7 +20,10 @@ set num_threads=1
 save v(decn) v(flagn)
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 8.15u 0 1n
+* 5 ns max step: dec is read at chip resolution; the edges and the
+* latch's regeneration take their own steps; the record ends after the
+* last judged chip (chip 79, dec at 7.995 us)
+tran 0.1n 8u 0 5n
 wrdata wave.txt v(decn) v(flagn)
 .endc
 .end

@@ -22,7 +22,10 @@ set num_threads=1
 save v(decn) v(flagn) v(xcore.x) v(xcore.y)
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 7.8u 0 1n
+* 5 ns max step: flag and dec are read at chip resolution; the edges and
+* the latch's regeneration take their own steps; the record ends after the
+* last chip read (chip 75, flag at 7.56 us)
+tran 0.1n 7.6u 0 5n
 let xy_mv = (v(xcore.x) - v(xcore.y)) * 1e3
 wrdata wave.txt v(decn) v(flagn) xy_mv
 .endc

@@ -19,7 +19,9 @@ Vpd pd_s 0 0
 .control
 set num_threads=1
 save i(Vdda)
-tran 0.1n 5.4u 0 1n
+* 5 ns max step: a mean over 40 chips; 0.5 ns gives the same within 0.03 uA
+* (doc/design-notes.md, simulation time)
+tran 0.1n 5.4u 0 5n
 meas tran iavg avg i(Vdda) from=1.4u to=5.4u
 let iavg_ua = -iavg * 1e6
 print iavg_ua

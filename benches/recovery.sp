@@ -20,7 +20,9 @@ set num_threads=1
 save v(decn) v(flagn) v(xcore.x) v(xcore.y)
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 7.45u 0 0.5n
+* 0.5 ns max step: the latch's decision time moves 0.5 ns with 1 ns; the
+* record ends with the last judged chip (chip 71, at 7.2 us)
+tran 0.1n 7.2u 0 0.5n
 wrdata wave.txt v(decn) v(flagn) v(xcore.x) v(xcore.y)
 .endc
 .end

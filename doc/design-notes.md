@@ -207,18 +207,19 @@ were simple stand-ins with the real ports, before the blocks were joined.
 - The whole-core transients cut to what their figures read (S5).  Each
   bench run by `signoff sim signoff/scitap.toml BENCH --corner C` on
   a379b2b's circuit (array, DAC, input stage and latch extracted, bias
-  schematic), before and after the deck's change, with one other run of
-  this work beside it and the machine shared with other runs (load 4 to
-  9), so the seconds are rough; the time points (the log's data rows) are
-  not.  Seconds are ngspice's own span (the run folder's deck to its log);
-  decide's and recovery's include no trim search (about 40 s each).  The
-  probes (the run folder's deck with x and y saved, or another step, run
-  with ngspice alone) are named as such.
+  schematic), with a379b2b's decks before and 7615769's after, at most one
+  other of these runs beside it and the machine shared with other work
+  (load 4 to 9), so the seconds are rough; the time points (the log's data
+  rows) are not.  Seconds are ngspice's own span (the run folder's deck to
+  its log); decide's and recovery's leave out the trim search (about 40 s
+  each).  Probes (a run folder's deck with x and y saved, or another step,
+  run by ngspice outside signoff) are named as such.
 
   | bench, corner | change | points | ngspice s | figures before -> after |
   |---|---|---|---|---|
   | flag, tt | max step 1 -> 5 ns; record 7.8 -> 7.6 us | 9951 -> 4349 | 320 -> 159 | flag_errors 0 -> 0 |
   | decide, tt | max step 1 -> 5 ns; record 8.15 -> 8.0 us | 10787 -> 5102 | about 300 -> 188 | wrong_3u 0 -> 0, wrong_6u 0 -> 0 |
+  | decide, ss_cold | the same (before: a probe of the old deck, x and y saved) | 10750 -> 5280 | 322 -> 215 | wrong_3u 0 -> 0, wrong_6u 0 -> 0 |
   | recovery, ss_cold | record 7.45 -> 7.2 us; step stays 0.5 ns | 16671 -> 16110 | about 600 (load 9) -> 398 | decide_ns 56.6053, deep_ns 56.6114, xy_unit_mv 6.35602, settle_ns 34.7378, deep_settle_ns 40.3403: equal to the last digit |
   | power, tt | max step 1 -> 5 ns | 7161 -> 3436 | 216 -> 130 | iavg_ua 224.4444 -> 224.7011 |
   | pd, tt (85 C) | max step 1 -> 10 ns; the windows' ends made time points | 9737 -> 3644 | about 235 -> 124 | iq_na 36.219 -> 35.609 |
@@ -229,12 +230,14 @@ were simple stand-ins with the real ports, before the blocks were joined.
     x - y at each clock fall within 1.4 mV (0.15 unit, chip 2, just after
     reset) of a record that spans -274 to +242 mV; the nearest decision is
     41 units from its threshold.
-  - decide (probe with x and y, tt, 5 ns against 1 ns): the 28 judged
-    decisions equal; x - y at the clock fall of each judged chip within
-    0.06 unit (a unit 9.55 mV), against margins of 3 and 6.  Five chips
-    that are not judged, sum 0 and threshold 0, flip: they sit on the
-    latch's own 0.1-unit bias, and flip at 2 ns too (two of them).  dec's
-    edges move by up to 0.6 ns (0.7 ns at 2 ns); no decide or flag figure
+  - decide (probes with x and y, 5 ns against 1 ns): the 28 judged
+    decisions equal at tt and at ss_cold; x - y at the clock fall of each
+    judged chip within 0.06 unit at tt (a unit 9.55 mV) and 0.014 unit at
+    ss_cold (8.27 mV), against margins of 3 and 6.  Chips that are not
+    judged, sum 0 and threshold 0, flip (five at tt, two at ss_cold): they
+    sit on the latch's own 0.1-unit bias, and flip at 2 ns too (two at
+    tt).  dec's edges on judged chips move by up to 0.6 ns at tt and
+    0.76 ns at ss_cold (0.7 ns at 2 ns, tt); no decide or flag figure
     is a time, and 1 ns itself moves the latch's decision time by 0.5 ns
     against 0.5 ns (recovery, below).
   - recovery keeps 0.5 ns: a probe at 1 ns (ss_cold) gave decide_ns
@@ -257,16 +260,16 @@ were simple stand-ins with the real ports, before the blocks were joined.
     35.61; without them, 1 ns 36.22 / 36.06 and 10 ns 33.79 / 34.50.  The
     figure's resolution is thus about 3 nA (the spread of 0.5 to 1 ns),
     against a limit of 500 nA, and 10 ns lies inside it: at ff_hot (85 C)
-    0.5 ns gave 33.26 / 34.08 nA, 1 ns 37.36 / 36.73, 10 ns 36.52 / 36.74.
+    0.5 ns (probe) gave 33.26 / 34.08 nA, 1 ns (the old deck) 37.36 /
+    36.73, 10 ns 36.52 / 36.74.
     The windows stay where the bench defines them (2 us after entry, over
     1 us): a shorter or earlier window reads a higher current, not the
     same figure.
   - Not cut: the edges.  At every chip's rising edge (clock, the logic's
     outputs, the array's switches) and falling edge (the latch) ngspice
-    takes 15 to 25 points of 4 to 8 Newton iterations each, which a
-    longer maximum step does not touch; with 5 ns they are most of a
-    chip's cost (flag at 5 ns, probe: 4453 points, 21991 iterations, 570
-    steps rejected).  The saved vectors were already those the measures
+    takes 15 to 25 points, which a longer maximum step does not touch;
+    with 5 ns they are most of a chip's cost (flag at 5 ns, probe: 4453
+    points, 21991 iterations, 570 steps rejected).  The saved vectors were already those the measures
     and the flag plot read.
   - Estimate for CI, from the ratios above: flag about 1184 -> 600 s,
     decide 1505 -> 1050 s, pd 936 -> 500 s, power 300 -> 180 s, recovery

@@ -111,6 +111,7 @@ def _pwl(deck: str, name: str) -> list[tuple[float, str]]:
 
 @pytest.mark.parametrize("stem, config, ramp_ns, sb_at", [
     ("startup", "signoff/scitap.toml", 200, "start"),          # the row's bench
+    ("startup", "signoff/scitap_bias.toml", 200, "start"),     # the drawn bias's
     ("startup_slow", "benches/plots.toml", 10000, "end"),      # make startup_slow
 ])
 def test_startup_deck_matches_the_case_and_the_events(stem, config, ramp_ns, sb_at):

@@ -73,14 +73,31 @@ def read_log(text: str, bench: str, corner: str) -> dict:
             "failed": int(lines[-1][5:]) != 0 or not figures}
 
 
+def source(logs: Path = LOGS) -> str:
+    """The commit the runs were made on, and whether the work tree differed,
+    as `run` wrote it before its first run."""
+    path = logs / "source.txt"
+    if not path.is_file():
+        raise CrossingError(f"{path} is missing: which commit the runs were made on is not known")
+    return path.read_text().strip()
+
+
+def current_source() -> str:
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if head.returncode != 0:
+        raise CrossingError("no git commit to name")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
 def report(logs: Path = LOGS) -> str:
     """The record, from every planned log; a planned run with no log is
     written as not run."""
     out = ["# Scitap crossings",
            "",
            "Written by `make crossings` (scitap/crossings.py) from the logs of its",
-           f"runs, {datetime.date.today().isoformat()}, on the schematic of the blocks and whatever",
-           "layout signoff/scitap.toml names.  Each block's shortest bench, once at",
+           f"runs, {datetime.date.today().isoformat()}, on {source(logs)}, with the layouts (extracted)",
+           "and schematics that signoff/scitap.toml names.  Each block's shortest bench, once at",
            "each crossing of the ranges; offset with "
            f"{SAMPLES['offset']} mismatch samples.",
            "",
@@ -117,6 +134,7 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     if args.what == "run":
         LOGS.mkdir(parents=True, exist_ok=True)
+        (LOGS / "source.txt").write_text(current_source() + "\n")
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             for fut in [pool.submit(run_bench, b, c) for b, c in PLAN.items()]:
                 fut.result()

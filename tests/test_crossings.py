@@ -36,7 +36,15 @@ def test_garbled_log_fails(bad):
 
 def test_report_lists_misses_and_runs_not_made(tmp_path):
     (tmp_path / "loop.x_ss_cold.log").write_text(LOG)
+    (tmp_path / "source.txt").write_text("commit abc1234\n")
     text = crossings.report(tmp_path)
+    assert "on commit abc1234, with the layouts" in text
     assert "loop at x_ss_cold: row stability_clamped, missed" in text
     assert "fullscale at x_ss_cold: not run" in text
     assert "loop at x_ss_cold: row stability, met" not in text
+
+
+def test_report_needs_the_commit_of_its_runs(tmp_path):
+    (tmp_path / "loop.x_ss_cold.log").write_text(LOG)
+    with pytest.raises(crossings.CrossingError, match="source.txt"):
+        crossings.report(tmp_path)

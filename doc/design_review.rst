@@ -295,6 +295,40 @@ Review of the signed-off core
        1-unit overdrive's x - y from its value at the decision
      - recovery's settle_ns and deep_settle_ns at ss_cold, schematic and
        extracted (datasheet); tests/test_measure.py
+
+Review of the drawn signal path
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S5
+     - CI took 5538 s against 1800: nine model runs of 121 operating
+       points each, every one in gmin stepping, nine more for the DAC's
+       fault, two at a time while six cores idled; the whole-core
+       transients at a 1 ns step throughout
+     - medium
+     - the model's operating points near the baseline (tap cells, small
+       DAC bits) from nodesets on the 11 lines between blocks, by Newton
+       alone (0.25 s against 2 s each); the far ones cold in a first run
+       (design notes, simulation time: where a nodeset's cost goes);
+       dac_dump_node aimed at function_tt (one decide run); flag, decide,
+       power and pd at the step their figures need; the main configuration
+       on every core with the drawn ones beside it; the bias simulated
+       with its parallel units merged (1,392 devices as 157)
+     - the wall times that .ci/run prints (README, design notes);
+       signoff/pending: ci_wall_time while over the aim
+   * - S6
+     - the crossings were run with only the array drawn
+     - medium
+     - ``make crossings`` again with the five blocks drawn and extracted
+     - doc/crossings.md (its date and commit)
    * - S7
      - the supply-ramp start-up (b) was a brown-out after (a): nodes held
        by leakage (nr, vbn, the wire, x, y at 0.37 to 0.48 V at tt) started
@@ -308,6 +342,15 @@ Review of the signed-off core
        tests/test_stimulus.py (deck, case and events agree; (b) alternates
        from its first judged chip); tests/test_measure.py (the cold-start
        check); the start-up plot
+
+   * - S8
+     - recovery has 3.4 ns of margin at ss_cold, and the assembled core's
+       wiring (x, y, outa, outb, dec) adds to it unseen
+     - medium
+     - measured on the assembled core's extraction, the part that draws
+       the core in one layout (not built yet: signoff/pending, scitap_core)
+     - the recovery row on the assembled core, when it is built; until then
+       the recovery row at ss_cold with the five blocks extracted
 
 Planted faults
 --------------
@@ -330,7 +373,10 @@ first lines say that it is a deliberate test bug.
      - scitap_dac: bit 5's dump switch gated by bit 6's dump-gate signal,
        in the schematic and the layout alike, so LVS matches; the bits no
        longer add
-     - row model_agree (signoff/scitap.toml, extracted DAC)
+     - row function_tt (signoff/scitap.toml, extracted DAC): chips 33 and
+       64 of the decide bench at tt decided wrong; it also moves
+       model_agree (10.2 to 15.1 % FS, the run on 60381ec), at nine model
+       runs
    * - wire_mcon
      - the array's layout script: the mcon under the metal-2 strap left
        out on the N switch pairs' wire side, in every tap

@@ -39,7 +39,9 @@ their reasons are beside each device): `scitap_tap` and `scitap_array`,
 `scitap_dac`, `scitap_rgc`, `scitap_latch`, `scitap_bias`, joined in
 `scitap_core`. All five blocks are drawn, each by a short klayout.db script
 in `layout/` on one module of drawing primitives (`layout/draw.py`), and
-every bench of `signoff/scitap.toml` simulates their extraction;
+every bench of `signoff/scitap.toml` simulates their extraction (the
+bias's with its parallel units merged, 1,392 devices as 157, each group
+one instance of m = mult = its units: `scitap/merge.py`, `make gds`);
 `scitap_core.sp` keeps its estimates of the wiring between blocks until the
 core is assembled.
 

@@ -218,6 +218,7 @@ were simple stand-ins with the real ports, before the blocks were joined.
   | bench, corner | change | points | ngspice s | figures before -> after |
   |---|---|---|---|---|
   | flag, tt | max step 1 -> 5 ns; record 7.8 -> 7.6 us | 9951 -> 4349 | 320 -> 159 | flag_errors 0 -> 0 |
+  | flag, ss_cold | the same (before: a probe of the old deck) | 10024 -> 4616 | 296 -> 142 | flag_errors 0 -> 0 |
   | decide, tt | max step 1 -> 5 ns; record 8.15 -> 8.0 us | 10787 -> 5102 | about 300 -> 188 | wrong_3u 0 -> 0, wrong_6u 0 -> 0 |
   | decide, ss_cold | the same (before: a probe of the old deck, x and y saved) | 10750 -> 5280 | 322 -> 215 | wrong_3u 0 -> 0, wrong_6u 0 -> 0 |
   | recovery, ss_cold | record 7.45 -> 7.2 us; step stays 0.5 ns | 16671 -> 16110 | about 600 (load 9) -> 398 | decide_ns 56.6053, deep_ns 56.6114, xy_unit_mv 6.35602, settle_ns 34.7378, deep_settle_ns 40.3403: equal to the last digit |
@@ -226,10 +227,19 @@ were simple stand-ins with the real ports, before the blocks were joined.
   | pd, ff_hot (85 C) | the same | 9663 -> 3576 | 211 -> 111 | iq_na 37.358 -> 36.738 |
 
   What each figure was checked against (its resolution):
-  - flag: every chip's dec and flag level from release to chip 75 equal;
-    x - y at each clock fall within 1.4 mV (0.15 unit, chip 2, just after
-    reset) of a record that spans -274 to +242 mV; the nearest decision is
-    41 units from its threshold.
+  - flag: every chip's dec and flag level from release to chip 75 equal,
+    at tt and ss_cold; x - y at each clock fall within 1.4 mV at tt (0.15
+    unit, chip 2, just after reset) and 3.9 mV at ss_cold (chip 4), of a
+    record that spans -274 to +242 mV; the nearest decision is 41 units
+    from its threshold.  dec's fall in chip 42 moves from 69.1 to 70.6 ns
+    at ss_cold.
+  - Seen on the way (flag, ss_cold, either step): in chip 42, the step
+    from the aligned window (net +41 units) to net -64, x - y is at
+    -115 mV by the clock's fall, yet dec falls only 19 to 21 ns after it
+    (69 to 71 ns into the chip; 5 ns at tt), against 6.6 ns for the
+    recovery row's 1-unit steps.  flag reads it a chip later, so the
+    row holds; why a large input resolves slower than a small one is
+    not traced (S8).
   - decide (probes with x and y, 5 ns against 1 ns): the 28 judged
     decisions equal at tt and at ss_cold; x - y at the clock fall of each
     judged chip within 0.06 unit at tt (a unit 9.55 mV) and 0.014 unit at

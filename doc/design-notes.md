@@ -253,9 +253,10 @@ were simple stand-ins with the real ports, before the blocks were joined.
   - recovery keeps 0.5 ns: a probe at 1 ns (ss_cold) gave decide_ns
     56.0895 and deep_ns 56.0918 against 56.6053 and 56.6114, settle_ns
     35.0588 against 34.7378: the slow regeneration from 1 unit of
-    overdrive is integrated faster with longer steps.  Whether 0.5 ns is
-    itself converged is not measured (a 0.25 ns run, about 20 minutes at
-    ss_cold, is left open); the row has 3.4 ns of margin (S8).
+    overdrive is integrated faster with longer steps.  A probe at 0.25 ns
+    (30176 points, 12 minutes) gave decide_ns 56.7055, deep_ns 56.6254,
+    settle_ns 34.6445, deep_settle_ns 40.3127: 0.5 ns reads the row
+    within 0.1 ns, and the margin is 3.3 ns rather than 3.4 (S8).
   - power: probes at tt gave 224.7291 uA at 0.5 ns and 224.7011 at 5 ns
     against 224.4444 at 1 ns: the step moves the mean by 0.3 uA (0.13 %)
     either way, and 5 ns sits within 0.03 uA of 0.5 ns.

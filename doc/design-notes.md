@@ -1772,7 +1772,10 @@ stage and latch extracted, bias schematic) gave wrong_3u = 1 and wrong_6u
 1, bit 6 without bit 5, so bit 5's current has no path) and chip 64 (sum
 30, threshold 36 = 32 + 4, bit 5 without bit 6, so its current splits)
 decided 1 for 0.  The clean tree's function_tt at tt is 0 (the run on
-60381ec).  One decide run at tt in place of nine model runs.
+60381ec).  One decide run at tt in place of nine model runs.  Again on
+the tree with the decide bench at its 5 ns step and the bias drawn (its
+parallel units merged; a copy on 63f503c, patched, `make all`): wrong_3u
+= 1, wrong_6u = 1 at tt (4 min 4 s).
 
 ## Layout: scitap_dac
 

@@ -24,7 +24,8 @@ LANE_X0 = -2.80     # first signal lane; vssa and vdda lanes nearer the rows
 LANE_PITCH = 0.50
 SUPPLY = {"vssa": -1.0, "vdda": -2.0}
 SWITCHING = {"boost", "boost_b", "boost_t", "pd", "pd_b", "pd_t", "grb", "gbp", "gcp", "gbn", "gcn",
-             "rbd", "bpd", "cpbd", "bnd", "cnbd", "rbr", "bpr", "cpr", "bnr", "cnr", "rrb_m"}
+             "rbd", "bpd", "cpbd", "bnd", "cnbd", "rbr", "bpr", "cpr", "bnr", "cnr", "rrb_m",
+             "gpm", "pmb_m", "pmbd", "pmr"}
 PORTS = ["iref", "pd", "boost"] + [f"trim{s}{i}" for s in "pn" for i in range(5)] + ["vbp", "vcp", "vbn", "vcn", "vbb"]
 
 LOGIC_P = ("pfet_hvt", 0.42, 0.15)   # receivers and decoders: hvt, off at a logic high from a 1.98 V vdda
@@ -160,11 +161,13 @@ def rows():
         inv(*sp, "vdda", "pd_b", "pm"),                                  # XMPUPM
         inv(*sp, "vdda", "boost_t", "gbp"),                              # XMBPU
         inv(*sp, "vdda", "boost_t", "gcp"),                              # XMCPU
+        inv(*sp, "vdda", "boost_t", "gpm"),                              # XMPMU
         isl("pfet", 1.0, 0.15, ["boost_b"], ["nr", "grb"]),              # XMRBGP
         isl("pfet", 1.0, 0.15, ["boost_b"], ["vbp", "gbp"]),             # XMBPGP
         isl("pfet", 1.0, 0.15, ["boost_b"], ["vcp", "gcp"]),             # XMCPGP
         isl("pfet", 1.0, 0.15, ["boost_b"], ["vbn", "gbn"]),             # XMBNGP
         isl("pfet", 1.0, 0.15, ["boost_b"], ["vcn", "gcn"]),             # XMCNGP
+        isl("pfet", 1.0, 0.15, ["boost_b"], ["pm", "gpm"]),              # XMPMGP
         isl("pfet", 4.0, 0.15, ["boost_b"] * 2, ["vcn", "cnbd", "vcn"]),  # XMCNBDS: 2 x 4
     ]))
     g["p_stack"].append(("vdda", [
@@ -190,6 +193,9 @@ def rows():
         g["bpd"].append(("vdda", [bank("pfet", 4.0, 1.0, n, "gbp", "vdda", "bpd")]))     # XMBPD: 80 P units
     for n in (32, 32):
         g["cpbd"].append(("vdda", [bank("pfet", 0.42, 1.5, n, "gcp", "vdda", "cpbd")]))   # XMCPBD: 64 x XMCPD's
+    for n in (16, 16):
+        g["pmbd"].append(("vdda", [bank("pfet", 2.0, 2.0, n, "gpm", "vdda", "pmb_m")]))   # XMPMBa: 8 x XMPMa, W=2 fingers
+    g["pmbd"].append(("vdda", [bank("pfet", 4.0, 0.5, 32, "gpm", "pmb_m", "pmbd")]))      # XMPMBb: 8 x XMPMb, W=4 fingers
     # nfets
     for n in logic_n:
         g["logic_n"].append(("vssa", n))
@@ -224,6 +230,9 @@ def rows():
         isl("nfet", 1.0, 0.15, ["boost_t"], ["vbn", "gbn"]),            # XMBNGN
         isl("nfet", 4.0, 0.15, ["boost_t"], ["vbn", "bnd"]),            # XMBNDS
         isl("nfet", 1.0, 0.15, ["boost_t"], ["vcn", "gcn"]),            # XMCNGN
+        isl("nfet", 1.0, 0.15, ["boost_t"], ["pm", "gpm"]),             # XMPMGN
+        isl("nfet", 4.0, 0.15, ["boost_t"], ["pm", "pmbd"]),            # XMPMBDS
+        isl("nfet", 4.0, 0.5, ["boost_t"], ["pm", "pmr"]),              # XMPMBS
     ]))
     # XMC, XMTPC, XMTNC alike: two W=4 fingers each, one row, a dummy at each end
     casc = [dummy("nfet", 4.0, 0.5, 2, "vssa")]
@@ -246,9 +255,9 @@ def rows():
         g["cnbd"].append(("vssa", [bank("nfet", 0.42, 8.0, n, "gcn", "vssa", "cnbd")])) # XMCNBD: 48
     # poly resistors: XRRB in two 60 um segments, the rest in one row
     g["res"].append(("res", [(60.0, "rbr", "rrb_m")]))
-    g["res"].append(("res", [(60.0, "rrb_m", "nr")]))
+    g["res"].append(("res", [(60.0, "rrb_m", "nr"), (14.0, "pmr", "vssa")]))
     g["res"].append(("res", [(15.7, "bpr", "vssa"), (17.0, "cpr", "vssa"), (12.1, "bnr", "vbn"), (16.9, "cnr", "vcn")]))
-    order = ["bpd", "cpbd", "p_stack", "pm", "p_small", "hvt", "logic_p",
+    order = ["bpd", "cpbd", "pmbd", "p_stack", "pm", "p_small", "hvt", "logic_p",
              "logic_n", "n_small", "trim_sw", "casc", "array", "n_stack", "boost_sw", "rbd", "res", "bnd", "cnbd", "cnd"]
     assert sorted(order) == sorted(g), sorted(g)
     return [r for k in order for r in g[k]]

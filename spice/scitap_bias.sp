@@ -161,10 +161,20 @@ XMCNBDS vcn boost_b cnbd vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32
 XMCNBS cnr boost_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ hvt L=0.5: leaks under 1 nA in pd
 XRCN cnr vcn vssa sky130_fd_pr__res_high_po_0p35 l=16.9  $ 18 kOhm: about 45 uA at tt, set for vcn's level
 
+* boost of pm: 8 copies of its diode and about 40 uA, so pm leaves vdda with the lines
+XMPMBa pmb_m gpm vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=8 m=8  $ 8 x XMPMa
+XMPMBb pmbd gpm pmb_m vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=8 m=8  $ 8 x XMPMb
+XMPMGN gpm boost_t pm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate switch
+XMPMGP gpm boost_b pm vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate switch: pm starts at vdda
+XMPMBDS pm boost_t pmbd vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drain switch: 40 uA
+XMPMBS pm boost_t pmr vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ L=0.5: leaks under 1 nA in pd
+XRPM pmr vssa vssa sky130_fd_pr__res_high_po_0p35 l=14  $ 14 kOhm: about 40 uA at tt, 22 uA at ss_cold
+
 * boost gates parked off
 XMRBU grb boost_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull
 XMBPU gbp boost_t vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull
 XMCPU gcp boost_t vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull
+XMPMU gpm boost_t vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull
 XMBNU gbn boost_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull
 XMCNU gcn boost_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull
 

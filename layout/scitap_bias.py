@@ -25,7 +25,7 @@ LANE_PITCH = 0.50
 SUPPLY = {"vssa": -1.0, "vdda": -2.0}
 SWITCHING = {"boost", "boost_b", "boost_t", "pd", "pd_b", "pd_t", "grb", "gbp", "gcp", "gbn", "gcn",
              "rbd", "bpd", "cpbd", "bnd", "cnbd", "rbr", "bpr", "cpr", "bnr", "cnr", "rrb_m",
-             "gpm", "pmb_m", "pmbd", "pmr"}
+             "gpm", "pmb_m", "pmbd", "pmr", "boost_d", "rbs", "bns"}
 PORTS = ["iref", "pd", "boost"] + [f"trim{s}{i}" for s in "pn" for i in range(5)] + ["vbp", "vcp", "vbn", "vcn", "vbb"]
 
 LOGIC_P = ("pfet_hvt", 0.42, 0.15)   # receivers and decoders: hvt, off at a logic high from a 1.98 V vdda
@@ -55,10 +55,11 @@ def inv(kind, w, l, rail, a, y):
 
 def receivers(names):
     """The logic receivers of the given inputs: inverter a (in -> _b) and b
-    (_b -> _t); trimp3 and trimn3 have a only."""
+    (_b -> _t); trimp3 and trimn3 have a only, boost a third (_t -> _d)."""
     p, n = [], []
     for name in names:
         chain = [(name, name + "_b")] + ([] if name.endswith("3") else [(name + "_b", name + "_t")])
+        chain += [("boost_t", "boost_d")] if name == "boost" else []
         for a, y in chain:
             p.append(inv(*LOGIC_P, "vdda", a, y))
             n.append(inv(*LOGIC_N, "vssa", a, y))
@@ -144,8 +145,8 @@ def rows():
     g = collections.defaultdict(list)
     lp, ln = receivers(["pd", "boost"])
     # hvt pfets of the boost's pd cuts beside the pd and boost receivers
-    g["hvt"].append(("vdda", lp + [isl("pfet_hvt", 2.0, 0.5, ["boost_b"], ["rbr", "vdda"]),            # XMRBS
-                              isl("pfet_hvt", 4.0, 0.5, ["boost_b"] * 2, ["bnr", "vdda", "bnr"]),  # XMBNS: 2 x 4
+    g["hvt"].append(("vdda", lp + [isl("pfet_hvt", 2.0, 0.5, ["boost_d"], ["rbr", "vdda"]),            # XMRBS
+                              isl("pfet_hvt", 4.0, 0.5, ["boost_d"] * 2, ["bnr", "vdda", "bnr"]),  # XMBNS: 2 x 4
                               isl("pfet_hvt", 4.0, 0.5, ["boost_b"], ["cnr", "vdda"])]))           # XMCNBS
     logic_n = [ln]
     for side in "pn":
@@ -207,9 +208,9 @@ def rows():
         isl("nfet", 0.42, 0.5, ["pd_t"], ["vssa", "vbn"]),              # XMPDBN
         isl("nfet", 0.42, 0.5, ["pd_t"], ["vssa", "vcn"]),              # XMPDCN
         isl("nfet", 0.42, 0.5, ["pd_t"], ["vssa", "vbb"]),              # XMPDBB
-        inv("nfet", 0.42, 0.15, "vssa", "boost_b", "grb"),              # XMRBU
-        inv("nfet", 0.42, 0.15, "vssa", "boost_b", "gbn"),              # XMBNU
-        inv("nfet", 0.42, 0.15, "vssa", "boost_b", "gcn"),              # XMCNU
+        isl("nfet", 0.42, 0.15, ["boost_d", "boost_b"], ["vssa", "~rbu", "grb"]),   # XMRBUD, XMRBU
+        isl("nfet", 0.42, 0.15, ["boost_d", "boost_b"], ["vssa", "~bnu", "gbn"]),   # XMBNUD, XMBNU
+        isl("nfet", 0.42, 0.15, ["boost_d", "boost_b"], ["vssa", "~cnu", "gcn"]),   # XMCNUD, XMCNU
     ]))
     sw = []
     for s in "pn":
@@ -221,6 +222,7 @@ def rows():
     g["boost_sw"].append(("vssa", [
         isl("nfet", 1.0, 0.15, ["boost_t"], ["nr", "grb"]),             # XMRBGN
         isl("nfet", 2.0, 0.15, ["boost_t"], ["nr", "rbd"]),             # XMRBDS
+        isl("nfet", 1.0, 0.15, ["boost_t"], ["nr", "rbs"]),             # XMRBSN
         isl("nfet", 1.0, 0.15, ["boost_t"], ["vbp", "gbp"]),            # XMBPGN
         isl("nfet", 4.0, 0.15, ["boost_t"], ["vbp", "bpd"]),            # XMBPDS
         isl("nfet", 4.0, 0.5, ["boost_t"], ["vbp", "bpr"]),             # XMBPS
@@ -229,6 +231,7 @@ def rows():
         isl("nfet", 4.0, 0.5, ["boost_t"], ["vcp", "cpr"]),             # XMCPBS
         isl("nfet", 1.0, 0.15, ["boost_t"], ["vbn", "gbn"]),            # XMBNGN
         isl("nfet", 4.0, 0.15, ["boost_t"], ["vbn", "bnd"]),            # XMBNDS
+        bank("nfet", 4.0, 0.15, 8, "boost_t", "vbn", "bns"),            # XMBNSN: 8 x 4
         isl("nfet", 1.0, 0.15, ["boost_t"], ["vcn", "gcn"]),            # XMCNGN
         isl("nfet", 1.0, 0.15, ["boost_t"], ["pm", "gpm"]),             # XMPMGN
         isl("nfet", 4.0, 0.15, ["boost_t"], ["pm", "pmbd"]),            # XMPMBDS
@@ -255,8 +258,8 @@ def rows():
         g["cnbd"].append(("vssa", [bank("nfet", 0.42, 8.0, n, "gcn", "vssa", "cnbd")])) # XMCNBD: 48
     # poly resistors: XRRB in two 60 um segments, the rest in one row
     g["res"].append(("res", [(60.0, "rbr", "rrb_m")]))
-    g["res"].append(("res", [(60.0, "rrb_m", "nr"), (14.0, "pmr", "vssa")]))
-    g["res"].append(("res", [(15.7, "bpr", "vssa"), (17.0, "cpr", "vssa"), (12.1, "bnr", "vbn"), (16.9, "cnr", "vcn")]))
+    g["res"].append(("res", [(60.0, "rrb_m", "rbs"), (14.0, "pmr", "vssa")]))
+    g["res"].append(("res", [(15.7, "bpr", "vssa"), (17.0, "cpr", "vssa"), (12.1, "bnr", "bns"), (16.9, "cnr", "vcn")]))
     order = ["bpd", "cpbd", "pmbd", "p_stack", "pm", "p_small", "hvt", "logic_p",
              "logic_n", "n_small", "trim_sw", "casc", "array", "n_stack", "boost_sw", "rbd", "res", "bnd", "cnbd", "cnd"]
     assert sorted(order) == sorted(g), sorted(g)

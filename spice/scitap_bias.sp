@@ -27,6 +27,7 @@ XI_pda vdda vssa pd pd_b scitap_bias_inv
 XI_pdb vdda vssa pd_b pd_t scitap_bias_inv
 XI_boosta vdda vssa boost boost_b scitap_bias_inv
 XI_boostb vdda vssa boost_b boost_t scitap_bias_inv
+XI_boostc vdda vssa boost_t boost_d scitap_bias_inv  $ boost_d rises after boost_t falls: the parks and the pd cuts last
 XI_trimp0a vdda vssa trimp0 trimp0_b scitap_bias_inv
 XI_trimp0b vdda vssa trimp0_b trimp0_t scitap_bias_inv
 XI_trimp1a vdda vssa trimp1 trimp1_b scitap_bias_inv
@@ -126,8 +127,9 @@ XMRBD rbd grb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 p
 XMRBGN grb boost_t nr vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate switch: 1 pF in 5 ns
 XMRBGP grb boost_b nr vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate switch
 XMRBDS nr boost_t rbd vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drain switch
-XMRBS rbr boost_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ hvt L=0.5: leaks under 1 nA in pd
-XRRB rbr nr vssa sky130_fd_pr__res_high_po_0p35 l=120  $ 125 kOhm: 10 uA at tt
+XMRBS rbr boost_d vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ hvt L=0.5: leaks under 1 nA in pd
+XRRB rbr rbs vssa sky130_fd_pr__res_high_po_0p35 l=120  $ 125 kOhm: 10 uA at tt
+XMRBSN nr boost_t rbs vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ source cut on boost_t, with the drain switch
 
 * boost of vbp: 80 P units and about 45 uA
 XMBPD bpd gbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=80 m=80  $ 8 x the stack, P unit geometry
@@ -150,8 +152,9 @@ XMBND bnd gbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1
 XMBNGN gbn boost_t vbn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate switch
 XMBNGP gbn boost_b vbn vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate switch
 XMBNDS vbn boost_t bnd vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drain switch: 85 uA
-XMBNS bnr boost_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ hvt L=0.5: leaks under 1 nA in pd
-XRBN bnr vbn vssa sky130_fd_pr__res_high_po_0p35 l=12.1  $ 13 kOhm: about 85 uA at tt, set for vbn's level
+XMBNS bnr boost_d vdda vdda sky130_fd_pr__pfet_01v8_hvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ hvt L=0.5: leaks under 1 nA in pd
+XRBN bnr bns vssa sky130_fd_pr__res_high_po_0p35 l=12.1  $ 13 kOhm: about 85 uA at tt, set for vbn's level
+XMBNSN vbn boost_t bns vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8  $ source cut on boost_t, with the drain switch; W=8 dropped 0.3 V at ss_cold (body effect)
 
 * boost of vcn: 48 diodes and about 45 uA
 XMCNBD cnbd gcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=48 m=48  $ 8 x XMCND
@@ -171,12 +174,15 @@ XMPMBS pm boost_t pmr vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=
 XRPM pmr vssa vssa sky130_fd_pr__res_high_po_0p35 l=14  $ 14 kOhm: about 40 uA at tt, 22 uA at ss_cold
 
 * boost gates parked off
-XMRBU grb boost_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull
+XMRBU grb boost_b rbu vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull
+XMRBUD rbu boost_d vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on after the gate switch is off, off before it is on
 XMBPU gbp boost_t vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull
 XMCPU gcp boost_t vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull
 XMPMU gpm boost_t vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull
-XMBNU gbn boost_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull
-XMCNU gcn boost_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull
+XMBNU gbn boost_b bnu vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull
+XMBNUD bnu boost_d vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on after the gate switch is off, off before it is on
+XMCNU gcn boost_b cnu vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull
+XMCNUD cnu boost_d vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on after the gate switch is off, off before it is on
 
 * power-down: P gates to vdda, N gates to vssa
 XMPDNR nr pd_t vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull

@@ -171,7 +171,7 @@ XMPMGN gpm boost_t pm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XMPMGP gpm boost_b pm vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate switch: pm starts at vdda
 XMPMBDS pm boost_t pmbd vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drain switch: 40 uA
 XMPMBS pm boost_t pmr vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ L=0.5: leaks under 1 nA in pd
-XRPM pmr vssa vssa sky130_fd_pr__res_high_po_0p35 l=14  $ 14 kOhm: about 40 uA at tt, 22 uA at ss_cold
+XRPM pmr vssa vssa sky130_fd_pr__res_high_po_0p35 l=14  $ 14 kOhm: about 40 uA at tt, 25 uA at ss_cold (it follows pm)
 
 * boost gates parked off
 XMRBU grb boost_b rbu vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: a static pull

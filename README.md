@@ -66,12 +66,13 @@ blocks schematic) 9 chips at tt, ss_cold and ff_hot (c6a8612), as with
 the bias schematic; the decisions are right from the 4th chip after pd falls at tt
 and ss_cold (2nd with the bias schematic at tt). The project's bias_settle
 row (`signoff sim signoff/scitap.toml blk_bias --corner C`, all five
-blocks extracted, c6a8612): 291.1 ns at tt and 299.9 ns at ff_hot, met;
-407.6 ns at ss_cold, **missed** (limit 400, schematic 301.4): the lines fed
-from pm dip two to three times deeper than the schematic's when boost
-ends; it stands in `signoff/pending`. Zero DRC errors in KLayout's deck and
-Magic's rules, LVS match (152 devices after merging, 20 ports). The
-results below are the whole run on 60381ec, with the bias schematic.
+blocks extracted, bias at c1b475e): 273.2 ns at tt, 325.0 ns at ss_cold
+and 340.1 ns at ff_hot, met (limit 400; 407.6 ns at ss_cold as first drawn,
+c6a8612, before pm got its own boost: design notes, Layout: scitap_bias,
+failures 6 and 7); the startup row at ss_cold on c1b475e 9 chips. Zero DRC
+errors in KLayout's deck and Magic's rules, LVS match (167 devices after
+merging, 20 ports; c1b475e). The results below are the whole run on
+60381ec, with the bias schematic.
 
 ## Results
 
@@ -94,8 +95,7 @@ faults of circuits and logic caught: cc_plate_vssa by stability_clamped,
 28.4 to 48.6 deg; dac_dump_node by model_agree, 10.2 to 15.1 % FS at all
 9 runs; flag_blank_early by logic_bench, 1904 failures). At that run
 `signoff/pending` held no row of the specification, only the project's row
-for the CI wall time, which missed its 30-minute aim; it now holds the
-project's bias_settle row too (above).
+for the CI wall time, which missed its 30-minute aim.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|

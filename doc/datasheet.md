@@ -53,12 +53,12 @@ match; the core is not assembled yet):
 | scitap_dac | 88.0 x 40.8 | 3,587 |
 | scitap_rgc | 55.9 x 55.0 | 3,073 |
 | scitap_latch | 41.5 x 15.1 | 627 |
-| scitap_bias | 118.8 x 306.2 | 36,394 |
+| scitap_bias | 120.3 x 328.0 | 39,470 |
 
 ![the drawn bias](scitap_bias.png)
 
-The drawn bias (layout/scitap_bias.py on c6a8612): at the top the pfet
-rows (boost banks, P stack, pm's interdigitated mirrors, the logic's hvt
+The drawn bias (layout/scitap_bias.py on c1b475e): at the top the pfet
+rows (boost banks, pm's boost bank, P stack, pm's interdigitated mirrors, the logic's hvt
 pfets), below them the nfet rows (the logic's nfets, switches, XMC with
 XMTPC and XMTNC, the reference and trim array of 405 T in one common
 centroid, the N stack, the boost banks) and the poly resistors; metal-2
@@ -214,11 +214,17 @@ tt (dec_chips_pd = 2, the chip in which pd falls being 1) and from the
 to settle; the blanking of 5 leaves one chip over that worst case
 (design notes, start-up).
 With the bias drawn and extracted (c6a8612; design notes, Layout:
-scitap_bias), nr and the lines are within 1 % 291.1 ns (tt), 407.6 ns
-(ss_cold, over the project's 400 ns: open) and 299.9 ns (ff_hot) after pd
-falls, and `dec` is right from the 4th chip after pd falls at tt and
+scitap_bias), `dec` is right from the 4th chip after pd falls at tt and
 ss_cold and the 2nd at ff_hot: the same
-worst case, so the blanking of 5 still leaves one chip over it.
+worst case, so the blanking of 5 still leaves one chip over it. With pm
+boosted and the boost's cuts in order (bias at c1b475e, extracted,
+`signoff sim signoff/scitap.toml blk_bias --corner C`), nr and the lines
+are within 1 % 273.2 ns (tt), 325.0 ns (ss_cold) and 340.1 ns (ff_hot)
+after pd falls (limit 400); the start-up bench at ss_cold (`signoff sim
+signoff/scitap_bias.toml startup --corner ss_cold`) gives 9 chips, `dec`
+right from the 2nd chip after pd falls. vdda during boost (blk_bias,
+every cell dumped, bias extracted at c1b475e) averages 446.2 uA (tt),
+291.0 uA (ss_cold) and 622.7 uA (ff_hot), pm's boost included.
 
 Power-up from off: ramp both supplies with `rst_n` low (the start-up
 bench keeps `pd` low) and release `rst_n` after the supplies are up.

@@ -759,8 +759,12 @@ the lines, with the trim law, its temperature and supply behaviour kept:
   poly resistor (res_high_po, 12 to 120 um) through a switch, and 8 times
   its own diode in parallel, the diodes' gates joined to the line by a
   transmission gate only while boost is high (so they add no load after
-  it); nr gets 10 uA and 250 T the same way.  Switches that see the supply
-  in pd are hvt pfets or nfets with L=0.5.
+  it); nr gets 10 uA and 250 T the same way, and pm (since the drawn bias,
+  Layout: scitap_bias, failure 6) about 40 uA and 8 copies of its diode.
+  Switches that see the supply in pd are hvt pfets or nfets with L=0.5.
+  When boost ends the sources and drain switches are cut on one edge
+  (boost_t) and the banks' gates parked after it (boost_d, a third
+  receiver; failure 7 there).
 - No self-biased loop and no amplifier: nr is set by iref alone, vct by
   its own feed, every other node by a mirror of one of them.
 
@@ -1909,7 +1913,8 @@ from this tree's, compare equal with KLayout's LayoutDiff). Configuration
 `signoff/scitap_bias.limits.toml`: the startup row, bench
 `benches/startup.sp` as scitap.toml defines it). Picture
 `doc/scitap_bias.png` (`make layout_png`). The schematic
-(`spice/scitap_bias.sp`) is unchanged.
+(`spice/scitap_bias.sp`) was drawn as it stood, then changed for
+bias_settle (failures 6 and 7: pm's boost, the boost's order of cuts).
 
 ### Arrangement
 
@@ -1957,14 +1962,19 @@ from this tree's, compare equal with KLayout's LayoutDiff). Configuration
   in the rows after its switches; the hvt pfets (XMRBS, XMBNS, XMCNBS) in
   the receivers' hvt row, 0.9 um from any standard pfet (hvtp 0.18 past
   the one, 0.18 clear of the other).
+- pm's boost bank after XMCPBD's rows: XMPMBa's 8 x W=8 L=2 as 32 fingers
+  W=2 in two rows (sources on vdda), XMPMBb's 8 x W=16 L=0.5 as 32 fingers
+  W=4 in one; its switches in the boost rows, XMPMGP and XMPMU with the
+  other boost gates' pfets.
 - Poly resistors (sky130_fd_pr__res_high_po_0p35): XRRB in two 60 um
-  segments in series, XRBP, XRCP, XRBN and XRCN one segment each, after the
-  XMRBD rows.
-- Size 118.84 x 306.24 um (36,394 um2, signoff's scitap_bias.area_um2).
+  segments in series, XRPM (14 um) beside the second, XRBP, XRCP, XRBN and
+  XRCN one segment each, after the XMRBD rows.
+- Size 120.34 x 327.99 um (39,470 um2, signoff's scitap_bias.area_um2, at
+  c1b475e; 118.84 x 306.24 um, 36,394 um2, at c6a8612).
   A quarter of the width is lanes (32 um); the block is three times the
   array.
 
-### DRC, LVS, extraction (c6a8612)
+### DRC, LVS, extraction (c6a8612; c1b475e)
 
 `signoff run signoff/scitap_bias.toml --only drc,lvs` and `--only pex`:
 zero errors in the kit's KLayout deck and Magic's full rules; LVS: 152
@@ -1975,6 +1985,10 @@ and the gate poly from each finger to its contact; the 405 T gates are
 about 2.9 pF), ra 305 fF, tpc 264 fF, tnc 314 fF, vbp 69 fF, vcp 87 fF,
 vbn 127 fF, vcn 125 fF, vbb 62 fF, pm 77 fF; boost_b 57 fF, boost_t 60 fF;
 the boost banks' gates grb 311 fF, gbn 240 fF, gcn 240 fF.
+At c1b475e (`signoff run signoff/scitap_bias.toml --only
+lock,drc,lvs,pex`): zero errors in both decks, LVS 167 devices and 20
+ports match, 4,930 fF of wiring; pm 114 fF, gpm 131 fF, nr 547 fF,
+boost_b 59 fF, boost_t 71 fF, boost_d 42 fF.
 
 ### Figures (bias extracted)
 
@@ -1991,13 +2005,15 @@ unless marked.
 | startup, chips after pd falls / after the ramp begins | each | 7 / 9 | 7 / 9 |
 | startup, decisions right (dec) from chip, pd / ramp | tt, ss_cold | 4 / 5 (both commits) | 2 / 4 to 5 (tt), 4 / 4 to 5 (ss_cold) |
 | | ff_hot | 2 / 4 | 2 / 4 to 5 |
-| bias_settle, ns (`signoff sim signoff/scitap.toml blk_bias --corner C`; the five blocks extracted; limit 400) | tt | 319.2 (8610f69), 291.1 (c6a8612) | 252.5 |
-| | ss_cold | 417.0 (8610f69), 407.6 (c6a8612): missed | 301.4 (301.4 again on this tree, the four other blocks extracted) |
-| | ff_hot | 299.9 (c6a8612) | 276.2 |
+| bias_settle, ns (`signoff sim signoff/scitap.toml blk_bias --corner C`; the five blocks extracted; limit 400) | tt | 319.2 (8610f69), 291.1 (c6a8612), **273.2 (c1b475e)** | 252.5 |
+| | ss_cold | 417.0 (8610f69), 407.6 (c6a8612; 407.57 on f20ee5a's merged netlist): missed; 339.6 (2acfc7c), **325.0 (c1b475e)** | 301.4 (301.4 again on this tree, the four other blocks extracted) |
+| | ff_hot | 299.9 (c6a8612), **340.1 (c1b475e)** | 276.2 |
+| startup, chips, after pm's boost (c1b475e; pd / ramp 7 / 9, dec from chip 2 / 4) | ss_cold | 9 | |
 
 The startup row holds its 9 chips at each corner: it is read at flag,
 which the logic blanks, and the decisions are right from the 4th chip at
-worst. bias_settle does not hold at ss_cold with the drawn bias. In
+worst. bias_settle did not hold at ss_cold with the bias as first drawn
+(c6a8612, f20ee5a); it holds since pm's boost (failure 6). In
 blk_bias (pd falls at 200 ns, boost ends at 400 ns) the lines sit off their
 final values while boost is high, alike in both (at 390 ns, extracted: vcp
 +8.6 %, vcn +7.5 %, vbp +4.8 %, nr -2.5 %); what sets the figure is the
@@ -2020,9 +2036,8 @@ pfets on boost_b) is cut when boost_b rises, while its sinks (the boost
 diodes, joined by XMBNGN and XMCNGN on boost_t) stay until boost_t falls,
 one receiver later; the drawn bias adds 49 fF of wire to boost_b and 64 fF
 (44 fF in a trial order) to boost_t, each driven by a minimum receiver.
-Open: the boost's switching order in the schematic (cut each line's
-source and sinks on one edge, or the sinks first), then bias_settle at the
-three corners again; the row stands in signoff/pending until then.
+That reading was not the cause; failure 6 is, and failure 7 mends the
+order as well.
 ### Failures met (cause and fix)
 
 1. **First DRC pass, poly.2 (36 in KLayout, 38 in Magic)**: a short gate
@@ -2053,3 +2068,35 @@ three corners again; the row stands in signoff/pending until then.
    the nwell's edge: 117.8 x 306.2 um (36,087 um2; 118.8 x 306.2 um,
    36,394 um2, after failure 3's fix). Left open: the lanes
    (a quarter of the area) and the pfet rows' empty nwell.
+6. **bias_settle 407.57 ns at ss_cold (f20ee5a, merged netlist): pm had no
+   boost.** Probed with the run's own deck (`signoff sim signoff/scitap.toml
+   blk_bias --corner ss_cold`'s run.sp, pm, vbb, vct and the boost nets
+   saved, to 1.2 us; bias extracted against the same deck with the bias
+   schematic): pm, parked at vdda in pd, is pulled down by the N trim's
+   5 uA alone, through about 1 pF of mirror gates, once nr is up. pm at
+   300 / 390 / 450 / 500 ns: 1.414 / 0.380 / 0.310 / 0.304 V (schematic),
+   1.613 / 0.856 / 0.384 / 0.335 V (extracted; final 0.333 V): in the
+   drawn bias nr rises later (0.349 against 0.497 V at 250 ns) and pm's
+   node is heavier, so pm is still 157 % over its final value when boost
+   ends, and vbb sits at 0.21 V (final 0.75 V) all through boost. vbn, vcn
+   and vbb, which pm feeds, fall when their boosts end, and vcp and vbp
+   follow; the boost edges were not the cause (boost_b and boost_t cross
+   mid-supply 3.5 and 6.5 ns after boost falls, against 1.7 and 2.4 ns on
+   the schematic). Fix: pm boosted as the lines are, 8 copies of its
+   self-cascode diode (XMPMBa, XMPMBb) joined by a transmission gate, and
+   a sink XRPM (14 kOhm) through XMPMBS while boost is high. Tried first
+   on the extracted netlist with the devices added (325.9 ns), then drawn:
+   339.6 ns (2acfc7c; vcn last; pm within 1 % 80 ns after boost ends).
+7. **The boost's order of cuts (c1b475e).** When boost ended, the parks of
+   grb, gbn and gcn (on boost_b) turned on one receiver before the gate
+   switches' nfets (on boost_t) turned off, pulling nr, vbn and vcn to
+   vssa through them, and the nr and vbn sources (hvt pfets on boost_b)
+   were cut one receiver before their drain switches. Fix: a third
+   receiver, boost_d = not boost_t; each park a series pair on boost_b and
+   boost_d (on only after its gate switch is off, off before it is on);
+   nfet source switches on boost_t at the line side (XMRBSN, XMBNSN) cut
+   with the drain switches, the hvt pfets moved to boost_d for pd.
+   XMBNSN at W=8 dropped 0.3 V at ss_cold (its source at vbn, body
+   effect): vbn sat 4.6 % low during boost (331.8 ns, that tree not committed); at W=32, 48 mV:
+   325.0 ns (c1b475e). vcn is now last, from its level during boost (8 %
+   high at ss_cold: XRCN is set at tt).

@@ -2100,3 +2100,19 @@ order as well.
    effect): vbn sat 4.6 % low during boost (331.8 ns, that tree not committed); at W=32, 48 mV:
    325.0 ns (c1b475e). vcn is now last, from its level during boost (8 %
    high at ss_cold: XRCN is set at tt).
+8. **Tried and not kept: one switch for each bank and its resistor**
+   (probes on c1b475e's extraction, blk_bias's deck with the devices
+   changed in its netlist, to 1.2 us). At ff_hot (340.1 ns) vcn is last: it
+   sits 8 % high during boost and jumps to +18 % when boost ends, because
+   its bank's drain switch (a pfet whose source is vcn) opens near
+   boost_b = 0.6 V and its source (an hvt pfet from vdda) near 1.5 V; pm
+   dips 5 % the same way, its sink switch XMPMBS (source following
+   boost_t down) cutting 2 ns after its bank's. XRCN into the bank's drain
+   (cnbd) and XRPM onto pmbd with XMPMBS gone (XMPMBDS L=0.5), so one switch
+   cuts source and sink together: the jump and the dip go (vcn +8.8 % at
+   worst, pm's dip 1.3 %), within 1 % 323.8 ns at ff_hot against 339.8 in
+   the same probe, but 334.9 against 322.9 at ss_cold, where vcn then
+   follows pm, which sits 13.5 % high during boost (XRPM passes about
+   25 uA at pm's 0.33 V). XRPM alone onto pmbd: 336.8 ns at ff_hot,
+   323.9 ns at ss_cold. Left as at c1b475e: the worst corner moves by 5 ns
+   and pm's sink would need a current that does not follow pm first.

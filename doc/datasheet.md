@@ -224,7 +224,9 @@ after pd falls (limit 400); the start-up bench at ss_cold (`signoff sim
 signoff/scitap_bias.toml startup --corner ss_cold`) gives 9 chips, `dec`
 right from the 2nd chip after pd falls. vdda during boost (blk_bias,
 every cell dumped, bias extracted at c1b475e) averages 446.2 uA (tt),
-291.0 uA (ss_cold) and 622.7 uA (ff_hot), pm's boost included.
+291.0 uA (ss_cold) and 622.7 uA (ff_hot), pm's boost included. Powered down at 85 C with
+that bias (`signoff sim signoff/scitap.toml pd --corner ff_hot`, d9e88ae)
+vdda draws 36.63 nA.
 
 Power-up from off: ramp both supplies with `rst_n` low (the start-up
 bench keeps `pd` low) and release `rst_n` after the supplies are up.

@@ -2009,6 +2009,7 @@ unless marked.
 | | ss_cold | 417.0 (8610f69), 407.6 (c6a8612; 407.57 on f20ee5a's merged netlist): missed; 339.6 (2acfc7c), **325.0 (c1b475e)** | 301.4 (301.4 again on this tree, the four other blocks extracted) |
 | | ff_hot | 299.9 (c6a8612), **340.1 (c1b475e)** | 276.2 |
 | startup, chips, after pm's boost (c1b475e; pd / ramp 7 / 9, dec from chip 2 / 4) | ss_cold | 9 | |
+| pd_current, nA at 85 C (`signoff sim signoff/scitap.toml pd --corner ff_hot`; the five blocks extracted) | ff_hot | 36.63 (d9e88ae, the circuit of c1b475e) | 37.4 |
 
 The startup row holds its 9 chips at each corner: it is read at flag,
 which the logic blanks, and the decisions are right from the 4th chip at

@@ -31,7 +31,7 @@ build/stim/%.dsrc: tests/cases/%.toml scitap/stimulus.py
 
 # every drawn block, each from its script in layout/, and the netlist that
 # the benches simulate for the bias: Magic's extraction with its parallel
-# units merged (1,392 devices as 157, each group m = mult = its units)
+# units merged (1,476 devices as 172, each group m = mult = its units)
 gds: $(GDS) $(MERGED)
 build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds

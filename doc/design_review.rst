@@ -321,7 +321,7 @@ Review of the drawn signal path
        dac_dump_node aimed at function_tt (one decide run); flag, decide,
        power and pd at the step their figures need; the main configuration
        on every core with the drawn ones beside it; the bias simulated
-       with its parallel units merged (1,392 devices as 157)
+       with its parallel units merged (1,476 devices as 172)
      - the wall times that .ci/run prints (README, design notes);
        signoff/pending: ci_wall_time while over the aim
    * - S6

@@ -40,7 +40,7 @@ their reasons are beside each device): `scitap_tap` and `scitap_array`,
 `scitap_core`. All five blocks are drawn, each by a short klayout.db script
 in `layout/` on one module of drawing primitives (`layout/draw.py`), and
 every bench of `signoff/scitap.toml` simulates their extraction (the
-bias's with its parallel units merged, 1,392 devices as 157, each group
+bias's with its parallel units merged, 1,476 devices as 172, each group
 one instance of m = mult = its units: `scitap/merge.py`, `make gds`);
 `scitap_core.sp` keeps its estimates of the wiring between blocks until the
 core is assembled.

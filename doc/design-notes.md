@@ -2261,7 +2261,8 @@ gds`, from `signoff extract benches/extract.toml scitap_bias`) writes the
 extraction with the units in parallel (same model, gate, bulk, w and l,
 and the same two diffusion nets in either order) as one instance of m =
 mult = their count, the units' mean areas and perimeters, every
-capacitor and resistor kept: 157 devices.  The kit's mismatch divides by
+capacitor and resistor kept: 157 devices (1,476 as 172 since pm's boost
+bank, c1b475e).  The kit's mismatch divides by
 sqrt(w*l*mult), so a group's spread is that of its units, as in the
 schematic; the groups' draws are not the units' own.  Both configurations
 that simulate the bias name it as signoff's `extracted` netlist, which

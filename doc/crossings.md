@@ -1,9 +1,9 @@
 # Scitap crossings
 
 Written by `make crossings` (scitap/crossings.py) from the logs of its
-runs, 2026-12-23, on the schematic of the blocks and whatever
-layout signoff/scitap.toml names.  Each block's shortest bench, once at
-each crossing of the specification's ranges; offset with 3 mismatch samples.
+runs, 2026-12-24, on commit 1a1e721, with the layouts (extracted)
+and schematics that signoff/scitap.toml names.  Each block's shortest bench, once at
+each crossing of the ranges; offset with 3 mismatch samples.
 
 | crossing | corner |
 |---|---|
@@ -17,128 +17,128 @@ each crossing of the specification's ranges; offset with 3 mismatch samples.
 ## fullscale
 
 - **x_ss_cold**: `signoff sim benches/crossings.toml fullscale --corner x_ss_cold`, exit 0
-  - pos_err_units=-1.38, neg_err_units=1.3868, trimp_code=16, trimn_code=16
-  - row fullscale_pos, met on the schematic: -1.38 units (at least -3, at most 3) at x_ss_cold
-  - row fullscale_neg, met on the schematic: 1.3868 units (at least -3, at most 3) at x_ss_cold
+  - pos_err_units=-1.6326, neg_err_units=1.4598, trimp_code=16, trimn_code=16
+  - row fullscale_pos, met: -1.6326 units (at least -3, at most 3) at x_ss_cold
+  - row fullscale_neg, met: 1.4598 units (at least -3, at most 3) at x_ss_cold
 - **x_ff_hot_low**: `signoff sim benches/crossings.toml fullscale --corner x_ff_hot_low`, exit 0
-  - pos_err_units=-1.8532, neg_err_units=0.1946, trimp_code=16, trimn_code=16
-  - row fullscale_pos, met on the schematic: -1.8532 units (at least -3, at most 3) at x_ff_hot_low
-  - row fullscale_neg, met on the schematic: 0.1946 units (at least -3, at most 3) at x_ff_hot_low
+  - pos_err_units=-2.4574, neg_err_units=0.187, trimp_code=16, trimn_code=16
+  - row fullscale_pos, met: -2.4574 units (at least -3, at most 3) at x_ff_hot_low
+  - row fullscale_neg, met: 0.187 units (at least -3, at most 3) at x_ff_hot_low
 - **x_ss_rc_low**: `signoff sim benches/crossings.toml fullscale --corner x_ss_rc_low`, exit 0
-  - pos_err_units=-1.3806, neg_err_units=1.3868, trimp_code=16, trimn_code=16
-  - row fullscale_pos, met on the schematic: -1.3806 units (at least -3, at most 3) at x_ss_rc_low
-  - row fullscale_neg, met on the schematic: 1.3868 units (at least -3, at most 3) at x_ss_rc_low
+  - pos_err_units=-1.6336, neg_err_units=1.4598, trimp_code=16, trimn_code=16
+  - row fullscale_pos, met: -1.6336 units (at least -3, at most 3) at x_ss_rc_low
+  - row fullscale_neg, met: 1.4598 units (at least -3, at most 3) at x_ss_rc_low
 - **x_ff_rc_high**: `signoff sim benches/crossings.toml fullscale --corner x_ff_rc_high`, exit 0
-  - pos_err_units=-0.0582, neg_err_units=-0.6474, trimp_code=16, trimn_code=16
-  - row fullscale_pos, met on the schematic: -0.0582 units (at least -3, at most 3) at x_ff_rc_high
-  - row fullscale_neg, met on the schematic: -0.6474 units (at least -3, at most 3) at x_ff_rc_high
+  - pos_err_units=-0.1956, neg_err_units=-0.7426, trimp_code=16, trimn_code=16
+  - row fullscale_pos, met: -0.1956 units (at least -3, at most 3) at x_ff_rc_high
+  - row fullscale_neg, met: -0.7426 units (at least -3, at most 3) at x_ff_rc_high
 
 ## loop
 
 - **x_ss_cold**: `signoff sim benches/crossings.toml loop --corner x_ss_cold`, exit 0
-  - pm_deg=78.551, pm_clamped_deg=68.638, peak_gain_db=-3.0198, crossing_clamped_states=3, ugf_mhz=60.312
-  - row stability, met on the schematic: 78.55057 deg (at least 60) at x_ss_cold
-  - row stability_clamped, met on the schematic: 68.63767 deg (at least 60) at x_ss_cold
-  - row loop_gain_under_unity, met on the schematic: -3.019845 dB (at most 0) at x_ss_cold
+  - pm_deg=80.715, pm_clamped_deg=68.408, peak_gain_db=-1.8494, crossing_clamped_states=3, ugf_mhz=46.32
+  - row stability, met: 80.71517 deg (at least 60) at x_ss_cold
+  - row stability_clamped, met: 68.40825 deg (at least 60) at x_ss_cold
+  - row loop_gain_under_unity, met: -1.849443 dB (at most 0) at x_ss_cold
 - **x_ff_hot_low**: `signoff sim benches/crossings.toml loop --corner x_ff_hot_low`, exit 0
-  - pm_deg=81.878, pm_clamped_deg=81.559, peak_gain_db=-9.2647, crossing_clamped_states=3, ugf_mhz=54.469
-  - row stability, met on the schematic: 81.87794 deg (at least 60) at x_ff_hot_low
-  - row stability_clamped, met on the schematic: 81.55937 deg (at least 60) at x_ff_hot_low
-  - row loop_gain_under_unity, met on the schematic: -9.264729 dB (at most 0) at x_ff_hot_low
+  - pm_deg=83.655, pm_clamped_deg=81.099, peak_gain_db=-10.672, crossing_clamped_states=3, ugf_mhz=44.368
+  - row stability, met: 83.65475 deg (at least 60) at x_ff_hot_low
+  - row stability_clamped, met: 81.0988 deg (at least 60) at x_ff_hot_low
+  - row loop_gain_under_unity, met: -10.67169 dB (at most 0) at x_ff_hot_low
 - **x_ss_rc_low**: `signoff sim benches/crossings.toml loop --corner x_ss_rc_low`, exit 0
-  - pm_deg=81.337, pm_clamped_deg=66.258, peak_gain_db=-0.75852, crossing_clamped_states=3, ugf_mhz=57.418
-  - row stability, met on the schematic: 81.33702 deg (at least 60) at x_ss_rc_low
-  - row stability_clamped, met on the schematic: 66.25817 deg (at least 60) at x_ss_rc_low
-  - row loop_gain_under_unity, met on the schematic: -0.7585205 dB (at most 0) at x_ss_rc_low
+  - pm_deg=83.656, pm_clamped_deg=66.292, peak_gain_db=-2.6106, crossing_clamped_states=3, ugf_mhz=43.857
+  - row stability, met: 83.65566 deg (at least 60) at x_ss_rc_low
+  - row stability_clamped, met: 66.29247 deg (at least 60) at x_ss_rc_low
+  - row loop_gain_under_unity, met: -2.610562 dB (at most 0) at x_ss_rc_low
 - **x_ff_rc_high**: `signoff sim benches/crossings.toml loop --corner x_ff_rc_high`, exit 0
-  - pm_deg=74.657, pm_clamped_deg=87.659, peak_gain_db=-26.066, crossing_clamped_states=4, ugf_mhz=61.904
-  - row stability, met on the schematic: 74.65698 deg (at least 60) at x_ff_rc_high
-  - row stability_clamped, met on the schematic: 87.65899 deg (at least 60) at x_ff_rc_high
-  - row loop_gain_under_unity, met on the schematic: -26.06645 dB (at most 0) at x_ff_rc_high
+  - pm_deg=75.944, pm_clamped_deg=88.026, peak_gain_db=-27.425, crossing_clamped_states=4, ugf_mhz=50.611
+  - row stability, met: 75.94384 deg (at least 60) at x_ff_rc_high
+  - row stability_clamped, met: 88.02627 deg (at least 60) at x_ff_rc_high
+  - row loop_gain_under_unity, met: -27.42543 dB (at most 0) at x_ff_rc_high
 
 ## offset
 
 - **x_ss_cold**: `signoff sim benches/crossings.toml offset --corner x_ss_cold --samples 3`, exit 0
-  - dv=-1.008e-07..1.62(sigma 0.821), offset_units=0.1875..1.4375(sigma 0.661)
-  - row offset_sigma, met on the schematic: 0.6614378 units (at most 1) at x_ss_cold, sigma of 3 samples
+  - dv=-6.222e-08..1.62(sigma 0.806), offset_units=-0.6875..-0.5625(sigma 0.0722)
+  - row offset_sigma, met: 0.07216878 units (at most 1) at x_ss_cold, sigma of 3 samples
 - **x_ff_hot_low**: `signoff sim benches/crossings.toml offset --corner x_ff_hot_low --samples 3`, exit 0
-  - dv=-4.7328e-06..1.62(sigma 0.806), offset_units=0.1875..1.1875(sigma 0.52)
-  - row offset_sigma, met on the schematic: 0.5204165 units (at most 1) at x_ff_hot_low, sigma of 3 samples
+  - dv=-5.2996e-07..1.62(sigma 0.75), offset_units=-0.5625..-0.3125(sigma 0.144)
+  - row offset_sigma, met: 0.1443376 units (at most 1) at x_ff_hot_low, sigma of 3 samples
 - **x_ss_rc_low**: `signoff sim benches/crossings.toml offset --corner x_ss_rc_low --samples 3`, exit 0
-  - dv=-6.4131e-07..1.62(sigma 0.821), offset_units=0.1875..1.4375(sigma 0.661)
-  - row offset_sigma, met on the schematic: 0.6614378 units (at most 1) at x_ss_rc_low, sigma of 3 samples
+  - dv=-6.1061e-08..1.62(sigma 0.806), offset_units=-0.6875..-0.5625(sigma 0.0722)
+  - row offset_sigma, met: 0.07216878 units (at most 1) at x_ss_rc_low, sigma of 3 samples
 - **x_ff_rc_high**: `signoff sim benches/crossings.toml offset --corner x_ff_rc_high --samples 3`, exit 0
-  - dv=-7.0738e-08..1.98(sigma 0.917), offset_units=0.1875..1.0625(sigma 0.473)
-  - row offset_sigma, met on the schematic: 0.4732424 units (at most 1) at x_ff_rc_high, sigma of 3 samples
+  - dv=-1.0419e-07..1.98(sigma 0.956), offset_units=-0.5625..-0.3125(sigma 0.125)
+  - row offset_sigma, met: 0.125 units (at most 1) at x_ff_rc_high, sigma of 3 samples
 
 ## blk_bias
 
 - **x_ss_cold**: `signoff sim benches/crossings.toml blk_bias --corner x_ss_cold`, exit 0
-  - nr_fin=0.63517, vbp_fin=0.48375, vcp_fin=0.40571, vbn_fin=0.73914, vcn_fin=1.0017, t_nr=4.1754e-07, t_vbp=4.2301e-07, t_vcp=4.7447e-07, t_vbn=4.8066e-07, t_vcn=4.852e-07, iboost=-0.0003049, irun=-0.00024037, nr_settle_ns=217.54, vbp_settle_ns=223.01, vcp_settle_ns=274.47, vbn_settle_ns=280.66, vcn_settle_ns=285.2, settle_ns=285.2, idd_boost_ua=304.9, idd_run_ua=240.37
-  - row bias_settle, met on the schematic: 285.1957 ns (at most 400) at x_ss_cold
+  - nr_fin=0.63541, vbp_fin=0.4831, vcp_fin=0.41682, vbn_fin=0.73925, vcn_fin=0.98171, t_nr=4.2759e-07, t_vbp=5.8663e-07, t_vcp=5.3573e-07, t_vbn=5.5001e-07, t_vcn=5.6914e-07, iboost=-0.00030423, irun=-0.00023878, nr_settle_ns=227.59, vbp_settle_ns=386.63, vcp_settle_ns=335.73, vbn_settle_ns=350.01, vcn_settle_ns=369.14, settle_ns=386.63, idd_boost_ua=304.23, idd_run_ua=238.78
+  - row bias_settle, met: 386.6254 ns (at most 400) at x_ss_cold
 - **x_ff_hot_low**: `signoff sim benches/crossings.toml blk_bias --corner x_ff_hot_low`, exit 0
-  - nr_fin=0.48182, vbp_fin=0.72861, vcp_fin=0.58946, vbn_fin=0.63457, vcn_fin=0.92204, t_nr=4.1532e-07, t_vbp=2.7473e-07, t_vcp=4.5497e-07, t_vbn=4.7911e-07, t_vcn=4.8429e-07, iboost=-0.00036058, irun=-0.00024388, nr_settle_ns=215.32, vbp_settle_ns=74.73, vcp_settle_ns=254.97, vbn_settle_ns=279.11, vcn_settle_ns=284.29, settle_ns=284.29, idd_boost_ua=360.58, idd_run_ua=243.88
-  - row bias_settle, met on the schematic: 284.2918 ns (at most 400) at x_ff_hot_low
+  - nr_fin=0.48188, vbp_fin=0.7284, vcp_fin=0.60165, vbn_fin=0.63475, vcn_fin=0.89961, t_nr=4.2301e-07, t_vbp=4.2376e-07, t_vcp=4.6964e-07, t_vbn=5.1471e-07, t_vcn=5.2198e-07, iboost=-0.00034273, irun=-0.0002426, nr_settle_ns=223.01, vbp_settle_ns=223.76, vcp_settle_ns=269.64, vbn_settle_ns=314.71, vcn_settle_ns=321.98, settle_ns=321.98, idd_boost_ua=342.73, idd_run_ua=242.6
+  - row bias_settle, met: 321.9774 ns (at most 400) at x_ff_hot_low
 - **x_ss_rc_low**: `signoff sim benches/crossings.toml blk_bias --corner x_ss_rc_low`, exit 0
-  - nr_fin=0.63517, vbp_fin=0.48375, vcp_fin=0.40571, vbn_fin=0.73914, vcn_fin=1.0017, t_nr=4.145e-07, t_vbp=4.1222e-07, t_vcp=4.7215e-07, t_vbn=4.6748e-07, t_vcn=4.2881e-07, iboost=-0.00036025, irun=-0.00024037, nr_settle_ns=214.5, vbp_settle_ns=212.22, vcp_settle_ns=272.15, vbn_settle_ns=267.48, vcn_settle_ns=228.81, settle_ns=272.15, idd_boost_ua=360.25, idd_run_ua=240.37
-  - row bias_settle, met on the schematic: 272.1497 ns (at most 400) at x_ss_rc_low
+  - nr_fin=0.63541, vbp_fin=0.4831, vcp_fin=0.41682, vbn_fin=0.73925, vcn_fin=0.98171, t_nr=4.2514e-07, t_vbp=5.5089e-07, t_vcp=5.1528e-07, t_vbn=5.3242e-07, t_vcn=5.4533e-07, iboost=-0.00035859, irun=-0.00023878, nr_settle_ns=225.14, vbp_settle_ns=350.89, vcp_settle_ns=315.28, vbn_settle_ns=332.42, vcn_settle_ns=345.33, settle_ns=350.89, idd_boost_ua=358.59, idd_run_ua=238.78
+  - row bias_settle, met: 350.8886 ns (at most 400) at x_ss_rc_low
 - **x_ff_rc_high**: `signoff sim benches/crossings.toml blk_bias --corner x_ff_rc_high`, exit 0
-  - nr_fin=0.47974, vbp_fin=1.0883, vcp_fin=0.94538, vbn_fin=0.63518, vcn_fin=0.92404, t_nr=4.1418e-07, t_vbp=4.0907e-07, t_vcp=4.1807e-07, t_vbn=4.6405e-07, t_vcn=4.2221e-07, iboost=-0.00040839, irun=-0.00024962, nr_settle_ns=214.18, vbp_settle_ns=209.07, vcp_settle_ns=218.07, vbn_settle_ns=264.05, vcn_settle_ns=222.21, settle_ns=264.05, idd_boost_ua=408.39, idd_run_ua=249.62
-  - row bias_settle, met on the schematic: 264.0452 ns (at most 400) at x_ff_rc_high
+  - nr_fin=0.47978, vbp_fin=1.0881, vcp_fin=0.95759, vbn_fin=0.63543, vcn_fin=0.90166, t_nr=4.1656e-07, t_vbp=4.1475e-07, t_vcp=4.2912e-07, t_vbn=4.9429e-07, t_vcn=4.3215e-07, iboost=-0.00039214, irun=-0.00024847, nr_settle_ns=216.56, vbp_settle_ns=214.75, vcp_settle_ns=229.12, vbn_settle_ns=294.29, vcn_settle_ns=232.15, settle_ns=294.29, idd_boost_ua=392.14, idd_run_ua=248.47
+  - row bias_settle, met: 294.2888 ns (at most 400) at x_ff_rc_high
 
 ## recovery
 
 - **x_ss_cold**: `signoff sim benches/crossings.toml recovery --corner x_ss_cold`, exit 0
-  - trimp_code=16, trimn_code=16, decide_ns=55.068, deep_ns=55.062
-  - row recovery, met on the schematic: 55.068 ns (at most 60) at x_ss_cold
+  - trimp_code=16, trimn_code=16, decide_ns=56.608, deep_ns=56.61, xy_unit_mv=6.2373, settle_ns=36.69, deep_settle_ns=42.636
+  - row recovery, met: 56.6083 ns (at most 60) at x_ss_cold
 - **x_ss_rc_low**: `signoff sim benches/crossings.toml recovery --corner x_ss_rc_low`, exit 0
-  - trimp_code=16, trimn_code=16, decide_ns=55.068, deep_ns=54.948
-  - row recovery, met on the schematic: 55.0681 ns (at most 60) at x_ss_rc_low
+  - trimp_code=16, trimn_code=16, decide_ns=56.608, deep_ns=56.61, xy_unit_mv=6.2335, settle_ns=36.446, deep_settle_ns=42.499
+  - row recovery, met: 56.6083 ns (at most 60) at x_ss_rc_low
 
 ## decide
 
 - **x_ss_cold**: `signoff sim benches/crossings.toml decide --corner x_ss_cold`, exit 0
   - trimp_code=16, trimn_code=16, wrong_3u=0, wrong_6u=0
-  - row function_tt, met on the schematic: 0 decisions (at most 0) at x_ss_cold
-  - row function, met on the schematic: 0 decisions (at most 0) at x_ss_cold
+  - row function_tt, met: 0 decisions (at most 0) at x_ss_cold
+  - row function, met: 0 decisions (at most 0) at x_ss_cold
 - **x_ff_hot_low**: `signoff sim benches/crossings.toml decide --corner x_ff_hot_low`, exit 0
   - trimp_code=16, trimn_code=16, wrong_3u=0, wrong_6u=0
-  - row function_tt, met on the schematic: 0 decisions (at most 0) at x_ff_hot_low
-  - row function, met on the schematic: 0 decisions (at most 0) at x_ff_hot_low
+  - row function_tt, met: 0 decisions (at most 0) at x_ff_hot_low
+  - row function, met: 0 decisions (at most 0) at x_ff_hot_low
 - **x_ss_rc_low**: `signoff sim benches/crossings.toml decide --corner x_ss_rc_low`, exit 0
   - trimp_code=16, trimn_code=16, wrong_3u=0, wrong_6u=0
-  - row function_tt, met on the schematic: 0 decisions (at most 0) at x_ss_rc_low
-  - row function, met on the schematic: 0 decisions (at most 0) at x_ss_rc_low
+  - row function_tt, met: 0 decisions (at most 0) at x_ss_rc_low
+  - row function, met: 0 decisions (at most 0) at x_ss_rc_low
 - **x_ff_rc_high**: `signoff sim benches/crossings.toml decide --corner x_ff_rc_high`, exit 0
   - trimp_code=16, trimn_code=16, wrong_3u=0, wrong_6u=0
-  - row function_tt, met on the schematic: 0 decisions (at most 0) at x_ff_rc_high
-  - row function, met on the schematic: 0 decisions (at most 0) at x_ff_rc_high
+  - row function_tt, met: 0 decisions (at most 0) at x_ff_rc_high
+  - row function, met: 0 decisions (at most 0) at x_ff_rc_high
 - **x_vdda_hi**: `signoff sim benches/crossings.toml decide --corner x_vdda_hi`, exit 0
   - trimp_code=16, trimn_code=16, wrong_3u=0, wrong_6u=0
-  - row function_tt, met on the schematic: 0 decisions (at most 0) at x_vdda_hi
-  - row function, met on the schematic: 0 decisions (at most 0) at x_vdda_hi
+  - row function_tt, met: 0 decisions (at most 0) at x_vdda_hi
+  - row function, met: 0 decisions (at most 0) at x_vdda_hi
 - **x_vdda_lo**: `signoff sim benches/crossings.toml decide --corner x_vdda_lo`, exit 0
   - trimp_code=16, trimn_code=16, wrong_3u=0, wrong_6u=0
-  - row function_tt, met on the schematic: 0 decisions (at most 0) at x_vdda_lo
-  - row function, met on the schematic: 0 decisions (at most 0) at x_vdda_lo
+  - row function_tt, met: 0 decisions (at most 0) at x_vdda_lo
+  - row function, met: 0 decisions (at most 0) at x_vdda_lo
 
 ## pd
 
 - **x_vdda_hi**: `signoff sim benches/crossings.toml pd --corner x_vdda_hi`, exit 0
-  - iq1=-8.3694e-08, iq2=-8.3472e-08, iq1_na=83.694, iq2_na=83.472, iq_na=83.694
-  - row pd_current, met on the schematic: 83.69355 nA (at most 500) at x_vdda_hi temp=85
+  - iq1=-8.7247e-08, iq2=-8.6173e-08, iq1_na=87.247, iq2_na=86.173, iq_na=87.247
+  - row pd_current, met: 87.24704 nA (at most 500) at x_vdda_hi temp=85
 - **x_vdda_lo**: `signoff sim benches/crossings.toml pd --corner x_vdda_lo`, exit 0
-  - iq1=-2.5447e-08, iq2=-2.6387e-08, iq1_na=25.447, iq2_na=26.387, iq_na=26.387
-  - row pd_current, met on the schematic: 26.38707 nA (at most 500) at x_vdda_lo temp=85
+  - iq1=-3.2937e-08, iq2=-3.2916e-08, iq1_na=32.938, iq2_na=32.916, iq_na=32.938
+  - row pd_current, met: 32.9375 nA (at most 500) at x_vdda_lo temp=85
 
 ## power
 
 - **x_vdda_hi**: `signoff sim benches/crossings.toml power --corner x_vdda_hi`, exit 0
-  - iavg=-0.0002277, iavg_ua=227.7
-  - row mean_current, met on the schematic: 227.6979 uA (at most 320) at x_vdda_hi
+  - iavg=-0.00022617, iavg_ua=226.17
+  - row mean_current, met: 226.1652 uA (at most 320) at x_vdda_hi
 - **x_vdda_lo**: `signoff sim benches/crossings.toml power --corner x_vdda_lo`, exit 0
-  - iavg=-0.00022076, iavg_ua=220.76
-  - row mean_current, met on the schematic: 220.7641 uA (at most 320) at x_vdda_lo
+  - iavg=-0.00021887, iavg_ua=218.87
+  - row mean_current, met: 218.8662 uA (at most 320) at x_vdda_lo
 
 ## Failures and misses
 

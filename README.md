@@ -74,86 +74,86 @@ c6a8612, before pm got its own boost: design notes, Layout: scitap_bias,
 failures 6 and 7); the startup row at ss_cold on c1b475e 9 chips. Zero DRC
 errors in KLayout's deck and Magic's rules, LVS match (167 devices after
 merging, 20 ports; c1b475e). The results below are the whole run on
-60381ec, with the bias schematic.
+4067e22, with the bias drawn and extracted.
 
 ## Results
 
 Figures from the whole sign-off run of `.ci/run` on a clean clone of commit
-60381ec (2026-12-23, 5513 s on 8 cores: the four drawn blocks'
-configurations one after another on 2 cores, beside `signoff/scitap.toml`
-on 6), copied from their spec/values.csv and their benches' logs. Source:
-every bench simulates the **extracted** array, DAC, input stage and latch
-with the bias **schematic** (signoff labels such a mixed netlist
-"schematic"; `scitap_core.sp` keeps its wire estimates between blocks),
-but the offset bench, whose wire load is one schematic tap with the
-extracted array's wiring capacitance; the model rows are the error model
-(**model**) against those transistors; the logic rows are Icarus and the
-stock flow's own timing. Offset is the sigma of 30 mismatch samples a
-corner, the model rows the worst of 3. Verdicts: SIGNOFF PASS for each of the five configurations:
-scitap_array, scitap_dac, scitap_rgc and scitap_latch (zero DRC errors in
+4067e22 (2026-12-24, 8 cores, empty HOME: 1768 s, within the 30-minute
+aim; `signoff/scitap.toml` on 8 cores, 1758 s, and beside it the drawn
+blocks' five configurations in two chains on 2 cores each: scitap_bias
+359 s then scitap_array 117 s; scitap_dac 362 s, scitap_latch 628 s,
+scitap_rgc 214 s), copied from their spec/values.csv and their benches'
+logs. Source: every bench simulates the **extracted** array, DAC, input
+stage, latch and bias (the bias's parallel units merged; signoff labels
+the main configuration's netlist "configured"; `scitap_core.sp` keeps its
+wire estimates between blocks), but the offset bench, whose wire load is
+one schematic tap with the extracted array's wiring capacitance; the model
+rows are the error model (**model**) against those transistors; the logic
+rows are Icarus and the stock flow's own timing. Offset is the sigma of 30
+mismatch samples a corner, the model rows the worst of 3. Verdicts:
+SIGNOFF PASS for each of the six configurations: scitap_array,
+scitap_dac, scitap_rgc, scitap_latch and scitap_bias (zero DRC errors in
 KLayout's deck and Magic's rules, LVS match, their rows met, the array's
 planted layout fault caught) and scitap (every row met, the three planted
 faults of circuits and logic caught: cc_plate_vssa by stability_clamped,
-28.4 to 48.6 deg; dac_dump_node by model_agree, 10.2 to 15.1 % FS at all
-9 runs; flag_blank_early by logic_bench, 1904 failures). At that run
-`signoff/pending` held no row of the specification, only the project's row
-for the CI wall time, which missed its 30-minute aim.
+27.9 to 48.7 deg; dac_dump_node by function_tt, 1 wrong decision at tt;
+flag_blank_early by logic_bench, 1904 failures). `signoff/pending` holds
+no row of the specification: the project's row for the error model's run
+time, over its 90 s aim, and the assembled core, not built yet.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| fullscale_pos (units) | -3 to 3 | -0.180 | -1.410 | -0.155 | met |
-| fullscale_neg (units) | -3 to 3 | 0.089 | 1.387 | -0.647 | met |
-| offset_sigma (units, 30 samples) | at most 1 | 0.445 | 0.585 | 0.416 | met |
+| fullscale_pos (units) | -3 to 3 | -0.250 | -1.632 | -0.327 | met |
+| fullscale_neg (units) | -3 to 3 | 0.080 | 1.460 | -0.548 | met |
+| offset_sigma (units, 30 samples) | at most 1 | 0.402 | 0.441 | 0.350 | met |
 | recovery (ns, slow corner only) | at most 60 | - | 56.61 | - | met |
-| startup (chips) | at most 16 | 9 | 9 | 9 | met (bench runs on f43541e and 5f1579f, below) |
-| pd_current (nA, 85 C) | at most 500 | 36.2 | 39.4 | 37.4 | met |
-| mean_current (uA, tt only) | at most 320 | 224.4 | - | - | met |
+| startup (chips) | at most 16 | 9 | 9 | 9 | met |
+| pd_current (nA, 85 C) | at most 500 | 34.4 | 41.9 | 36.3 | met |
+| mean_current (uA, tt only) | at most 320 | 222.5 | - | - | met |
 | flag_test (chips) | 0 | 0 | 0 | 0 | met |
 | function_tt (wrong decisions, 3 units) | 0 | 0 | - | - | met |
 | function (wrong decisions, 6 units) | 0 | 0 | 0 | 0 | met |
-| stability (deg, -16 to +16 units) | at least 60 | 75.1 | 76.5 | 80.9 | met |
-| model_agree (% FS, model against transistors, 3 samples) | at most 2 | 0.039 | 0.282 | 0.349 | met |
-| detect_prob (model, stretch, worst of 3 samples) | at least 0.9 | 0.914 | 0.917 | 0.911 | met |
-| false_flags (per chip, model, stretch, worst of 3) | at most 1e-3 | 5.8e-4 | 6.7e-4 | 5.2e-4 | met |
+| stability (deg, -16 to +16 units) | at least 60 | 76.8 | 78.2 | 82.3 | met |
+| model_agree (% FS, model against transistors, 3 samples) | at most 2 | 0.051 | 0.349 | 0.556 | met |
+| detect_prob (model, stretch, worst of 3 samples) | at least 0.9 | 0.930 | 0.930 | 0.926 | met |
+| false_flags (per chip, model, stretch, worst of 3) | at most 1e-3 | 5.4e-4 | 5.4e-4 | 4.9e-4 | met |
 | logic_bench (failures, Icarus) | 0 | 0 | - | - | met |
 | logic_route, logic_setup, logic_hold (stock flow, slow and fast, 5 % derate) | 0, 0 ns, 0 ns | 0, 5.306 ns, 0.144 ns | - | - | met |
-| bias_settle (ns, project row) | at most 400 | 252.5 | 301.4 | 276.2 | met |
-| stability_clamped (deg, project row) | at least 60 | 76.3 | 69.3 | 84.3 | met |
-| loop_gain_under_unity (dB, project row) | at most 0 | -4.91 | -1.97 | -27.16 | met |
+| bias_settle (ns, project row) | at most 400 | 273.2 | 325.0 | 340.1 | met |
+| stability_clamped (deg, project row) | at least 60 | 77.1 | 70.7 | 85.7 | met |
+| loop_gain_under_unity (dB, project row) | at most 0 | -5.07 | -1.24 | -25.02 | met |
 
 Each drawn block's own configuration, on its extraction with the other
 blocks schematic, same run: scitap_array full scale -0.177 / -1.380 /
--0.155 and +0.089 / +1.387 / -0.647 units; scitap_dac wrong_6u 0 at each
-corner; scitap_rgc phase margin 76.2 / 76.6 / 82.7 deg, clamped 79.3 /
-76.3 / 89.0 deg, loop gain under unity -3.04 / -14.40 / -25.62 dB;
-scitap_latch offset sigma 0.471 / 0.575 / 0.415 units (tt / ss_cold /
-ff_hot). Each: zero DRC errors in KLayout's deck and Magic's rules, and an
-LVS match.
+-0.158 and +0.090 / +1.387 / -0.438 units; scitap_dac wrong_6u 0 at each
+corner; scitap_rgc phase margin 76.1 / 76.6 / 83.0 deg, clamped 79.3 /
+76.3 / 89.0 deg, loop gain under unity -3.04 / -14.38 / -25.67 dB;
+scitap_latch offset sigma 0.475 / 0.565 / 0.420 units; scitap_bias
+startup 9 / 9 / 9 chips (tt / ss_cold / ff_hot). Each: zero DRC errors in
+KLayout's deck and Magic's rules, and an LVS match.
 
-Mean offset over the samples (DR3): +0.121, +0.129 and +0.104 units at
+Mean offset over the samples (DR3): +0.133, +0.142 and +0.138 units at
 tt, ss_cold and ff_hot. Start-up: the row's figure is read at flag, which
 the logic blanks for 5 chips after pd falls or reset ends; the decisions
 alternate from the first judged chip of both power-ups, and the row takes
-the worse. The bench now starts from a discharged circuit (both supplies
-and every node at 0 V at t = 0, then the 200 ns ramp, then pd's release;
-design notes, S7), so the startup row's figures are from
-`signoff sim signoff/scitap.toml startup --corner C`, one corner at a
-time, on f43541e (tt, ff_hot) and 5f1579f (ss_cold; the testbench's
-reference sink made exact there); netlists as above; not from the whole
-run: 9 chips after the supply ramp begins (the ramp and the reset take 3
-chips) and 6 after pd falls at each corner, the row 9. Read at dec, the
-decisions are right from the 4th, 5th and 4th chip after the ramp begins
-(tt, ss_cold, ff_hot) and from the 3rd after pd falls at each corner.
-Recovery: the decision itself is the clock's (the latch decides 50 ns
-after the taps switch); the input's own settling to a quarter of the
-1-unit overdrive takes 34.7 ns after the 40-unit step and 40.3 ns after the
-deepest clamps (deep_ns 56.61 ns), inside the 50 ns equalise phase. The
-model's noise estimate (.noise, for a clocked circuit an estimate) is 0.13
-to 0.19 unit rms; detection uses a sample quantiser step of half the noise
-rms and a threshold of 26 units (doc/datasheet.md). The crossings of the
-ranges (doc/crossings.md) were run on the earlier core, with only the
-array drawn, and not again on this one. The datasheet is
-`doc/datasheet.md`.
+the worse. The record starts from a discharged circuit (both supplies and
+every node at 0 V at t = 0: start_max_mv 0.0000 at each corner), ramps the
+supplies in 200 ns, then pd's release follows (design notes, S7): 9 chips
+after the ramp begins (the ramp and the reset take 3 chips) and 6 after
+pd falls at each corner, the row 9. Read at dec, the decisions are right
+from the 4th chip after the ramp begins at each corner and from the 2nd,
+4th and 2nd chip after pd falls (tt, ss_cold, ff_hot). Recovery: the
+decision itself is the clock's (the latch decides 50 ns after the taps
+switch); the input's own settling to a quarter of the 1-unit overdrive
+takes 36.8 ns after the 40-unit step and 42.7 ns after the deepest clamps
+(deep_ns 56.62 ns), inside the 50 ns equalise phase. The model's noise
+estimate (.noise, for a clocked circuit an estimate) is 0.13 to 0.19 unit
+rms; detection uses a sample quantiser step of half the noise rms and a
+threshold of 26 units (doc/datasheet.md). The crossings of the ranges
+(`make crossings`, doc/crossings.md, with its date and commit) were run
+with the five blocks drawn and extracted: every row met at every
+crossing. The datasheet is `doc/datasheet.md`.
 
 ![flag test at tt](doc/flag_tt.png)
 
@@ -182,7 +182,7 @@ core and logic on transistors), with its plot in `doc/flag_tt.png`:
     make flag
 
 The tests: the project's own pytest, then the sign-off, whole, of each
-configuration in `signoff/` (5513 s on 8 cores in the last run, against an aim of 30 minutes: see the design notes, simulation time):
+configuration in `signoff/` (1768 s on 8 cores in the last run, within its aim of 30 minutes: see the design notes, simulation time):
 
     make test
 

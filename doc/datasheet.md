@@ -123,61 +123,65 @@ power-down row at 85 C at each corner's process and supply.
 ## Results
 
 Figures from the whole sign-off run of `.ci/run` on a clean clone of
-commit 60381ec (2026-12-23), from its spec/values.csv and its benches'
-logs. Source, in the last column: **X**, the drawn array, DAC, input stage
-and latch extracted (capacitance) with the bias schematic (signoff labels
-such a netlist "schematic"); **O**, the offset bench: the extracted latch
-and input stage with one schematic tap and the array's extracted wiring
-capacitance as the wire's load. Minimum and maximum are over the three
-corners, typical is tt. Offsets are over 30 mismatch samples a corner
-(sigma with n - 1), the model's over 3; every other figure is the nominal
-sample. **M**: the error model, its parameters from block runs on X. The
-logic rows are logic simulation and the flow's own timing.
+commit 4067e22 (2026-12-24), from its spec/values.csv and its benches'
+logs. Source, in the last column: **X**, the five drawn blocks extracted
+(capacitance; the bias's parallel units merged, `scitap/merge.py`), joined
+in `scitap_core.sp` with its estimated wires between blocks (signoff
+labels the netlist "configured"); **O**, the offset bench: the extracted
+latch and input stage with one schematic tap and the array's extracted
+wiring capacitance as the wire's load. Minimum and maximum are over the
+three corners, typical is tt. Offsets are over 30 mismatch samples a
+corner (sigma with n - 1), the model's over 3; every other figure is the
+nominal sample. **M**: the error model, its parameters from block runs on
+X. The logic rows are logic simulation and the flow's own timing.
 
 | row (unit) | limit | min | typ (tt) | max | corners | source, bench |
 |---|---|---|---|---|---|---|
-| full scale, positive, error after trim (units) | -3 to 3 | -1.410 (ss_cold) | -0.180 | -0.155 (ff_hot) | 3 | X, fullscale |
-| full scale, negative, error after trim (units) | -3 to 3 | -0.647 (ff_hot) | +0.089 | +1.387 (ss_cold) | 3 | X, fullscale |
-| comparator offset sigma (units) | at most 1 | 0.416 (ff_hot) | 0.445 | 0.585 (ss_cold) | 3 | O, offset |
-| comparator offset mean (units) | - | +0.104 (ff_hot) | +0.121 | +0.129 (ss_cold) | 3 | O, offset |
-| comparator offset, lowest and highest sample (units) | - | -0.9375 (ss_cold) | -0.5625 to +1.4375 | +1.8125 (ss_cold) | 3 | O, offset |
+| full scale, positive, error after trim (units) | -3 to 3 | -1.632 (ss_cold) | -0.250 | -0.250 (tt) | 3 | X, fullscale |
+| full scale, negative, error after trim (units) | -3 to 3 | -0.548 (ff_hot) | +0.080 | +1.460 (ss_cold) | 3 | X, fullscale |
+| comparator offset sigma (units) | at most 1 | 0.350 (ff_hot) | 0.402 | 0.441 (ss_cold) | 3 | O, offset |
+| comparator offset mean (units) | - | +0.133 (tt) | +0.133 | +0.142 (ss_cold) | 3 | O, offset |
+| comparator offset, lowest and highest sample (units) | - | -1.1875 (ss_cold) | -0.9375 to +0.9375 | +0.9375 (tt, ss_cold) | 3 | O, offset |
 | decision after a 40-unit opposite step (ns) | at most 60 | - | - | 56.61 | ss_cold only | X, recovery |
-| decision after the deepest clamps, -209 to +1 and +105 to -1 (ns) | - | - | - | 56.61 | ss_cold only | X, recovery |
-| input settled to a quarter of 1 unit after the 40-unit step; after the deepest clamps (ns) | - | - | - | 34.74; 40.34 | ss_cold only | X, recovery |
+| decision after the deepest clamps, -209 to +1 and +105 to -1 (ns) | - | - | - | 56.62 | ss_cold only | X, recovery |
+| input settled to a quarter of 1 unit after the 40-unit step; after the deepest clamps (ns) | - | - | - | 36.83; 42.70 | ss_cold only | X, recovery |
 | start-up, row figure (chips) | at most 16 | 9 | 9 | 9 | 3 | X, startup |
-| start-up after pd falls, on flag; on dec (chips) | - | 6; 3 | 6; 3 | 6; 3 | 3 | X, startup |
-| start-up from 0 V, after the supply ramp begins, on flag; on dec (chips) | - | 9; 4 (tt, ff_hot) | 9; 4 | 9; 5 (ss_cold) | 3 | X, startup |
-| bias lines within 1 % after pd falls (ns) | at most 400 | 252.5 (tt) | 252.5 | 301.4 (ss_cold) | 3 | X, blk_bias |
-| vdda current during boost, every cell dumped (uA) | - | 264.3 (ss_cold) | 376.6 | 533.7 (ff_hot) | 3 | X, blk_bias |
-| powered-down vdda current at 85 C (nA) | at most 500 | 36.2 (tt) | 36.2 | 39.4 (ss, 1.62 V) | 3 | X, pd |
-| mean vdda current at 10 Mcps (uA) | at most 320 | - | 224.4 | - | tt only | X, power |
+| start-up after pd falls, on flag; on dec (chips) | - | 6; 2 (tt, ff_hot) | 6; 2 | 6; 4 (ss_cold) | 3 | X, startup |
+| start-up from 0 V, after the supply ramp begins, on flag; on dec (chips) | - | 9; 4 | 9; 4 | 9; 4 | 3 | X, startup |
+| bias lines within 1 % after pd falls (ns) | at most 400 | 273.2 (tt) | 273.2 | 340.1 (ff_hot) | 3 | X, blk_bias |
+| vdda current during boost, every cell dumped (uA) | - | 291.0 (ss_cold) | 446.2 | 622.7 (ff_hot) | 3 | X, blk_bias |
+| powered-down vdda current at 85 C (nA) | at most 500 | 34.4 (tt) | 34.4 | 41.9 (ss, 1.62 V) | 3 | X, pd |
+| mean vdda current at 10 Mcps (uA) | at most 320 | - | 222.5 | - | tt only | X, power |
 | flag test, wrong flags (chips) | 0 | 0 | 0 | 0 | 3 | X, flag |
 | wrong decisions, threshold 3 units from the sum | 0 | - | 0 | - | tt only | X, decide |
 | wrong decisions, threshold 6 units from the sum | 0 | 0 | 0 | 0 | 3 | X, decide |
-| loop phase margin, -16 to +16 units (deg) | at least 60 | 75.1 (tt) | 75.1 | 80.9 (ff_hot) | 3 | X, loop |
-| loop phase margin, clamped states (deg) | at least 60 | 69.3 (ss_cold) | 76.3 | 84.3 (ff_hot) | 3 | X, loop |
-| loop gain where it must stay under unity (dB) | at most 0 | -27.16 (ff_hot) | -4.91 | -1.97 (ss_cold) | 3 | X, loop |
-| loop unity-gain frequency at 0 units (MHz) | - | 50.4 (ss_cold) | 57.0 | 57.0 (tt) | 3 | X, loop |
-| summed current, model against transistors (% FS, 3 samples) | at most 2 | 0.036 (tt) | 0.039 | 0.349 (ff_hot) | 3 | M against X, model |
-| detection at 2 dB chip SNR (stretch, 3 samples) | at least 0.9 | 0.911 (ff_hot) | 0.914 | 0.941 (ss_cold) | 3 | M, model |
-| false flags a chip at 2 dB chip SNR (stretch, 3 samples) | at most 1e-3 | 3.3e-4 (ff_hot) | 5.8e-4 | 6.7e-4 (ss_cold) | 3 | M, model |
+| loop phase margin, -16 to +16 units (deg) | at least 60 | 76.8 (tt) | 76.8 | 82.3 (ff_hot) | 3 | X, loop |
+| loop phase margin, clamped states (deg) | at least 60 | 70.7 (ss_cold) | 77.1 | 85.7 (ff_hot) | 3 | X, loop |
+| loop gain where it must stay under unity (dB) | at most 0 | -25.02 (ff_hot) | -5.07 | -1.24 (ss_cold) | 3 | X, loop |
+| loop unity-gain frequency at 0 units (MHz) | - | 48.0 (ss_cold) | 53.7 | 53.7 (tt) | 3 | X, loop |
+| summed current, model against transistors (% FS, 3 samples) | at most 2 | 0.040 (tt) | 0.051 | 0.556 (ff_hot) | 3 | M against X, model |
+| detection at 2 dB chip SNR (stretch, 3 samples) | at least 0.9 | 0.926 (ff_hot) | 0.930 | 0.933 (tt, ss_cold) | 3 | M, model |
+| false flags a chip at 2 dB chip SNR (stretch, 3 samples) | at most 1e-3 | 4.5e-4 (ss_cold, ff_hot) | 5.4e-4 | 5.4e-4 (tt) | 3 | M, model |
 | logic bench and reset test, failures | 0 | - | 0 | - | - | logic, rtl |
 | logic: routing violations; worst setup and hold slack, slow and fast, 5 % derate (ns) | 0; at least 0 | - | 0; 5.306; 0.144 | - | - | logic, flow |
 
 The drawn blocks' own configurations, same run, each on its extraction
-with the other blocks schematic: the array's full scale as above at tt
-and ff_hot and -1.380 (positive, ss_cold); the DAC's wrong decisions at 6
-units 0 at each corner; the input stage's phase margin 76.2 to 82.7 deg,
-clamped 76.3 to 89.0 deg, loop gain under unity -3.04 dB at worst; the
-latch's offset sigma 0.415 to 0.575 units. Each has zero DRC errors in
-KLayout's deck and Magic's rules and an LVS match.
+with the other blocks schematic: the array's full scale -0.177 / -1.380 /
+-0.158 (positive) and +0.090 / +1.387 / -0.438 (negative) units at tt /
+ss_cold / ff_hot; the DAC's wrong decisions at 6 units 0 at each corner;
+the input stage's phase margin 76.1 to 83.0 deg, clamped 76.3 to 89.0
+deg, loop gain under unity -3.04 dB at worst; the latch's offset sigma
+0.420 to 0.565 units; the bias's start-up row 9 chips at each corner.
+Each has zero DRC errors in KLayout's deck and Magic's rules and an LVS
+match.
 
 The input's own settling after the 40-unit step at ss_cold (recovery
 bench, x - y within a quarter of the 1-unit overdrive's x - y of its value
-at the decision): 20.7 ns with every block schematic and 34.7 ns with the
-array, DAC, input stage and latch extracted; after the deepest clamps
-31.5 and 40.3 ns (design notes, recovery), against the 50 ns equalise
-phase.
+at the decision): 20.7 ns with every block schematic, 34.7 ns with the
+array, DAC, input stage and latch extracted (the run on 60381ec) and
+36.8 ns with the five blocks extracted (the run on 4067e22); after the
+deepest clamps 31.5, 40.3 and 42.7 ns (design notes, recovery), against
+the 50 ns equalise phase.
 
 The offset bench's wire load is one tap (schematic), the other fourteen
 taps' wire switches and dumped currents, the dump diodes and the extracted
@@ -185,8 +189,8 @@ wiring's capacitance (101.2 fF), hence **O**. The pd current is the higher
 of two entries into power-down (clk high, clk low), 2 us after entry, iref
 included. The crossing runs (six more corners: slow and cold, fast and hot
 at 1.62 V, passives against transistors, vdda and vccd apart) met every row
-of each block's shortest bench: doc/crossings.md; they were run on the
-earlier core, with only the array drawn, and not again on this one.
+of each block's shortest bench: doc/crossings.md, run with the five
+blocks drawn and extracted (its date and commit there).
 
 ## Power-down and start-up
 

@@ -254,6 +254,24 @@ were simple stand-ins with the real ports, before the blocks were joined.
   left: the offset bisection's transient (its 0.5 ns step is needed: 1 ns
   moved the offset, above), the 32 cold operating points at about 2 s, the
   trim search's 16 at about 2 s.
+- Whole run of `.ci/run` on a clean clone of 4067e22 (all five blocks
+  drawn and extracted, the bias's parallel units merged; the transients at
+  their cut steps; the model in two runs; dac_dump_node on function_tt),
+  8 cores, empty HOME: 1768 s, within the 30-minute aim, every
+  configuration SIGNOFF PASS.  Split: signoff/scitap.toml 1758 s on 8
+  cores (its rows 1477 s, its three planted faults 280 s); beside it two
+  chains on 2 cores each: scitap_bias 359 s then scitap_array 117 s, and
+  scitap_dac 362 s, scitap_latch 628 s, scitap_rgc 214 s.  A run's span
+  (its folder's files, first to last; up to 10 runs on the 8 cores):
+  fullscale 61 to 93 s, an offset sample about 15 s (90 samples from 93 to
+  284 s), recovery 664 s, startup 401 to 437 s, pd 145 to 150 s, power
+  198 s, flag 200 to 233 s, decide 338 to 377 s, loop 188 to 200 s, model
+  210 to 667 s (run_seconds; the trim search 30 to 58 s of it), blk_bias
+  104 to 119 s, rtl 16 s, flow 74 s.  signoff starts the benches in the
+  configuration's order, so the nine model runs, near the end of the list,
+  started between 729 and 1192 s and the last two ran nearly alone from
+  1402 to 1473 s; the longest benches first would pack the rows tighter
+  (not tried: one whole run here).
 - The planted fault dac_dump_node reran model_agree's 9 model runs; it is
   aimed now at function_tt, one decide run at tt (Error model, planted
   fault).  `make signoff` runs the main configuration on every core and

@@ -322,12 +322,14 @@ Review of the drawn signal path
        power and pd at the step their figures need; the main configuration
        on every core with the drawn ones beside it; the bias simulated
        with its parallel units merged (1,476 devices as 172)
-     - the wall times that .ci/run prints (README, design notes);
-       signoff/pending: ci_wall_time while over the aim
+     - the wall times that .ci/run prints: 1768 s on 8 cores for a
+       clean clone of 4067e22 (README, design notes); the model run's own
+       aim of 90 s is not met: signoff/pending, model_run_time
    * - S6
      - the crossings were run with only the array drawn
      - medium
-     - ``make crossings`` again with the five blocks drawn and extracted
+     - ``make crossings`` again with the five blocks drawn and extracted:
+       every row met at every crossing
      - doc/crossings.md (its date and commit)
    * - S7
      - the supply-ramp start-up (b) was a brown-out after (a): nodes held

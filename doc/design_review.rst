@@ -329,7 +329,8 @@ Review of the drawn signal path
      - the crossings were run with only the array drawn
      - medium
      - ``make crossings`` again with the five blocks drawn and extracted:
-       every row met at every crossing
+       every row met at every crossing; the offset at x_ff_rc_high gave no
+       figure from 3 equal samples, and met with 5 (sigma 0.177 unit)
      - doc/crossings.md (its date and commit)
    * - S7
      - the supply-ramp start-up (b) was a brown-out after (a): nodes held

@@ -152,8 +152,11 @@ estimate (.noise, for a clocked circuit an estimate) is 0.13 to 0.19 unit
 rms; detection uses a sample quantiser step of half the noise rms and a
 threshold of 26 units (doc/datasheet.md). The crossings of the ranges
 (`make crossings`, doc/crossings.md, with its date and commit) were run
-with the five blocks drawn and extracted: every row met at every
-crossing. The datasheet is `doc/datasheet.md`.
+with the five blocks drawn and extracted: every row met at every crossing
+but the offset at x_ff_rc_high, which gave no figure (its 3 samples
+bisected to the same 0.1875 unit, and signoff takes no sigma of equal
+samples); 5 samples there gave sigma 0.177 unit, met (design notes,
+crossings). The datasheet is `doc/datasheet.md`.
 
 ![flag test at tt](doc/flag_tt.png)
 

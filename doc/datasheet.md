@@ -190,7 +190,9 @@ of two entries into power-down (clk high, clk low), 2 us after entry, iref
 included. The crossing runs (six more corners: slow and cold, fast and hot
 at 1.62 V, passives against transistors, vdda and vccd apart) met every row
 of each block's shortest bench: doc/crossings.md, run with the five
-blocks drawn and extracted (its date and commit there).
+blocks drawn and extracted (its date and commit there); the offset at
+fast, hot, high passives gave no figure from 3 equal samples and a sigma
+of 0.177 unit from 5 (design notes, crossings).
 
 ## Power-down and start-up
 

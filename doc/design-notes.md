@@ -644,6 +644,17 @@ were simple stand-ins with the real ports, before the blocks were joined.
   each log (build/crossings/BENCH.C.log) keeps the command and its exit
   status, and doc/crossings.md copies what signoff printed and judges
   nothing itself.
+- The crossings with the five blocks drawn (`make crossings` on 20303c6,
+  doc/crossings.md): every row met at every crossing but one run that
+  gave no figure: the offset at x_ff_rc_high, whose 3 samples all
+  bisected to 0.1875 unit (the bisection's step is 1/16 unit), and
+  signoff refuses a sigma of equal samples ("nothing shows that mismatch
+  acts").  The same samples with two more, `signoff sim -j 5
+  benches/crossings.toml offset --corner x_ff_rc_high --samples 5`
+  (20303c6's tree): 0.1875 for samples 1 to 3, -0.0625 to 0.4375 over the
+  five, sigma 0.177 unit, met (at most 1).  The record keeps the failed
+  run as it was; the plan's 3 samples stay (an earlier run on 1a1e721,
+  the bias before pm's boost bank, gave sigma 0.125 there).
 
 ## Benches
 

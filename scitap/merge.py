@@ -5,25 +5,15 @@ import re
 import sys
 from pathlib import Path
 
+from scitap.ngspice import spice_number
+
 FET = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 GEOMETRY = ("ad", "as", "pd", "ps")
 SWAP = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
-
-
 class MergeError(ValueError):
     """A netlist line that can't be read."""
-
-
-def spice_number(text: str) -> float:
-    """A SPICE number with its scale suffix (1.10812k, 0.5u, 2meg)."""
-    m = NUMBER.fullmatch(text)
-    if not m:
-        raise ValueError(text)
-    return float(m[1]) * SCALE.get((m[2] or "").lower(), 1.0)
 
 
 def params(tokens: list[str], line: str) -> dict[str, float]:

@@ -350,10 +350,10 @@ def offset_control() -> list[str]:
 # 64 units and the patterns.  The baseline's voltages on the lines between
 # the blocks are the nodesets of the second run, whose operating points
 # (each tap cell and DAC bit of at most 4 units alone) then converge by
-# Newton alone in about 28 iterations.  ngspice visits every node for each nodeset at each
-# iteration that holds them, so the nodesets are these 11 lines and no
-# more: held at every net of the bias, input stage and latch as well, the
-# same 28 iterations took three times as long.
+# Newton alone in about 28 iterations.  ngspice visits every node for each
+# nodeset at each iteration that holds them, so the nodesets are these 11
+# lines and no more: held at every net of the bias, input stage and latch
+# as well, the same 28 iterations took three times as long.
 SEED_NETS = ("vbp", "vcp", "vbn", "vcn", "vbb", "wire", "wr", "x", "y", "dump_p", "dump_n")
 SEED_FILE = "seed_op.txt"
 NEAR_BITS = range(3)            # DAC bits of 1, 2 and 4 units: from the nodesets

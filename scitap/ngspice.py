@@ -42,6 +42,21 @@ def is_number(text: str) -> bool:
         return False
 
 
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6,
+               "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?([a-z]*)")
+
+
+def spice_number(text: str, units: bool = False) -> float:
+    """A SPICE number with its scale suffix (1.10812k, 0.5u, 2meg); with
+    units, letters after the suffix (5ns, 1.5fF) are let pass as SPICE
+    does.  Anything else raises ValueError."""
+    m = SPICE_NUMBER.fullmatch(text.lower())
+    if not m or (m[3] and not units):
+        raise ValueError(f"not a number: {text!r}")
+    return float(m[1]) * SPICE_SCALE[m[2] or ""]
+
+
 def run(deck_text: str, name: str, workdir: Path) -> str:
     """ngspice in batch on NAME.sp in workdir; the log is NAME.log.  An exit
     status, an error or a fatal line fails."""

@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from scitap import measure, sweep, trim
+from scitap import measure, ngspice, sweep, trim
 from scitap.measure import PERIOD, MeasureError, Wave, read_expect, read_wave
 
 DPI = 80    # 8 in wide: 640 px
@@ -218,15 +218,11 @@ def plot_offset(bench_dir: str | Path, corner: str, out: str | Path) -> None:
 
 # start-up
 
-SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6,
-               "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
 def _spice_number(text: str) -> float:
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not m:
-        raise MeasureError(f"not a number: {text!r}")
-    return float(m[1]) * SPICE_SCALE[m[2] or ""]
+    try:
+        return ngspice.spice_number(text, units=True)
+    except ValueError as err:
+        raise MeasureError(str(err)) from None
 
 
 def read_pwl(deck: str | Path, source: str, full: str) -> list[tuple[float, float]]:

@@ -271,7 +271,10 @@ were simple stand-ins with the real ports, before the blocks were joined.
   configuration's order, so the nine model runs, near the end of the list,
   started between 729 and 1192 s and the last two ran nearly alone from
   1402 to 1473 s; the longest benches first would pack the rows tighter
-  (not tried: one whole run here).
+  (not tried: one whole run here).  Two more whole runs of `.ci/run` on
+  clean clones, same circuit: 1708 s on 8fdb336 and 1814 s on a76bc06
+  (the main configuration 1803 s), so the aim sits at the edge of the
+  machine's spread and stands open (signoff/pending: ci_wall_time).
 - The planted fault dac_dump_node reran model_agree's 9 model runs; it is
   aimed now at function_tt, one decide run at tt (Error model, planted
   fault).  `make signoff` runs the main configuration on every core and

@@ -117,6 +117,50 @@ class Pen:
             self.box("li", *heads[-1])
         return heads
 
+    def tap_row(self, x0, x1, yc):
+        """A substrate or well tie from x0 to x1, centred on yc: tap 0.2
+        inside each end, li over all of it, licons at 0.34 and mcons at
+        0.38 pitch."""
+        self.box("tap", x0 + 0.2, yc - 0.15, x1 - 0.2, yc + 0.15)
+        self.box("li", x0, yc - 0.085, x1, yc + 0.085)
+        for i in range(int((x1 - x0 - 0.64 + 0.17) / 0.34)):
+            self.licon(x0 + 0.32 + 0.34 * i + CUT / 2, yc)
+        for i in range(int((x1 - x0 - 0.2) / 0.38)):
+            self.mcon(x0 + 0.2 + 0.38 * i + CUT / 2, yc)
+
+    def well_band(self, w, well, ntap_yc, top):
+        """The P half of a row block from x = 0 to w: psdm from the well's
+        edge to the implant of the ntap row at ntap_yc, nsdm over that row to
+        0.05 under top, the nwell from well to top; then hvtp and lvtn over
+        the marked transistors and npc over the poly contacts."""
+        ntap_bot = ntap_yc - 0.15 - IMPLANT
+        self.box("psdm", 0, well, w, ntap_bot)
+        self.box("nsdm", 0, ntap_bot, w, top - 0.05)
+        self.box("nwell", 0, well, w, top)
+        self.put("hvtp", self.region("pfet_hvt", VT_ENCL, 0.38))
+        self.put("lvtn", self.region("nfet_lvt", VT_ENCL, 0.38))
+        self.put("npc", self.region("npc", 0, 0.27))
+
+    def implants(self):
+        """psdm and nsdm over the P and N diffusions and taps, closed over
+        gaps under 0.38 um; hvtp and lvtn over the marked transistors; npc
+        over the poly contacts and resistor heads; psdm and rpm over each
+        high-ohm poly resistor."""
+        pdiff, ndiff = db.Region(), db.Region()
+        for kind in ("pfet", "pfet_lvt", "pfet_hvt", "ptap"):
+            pdiff += self.region(kind)
+        for kind in ("nfet", "ntap"):
+            ndiff += self.region(kind)
+        close = snap(0.19)
+        self.put("psdm", pdiff.sized(snap(IMPLANT)).sized(close).sized(-close))
+        self.put("nsdm", ndiff.sized(snap(IMPLANT)).sized(close).sized(-close))
+        self.put("hvtp", self.region("pfet_hvt", VT_ENCL, 0.38))
+        self.put("lvtn", self.region("pfet_lvt", VT_ENCL, 0.38))
+        self.put("npc", self.region("npc", 0, 0.27) + self.region("hipo", 0.095))
+        hipo = self.region("hipo")
+        self.put("psdm", hipo.sized(snap(0.11)).sized(snap(0.19)).sized(-snap(0.19)))
+        self.put("rpm", hipo.sized(snap(0.2), snap(0.5), 2).sized(snap(0.42)).sized(-snap(0.42)))
+
     def poly_contact(self, xc, yc, along):
         """licon on a poly pad, with its li pad and npc; the pads reach 0.08
         past the cut along x or y."""

@@ -245,28 +245,16 @@ class Tap(Rows):
         for name, (xc, yc) in self.lanes.items():
             p.box("m2", xc - 0.1, yc, xc + 0.1, y["top"] if name.startswith("pon") else 0)
         for net in ("vssa_bot", "vdda_top"):
-            yc = y[net]
-            p.box("tap", 0.2, yc - 0.15, w - 0.2, yc + 0.15)
-            p.box("li", 0, yc - 0.085, w, yc + 0.085)
-            for i in range(int((w - 0.64 + 0.17) / 0.34)):
-                p.licon(0.32 + 0.34 * i + CUT / 2, yc)
-            for i in range(int((w - 0.2) / 0.38)):
-                p.mcon(0.2 + 0.38 * i + CUT / 2, yc)
+            p.tap_row(0, w, y[net])
 
     def masks(self):
         """Wells and implants in bands across the tap; threshold masks and npc
         around what needs them."""
         p, y, w = self.pen, self.y, self.width
         ptap_top = y["vssa_bot"] + 0.15 + IMPLANT
-        ntap_bot = y["vdda_top"] - 0.15 - IMPLANT
         p.box("psdm", 0, y["vssa_bot"] - 0.15 - IMPLANT, w, ptap_top)
         p.box("nsdm", 0, ptap_top, w, y["well"])
-        p.box("psdm", 0, y["well"], w, ntap_bot)
-        p.box("nsdm", 0, ntap_bot, w, y["top"] - 0.05)
-        p.box("nwell", 0, y["well"], w, y["top"])
-        p.put("hvtp", p.region("pfet_hvt", VT_ENCL, 0.38))
-        p.put("lvtn", p.region("nfet_lvt", VT_ENCL, 0.38))
-        p.put("npc", p.region("npc", 0, 0.27))
+        p.well_band(w, y["well"], y["vdda_top"], y["top"])
 
 
 def array(layout):
@@ -300,12 +288,7 @@ def diodes(p, tap, x0):
         yc = y[net]
         width = tap.rail[net]
         p.box("m1", x0, yc - width / 2, x0 + we, yc + width / 2)
-        p.box("tap", x0 + 0.2, yc - 0.15, x0 + we - 0.2, yc + 0.15)
-        p.box("li", x0, yc - 0.085, x0 + we, yc + 0.085)
-        for i in range(int((we - 0.64 + 0.17) / 0.34)):
-            p.licon(x0 + 0.32 + 0.34 * i + CUT / 2, yc)
-        for i in range(int((we - 0.2) / 0.38)):
-            p.mcon(x0 + 0.2 + 0.38 * i + CUT / 2, yc)
+        p.tap_row(x0, x0 + we, yc)
     # MDP: W=2 L=1, its gate and drain on dump_p, taken up to the dump_p rail on metal 2
     wd, ld = DIODE_P
     ym = y["vbn"] - wd / 2

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from draw import CUT, IMPLANT, PITCH, TRACK, VT_ENCL, Pen, mid, snap
+from draw import CUT, PITCH, TRACK, Pen, mid
 
 # The bias in rows, each a rail (ptap on vssa, ntap on vdda) over its devices
 # over a channel of metal-1 tracks, one a net, that takes the row's gates and
@@ -480,20 +480,7 @@ class Bias:
         p = self.pen
         top, low = self.p_span
         p.box("nwell", -0.6, low - 0.1, self.right + 0.6, top + 0.3)
-        pdiff = db.Region()
-        for kind in ("pfet", "pfet_hvt", "ptap"):
-            pdiff += p.region(kind)
-        ndiff = db.Region()
-        for kind in ("nfet", "ntap"):
-            ndiff += p.region(kind)
-        close = snap(0.19)
-        p.put("psdm", pdiff.sized(snap(IMPLANT)).sized(close).sized(-close))
-        p.put("nsdm", ndiff.sized(snap(IMPLANT)).sized(close).sized(-close))
-        p.put("hvtp", p.region("pfet_hvt", VT_ENCL, 0.38))
-        p.put("npc", p.region("npc", 0, 0.27) + p.region("hipo", 0.095))
-        hipo = p.region("hipo")
-        p.put("psdm", hipo.sized(snap(0.11)).sized(snap(0.19)).sized(-snap(0.19)))
-        p.put("rpm", hipo.sized(snap(0.2), snap(0.5), 2).sized(snap(0.42)).sized(-snap(0.42)))
+        p.implants()
 
 
 def columns(spans):

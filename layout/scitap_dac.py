@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from draw import CUT, ENDCAP, IMPLANT, PITCH, RAIL, SD_END, SD_MID, TRACK, VT_ENCL, Pen, Rows, mid
+from draw import CUT, ENDCAP, IMPLANT, PITCH, RAIL, SD_END, SD_MID, TRACK, Pen, Rows, mid
 
 # the DAC's floor plan (um); device sizes as in spice/scitap_dac.sp
 BITS = 7
@@ -247,29 +247,18 @@ class Dac(Rows):
         for xc in self.lanes.values():
             p.box("m2", xc - 0.1, y["C"], xc + 0.1, y["top"])
         for yc in [y["vssa", r] for r in range(ROWS)] + [y["vdda"]]:
-            p.box("tap", 0.2, yc - 0.15, w - 0.2, yc + 0.15)
-            p.box("li", 0, yc - 0.085, w, yc + 0.085)
-            for i in range(int((w - 0.64 + 0.17) / 0.34)):
-                p.licon(0.32 + 0.34 * i + CUT / 2, yc)
-            for i in range(int((w - 0.2) / 0.38)):
-                p.mcon(0.2 + 0.38 * i + CUT / 2, yc)
+            p.tap_row(0, w, yc)
 
     def masks(self):
         """Wells and implants in bands across the DAC; threshold masks and npc
         around what needs them."""
         p, y, w = self.pen, self.y, self.width
-        ntap_bot = y["vdda"] - 0.15 - IMPLANT
         for r in range(ROWS):
             ptap_top = y["vssa", r] + 0.15 + IMPLANT
             p.box("psdm", 0, y["vssa", r] - 0.15 - IMPLANT, w, ptap_top)
             upper = y["vssa", r + 1] - 0.15 - IMPLANT if r + 1 < ROWS else y["well"]
             p.box("nsdm", 0, ptap_top, w, upper)
-        p.box("psdm", 0, y["well"], w, ntap_bot)
-        p.box("nsdm", 0, ntap_bot, w, y["top"] - 0.05)
-        p.box("nwell", 0, y["well"], w, y["top"])
-        p.put("hvtp", p.region("pfet_hvt", VT_ENCL, 0.38))
-        p.put("lvtn", p.region("nfet_lvt", VT_ENCL, 0.38))
-        p.put("npc", p.region("npc", 0, 0.27))
+        p.well_band(w, y["well"], y["vdda"], y["top"])
 
     def label(self):
         p, y = self.pen, self.y

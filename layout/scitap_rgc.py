@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from draw import CUT, ENDCAP, IMPLANT, PC_PDIFF, PITCH, RAIL, SD_END, SD_MID, TRACK, VT_ENCL, Pen, mid, snap
+from draw import CUT, ENDCAP, PC_PDIFF, PITCH, RAIL, SD_END, SD_MID, TRACK, Pen, mid
 
 # device sizes as in spice/scitap_rgc.sp; main side left of x = 0, the
 # replica its mirror image, the matched pairs and I_B row across the axis
@@ -547,21 +547,7 @@ class Rgc:
         p, y = self.pen, self.y
         w = -self.ib_edge
         p.box("nwell", -w - 0.5, y["well"], w + 0.5, y["vdda_top"] + 0.6)
-        pdiff = db.Region()
-        for kind in ("pfet", "pfet_lvt", "pfet_hvt", "ptap"):
-            pdiff += p.region(kind)
-        ndiff = db.Region()
-        for kind in ("nfet", "ntap"):
-            ndiff += p.region(kind)
-        close = snap(0.19)
-        p.put("psdm", pdiff.sized(snap(IMPLANT)).sized(close).sized(-close))
-        p.put("nsdm", ndiff.sized(snap(IMPLANT)).sized(close).sized(-close))
-        p.put("hvtp", p.region("pfet_hvt", VT_ENCL, 0.38))
-        p.put("lvtn", p.region("pfet_lvt", VT_ENCL, 0.38))
-        p.put("npc", p.region("npc", 0, 0.27) + p.region("hipo", 0.095))
-        hipo = p.region("hipo")
-        p.put("psdm", hipo.sized(snap(0.11)).sized(snap(0.19)).sized(-snap(0.19)))
-        p.put("rpm", hipo.sized(snap(0.2), snap(0.5), 2).sized(snap(0.42)).sized(-snap(0.42)))
+        p.implants()
 
     def ports(self):
         """Labels on metal 1 in the schematic's names; vbn and vcn, unused

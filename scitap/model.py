@@ -350,11 +350,15 @@ def offset_control() -> list[str]:
 # 64 units and the patterns.  The baseline's voltages on the lines between
 # the blocks are the nodesets of the second run, whose operating points
 # (each tap cell and DAC bit of at most 4 units alone) then converge by
-# Newton alone in about 28 iterations.  ngspice visits every node for each
+# Newton alone in about 30 iterations.  ngspice visits every node for each
 # nodeset at each iteration that holds them, so the nodesets are these 11
-# lines and no more: held at every net of the bias, input stage and latch
-# as well, the same 28 iterations took three times as long.
-SEED_NETS = ("vbp", "vcp", "vbn", "vcn", "vbb", "wire", "wr", "x", "y", "dump_p", "dump_n")
+# lines and the bias's nr and pm, and no more: held at every net of the
+# bias, input stage and latch as well, the same iterations took three times
+# as long.  Without nr and pm, Newton cycled in the bias at tt samples 1
+# and 2 and ff_hot sample 1 (.ci/run on a76bc06) and each operating point
+# fell back to gmin stepping, 4.5 s in place of 0.5 s.
+SEED_NETS = ("vbp", "vcp", "vbn", "vcn", "vbb", "wire", "wr", "x", "y", "dump_p", "dump_n",
+             "xbias.nr", "xbias.pm")
 SEED_FILE = "seed_op.txt"
 NEAR_BITS = range(3)            # DAC bits of 1, 2 and 4 units: from the nodesets
 FAR_BITS = range(3, THR_BITS)   # 8 to 64 units: from cold

@@ -6,13 +6,15 @@ import re
 import subprocess
 from pathlib import Path
 
-BLOCKS = ("scitap_bias", "scitap_array", "scitap_dac", "scitap_rgc", "scitap_latch")
+# the five blocks, then the core that joins them (drawn: its extraction is
+# flat, and a configuration that lists it has the blocks too, for the trim)
+BLOCKS = ("scitap_bias", "scitap_array", "scitap_dac", "scitap_rgc", "scitap_latch", "scitap_core")
 # control lines before the operating points of the blocks joined: each of
 # them falls back to dynamic gmin stepping, even from a converged neighbour
 # (doc/design-notes.md, simulation time), so no direct Newton attempt
 # first, and larger gmin steps; the same currents to six digits
 OP_OPTIONS = ("option noopiter", "option gminfactor=30")
-CELL_FILES = re.compile(r"(?im)^\s*\.include\s+\S*/spice/scitap_(bias|tap|array|dac|rgc|latch)\.sp\s*$")
+CELL_FILES = re.compile(r"(?im)^\s*\.include\s+\S*/spice/scitap_(bias|tap|array|dac|rgc|latch|core)\.sp\s*$")
 
 
 class SimError(RuntimeError):

@@ -226,12 +226,13 @@ def test_detection_of_noise_alone_at_the_threshold_rate():
 
 def test_seed_nodesets_hold_the_lines_between_blocks():
     vals = {n: 0.5 + 0.01 * k for k, n in enumerate(model.SEED_NETS)}
-    vals.update({"xbias.nr": 0.554, "xarray.n1": 0.5, "m.xrgc.x1.msky130_fd_pr__nfet_01v8#body": 0.3})
+    vals.update({"xbias.nst": 0.26, "xarray.n1": 0.5, "m.xrgc.x1.msky130_fd_pr__nfet_01v8#body": 0.3})
     lines = model.seed_nodesets(vals)
-    assert len(lines) == len(model.SEED_NETS) == 11
+    assert len(lines) == len(model.SEED_NETS) == 13
     assert lines[0] == ".nodeset v(vbp)=0.5"
     assert ".nodeset v(dump_n)=0.6" in lines
-    assert not any("xbias" in ln or "#" in ln for ln in lines)
+    assert ".nodeset v(xbias.pm)=0.62" in lines
+    assert not any("xbias.nst" in ln or "xarray" in ln or "#" in ln for ln in lines)
 
 
 def test_seed_nodesets_refuse_a_baseline_without_the_lines():

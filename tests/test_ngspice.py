@@ -18,14 +18,17 @@ def test_header_adds_the_blocks_that_the_netlist_lacks(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
     lines = ngspice.header(tmp_path).split("\n")
     added = [line.split("/")[-1] for line in lines[2:] if line]
-    assert added == ["scitap_bias.sp", "scitap_dac.sp", "scitap_rgc.sp", "scitap_latch.sp"]
+    assert added == ["scitap_bias.sp", "scitap_dac.sp", "scitap_rgc.sp", "scitap_latch.sp", "scitap_core.sp"]
     # a netlist that includes another that defines the rest adds nothing
-    _netlist(tmp_path / "more.spice", "scitap_bias", "scitap_dac", "scitap_rgc", "scitap_latch")
+    _netlist(tmp_path / "more.spice", "scitap_bias", "scitap_dac", "scitap_rgc", "scitap_latch", "scitap_core")
     net.write_text(net.read_text() + ".include more.spice\n")
     assert ngspice.header(tmp_path).count(".include") == 2
     # no array: its file and the tap's
-    _netlist(net, "scitap_bias", "scitap_dac", "scitap_rgc", "scitap_latch")
+    _netlist(net, "scitap_bias", "scitap_dac", "scitap_rgc", "scitap_latch", "scitap_core")
     assert ngspice.missing_blocks(net) == ["scitap_array", "scitap_tap"]
+    # the blocks alone, drawn: the core's schematic joins them
+    _netlist(net, "scitap_bias", "scitap_array", "scitap_dac", "scitap_rgc", "scitap_latch")
+    assert ngspice.missing_blocks(net) == ["scitap_core"]
 
 
 def test_header_refuses_a_missing_netlist_or_block_file(tmp_path, monkeypatch):

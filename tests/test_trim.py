@@ -41,10 +41,16 @@ def test_deck_with_trim_drops_cell_includes(tmp_path, monkeypatch):
     deck = tmp_path / "d.sp"
     deck.write_text("title\n.include $ROOT/spice/scitap_rgc.sp\n.include $ROOT/spice/scitap_core.sp\n.end\n")
     out = trim.deck_with_trim(deck, 12, 19, tmp_path)
-    assert "scitap_rgc.sp" not in out
-    assert f"{tmp_path}/spice/scitap_core.sp" in out
+    assert "scitap_rgc.sp" not in out and "scitap_core.sp" not in out
     assert ".param trimp_code=12 trimn_code=19" in out
     assert out.startswith(f"title\n.include /h.spice\n.include {net}\n.param")
+    # the drawn blocks without the drawn core: the core's schematic joins them
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "scitap_core.sp").write_text("")
+    _netlist(net, *ngspice.BLOCKS[:-1], "scitap_tap")
+    out = trim.deck_with_trim(deck, 12, 19, tmp_path)
+    assert out.count(f"{tmp_path}/spice/scitap_core.sp") == 1
+    assert out.startswith(f"title\n.include /h.spice\n.include {net}\n.include {tmp_path}/spice/scitap_core.sp\n.param")
 
 
 def test_read_sums_known_answer():

@@ -362,6 +362,42 @@ were simple stand-ins with the real ports, before the blocks were joined.
     decide 1505 -> 1050 s, pd 936 -> 500 s, power 300 -> 180 s, recovery
     680 -> 660 s of lane time; to be read from the next whole run.
 
+- The model run, attempt 5.  In `.ci/run` on a76bc06 three of the nine
+  model runs (tt samples 1 and 2, ff_hot sample 1) took 600 to 690 s
+  against 220 to 370 s for the others, and the last of them ended the
+  rows: in those three every operating point of model_cells fell back to
+  gmin stepping (97 notes in each log; none or one in the others).  Their
+  decks, run again by ngspice with signoff's start-up file: from the 11
+  nodesets Newton cycled (still not converged after 500 iterations,
+  itl1 = 500), 4.5 s an operating point; with the bias's nr and pm held
+  as well (13 nodesets), 34 iterations and 0.5 s, and tt sample 3, which
+  converged before, 30 iterations in place of 64; the currents equal to
+  all six printed digits.  Held at every net of the bias (about 80), the
+  same 34 iterations took three times as long.  The far operating points
+  (DAC bits of 8 to 64 units and the 24 patterns) still fall back from
+  these nodesets, and from the bias's seven alone (27 of 28): they stay
+  cold.  Kept: SEED_NETS with xbias.nr and xbias.pm.  `signoff sim -j 2
+  signoff/scitap.toml model --corner tt --samples 2` (two runs side by
+  side, the machine otherwise near idle): run_seconds 242 and 252 s (trim
+  search 39 and 43 s, the two model runs 201 and 207 s; in model_cells
+  45 s the 96 operating points, 71 s the offset bisection's transient,
+  9 s the noise runs), no operating point of model_cells fell back.
+  Figures against the same samples in .ci/run on a76bc06: trim codes,
+  G_P, G_N, baseline, offset, noise, detection and false flags equal to
+  their digits; agree_pct 0.0396054 against 0.0396282 (sample 1) and
+  0.0450828 against 0.0450904 (sample 2), unit_sigma_pct 4.04641 against
+  4.0464: the cells' currents moved within the operating point's
+  tolerance, as in attempt 4.  The offset transient at a 1 or 2 ns step
+  (probe, sample 1) turned the first trial's decision and gave an offset
+  of +0.0625 unit against -0.0625: the 0.5 ns step stays.  The aim of
+  90 s is not met (signoff/pending: model_run_time).
+- signoff starts a configuration's runs in the order of its [[spec]]
+  rows, the locked file's first (fullscale, offset, recovery, startup,
+  pd, power, flag, decide, loop, model, rtl, flow, then blk_bias), not in
+  the order of the [[bench]] entries, so the model's runs can't be moved
+  forward; the earlier note that they start in the configuration's bench
+  order was wrong (read in signoff's spec check, runs_of).
+
 ## Start-up (startup row) and power-down at ff_hot (pd_current row)
 
 - The start-up stimulus was uninformative for 15 chips after each reset: a

@@ -8,7 +8,7 @@ STIM   := $(patsubst tests/cases/%.toml,build/stim/%.dsrc,$(CASES))
 RTL    := rtl/scitap_logic.sv rtl/scitap_cosim.sv
 MERGED := build/extracted/scitap_bias.merged.spice
 
-.PHONY: all logic stim gds test signoff flag bias_plot trim_plot offset_plot startup_plot startup_slow detect_plot plots crossings layout_png wirecap rtl flow clean
+.PHONY: all logic stim gds lef pins test signoff flag bias_plot trim_plot offset_plot startup_plot startup_slow detect_plot plots crossings layout_png wirecap rtl flow clean
 all: logic stim gds
 
 logic: build/scitap_cosim.vvp
@@ -39,6 +39,22 @@ build/gds/%.gds: layout/%.py layout/draw.py
 $(MERGED): build/gds/scitap_bias.gds spice/scitap_bias.sp scitap/merge.py
 	signoff extract benches/extract.toml scitap_bias
 	$(PYTHON) -m scitap.merge build/extracted/scitap_bias.spice $@
+
+# the assembled core's LEF abstract, from its GDS by Magic (layout/lef.tcl):
+# the labelled edge metal as pins, in the .subckt line's order, all other
+# metal one obstruction a layer; ports not named here are logic inputs
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEF_PORTS_scitap_core := vdda=bidirectional/power vssa=bidirectional/ground iref=input/analog \
+    clk=input/clock dec=output/signal
+lef: build/lef/scitap_core.lef
+build/lef/%.lef: build/gds/%.gds spice/%.sp layout/lef.tcl
+	@mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl $* $< spice/$*.sp $@ $(LEF_PORTS_$*) \
+	    < /dev/null > build/lef/$*.log 2>&1 || { tail -5 build/lef/$*.log; rm -f $@; exit 1; }
+
+# generates doc/scitap_core_pins.md: the core's pin table, from its LEF
+pins: build/lef/scitap_core.lef
+	$(PYTHON) -m scitap.pins $< doc/scitap_core_pins.md
 
 # generates doc/scitap_*.png: each drawn block (of the array, the first tap)
 layout_png: $(GDS)

@@ -196,6 +196,8 @@ stock flow and its timing), `make plots` (every PNG in doc/: `flag`,
 `layout_png`), `make startup_slow` (the start-up bench with a 10 us
 supply ramp at tt, recorded in the design notes), `make crossings` (the
 crossing runs, recorded in `doc/crossings.md`), `make gds` (build/gds/, every drawn block), `make
+lef` (the assembled core's LEF abstract, build/lef/scitap_core.lef, from its
+GDS), `make pins` (its pin table, `doc/scitap_core_pins.md`, from the LEF), `make
 wirecap` (the extracted wiring capacitance).
 
 ## Documents

@@ -39,6 +39,12 @@ def test_a_rail_across_gives_both_sides():
     assert [r[:2] for r in rows(text) if r[0] == "left"] == [("left", "E"), ("left", "W")]
 
 
+def test_units_and_sites_are_passed_over():
+    head = "UNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\nSITE unit\n  CLASS CORE ;\n  SIZE 0.46 BY 2.72 ;\nEND unit\n"
+    text = BLOCK.read_text().replace("MACRO block", head + "MACRO block")
+    assert rows(text) == rows(BLOCK.read_text())
+
+
 def no_port(text):
     return re.sub(r"(?s)(PIN right.*?)PORT.*?END\n", r"\1", text)
 
@@ -56,6 +62,7 @@ def no_port(text):
     (lambda t: t.replace("RECT 96.000 22.000 98.000 22.600", "RECT 90.000 22.000 97.000 22.600"), "right does not reach"),
     (lambda t: t.replace("END right", "END left", 1), "END left where END right"),
     (lambda t: t.replace("    DIRECTION OUTPUT ;\n", ""), "bottom has no DIRECTION"),
+    (lambda t: t.replace("RECT 68.000 -3.000 69.000 -1.000", "RECT 68.000 -4.000 69.000 -1.000"), "outside SIZE"),
 ])
 def test_an_unreadable_lef_fails(edit, what):
     with pytest.raises(pins.PinError, match=what):

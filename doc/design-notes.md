@@ -2379,3 +2379,34 @@ compares with Magic's (pex): both pass (f20ee5a).
    25 uA at pm's 0.33 V). XRPM alone onto pmbd: 336.8 ns at ff_hot,
    323.9 ns at ss_cold. Left as at c1b475e: the worst corner moves by 5 ns
    and pm's sink would need a current that does not follow pm first.
+
+## LEF abstract and pin table (layout/lef.tcl, scitap/pins.py)
+
+`make lef` reads the core's GDS into Magic with the kit's tech file, turns
+the top cell's labels into ports numbered in the .subckt line's order, with
+the direction and use that the Makefile gives (vdda power, vssa ground,
+iref analog input, clk clock, dec the one output; any other port a logic
+input), turns the labels of inner nets back into labels, and writes
+`lef write -hide`: each pin is the metal under its label, and each layer
+drawn is one obstruction over the rest, open only around the pins.  A
+blanket obstruction, not a detailed one: no wire of the level above may
+pass over the summing wire, x, y or the bias lines.  `make pins` writes
+`doc/scitap_core_pins.md` from the LEF: side and position of each pin from
+SIZE and ORIGIN; a pin that reaches two sides gets a row for each.
+
+- Core (GDS of f31ad2c): SIZE 480.365 BY 163.970, ORIGIN 0 0; 114 pins,
+  vdda and vssa on metal 4 and iref on metal 3 at the bottom edge, the 111
+  logic pins on metal 2 at the top edge; every label inside its pin.
+  `signoff run --only lef` on a configuration as signoff/scitap_core.toml
+  with its lef key: size, pins (114) and cover (0 pieces of metal under no
+  PIN or OBS) pass.  The DAC's GDS, as a stand-in before the core: pass
+  (88.01 by 40.76 um, 14 pins).
+- Failure met: `port NAME make` turns only the first label of a name into
+  a port; a second vdda label would have lain under the obstruction, no
+  pin.  Fix: `port makeall` (every label of one name the same port, one
+  PIN with a PORT each), then inner nets' labels back to labels.  Checked
+  on a stand-in with two vdda labels and two of an inner net: one PIN vdda
+  with two PORTs, no PIN for the inner net.
+- Magic reads the GDS text layers (68/5, 69/5, 70/5) as plain labels, not
+  ports, and `findlabel` of a missing label raises no Tcl error: the script
+  asks `port NAME exists` for every port and stops on a missing one.

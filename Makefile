@@ -1,12 +1,12 @@
 PYTHON ?= python3
 # the layout scripts need the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-DRAWN  := scitap_array scitap_dac scitap_rgc scitap_latch scitap_bias
+DRAWN  := scitap_array scitap_dac scitap_rgc scitap_latch scitap_bias scitap_core
 GDS    := $(patsubst %,build/gds/%.gds,$(DRAWN))
 CASES  := $(wildcard tests/cases/*.toml)
 STIM   := $(patsubst tests/cases/%.toml,build/stim/%.dsrc,$(CASES))
 RTL    := rtl/scitap_logic.sv rtl/scitap_cosim.sv
-MERGED := build/extracted/scitap_bias.merged.spice
+MERGED := build/extracted/scitap_bias.merged.spice build/extracted/scitap_core.merged.spice
 
 .PHONY: all logic stim gds test signoff flag bias_plot trim_plot offset_plot startup_plot startup_slow detect_plot plots crossings layout_png wirecap rtl flow clean
 all: logic stim gds
@@ -29,22 +29,29 @@ build/stim/%.dsrc: tests/cases/%.toml scitap/stimulus.py
 	@mkdir -p build/stim
 	$(PYTHON) -m scitap.stimulus $< build/stim
 
-# every drawn block, each from its script in layout/, and the netlist that
-# the benches simulate for the bias: Magic's extraction with its parallel
-# units merged (1,476 devices as 172, each group m = mult = its units)
+# every drawn block, each from its script in layout/, the assembled core
+# from the five blocks' GDS, and the netlists that the benches simulate for
+# the bias and the core: Magic's extraction with its parallel units merged
+# (the bias's 1,476 devices as 172, each group m = mult = its units)
 gds: $(GDS) $(MERGED)
 build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/$*.py $@
-$(MERGED): build/gds/scitap_bias.gds spice/scitap_bias.sp scitap/merge.py
+build/gds/scitap_core.gds: $(filter-out build/gds/scitap_core.gds,$(GDS))
+build/extracted/scitap_bias.merged.spice: build/gds/scitap_bias.gds spice/scitap_bias.sp scitap/merge.py
 	signoff extract benches/extract.toml scitap_bias
 	$(PYTHON) -m scitap.merge build/extracted/scitap_bias.spice $@
+build/extracted/scitap_core.merged.spice: build/gds/scitap_core.gds $(wildcard spice/*.sp) scitap/merge.py
+	signoff extract benches/extract.toml scitap_core
+	$(PYTHON) -m scitap.merge build/extracted/scitap_core.spice $@
 
 # generates doc/scitap_*.png: each drawn block (of the array, the first tap)
+# and the assembled core
 layout_png: $(GDS)
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/scitap_array.gds doc/scitap_array.png --width 36 --pixels 800
-	for b in $(filter-out scitap_array,$(DRAWN)); do \
+	for b in $(filter-out scitap_array scitap_core,$(DRAWN)); do \
 	    $(LAYOUT_PYTHON) layout/plot.py build/gds/$$b.gds doc/$$b.png --pixels 480 || exit 1; done
+	$(LAYOUT_PYTHON) layout/plot.py build/gds/scitap_core.gds doc/scitap_core.png --pixels 400
 
 # the extracted array's wiring capacitance on the wire, dumps and bias lines
 wirecap: build/gds/scitap_array.gds

@@ -33,9 +33,4 @@ Xrgc vdda vssa pd wire x y vbp vcp vbn vcn vbb scitap_rgc
 
 Xlatch vdda vssa pd clk x y dec scitap_latch
 
-* wire estimates between blocks
-Cwire_est_wire wire vssa 60f   $ wire estimate: array to DAC and input stage, about 150 um of metal 2
-Cwire_est_x x vssa 10f         $ wire estimate: input stage to latch, about 25 um
-Cwire_est_y y vssa 10f         $ wire estimate: replica to latch, matched to x
-Cwire_est_dump_n dump_n vssa 30f  $ wire estimate: array's dump_n rail to the DAC
 .ends scitap_core

@@ -15,17 +15,20 @@ from draw import LAYERS, Pen, snap
 GDS = {b: f"build/gds/scitap_{b}.gds" for b in ("array", "dac", "rgc", "latch", "bias")}
 
 # --- placement (core um) -------------------------------------------------------
-XA, YA = 15.0, 137.0        # array R0; left of it the wire and the bias lines come down
+XA, YA = 15.0, 136.45       # array R0; left of it the wire and the bias lines come down
 H = YA + 26.97              # top edge: the array's top, where its pon leave in m2
 XD, DY = 15.0, 120.915      # DAC M0 (y -> DY - y): its top at 120.94, thr at its bottom edge
 RX, RY = 2.2, 48.945        # input stage M135 ((x, y) -> (RX - y, RY - x)): wire in at its top
 XL = 57.9                   # latch R0 at (XL, RY): x and y straight from the input stage
-BX, BY = 437.19, 87.48      # bias R270 ((x, y) -> (BX + y, BY - x)): lanes on top, 0.6 above y 0
+BX, BY = 438.19, 87.48      # bias R270 ((x, y) -> (BX + y, BY - x)): lanes on top, 0.6 above y 0
 XW = RX + 9.05              # the wire's column: straight down into the input stage's wire rail
 XDN = XW + 1.6              # dump_n's column, inside the wire's (the order at both ends)
 XUC, XUB = 13.65, 14.45     # vcn, vbn down from the array to the DAC, beside dump_n
 XBN, XCN = 0.45, 1.05       # vbn, vcn up the left edge from the bias
-XS0 = XA + 441.2 + 0.6      # the strip of logic pins right of the array, 0.36 pitch
+XS0 = XA + 441.2 + 0.6      # the strip of logic pins right of the array: non 0.34 pitch, the rest 0.36
+CURTAIN = {f"thr{k}": 103.6 + 0.5 * k for k in range(7)}      # columns right of the DAC, 0.5 pitch
+CURTAIN.update({"pd": 107.1, "clk": 108.1, "dec": 109.1})     # vssa at 107.6 and 108.6
+U0 = 121.95                 # the channel's lowest metal-3 track, 0.33 over the risers' vias
 
 # array pins (array origin): m1 rails at its left edge, pon/non m2 at its top/bottom edge
 A_RAIL = {"vssa": 0.25, "vbn": 2.19, "vcn": 5.79, "dump_n": 9.28, "wire": 13.88,
@@ -160,7 +163,7 @@ class Core:
         the input stage's rails, which carry them on to the array; vbn and
         vcn up the left edge and across the wire's stub to the array and on
         down to the DAC's rails; vbb into the input stage's vbb track."""
-        tap = {"vcn": 175.0, "vbn": 180.8, "vcp": 182.6, "vbp": 184.4, "vbb": 193.5}
+        tap = {"vcn": 176.0, "vbn": 181.8, "vcp": 183.6, "vbp": 185.4, "vbb": 194.5}
         lane = {"vbp": -3.8, "vcp": -4.3, "vbn": -7.3, "vcn": -5.3, "vbb": -5.8}
         run = {"vbb": 16.2, "vbp": 16.85, "vcp": 17.5, "vbn": 18.15, "vcn": 18.8}
         end = {"vbb": RX + 46.44, "vbp": RX + 0.55, "vcp": RX + 6.25, "vbn": XBN, "vcn": XCN}
@@ -224,14 +227,15 @@ class Core:
     # --- logic lines: the DAC's thr, the latch's pd, clk and dec ------------------
 
     def curtain(self):
-        """Each up a metal-2 column right of the DAC to its track in the
-        channel: thr from the DAC's lower edge along metal-1 tracks under
-        it; pd, clk and dec from the latch; the input stage's pd joins the
-        latch's, the DAC's pd rail is fed from its right end."""
+        """Each up a metal-2 column right of the DAC (0.5 pitch) to its track
+        in the channel: thr from the DAC's lower edge along metal-1 tracks
+        under it; pd, clk and dec from the latch, clk between two vssa
+        columns; the input stage's pd joins the latch's, the DAC's pd rail is
+        fed from its right end."""
         self.col = {}
         for k, xt in enumerate(THR_X):
             net, y = f"thr{k}", 77.5 + 0.34 * k
-            x, xc = XD + xt, 103.6 + 0.5 * k
+            x, xc = XD + xt, CURTAIN[net]
             self.box("m2", x - 0.16, y, x + 0.16, DY - 35.6)
             self.via1(x, y)
             self.box("m1", x, y - 0.07, xc, y + 0.07)
@@ -244,33 +248,37 @@ class Core:
         self.box("m2", xp - 0.1, yp - 0.1, XL + 31.75, yp + 0.1)
         for net, xl, y0, y in (("pd", 31.75, RY + 7.4, 60.0), ("clk", 34.65, RY + 7.4, 61.0),
                                ("dec", 37.415, RY - 7.4, 40.6)):
-            xc = {"pd": 107.1, "clk": 107.6, "dec": 108.1}[net]
-            x = XL + xl
+            x, xc = XL + xl, CURTAIN[net]
             self.box("m2", x - 0.16, min(y0, y), x + 0.16, max(y0, y))
             self.via1(x, y)
             self.box("m1", x, y - 0.07, xc, y + 0.07)
             self.via1(xc, y)
             self.col[net] = (xc, y)
         # the DAC's pd rail (m3) from its right end
-        xc, yr = 107.1, dy(D_RAIL["pd"])
+        xc, yr = CURTAIN["pd"], dy(D_RAIL["pd"])
         self.via2(xc, yr)
         self.box("m3", XD + D_START["pd"] - 0.2, yr - 0.245, xc, yr + 0.245)
+        # the vssa columns beside clk, tied to the vssa run
+        for xc in (CURTAIN["clk"] - 0.5, CURTAIN["clk"] + 0.5):
+            self.box("m2", xc - 0.1, 40.0, xc + 0.1, 100.0)
+            self.stack(xc, 100.0, bottom="m2")
 
     # --- the channel under the array and the pins on the top edge -----------------
 
     def channel(self):
         """non k down from the array's lower edge to a metal-1 track (0.34
         pitch), along it to its column in the strip right of the array; the
-        others on metal-3 tracks (0.65 pitch) in the same band.  Columns on
-        a 0.36 pitch; neighbouring columns take tracks far apart so that
-        their vias never face each other."""
+        others on metal-3 tracks (0.63 pitch) in the same band: clk on the
+        lowest, far from the array's bias rails, then vssa, dec, vssa, thr,
+        the slow inputs with pd among them, and vssa under the array.  Columns on a 0.34 or 0.36 pitch; neighbouring columns take
+        tracks far apart so that their vias never face each other."""
         strip = ([f"non{k}" for k in range(45)] + [f"thr{k}" for k in range(7)] + ["pd", "clk", "boost"]
                  + [f"trimp{k}" for k in range(5)] + [f"trimn{k}" for k in range(5)] + ["dec"])
-        self.strip = {net: XS0 + 0.36 * c for c, net in enumerate(strip)}
+        self.strip = {net: XS0 + 0.34 * min(c, 44) + 0.36 * max(c - 44, 0) for c, net in enumerate(strip)}
         for k in range(45):
             net = f"non{k}"
             t = k // 2 if k % 2 == 0 else 23 + k // 2
-            y, x, xs = 121.7 + 0.34 * t, XA + NON_X[k], self.strip[net]
+            y, x, xs = 121.2 + 0.34 * t, XA + NON_X[k], self.strip[net]
             self.box("m2", x - 0.16, y, x + 0.16, YA + 0.3)
             self.via1(x, y)
             self.box("m1", x, y - 0.07, xs, y + 0.07)
@@ -285,16 +293,18 @@ class Core:
         for j, net in enumerate(riser):
             x, y = 331.2 + 0.7 * j, BY - lane[net]
             self.via2(x, y, (0.37, 0.28))
-            self.box("m3", x - 0.15, y, x + 0.15, 121.4)
-            self.via2(x, 121.4)
+            self.box("m3", x - 0.15, y, x + 0.15, 121.3)
+            self.via2(x, 121.3)
             if net != "pd":
-                src[net] = (x, 121.4)
+                src[net] = (x, 121.3)
             else:
-                self.bias_pd = (x, 121.4)
-        rest = strip[45:]
-        for c, net in enumerate(rest):
-            u = (c % 2) * 11 + c // 2
-            y, (x0, y0), xs = 122.1 + 0.65 * u, src[net], self.strip[net]
+                self.bias_pd = (x, 121.3)
+        track = {net: u for u, net in zip((4, 6, 8, 10, 5, 7, 9), (f"thr{k}" for k in range(7)))}
+        slow = ["boost"] + [f"trimp{k}" for k in range(5)] + [f"trimn{k}" for k in range(5)]
+        track.update({net: 11 + (i % 2) * 6 + i // 2 for i, net in enumerate(slow)})
+        track.update({"clk": 0, "dec": 2, "pd": 22})
+        for net, u in track.items():
+            y, (x0, y0), xs = U0 + 0.63 * u, src[net], self.strip[net]
             self.box("m2", x0 - 0.1, min(y0, y), x0 + 0.1, max(y0, y))
             self.via2(x0, y)
             self.box("m3", x0, y - 0.15, xs, y + 0.15)
@@ -304,6 +314,12 @@ class Core:
                 xb, yb = self.bias_pd
                 self.box("m2", xb - 0.1, yb, xb + 0.1, y)
                 self.via2(xb, y)
+        # vssa tracks: either side of dec, and the top one, under the array
+        for u, xc in ((1, CURTAIN["clk"] - 0.5), (3, CURTAIN["clk"] + 0.5), (23, CURTAIN["clk"] - 0.5)):
+            y = U0 + 0.63 * u
+            self.box("m2", xc - 0.1, 100.0, xc + 0.1, y)
+            self.via2(xc, y)
+            self.box("m3", xc, y - 0.15, self.strip["dec"] + 0.165, y + 0.15)
         # pd to the array: its pd rail's right end, over to pd's column
         xs, y = self.strip["pd"], YA + A_PD[1]
         self.box("m3", XA + A_PD[0] - 0.2, y - 0.245, xs, y + 0.245)
@@ -354,7 +370,7 @@ class Core:
         # pins on the bottom edge: vdda, iref, vssa
         self.label("m4", "vdda", 1.2, 0.5)
         self.label("m4", "vssa", 420.0, 0.5)
-        x, y = 307.0, BY + 6.8
+        x, y = 308.0, BY + 6.8
         self.via2(x, y, (0.37, 0.28))
         self.box("m3", x - 0.15, 0.0, x + 0.15, y)
         self.label("m3", "iref", x, 0.3)

@@ -4,18 +4,21 @@ from pathlib import Path
 
 import klayout.db as db
 
-from draw import LAYERS, Pen, snap
+from draw import Pen, snap
 
 # The assembled core: the array across the top, its pon straight up to the
-# top edge; the DAC (mirrored: its thr face down) and the input stage at the
-# wire's end, the latch beside the input stage, the bias under the array.
+# top edge, its non round its far end to the pins beside them; at the wire's
+# end, under the array, the DAC (mirrored, so that its wire, dump_n, vcn and
+# vbn meet the array's in the same order) over the input stage, the latch
+# beside the input stage; the bias (rotated, lanes on top) under the rest of
+# the array.  Logic pins on the top edge, analog pins on the bottom edge.
 # Layers: m1 and m3 run across, m2 runs up and down (so any two cross), m4
 # carries the supplies.  Block pins as read from their GDS (block origin).
 
 GDS = {b: f"build/gds/scitap_{b}.gds" for b in ("array", "dac", "rgc", "latch", "bias")}
 
 # --- placement (core um) -------------------------------------------------------
-XA, YA = 15.0, 136.45       # array R0; left of it the wire and the bias lines come down
+XA, YA = 15.0, 136.45       # array R0: 15 um for the lines down its left edge; over the channel
 H = YA + 26.97              # top edge: the array's top, where its pon leave in m2
 XD, DY = 15.0, 120.915      # DAC M0 (y -> DY - y): its top at 120.94, thr at its bottom edge
 RX, RY = 2.2, 48.945        # input stage M135 ((x, y) -> (RX - y, RY - x)): wire in at its top
@@ -68,13 +71,6 @@ class Core:
     def box(self, layer, x1, y1, x2, y2):
         self.pen.box(layer, x1, y1, x2, y2)
 
-    def h(self, layer, y, x1, x2, w):
-        """A run along x, w wide, its ends w/2 past x1 and x2."""
-        self.box(layer, min(x1, x2) - w / 2, y - w / 2, max(x1, x2) + w / 2, y + w / 2)
-
-    def v(self, layer, x, y1, y2, w):
-        self.box(layer, x - w / 2, min(y1, y2) - w / 2, x + w / 2, max(y1, y2) + w / 2)
-
     def via1(self, x, y, m1=(0.32, 0.26), m2=(0.26, 0.32)):
         """via with its pads: 0.055 all round, 0.085 on two opposite sides
         (default: m1 long in x, m2 long in y, for m1 runs and m2 columns)."""
@@ -125,10 +121,12 @@ class Core:
         """The wire in metal 1 only, 0.3 wide as the blocks' rails: from the
         array's left edge to one column (x = XW) that runs straight into the
         input stage's rail, with a stub into the DAC's rail; vssa metal 1 on
-        both sides, and over the stubs where the bias lines cross."""
+        both sides, and vssa metal 2 over the stubs where vbn and vcn cross
+        them in metal 3 (the array's vbn and vcn lie under its wire, between
+        the wire's way down and the channel, so they must cross it once)."""
         yw, yd = YA + A_RAIL["wire"], dy(D_RAIL["wire"])
         self.box("m1", XW - 0.16, YA + 13.73, XA + 0.2, YA + 14.03)
-        self.box("m1", XW - 0.16, RY + 25.6, XW + 0.16, YA + 14.03)        # 74.6 .. 151.0
+        self.box("m1", XW - 0.16, RY + 25.6, XW + 0.16, YA + 14.03)
         self.box("m1", XW - 0.16, yd - 0.15, XD + D_START["wire"] + 0.2, yd + 0.15)
         # dump_n: a column inside the wire's, 0.3 wide, array to DAC
         x = XDN
@@ -334,25 +332,26 @@ class Core:
     # --- supplies ----------------------------------------------------------------
 
     def supplies(self):
-        """Metal 4, 0.047 ohm/sq.  vdda: a trunk up the left edge and a run
-        along the bottom, 2 um wide, risers to the latch, the DAC and the bias;
-        vssa: a riser and a run across the middle at y = 100, 2 um wide, drops
-        to each block; the two never cross.  The longest path from a pin,
-        vssa's to the array, 540 um of 2 um: 12.7 ohm, and all 0.22 mA
-        through it would drop 2.8 mV (0.16 % of 1.8 V); vdda's to the array,
-        164 um: 3.9 ohm, 0.85 mV (0.05 %)."""
+        """Metal 4, 0.047 ohm/sq; vdda and vssa never cross.  vdda: a trunk
+        2.4 um wide up the left edge, a run 2 um wide near the bottom, risers
+        to the latch, the DAC and the bias; vssa: a riser and a run across
+        the middle at y = 100, 2 um wide, drops to each block.  The longest
+        path, vssa's pin to the array, 540 um of 2 um, is 12.7 ohm, and one
+        via stack to a block's rail about 11 ohm: all of the mean 0.22 mA
+        through both would drop 5.2 mV, 0.29 % of 1.8 V; vdda's pin to the
+        array, 177 um, 3.8 ohm: 3.3 mV with its stack, 0.18 %."""
         # vdda
         self.box("m4", 0.0, 0.0, 2.4, H - 0.07)
-        self.box("m4", 0.0, 0.0, 401.0, 2.0)
+        self.box("m4", 0.0, 2.5, 401.0, 4.5)                               # off the edge: three pins there
         self.box("m4", 0.0, H - 1.07, XA - 1.25, H - 0.07)
         self.box("m1", XA - 1.7, YA + 26.42, XA + 0.2, YA + 26.82)         # the array's rail
         self.stack(XA - 1.5, YA + A_RAIL["vdda"])
         self.stack(RX, RY + 27.25)                                         # input stage's rail
-        self.box("m4", 97.3, 0.0, 99.3, dy(D_RAIL["vdda"]) + 0.25)
+        self.box("m4", 97.3, 2.5, 99.3, dy(D_RAIL["vdda"]) + 0.25)
         self.stack(98.3, dy(D_RAIL["vdda"]))                               # DAC's rail
         for y in (RY + 6.45, RY - 6.45):                                   # latch's strap
             self.stack(XL + 40.4, y, bottom="m2")
-        self.box("m4", 399.0, 0.0, 401.0, BY + 2.25)
+        self.box("m4", 399.0, 2.5, 401.0, BY + 2.25)
         self.stack(400.0, BY + 2.0, bottom="m2")                           # bias's lane
         # vssa
         self.box("m4", 419.0, 0.0, 421.0, 101.0)
@@ -367,7 +366,7 @@ class Core:
         for x in (200.0, 300.0):
             self.box("m4", x - 0.5, BY + 0.75, x + 0.5, 100.0)
             self.stack(x, BY + 1.0, bottom="m2")                           # bias's lane
-        # pins on the bottom edge: vdda, iref, vssa
+        # pins on the bottom edge: vdda (the trunk's foot), iref, vssa
         self.label("m4", "vdda", 1.2, 0.5)
         self.label("m4", "vssa", 420.0, 0.5)
         x, y = 308.0, BY + 6.8

@@ -45,7 +45,7 @@ go to both.
 
 Drawn blocks (`make gds`, one klayout.db script a block in `layout/`;
 each has zero DRC errors in KLayout's deck and Magic's rules and an LVS
-match; the core is not assembled yet):
+match, and so has the assembled core):
 
 | block | size (um) | area (um2) |
 |---|---|---|
@@ -54,6 +54,16 @@ match; the core is not assembled yet):
 | scitap_rgc | 55.9 x 55.0 | 3,073 |
 | scitap_latch | 41.5 x 15.1 | 627 |
 | scitap_bias | 120.3 x 328.0 | 39,470 |
+| scitap_core | 479.5 x 163.4 (the five joined) | 78,357 |
+
+![the assembled core](scitap_core.png)
+
+The assembled core (layout/scitap_core.py): the array across the top; under
+it the channel that brings non round the array's far end; at the wire's end
+the DAC over the input stage and the latch; the bias turned under the rest.
+Logic pins on the top edge, metal 2, in the order pon0..44 (over the array),
+non0..44, thr0..6, pd, clk, boost, trimp0..4, trimn0..4, dec; on the bottom
+edge vdda (metal 4, at the left), iref (metal 3) and vssa (metal 4).
 
 ![the drawn bias](scitap_bias.png)
 

@@ -2379,3 +2379,105 @@ compares with Magic's (pex): both pass (f20ee5a).
    25 uA at pm's 0.33 V). XRPM alone onto pmbd: 336.8 ns at ff_hot,
    323.9 ns at ss_cold. Left as at c1b475e: the worst corner moves by 5 ns
    and pm's sink would need a current that does not follow pm first.
+
+## Layout: scitap_core
+
+Script `layout/scitap_core.py` (klayout.db on `layout/draw.py`, which is
+unchanged; it places the five blocks' GDS as cells and draws only the
+wiring between them). Configuration `signoff/scitap_core.toml` (kind analog
+through the locked `signoff/scitap_core.limits.toml`: the flag row, bench
+`benches/flag.sp`), which signs off the merged netlist
+`build/extracted/scitap_core.merged.spice` (`make gds`: `signoff extract
+benches/extract.toml scitap_core`, then `scitap.merge`, 3102 devices as
+1121). `spice/scitap_core.sp` lost its four Cwire_est lines. Picture
+`doc/scitap_core.png` (`make layout_png`).
+
+### Arrangement
+
+- The array (R0) across the top: its top edge is the core's, and pon0..44
+  leave in its own metal 2 there. The logic pins come in one order, pon0
+  first at the wire's end, so with pon straight up, non0..44 and everything
+  after them lie past the array's far end: a strip of 66 metal-2 columns
+  right of the array (non on a 0.34 pitch, the rest 0.36), in the order
+  pon0..44, non0..44, thr0..6, pd, clk, boost, trimp0..4, trimn0..4, dec.
+- Under the array a channel 15.3 um tall: non k drops from the array's
+  lower edge to one of 45 metal-1 tracks (0.34 pitch) and runs along it to
+  its column; the others run on 24 metal-3 tracks (0.63 pitch) in the same
+  band: clk lowest, then vssa, dec, vssa, thr, the slow inputs (boost,
+  trims, pd among them), and vssa on top, under the array's rails.
+  Neighbouring columns take tracks far apart, so their vias never face.
+- At the wire's end, under the array, the DAC over the input stage, the
+  latch beside the input stage. The array's left edge lists wire, dump_n,
+  vcn, vbn downwards; lines that leave a left-facing edge downwards and
+  enter another one below meet it in reverse order, so the DAC is mirrored
+  (M0), which also turns its thr downwards: they run right under it on
+  metal-1 tracks to a curtain of metal-2 columns right of the DAC, which
+  also carries the latch's pd, clk (between two vssa columns) and dec up
+  to the channel.
+- The input stage is turned (M135) so that its wire rail ends on its top
+  edge right under the wire's column (x = 11.25): the wire is one metal-1
+  path, 0.3 wide, no via, from the array's left edge down into the input
+  stage, with a stub into the DAC's rail, vssa metal 1 beside it and
+  around the stubs. x and y leave the input stage's side 2 um apart, 0.2 wide
+  metal 2, 34.1 um each (y with a 0.45 um stub past its via), straight into
+  the latch's inputs; inside the input stage each runs between its own half's
+  shapes, vbb's two vias and their pads set alike on both sides.
+- The bias (R270: lanes on top) under the rest of the array, right of the
+  curtain: trims, boost and pd rise from its lanes into the channel; its
+  lines are tapped at the lanes' far ends and go down over the bias in
+  metal 3 and along under the input stage and latch, the one tapped
+  farthest right lowest, so none crosses another, far from clk and the
+  channel. vbp and vcp enter the input stage's rails from below, and the
+  rails carry them on to the array (its vbp and vcp pins lie above the
+  wire's); vbn and vcn go up the left edge to the array and on down to
+  the DAC; vbb enters the input stage's vbb track.
+- The array's vbn and vcn pins lie under its wire pin, between the wire's
+  way down and the channel, so each must cross the wire once: they cross
+  its stub (and dump_n's) in metal 3 over a vssa metal-2 plate. No logic
+  line crosses the wire, x or y; the one logic line that crosses a bias
+  line is trimp0, static, where it rises out of the bias over its vbn lane.
+- Supplies in metal 4, vdda and vssa each one piece and never crossing:
+  vdda a trunk 2.4 um wide up the left edge and a run near the bottom with
+  risers; vssa a run across the middle at y = 100, 2 um wide, and drops to
+  each block. Worst path, vssa's pin to the array: 12.7 ohm of metal and
+  about 11 ohm of via stack; all of the mean 0.22 mA through both drops
+  5.2 mV, 0.29 % of 1.8 V (vdda's: 3.3 mV).
+- Pins: logic on the top edge (metal 2), vdda (metal 4, the trunk's foot at
+  the left), iref (metal 3) and vssa (metal 4) on the bottom edge.
+- Size 479.5 x 163.4 um, 78,357 um2: 1.336 times the five blocks' summed
+  58,667 um2 (aim 1.3, 76,267 um2; 2.7 % over). Height: the bias turned,
+  120.3, the channel 15.3, the array 27.0; width: 15 um left of the array
+  (the lines down its edge, over the input stage's left part), the array
+  441.2, the pin strip 23.3. The bottom right, beside the bias, is empty
+  (41 x 121 um).
+
+### Checks and figures
+
+- `signoff extract signoff/scitap_core.toml scitap_core`: circuits match
+  uniquely, 12 s. `signoff run signoff/scitap_core.toml --only
+  drc,lvs,pex`: zero errors in the kit's KLayout deck and in Magic's full
+  rules, LVS 1135 devices and 114 ports match, 10.8 pF of wiring, 17 to
+  28 s. Both held from the first cut on.
+- Extracted capacitance (`python3 -m scitap.wirecap
+  build/extracted/scitap_core.spice ...`), against the sum of the blocks'
+  own extractions: wire 162.9 fF (blocks 148.8; the core's wiring, 92 um
+  of metal 1, adds 14.1, most to the vssa beside it; to vssa 24.8), x
+  13.1 fF and y 13.5 fF (blocks 9.3 and 9.7: 3.8 each; x to y 1.9), dump_n
+  92.4 fF (blocks 83.2; 71 um), clk 83.0 fF (63.5 to vssa, 0.02 to any
+  bias line), dec 101.2 fF (90.7 to vssa).
+- `signoff sim signoff/scitap_core.toml flag --corner tt`: flag_errors 0
+  on the first cut (141 s), with clk shielded (159 s) and on the final
+  layout, its supply runs off the bottom edge (132 s). Not run: the flag
+  row at ss_cold and ff_hot.
+
+### Failures met (cause and fix)
+
+1. **clk, dec and pd beside thr for 370 um** (first cut): the metal-3
+   tracks were interleaved only for the vias' sake, so clk took 36.7 fF
+   from thr6, dec 36.1 fF from thr1 and pd 36.9 fF from thr5 (pd and dec
+   are read while thr switch, at clk's rise). Fix: vssa tracks either side
+   of dec and vssa columns either side of clk in the curtain, pd among the
+   slow inputs. With clk on the top track, under the array, it took 4.4 fF
+   from the array's vbn rail; on the lowest track, with vssa on top instead:
+   clk 83.0 fF, 63.5 to vssa, at most 3.6 fF to another net (its
+   neighbouring pins in the strip).

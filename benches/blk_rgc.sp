@@ -41,12 +41,13 @@ Rthr6 thr6_s thr6 1k
 Xdac vdda 0 pd wire dump_n vbn vcn lo lo lo lo lo lo thr6 scitap_dac
 Xdut vdda 0 pd wire x y vbp vcp vbn vcn vbb scitap_rgc
 Xlat vdda 0 pd clk xl yl dec scitap_latch
-Cdec dec 0 20f
-* wire estimates of scitap_core
-Cw wire 0 60f
-Cx x 0 10f
-Cy y 0 10f
-Cdn dump_n 0 30f
+Cdec dec 0 106f                      $ the core's dec route to its pin (101 fF extracted) and a logic input
+* the assembled core's wiring between blocks (its extraction less the
+* blocks' own, scitap.wirecap)
+Cw wire 0 14.1f
+Cx x 0 3.8f
+Cy y 0 3.8f
+Cdn dump_n 0 9.2f
 * ammeters into the latch
 Vax x xl 0
 Vay y yl 0

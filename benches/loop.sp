@@ -26,11 +26,12 @@ Xarr vdda 0 pd wire dump_p dump_n vbp vcp vbn vcn
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo scitap_array
 Xdac vdda 0 pd wire dump_n vbn vcn lo lo lo lo lo lo lo scitap_dac
 Xlat vdda 0 pd clk x y dec scitap_latch
-* wire estimates of scitap_core
-Cw wire 0 60f
-Cx x 0 10f
-Cy y 0 10f
-Cdn dump_n 0 30f
+* the assembled core's wiring between blocks (its extraction less the
+* blocks' own, scitap.wirecap)
+Cw wire 0 14.1f
+Cx x 0 3.8f
+Cy y 0 3.8f
+Cdn dump_n 0 9.2f
 * scitap_rgc_loop: scitap_rgc with the booster's gate on its inner node brk
 * (scitap.loop finds the booster by its terminals: gate on wire, drain on g1)
 Xdut vdda 0 pd wire x y vbp vcp vbn vcn vbb scitap_rgc_loop

@@ -28,7 +28,8 @@ XW = RX + 9.05              # the wire's column: straight down into the input st
 XDN = XW + 1.6              # dump_n's column, inside the wire's (the order at both ends)
 XUC, XUB = 13.65, 14.45     # vcn, vbn down from the array to the DAC, beside dump_n
 XBN, XCN = 0.45, 1.05       # vbn, vcn up the left edge from the bias
-XS0 = XA + 441.2 + 0.6      # the strip of logic pins right of the array: non 0.34 pitch, the rest 0.36
+XS0 = XA + 441.2 + 0.6      # the strip of logic pins right of the array, on metal 2's routing pitch
+PIN_PITCH = 0.46           # the kit's metal-2 track pitch: a router above reaches every pin
 CURTAIN = {f"thr{k}": 103.6 + 0.5 * k for k in range(7)}      # columns right of the DAC, 0.5 pitch
 CURTAIN.update({"pd": 107.1, "clk": 108.1, "dec": 109.1})     # vssa at 107.6 and 108.6
 U0 = 121.95                 # the channel's lowest metal-3 track, 0.33 over the risers' vias
@@ -268,11 +269,12 @@ class Core:
         pitch), along it to its column in the strip right of the array; the
         others on metal-3 tracks (0.63 pitch) in the same band: clk on the
         lowest, far from the array's bias rails, then vssa, dec, vssa, thr,
-        the slow inputs with pd among them, and vssa under the array.  Columns on a 0.34 or 0.36 pitch; neighbouring columns take
-        tracks far apart so that their vias never face each other."""
+        the slow inputs with pd among them, and vssa under the array.  Columns
+        on the pin pitch; neighbouring columns take tracks far apart so that
+        their vias never face each other."""
         strip = ([f"non{k}" for k in range(45)] + [f"thr{k}" for k in range(7)] + ["pd", "clk", "boost"]
                  + [f"trimp{k}" for k in range(5)] + [f"trimn{k}" for k in range(5)] + ["dec"])
-        self.strip = {net: XS0 + 0.34 * min(c, 44) + 0.36 * max(c - 44, 0) for c, net in enumerate(strip)}
+        self.strip = {net: XS0 + PIN_PITCH * c for c, net in enumerate(strip)}
         for k in range(45):
             net = f"non{k}"
             t = k // 2 if k % 2 == 0 else 23 + k // 2

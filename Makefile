@@ -79,10 +79,11 @@ wirecap: build/gds/scitap_array.gds
 # in two chains, one after another in each, on a quarter of the cores each,
 # so that no core idles while a configuration waits on its last runs (half
 # again as many runs as cores while the drawn ones last); the chains hold
-# about equal work (the bias's start-up at three corners; the DAC's decide,
-# the latch's 90 offset samples and the loop).  Every configuration runs,
-# whatever another's verdict; each one's output is in build/logs/
-DRAWN_A       := signoff/scitap_bias.toml signoff/scitap_array.toml
+# about equal work (the assembled core's flag test and the bias's start-up
+# at three corners, the array's full scale; the DAC's decide, the latch's 90
+# offset samples and the loop).  Every configuration runs, whatever
+# another's verdict; each one's output is in build/logs/
+DRAWN_A       := signoff/scitap_core.toml signoff/scitap_bias.toml signoff/scitap_array.toml
 DRAWN_B       := signoff/scitap_dac.toml signoff/scitap_latch.toml signoff/scitap_rgc.toml
 DRAWN_CONFIGS := $(DRAWN_A) $(DRAWN_B)
 MAIN_CONFIG   := signoff/scitap.toml

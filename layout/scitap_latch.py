@@ -152,9 +152,9 @@ def gate_contact(h, xg, level, side=-1, along="x", wide=0, reach=0.25):
     return xc
 
 
-def column(h, xg, pdev, ndev):
-    """P over N on one gate at xg: sources left (to the rails), drains right,
-    joined through the gap."""
+def column(h, xg, pdev, ndev, supply=Y_VDD):
+    """P over N on one gate at xg: sources left (to the rails, or the pfet's
+    to the track at supply), drains right, joined through the gap."""
     (pk, wp, lp), (nk, wn, ln) = pdev, ndev
     _, ps = h.fingers(pk, xg - lp / 2 - SD_END, P_BOT, wp, [lp])
     _, ns = h.fingers(nk, xg - ln / 2 - SD_END, N_BOT, wn, [ln])
@@ -162,7 +162,7 @@ def column(h, xg, pdev, ndev):
     h.box("poly", xg - lg / 2, N_BOT + wn, xg + lg / 2, P_BOT)
     x1, x2 = min(ps[1][0], ns[1][0]), max(ps[1][2], ns[1][2])
     h.li(x1, ns[1][3] - 0.1, x2, ps[1][1] + 0.1)
-    h.col(ps[0], Y_VDD, cut=False)
+    h.col(ps[0], supply, cut=supply != Y_VDD)
     h.col(ns[0], 0)
     return {"xg": xg, "out": (x1, x2), "xo": (x1 + x2) / 2, "p": ps, "n": ns}
 
@@ -276,16 +276,16 @@ def precharge(h, s):
     """MRp and MRa (MRq and MRb below) on en, and an SR input inverter with
     the nfet it drives: above the axis the inverter reads outb across it and
     drives MNrst (sb, qs); below, outa and MNset (sa, qb)."""
-    rg, rs = h.fingers("pfet", X3, P_BOT, 1.0, [0.15])         # p | en | vdda
-    ag, as_ = h.fingers("pfet", X3 + 1.10, P_BOT, 0.5, [0.15])  # outa | en | vdda
+    rg, rs = h.fingers("pfet", X3, P_BOT, 0.5, [0.15])         # p | en | vdda; W=0.5: p within 90 mV of vdda
+    ag, as_ = h.fingers("pfet", X3 + 1.10, P_BOT, 0.42, [0.15])  # outa | en | vdda; minimum
     h.col(rs[0], Y_PQ)
     h.col(as_[0], Y_XO)
-    for (g1, g2), w, src in ((rg[0], 1.0, rs[1]), (ag[0], 0.5, as_[1])):
+    for (g1, g2), w, src in ((rg[0], 0.5, rs[1]), (ag[0], 0.42, as_[1])):
         h.box("poly", g1, P_BOT + w, g2, EN)
         xc = gate_contact(h, (g1 + g2) / 2, EN)
         h.mcon(xc, EN)
         h.col(src, Y_VDD, cut=False)
-    inv = column(h, XI, ("pfet_hvt", 0.84, 0.15), ("nfet", 0.42, 0.15))
+    inv = column(h, XI, ("pfet", 0.84, 0.15), ("nfet", 0.42, 0.15), supply=EN)   # standard pfet, source on en
     # its gate under the near track, to the far one across the axis; the two
     # halves' contacts sit apart, so that their stubs don't meet
     h.box("poly", XI - 0.075, Y_C - 0.135, XI + 0.075, N_BOT)
@@ -293,9 +293,9 @@ def precharge(h, s):
     h.cross(xc, Y_C, -Y_XO, LONG_LI["oo_sr"] == s)
     # sb (sa) to MNrst's (MNset's) gate at G2
     h.mcon(inv["xo"], G2)
-    sg, ss = h.fingers("nfet", XS, N_BOT, 1.5, [0.15])          # vssa | sb | qs (vssa | sa | qb below)
+    sg, ss = h.fingers("nfet", XS, N_BOT, 1.0, [0.15])          # vssa | sb | qs (vssa | sa | qb below); W=1
     xg = (sg[0][0] + sg[0][1]) / 2
-    h.box("poly", sg[0][0], N_BOT + 1.5, sg[0][1], G2)
+    h.box("poly", sg[0][0], N_BOT + 1.0, sg[0][1], G2)
     h.poly_contact(xg, G2, along="y")
     h.mcon(xg, G2)
     h.m1(inv["xo"] - 0.145, xg + 0.145, G2)
@@ -347,7 +347,7 @@ def receivers(pen):
     h.m1(s2["xo"] - 0.145, xc + 0.145, G1)
     h.via(X_PDI, G1)
     # en0 at G2, enb at G1, en up to its track
-    b1 = column(h, XB[0], ("pfet", 0.84, 0.15), ("nfet", 0.42, 0.15))
+    b1 = column(h, XB[0], ("pfet", 0.42, 0.15), ("nfet", 0.84, 0.15))    # skewed: en0 rises slowly
     b2 = column(h, XB[1], ("pfet_hvt", 2.0, 0.15), ("nfet", 1.0, 0.15))
     xc = gate_contact(h, XB[0], G2)
     h.li(xe - 0.085, G2 - 0.085, xc, G2 + 0.085)
@@ -361,9 +361,9 @@ def keepers(pen, qb_strip):
     """Below the axis: MNpdr, the SR's keepers and the output inverter; qs on
     G1 (MNrst's drain comes down across the axis), qb over the pfets."""
     h = Half(pen, -1)
-    k1 = column(h, XK[0], ("pfet_hvt", 0.5, 0.15), ("nfet", 0.42, 0.15))    # qb -> qs
-    k2 = column(h, XK[1], ("pfet_hvt", 0.5, 0.15), ("nfet", 0.42, 0.15))    # qs -> qb
-    out = column(h, XK[2], ("pfet_hvt", 1.5, 0.15), ("nfet", 0.75, 0.15))   # qb -> dec
+    k1 = column(h, XK[0], ("pfet_hvt", 0.75, 0.15), ("nfet", 0.42, 0.15))   # qb -> qs
+    k2 = column(h, XK[1], ("pfet", 0.75, 0.15), ("nfet", 0.42, 0.15))       # qs -> qb; standard: on in pd
+    out = column(h, XK[2], ("pfet_hvt", 2.4, 0.15), ("nfet", 1.2, 0.15))    # qb -> dec; pfet to 5.95, under the tap
     pg, ps = h.fingers("nfet", X_PDI - 0.25 - 0.075 - SD_END, N_BOT, 0.42, [0.15])  # qs | pdi | vssa
     xg = (pg[0][0] + pg[0][1]) / 2
     h.box("poly", pg[0][0], N_BOT + 0.42, pg[0][1], G2)

@@ -1322,8 +1322,9 @@ real input stage, bias and array).
   nothing switches under their gates. They copy 0.85 of the x and y currents
   into p and q.
 - **Latch** (StrongARM form): MNa/MNb nfet W=2 L=0.5 and MPa/MPb pfet W=2 L=0.5
-  cross-coupled, separate instances; precharge pfets on outa/outb (W=0.5) and
-  p/q (W=1, they carry the copies in equalise). Equalise (clk high): p, q,
+  cross-coupled, separate instances; precharge pfets on outa/outb (W=0.42) and
+  p/q (W=0.5, they carry the copies in equalise; W=0.5 and 0.42 since S8,
+  below). Equalise (clk high): p, q,
   outa, outb at vdda; the copies flow from vdda through the p/q precharge
   (the main current). clk falls: the precharge opens, p and q discharge at the
   copied currents, the pair regenerates; p and q end at vssa, so the copies
@@ -1331,10 +1332,12 @@ real input stage, bias and array).
 - **Built-in bias**: MIy is 0.5 % wider than MIx, about +0.1 unit (the
   nominal offset reads +0.0625 unit, the 1/8-unit bin above 0), so a zero input
   resolves to dec = 0.
-- **SR**: outa and outb each drive an identical inverter (sa, sb; hvt pfet
-  W=0.84, nfet W=0.42), whose nfets (W=1.5) pull one side of a keeper (qs, qb)
-  low; dec = not qb through an hvt W=1.5 / W=0.75 inverter into the logic input
-  and 20 fF.
+- **SR**: outa and outb each drive an identical inverter (sa, sb; standard
+  pfet W=0.84 with its source on en, nfet W=0.42), whose nfets (W=1) pull one
+  side of a keeper (qs, qb) low; dec = not qb through an hvt W=2.4 / W=1.2
+  inverter sized for 50 fF (logic input and 200 um of route). Until S8
+  (below): hvt input pfets on vdda, set nfets W=1.5, keeper pfets hvt W=0.5,
+  output W=1.5 / W=0.75 for 20 fF.
 - **Logic inputs (DR7)**: pd is read by an inverter with an hvt pfet W=0.55 L=0.5
   (pdb), then pdi = not pdb; clk by a NOR2(clk, pdi), its first vdda gate, with
   hvt pfets W=2 L=0.5, the clk one on the vdda side. en0 is then buffered (en)
@@ -2144,6 +2147,89 @@ does not widen the spread; the 30-sample gaps are sampling error.
    0.13 fF against outb-qb 0.005 fF); MNset/MNrst turned to put their
    drains on the far side: 0.08 fF. Left as it is (outa and outb agree to
    0.02 fF in all).
+
+### Regeneration margin for the recovery row (S8)
+
+- **Cause.** The recovery row read 56.61 ns against 60 at ss_cold (3.4 ns
+  of margin), and the assembled core's wiring will load x, y and dec.  The
+  split of the decision after clk's fall, from a copy of the recovery bench
+  that also saved the latch's nodes (not kept; array, DAC, input stage and
+  latch extracted, bias schematic, ss_cold, the bench's 0.5 ns step, so
+  each interval within about 0.1 ns): clk through vdd_logic/2 at 50.5 ns;
+  en through vdda/2 1.16 ns later (NOR2 and two buffers); the losing side
+  of outa/outb through vdda/2 2.9 ns after that; its SR inverter's output
+  (sa or sb) through vdda/2 1.5 to 1.6 ns later; qb (set) with it, or qs
+  then qb 0.35 ns later (reset, through the keeper pfet); dec 0 to 0.4 ns
+  after qb; decn, which the measure reads at 0.5, is dec / vdda, so its
+  crossing is dec's.  The regeneration (2.9 ns) and the SR's input
+  inverter (1.5 ns) took 4.4 of the 6.1 ns.  The loser falls at about
+  0.3 V/ns (the copy's 8.5 uA into some 28 fF on outa or outb), and the
+  hvt input pfet (|Vt| high at -40 C) let sa rise only once outa was near
+  0.4 V; the winning side dips to 0.90 V meanwhile.
+- **Load of the assembly**, added in a copy of the bench (not kept): 30 fF
+  on dec (200 um of route and a logic input), 15 fF on x and on y.
+- **Change** (spice/scitap_latch.sp and layout/scitap_latch.py together;
+  MDx/MDy, MIx/MIy, MNa/MNb and MPa/MPb with their cross-quads, dummies and
+  crossings untouched; each resized pair stays a mirrored pair):
+  - MPia/MPib: hvt to standard pfet (W=0.84), source on en in place of
+    vdda: the trip at ss_cold moves from 0.70 to 0.78 V (DC, against the
+    0.42 nfet) and the inverter follows the falling side 0.7 ns sooner;
+    with en low in equalise and pd there is no path from vdda, so no
+    off-leakage.  At 1 unit the winning side's inverter output stays under
+    0.1 V at every corner; at zero input both inverters now rise for a
+    moment during the dip (the winning one to 0.62, 1.0 and 0.19 V at
+    ss_cold, tt and ff_hot), the SR is pulled both ways and ends as the
+    latch resolves (blk_latch: zero_resolves 1; on the zero chip after a 0
+    dec stays under 2 mV).
+  - MNset/MNrst W=1.5 to 1: a lighter load on sa, sb.
+  - MPk1 hvt W=0.5 to 0.75; MPk2 to a standard pfet W=0.75 (it is on in pd,
+    with qs low and qb high, so it leaks nothing): qb rises sooner after
+    reset; while dec = 1 it is off and leaks about 40 nA into qb at ff_hot
+    (52 nA/um, failure 3 of the latch), in operation only.  MNpdr (W=0.42)
+    now passes 1.9 to 2.7 times MPk1's current at mid-rail; pd still
+    resets dec at every corner.
+  - MPo/MNo hvt W=1.5 / W=0.75 to W=2.4 / W=1.2, for 50 fF on dec (20 fF
+    logic input, 30 fF of route): qb to dec 0.40 ns at ss_cold (0.53).
+  - MRa/MRb W=0.5 to 0.42 and MRp/MRq W=1 to 0.5: less drain on outa/outb
+    and on p/q, which must fall before the pair conducts; p sits 88 mV under
+    vdda in equalise at ss_cold (64 mV tt, 50 mV ff_hot).
+  - XMPb1/XMNb1 W=0.84 / 0.42 to 0.42 / 0.84: the first en buffer trips
+    earlier on en0's slow rise; enb's rise (precharge on) has 50 ns.
+  Tried and not kept: NOR2 pfets W=4 (en 0.12 ns sooner, twice the clk
+  input and a wider logic row).
+- **Checks**: `make gds`; `signoff run signoff/scitap_latch.toml --only
+  drc,lvs,pex`: zero errors in the kit's KLayout deck and in Magic's full
+  rules, LVS 39 devices and 7 ports match, 72.6 fF of wiring (was 72.2);
+  x, y, outa, outb within 0.01 fF of before, p and q 0.08 fF lighter each.
+  Size unchanged, 41.5 x 15.1 um.
+- **Figures**, `signoff sim signoff/scitap.toml recovery --corner ss_cold`
+  (array, DAC, input stage and latch extracted, bias schematic); the load
+  column from the bench copy above:
+
+  | latch | decide_ns | deep_ns | decide_ns, loaded | deep_ns, loaded |
+  |---|---|---|---|---|
+  | before (ffb7ea6) | 56.608 | 56.623 | 56.661 | 56.767 |
+  | inverters, SR, output, precharge changed (first pass) | 56.055 | 56.008 | 56.084 | 56.078 |
+  | and MPk2 standard, first buffer skewed (as drawn) | 55.418 | 55.418 | 55.738 | 55.727 |
+
+  Margin to the 60 ns row: 4.58 ns, and 4.26 ns with the assembly's load
+  (3.23 before).  settle_ns and deep_settle_ns unchanged within 0.2 ns
+  (36.92 and 42.77).  With the load, as drawn: en +1.07 ns after clk,
+  loser +2.8, inverter +0.8 to 0.9, SR 0.12 to 0.37, dec 0.2 to 0.26.
+  blk_latch (the extracted latch alone, stand-in common gates, dec 20 fF;
+  a scratch configuration, not kept): t_dec_ns 5.98 -> 4.99 (ss_cold),
+  4.42 -> 3.90 (tt), 3.92 -> 3.69 (ff_hot); dec_errors 0 and
+  zero_resolves 1 at each; iq_latch_na 0.26 / 0.66 / 1.16 (ff_hot was
+  1.27); ilatch_ua at tt 10.58 -> 10.84 (not traced further).
+- **Offset** (`signoff sim signoff/scitap_latch.toml offset --corner tt`,
+  extracted latch): 5 samples before 1.3125, -0.1875, 0.0625, 0.1875,
+  0.8125 (sigma 0.612), as drawn 1.4375, 0.0625, 0.0625, -0.0625, 0.8125
+  (sigma 0.646); 30 samples (`-j 2`) before 0.475 (mean +0.267), as
+  drawn 0.374 (mean +0.292); nominal +0.0625 both.  Magic numbers the
+  devices in another order now, so a sample's draws fall on other devices
+  and samples don't compare one to one; the spread is not wider.
+- Not run: the other corners of the recovery row, and the whole-core
+  benches (decide, startup, pd, flag, power) on the new latch.
 
 ## Layout: scitap_bias
 

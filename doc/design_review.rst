@@ -350,10 +350,16 @@ Review of the drawn signal path
      - recovery has 3.4 ns of margin at ss_cold, and the assembled core's
        wiring (x, y, outa, outb, dec) adds to it unseen
      - medium
-     - measured on the assembled core's extraction, the part that draws
-       the core in one layout (not built yet: signoff/pending, scitap_core)
-     - the recovery row on the assembled core, when it is built; until then
-       the recovery row at ss_cold with the five blocks extracted
+     - measured on the assembled core's extraction: 57.31 ns with the
+       latch as it was (2.69 ns of margin; dec's route to its pin 102 fF,
+       x and y 3.8 fF each more than the blocks'); the regeneration sped
+       (the SR's input inverters standard-Vt from en, lighter precharge
+       and set devices, the output stage 2.4/1.2 um): 56.23 ns on the
+       core, 3.77 ns of margin (design notes, S8)
+     - the recovery row at ss_cold in signoff/scitap.toml, which simulates
+       the assembled core's extraction (``signoff sim signoff/scitap.toml
+       recovery --corner ss_cold`` on f6d0699's circuit; the whole run's
+       figure in the README)
 
 Planted faults
 --------------

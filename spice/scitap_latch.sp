@@ -53,7 +53,7 @@ XMPk2 qb qs vdda vdda sky130_fd_pr__pfet_01v8 W=0.75 L=0.15 ad=0.2175 as=0.2175 
 XMNk2 qb qs vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
 
 * output
-XMPo dec qb vdda vdda sky130_fd_pr__pfet_01v8_hvt W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ for 50 fF (logic input 20 fF, 200 um of route 30 fF): qb to dec 0.4 ns at ss_cold (W=1.5: 0.53); the row's height; hvt: off in pd
+XMPo dec qb vdda vdda sky130_fd_pr__pfet_01v8_hvt W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ qb to dec 0.4 ns into 50 fF at ss_cold (W=1.5: 0.53); the core's route to its dec pin is 102 fF extracted, recovery 56.23 ns there; the row's height; hvt: off in pd
 XMNo dec qb vssa vssa sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 2:1 p/n
 
 .ends scitap_latch

@@ -2189,8 +2189,8 @@ does not widen the spread; the 30-sample gaps are sampling error.
 - **Cause.** The recovery row read 56.61 ns against 60 at ss_cold (3.4 ns
   of margin), and the assembled core's wiring will load x, y and dec.  The
   split of the decision after clk's fall, from a copy of the recovery bench
-  that also saved the latch's nodes (not kept; array, DAC, input stage and
-  latch extracted, bias schematic, ss_cold, the bench's 0.5 ns step, so
+  that also saved the latch's nodes (not kept; the five blocks extracted,
+  joined by the core's schematic, ss_cold, the bench's 0.5 ns step, so
   each interval within about 0.1 ns): clk through vdd_logic/2 at 50.5 ns;
   en through vdda/2 1.16 ns later (NOR2 and two buffers); the losing side
   of outa/outb through vdda/2 2.9 ns after that; its SR inverter's output
@@ -2239,7 +2239,7 @@ does not widen the spread; the 30-sample gaps are sampling error.
   x, y, outa, outb within 0.01 fF of before, p and q 0.08 fF lighter each.
   Size unchanged, 41.5 x 15.1 um.
 - **Figures**, `signoff sim signoff/scitap.toml recovery --corner ss_cold`
-  (array, DAC, input stage and latch extracted, bias schematic); the load
+  (the five blocks extracted, joined by the core's schematic); the load
   column from the bench copy above:
 
   | latch | decide_ns | deep_ns | decide_ns, loaded | deep_ns, loaded |
@@ -2266,6 +2266,17 @@ does not widen the spread; the 30-sample gaps are sampling error.
   and samples don't compare one to one; the spread is not wider.
 - Not run: the other corners of the recovery row, and the whole-core
   benches (decide, startup, pd, flag, power) on the new latch.
+- **On the assembled core** (`signoff sim signoff/scitap.toml recovery
+  --corner ss_cold`, every deck that instantiates scitap_core on the
+  assembled core's extraction).  The core's wiring loads dec with 102 fF
+  (its metal-3 track to the pin strip runs between vssa shields: 92 fF
+  of it to vssa), x and y with 3.8 fF each more than the blocks' own and
+  the wire with 14.1 fF.  With the latch as before (c92b543): decide_ns
+  57.31, deep_ns 57.31 (2.69 ns of margin, under the 3 ns that S8 asks);
+  with the latch above (f6d0699): decide_ns 56.23, deep_ns 56.22, 3.77 ns
+  of margin; settle_ns 35.23, deep_settle_ns 42.36.  Tried and not kept:
+  dec's upper vssa shield left out, so that thr0 lay 0.96 um away: 86 fF
+  (53 to vssa, 20 to thr0), a coupling into a DAC gate line for 16 fF less.
 
 ## Layout: scitap_bias
 

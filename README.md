@@ -39,11 +39,23 @@ their reasons are beside each device): `scitap_tap` and `scitap_array`,
 `scitap_dac`, `scitap_rgc`, `scitap_latch`, `scitap_bias`, joined in
 `scitap_core`. All five blocks are drawn, each by a short klayout.db script
 in `layout/` on one module of drawing primitives (`layout/draw.py`), and
-every bench of `signoff/scitap.toml` simulates their extraction (the
-bias's with its parallel units merged, 1,476 devices as 172, each group
-one instance of m = mult = its units: `scitap/merge.py`, `make gds`);
-`scitap_core.sp` keeps its estimates of the wiring between blocks until the
-core is assembled.
+the core is assembled in one layout, `layout/scitap_core.py`: the five
+blocks' GDS placed as cells and the nets between them drawn as straight
+metal runs, with its pins on the edge and a LEF abstract (`make lef`).
+Which views each bench of `signoff/scitap.toml` simulates:
+
+| benches | views |
+|---|---|
+| flag, startup, blk_bias, pd, power; recovery and decide after their trim search | the assembled core's extraction, blocks and the wiring between them (parallel units merged: 3,102 devices as 1,121, each group one instance of m = mult = its units, `scitap/merge.py`, `make gds`) |
+| fullscale, the trim searches, model | the five blocks' extractions joined as in `scitap_core.sp`, which has no wire loads (the bias's parallel units merged, 1,476 devices as 172) |
+| loop | the same, with the assembled core's extracted wiring between blocks as capacitors to ground (wire 14.1 fF, x and y 3.8 fF, dump_n 9.2 fF) |
+| offset | the extracted latch, input stage and bias, one schematic tap and the extracted array's wiring capacitance on the wire |
+| rtl, flow | the logic: Icarus, and the stock flow's own timing |
+
+Each drawn block's own configuration (`signoff/scitap_array.toml` and the
+others) simulates that block's extraction and the other blocks' schematics,
+joined by `scitap_core.sp`; `signoff/scitap_core.toml` judges the
+assembled core (DRC, LVS, its LEF, and the flag test on its extraction).
 
 | block | script | size (um) | matching |
 |---|---|---|---|
@@ -51,7 +63,8 @@ core is assembled.
 | scitap_dac | `layout/scitap_dac.py` | 88.0 x 40.8 | 127 units over their cascodes in three rows, the 7 bits point-symmetric about the centre slot (common centroid), dummies at the row ends |
 | scitap_rgc | `layout/scitap_rgc.py` | 55.9 x 55.0 | main and replica sides mirrored about one axis; common gate and comparator copies interleaved; the 40 I_B units alternating in one row; XR1 and XR1r common centroid; MIM capacitors and poly resistors drawn |
 | scitap_latch | `layout/scitap_latch.py` | 41.5 x 15.1 | each matched pair a cross-quad about the core's axis, dummies at every row end; x and y, p and q routed alike |
-| scitap_bias | `layout/scitap_bias.py` | 118.8 x 306.2 (36,394 um2) | the reference and both trim mirrors, 405 T, in one common-centroid array with dummies at its edges; XMC, XMTPC and XMTNC alike side by side; pm's self-cascode mirrors interdigitated; poly resistors drawn; rows over metal-1 channels, metal-2 lanes at the left |
+| scitap_bias | `layout/scitap_bias.py` | 120.3 x 328.0 (39,470 um2) | the reference and both trim mirrors, 405 T, in one common-centroid array with dummies at its edges; XMC, XMTPC and XMTNC alike side by side; pm's self-cascode mirrors interdigitated; poly resistors drawn; rows over metal-1 channels, metal-2 lanes at the left |
+| scitap_core | `layout/scitap_core.py` | 486.9 x 163.4 (79,563 um2: 1.36 times the five blocks' summed 58,667 um2, against an aim of 1.3) | the array across the top, its pon straight up to the top edge and its non round its far end in a channel under it; the DAC (mirrored) over the input stage at the wire's end, the latch beside the input stage so that x and y run straight and alike; the bias turned under the rest of the array; the wire 92 um of metal 1 between vssa lines, no logic line crossing it, x or y (the array's vbn and vcn, whose pins lie under its wire pin, cross the wire's stub once each in metal 3 over a vssa plate); supplies in metal 4 (vdda and vssa one piece each, worst drop 5.2 mV, 0.29 %, computed) |
 
 ![the first tap of the drawn array](doc/scitap_array.png)
 
@@ -60,6 +73,8 @@ core is assembled.
 ![the drawn input stage](doc/scitap_rgc.png) ![the drawn latch](doc/scitap_latch.png)
 
 ![the drawn bias](doc/scitap_bias.png)
+
+![the assembled core](doc/scitap_core.png)
 
 The drawn bias on its extraction (one `signoff sim` a corner; design
 notes, Layout: scitap_bias): the startup row of its own configuration

@@ -54,7 +54,7 @@ match, and so has the assembled core):
 | scitap_rgc | 55.9 x 55.0 | 3,073 |
 | scitap_latch | 41.5 x 15.1 | 627 |
 | scitap_bias | 120.3 x 328.0 | 39,470 |
-| scitap_core | 479.5 x 163.4 (the five joined) | 78,357 |
+| scitap_core | 486.9 x 163.4 (the five joined, with the wiring between them and the pins) | 79,563: 1.36 times the five blocks' 58,667 (aim 1.3) |
 
 ![the assembled core](scitap_core.png)
 
@@ -63,7 +63,10 @@ it the channel that brings non round the array's far end; at the wire's end
 the DAC over the input stage and the latch; the bias turned under the rest.
 Logic pins on the top edge, metal 2, in the order pon0..44 (over the array),
 non0..44, thr0..6, pd, clk, boost, trimp0..4, trimn0..4, dec; on the bottom
-edge vdda (metal 4, at the left), iref (metal 3) and vssa (metal 4).
+edge vdda (metal 4, at the left), iref (metal 3) and vssa (metal 4). Its
+LEF abstract (`make lef`, build/lef/scitap_core.lef: every pin on its own
+net's metal, all other metal one obstruction a layer) passes signoff's lef
+check.
 
 ![the drawn bias](scitap_bias.png)
 
@@ -96,6 +99,27 @@ lanes at the left.
 Every logic-level input is read on the vdda side by an inverter with an hvt
 PMOS, so vccd may sit 0.36 V above or below vdda (DR7 crossings,
 doc/crossings.md). dec swings to vdda and is read by the logic.
+
+Pin places on the drawn core (486.865 x 163.420 um; positions are pin
+centres in um from the core's lower-left corner, along the edge; the full
+table of 114 pins is doc/scitap_core_pins.md, generated from the LEF by
+`make pins`):
+
+| pins | edge | layer | positions (um) | pin width (um) |
+|---|---|---|---|---|
+| pon0..pon44 | top | metal 2 | 15.59 (pon0) to 439.85 (pon44), over each tap's own lines (8.15 and 12.84 apart) | 0.32 |
+| non0..non44, thr0..thr6, pd, clk, boost, trimp0..trimp4, trimn0..trimn4, dec | top | metal 2 | 456.80 (non0) to 486.70 (dec), one every 0.46 (the kit's metal-2 track pitch), in this order | 0.14 |
+| vdda | bottom (and the left edge's metal-4 trunk) | metal 4 | 1.20 | 2.40 |
+| iref | bottom | metal 3 | 308.00 | 0.30 |
+| vssa | bottom | metal 4 | 420.00 | 2.00 |
+
+Supplies inside the core, metal 4, each in one piece: vdda a 2.4 um trunk
+up the left edge, a 2 um run along the bottom and risers to the blocks;
+vssa a 2 um run across the middle with drops to each block. The longest
+path, vssa's pin to the array (540 um of 2 um metal 4, 12.7 ohm, and a via
+stack of about 11 ohm), drops 5.2 mV at the mean 0.22 mA (0.29 % of
+1.8 V); vdda's, 3.3 mV (0.18 %): from the sheet resistance in the layout
+script, not simulated.
 
 ### Logic, scitap_logic
 

@@ -2531,8 +2531,11 @@ benches/extract.toml scitap_core`, then `scitap.merge`, 3102 devices as
   leave in its own metal 2 there. The logic pins come in one order, pon0
   first at the wire's end, so with pon straight up, non0..44 and everything
   after them lie past the array's far end: a strip of 66 metal-2 columns
-  right of the array (non on a 0.34 pitch, the rest 0.36), in the order
-  pon0..44, non0..44, thr0..6, pd, clk, boost, trimp0..4, trimn0..4, dec.
+  right of the array, in the order pon0..44, non0..44, thr0..6, pd, clk,
+  boost, trimp0..4, trimn0..4, dec.  First drawn on a 0.34 and 0.36 pitch
+  (479.5 um wide): a router above could not reach pins closer than the
+  kit's metal-2 track pitch, so the columns moved to 0.46 (486.9 um wide,
+  79,563 um2; DRC, LVS, pex and lef pass as before).
 - Under the array a channel 15.3 um tall: non k drops from the array's
   lower edge to one of 45 metal-1 tracks (0.34 pitch) and runs along it to
   its column; the others run on 24 metal-3 tracks (0.63 pitch) in the same
@@ -2614,6 +2617,22 @@ benches/extract.toml scitap_core`, then `scitap.merge`, 3102 devices as
    from the array's vbn rail; on the lowest track, with vssa on top instead:
    clk 83.0 fF, 63.5 to vssa, at most 3.6 fF to another net (its
    neighbouring pins in the strip).
+
+### Size against the aim of 1.3 times the blocks
+
+The core is 486.9 x 163.4 um, 79,563 um2, 1.36 times the five blocks'
+summed boxes (58,667 um2); the aim of 1.3 (76,267 um2) is not met
+(signoff/pending: core_area).  What sets it: the width is the array
+(441.2 um) with 15 um left of it for the lines down its left edge (the
+bias lines to the DAC and input stage, vdda's trunk) and the 31.7 um pin
+strip right of it (69 pins at the 0.46 um track pitch); the height is the
+turned bias (120.3 um), the channel under the array (15.3 um) and the
+array (27.0 um).  Under 1.3 the core would need 6.8 um less height at this
+width, or 15 um less width: the channel holds 45 metal-1 and 24 metal-3
+tracks at their pitch, and the bias's turned height is its own width.
+Left beside the bias: an empty 41 x 121 um corner at the lower right.
+Not tried yet: the input stage moved out from under the left-margin lines
+(about 1,000 to 1,600 um2) and the bias redrawn narrower.
 
 ## LEF abstract and pin table (layout/lef.tcl, scitap/pins.py)
 

@@ -22,9 +22,12 @@ Vpd pd_s 0 PWL(0 0 1.02u 0 1.021u {vdd_logic} 3.02u {vdd_logic} 4.02u {vdd_logic
 .control
 set num_threads=1
 save i(Vdda)
-* 10 ns max step: the mean moves 3 nA between 0.5 and 1 ns steps, and 10 ns
-* lies inside that (doc/design-notes.md, simulation time)
-tran 0.1n 7.9u 0 10n
+* 5 ns max step: the mean moves 3 nA between 0.5 and 1 ns steps, and 5 ns
+* lies inside that; at 10 ns, on the assembled core at tt, ngspice shortened
+* a step that the logic's co-simulation had already run through (d_cosim
+* can't go back: "time reversal"), which voids the run (doc/design-notes.md,
+* simulation time)
+tran 0.1n 7.9u 0 5n
 * mean vdda current 2 us after each entry, over 1 us
 meas tran iq1 avg i(Vdda) from=3.02u to=4.02u
 meas tran iq2 avg i(Vdda) from=6.87u to=7.87u

@@ -398,6 +398,24 @@ were simple stand-ins with the real ports, before the blocks were joined.
   forward; the earlier note that they start in the configuration's bench
   order was wrong (read in signoff's spec check, runs_of).
 
+- The pd bench on the assembled core: the first whole run with the core
+  extracted (.ci/run on 07d784c) voided pd at tt (85 C): "Error: time
+  reversal (1.75e-07->1.737519861e-07) in Icarus Shim VPI", after
+  d_cosim's "XSPICE time is behind vtime".  d_cosim runs the logic only
+  after ngspice accepts a step, and when the logic's output falls inside
+  that step it sets a breakpoint just past the output's time; here
+  ngspice then took a shorter step than the breakpoint, ending before the
+  time to which the logic had already run, and d_cosim can't go back
+  (its source says so: no support for abandoning the current timestep).
+  The same deck reproduced it by `signoff sim` (deterministic).  Probes of
+  that run's deck by ngspice: max step 5 ns 27.26 / 27.46 nA (iq1 / iq2),
+  8 ns 27.71 / 27.71, 10 ns with ngspice's own trtol (xtrtol left out)
+  26.58; none hit the reversal.  Kept: 5 ns, the step of the other
+  whole-core transients.  `signoff sim signoff/scitap.toml pd --corner C`
+  on the assembled core: 27.15 nA at tt, 36.15 nA at ss_cold, 28.54 nA at
+  ff_hot (85 C each), no reversal.  Nothing in a deck rules it out; a run
+  that meets it is voided by signoff, not passed.
+
 ## Start-up (startup row) and power-down at ff_hot (pd_current row)
 
 - The start-up stimulus was uninformative for 15 chips after each reset: a

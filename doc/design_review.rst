@@ -323,8 +323,11 @@ Review of the drawn signal path
        on every core with the drawn ones beside it; the bias simulated
        with its parallel units merged (1,476 devices as 172)
      - the wall times that .ci/run prints: 1768 s on 8 cores for a
-       clean clone of 4067e22 (README, design notes); the model run's own
-       aim of 90 s is not met: signoff/pending, model_run_time
+       clean clone of 4067e22 (README, design notes); with the assembled
+       core and its configuration added, 2574 s on 8f99960, over the aim
+       (signoff/pending, ci_wall_time, with the split in the design
+       notes); the model run's own aim of 90 s is not met:
+       signoff/pending, model_run_time
    * - S6
      - the crossings were run with only the array drawn
      - medium
@@ -357,9 +360,8 @@ Review of the drawn signal path
        and set devices, the output stage 2.4/1.2 um): 56.23 ns on the
        core, 3.77 ns of margin (design notes, S8)
      - the recovery row at ss_cold in signoff/scitap.toml, which simulates
-       the assembled core's extraction (``signoff sim signoff/scitap.toml
-       recovery --corner ss_cold`` on f6d0699's circuit; the whole run's
-       figure in the README)
+       the assembled core's extraction: 56.23 ns in the whole run of
+       .ci/run on 8f99960 (README)
 
 Planted faults
 --------------

@@ -352,13 +352,15 @@ def offset_control() -> list[str]:
 # (each tap cell and DAC bit of at most 4 units alone) then converge by
 # Newton alone in about 30 iterations.  ngspice visits every node for each
 # nodeset at each iteration that holds them, so the nodesets are these 11
-# lines and the bias's nr and pm, and no more: held at every net of the
-# bias, input stage and latch as well, the same iterations took three times
-# as long.  Without nr and pm, Newton cycled in the bias at tt samples 1
-# and 2 and ff_hot sample 1 (.ci/run on a76bc06) and each operating point
-# fell back to gmin stepping, 4.5 s in place of 0.5 s.
+# lines, the bias's nr and pm and the DAC's three power-down logic nodes,
+# and no more: held at every net of the bias, input stage and latch as
+# well, the same iterations took three times as long.  Without nr and pm,
+# Newton cycled at tt samples 1 and 2 and ff_hot sample 1 (.ci/run on
+# a76bc06), without the DAC's nodes at ss_cold sample 2 (.ci/run on
+# 8f99960), and each operating point fell back to gmin stepping, 4.5 s in
+# place of 0.5 s.
 SEED_NETS = ("vbp", "vcp", "vbn", "vcn", "vbb", "wire", "wr", "x", "y", "dump_p", "dump_n",
-             "xbias.nr", "xbias.pm")
+             "xbias.nr", "xbias.pm", "xdac.vsw", "xdac.pdb_l", "xdac.pdt_l")
 SEED_FILE = "seed_op.txt"
 NEAR_BITS = range(3)            # DAC bits of 1, 2 and 4 units: from the nodesets
 FAR_BITS = range(3, THR_BITS)   # 8 to 64 units: from cold
@@ -658,7 +660,7 @@ def curve(params: Path, out: Path, frames: int = 10000) -> None:
     for ax in (top, bot):
         ax.grid(True, which="both", lw=0.3)
     top.set_title(f"Model, parameters of the model bench at {p.info.get('corner', '?')} sample "
-                  f"{p.info.get('seed', '?')}\n(array, DAC, input stage and latch extracted, bias schematic)\n"
+                  f"{p.info.get('seed', '?')}\n(the five blocks extracted)\n"
                   f"quantiser step {QUANT_STEP_SIGMA} x noise rms, threshold {THRESHOLD_UNITS} units;\n"
                   f"{res[0]['aligned_chips']} echoes, {res[0]['other_chips']} other chips a point", fontsize=7)
     fig.tight_layout()

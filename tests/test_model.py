@@ -228,7 +228,7 @@ def test_seed_nodesets_hold_the_lines_between_blocks():
     vals = {n: 0.5 + 0.01 * k for k, n in enumerate(model.SEED_NETS)}
     vals.update({"xbias.nst": 0.26, "xarray.n1": 0.5, "m.xrgc.x1.msky130_fd_pr__nfet_01v8#body": 0.3})
     lines = model.seed_nodesets(vals)
-    assert len(lines) == len(model.SEED_NETS) == 13
+    assert len(lines) == len(model.SEED_NETS) == 16
     assert lines[0] == ".nodeset v(vbp)=0.5"
     assert ".nodeset v(dump_n)=0.6" in lines
     assert ".nodeset v(xbias.pm)=0.62" in lines

@@ -89,66 +89,72 @@ c6a8612, before pm got its own boost: design notes, Layout: scitap_bias,
 failures 6 and 7); the startup row at ss_cold on c1b475e 9 chips. Zero DRC
 errors in KLayout's deck and Magic's rules, LVS match (167 devices after
 merging, 20 ports; c1b475e). The results below are the whole run on
-4067e22, with the bias drawn and extracted.
+8f99960, with the core assembled and extracted.
 
 ## Results
 
 Figures from the whole sign-off run of `.ci/run` on a clean clone of commit
-4067e22 (2026-12-24, 8 cores, empty HOME: 1768 s, within the 30-minute
-aim; `signoff/scitap.toml` on 8 cores, 1758 s, and beside it the drawn
-blocks' five configurations in two chains on 2 cores each: scitap_bias
-359 s then scitap_array 117 s; scitap_dac 362 s, scitap_latch 628 s,
-scitap_rgc 214 s), copied from their spec/values.csv and their benches'
-logs. Source: every bench simulates the **extracted** array, DAC, input
-stage, latch and bias (the bias's parallel units merged; signoff labels
-the main configuration's netlist "configured"; `scitap_core.sp` keeps its
-wire estimates between blocks), but the offset bench, whose wire load is
-one schematic tap with the extracted array's wiring capacitance; the model
-rows are the error model (**model**) against those transistors; the logic
-rows are Icarus and the stock flow's own timing. Offset is the sigma of 30
-mismatch samples a corner, the model rows the worst of 3. Verdicts:
-SIGNOFF PASS for each of the six configurations: scitap_array,
-scitap_dac, scitap_rgc, scitap_latch and scitap_bias (zero DRC errors in
-KLayout's deck and Magic's rules, LVS match, their rows met, the array's
-planted layout fault caught) and scitap (every row met, the three planted
-faults of circuits and logic caught: cc_plate_vssa by stability_clamped,
-27.9 to 48.7 deg; dac_dump_node by function_tt, 1 wrong decision at tt;
-flag_blank_early by logic_bench, 1904 failures). `signoff/pending` holds
-no row of the specification: the project's row for the error model's run
-time, over its 90 s aim, and the assembled core, not built yet.
+8f99960 (2026-12-24, 8 cores, empty HOME: 2574 s, over the 30-minute aim:
+signoff/pending, ci_wall_time; `signoff/scitap.toml` on 8 cores, 2551 s,
+its rows 2183 s and its planted faults 367 s, and beside it the drawn
+configurations in two chains on 2 cores each: scitap_core 545 s, then
+scitap_bias 622 s, then scitap_array 162 s; scitap_dac 589 s, then
+scitap_latch 897 s, then scitap_rgc 312 s), copied from their
+spec/values.csv and their benches' logs. Views, as in the table above:
+flag, startup, pd, power, bias_settle and, after their trim search,
+recovery and decide simulate the **assembled core's extraction**;
+fullscale, the loop rows and the model's block runs the five blocks'
+**extractions** (the loop with the core's wiring between blocks as
+capacitors); offset the extracted latch, input stage and bias with one
+schematic tap; signoff labels the main configuration's netlists
+"configured". The model rows are the error model (**model**) against
+those transistors; the logic rows are Icarus and the stock flow's own
+timing. Offset is the sigma of 30 mismatch samples a corner, the model
+rows the worst of 3. Verdicts: SIGNOFF PASS for each of the seven
+configurations: scitap_core (zero DRC errors in KLayout's deck and
+Magic's rules, LVS match, its LEF passed, flag_test 0 at each corner on
+its extraction), scitap_array, scitap_dac, scitap_rgc, scitap_latch and
+scitap_bias (zero DRC errors, LVS match, their rows met, the array's
+planted layout fault caught by its LVS) and scitap (every row met, the
+three planted faults of circuits and logic caught: cc_plate_vssa by
+stability_clamped, 32.8 to 53.6 deg; dac_dump_node by function_tt, 1
+wrong decision at tt; flag_blank_early by logic_bench, 1904 failures).
+`signoff/pending` holds no row of the specification: the project's aims
+for CI's wall time, the error model's run time and the core's area.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | fullscale_pos (units) | -3 to 3 | -0.250 | -1.632 | -0.327 | met |
 | fullscale_neg (units) | -3 to 3 | 0.080 | 1.460 | -0.548 | met |
-| offset_sigma (units, 30 samples) | at most 1 | 0.402 | 0.441 | 0.350 | met |
-| recovery (ns, slow corner only) | at most 60 | - | 56.61 | - | met |
+| offset_sigma (units, 30 samples) | at most 1 | 0.425 | 0.518 | 0.375 | met |
+| recovery (ns, slow corner only) | at most 60 | - | 56.23 | - | met |
 | startup (chips) | at most 16 | 9 | 9 | 9 | met |
-| pd_current (nA, 85 C) | at most 500 | 34.4 | 41.9 | 36.3 | met |
-| mean_current (uA, tt only) | at most 320 | 222.5 | - | - | met |
+| pd_current (nA, 85 C) | at most 500 | 27.2 | 36.1 | 28.5 | met |
+| mean_current (uA, tt only) | at most 320 | 222.3 | - | - | met |
 | flag_test (chips) | 0 | 0 | 0 | 0 | met |
 | function_tt (wrong decisions, 3 units) | 0 | 0 | - | - | met |
 | function (wrong decisions, 6 units) | 0 | 0 | 0 | 0 | met |
-| stability (deg, -16 to +16 units) | at least 60 | 76.8 | 78.2 | 82.3 | met |
-| model_agree (% FS, model against transistors, 3 samples) | at most 2 | 0.051 | 0.349 | 0.556 | met |
-| detect_prob (model, stretch, worst of 3 samples) | at least 0.9 | 0.930 | 0.930 | 0.926 | met |
-| false_flags (per chip, model, stretch, worst of 3) | at most 1e-3 | 5.4e-4 | 5.4e-4 | 4.9e-4 | met |
+| stability (deg, -16 to +16 units) | at least 60 | 77.1 | 77.9 | 82.5 | met |
+| model_agree (% FS, model against transistors, 3 samples) | at most 2 | 0.050 | 0.346 | 0.556 | met |
+| detect_prob (model, stretch, worst of 3 samples) | at least 0.9 | 0.927 | 0.928 | 0.927 | met |
+| false_flags (per chip, model, stretch, worst of 3) | at most 1e-3 | 6.2e-4 | 6.9e-4 | 5.9e-4 | met |
 | logic_bench (failures, Icarus) | 0 | 0 | - | - | met |
 | logic_route, logic_setup, logic_hold (stock flow, slow and fast, 5 % derate) | 0, 0 ns, 0 ns | 0, 5.306 ns, 0.144 ns | - | - | met |
-| bias_settle (ns, project row) | at most 400 | 273.2 | 325.0 | 340.1 | met |
-| stability_clamped (deg, project row) | at least 60 | 77.1 | 70.7 | 85.7 | met |
-| loop_gain_under_unity (dB, project row) | at most 0 | -5.07 | -1.24 | -25.02 | met |
+| bias_settle (ns, project row) | at most 400 | 275.6 | 319.3 | 350.6 | met |
+| stability_clamped (deg, project row) | at least 60 | 78.3 | 74.5 | 88.0 | met |
+| loop_gain_under_unity (dB, project row) | at most 0 | -5.07 | -1.24 | -24.21 | met |
 
 Each drawn block's own configuration, on its extraction with the other
 blocks schematic, same run: scitap_array full scale -0.177 / -1.380 /
 -0.158 and +0.090 / +1.387 / -0.438 units; scitap_dac wrong_6u 0 at each
-corner; scitap_rgc phase margin 76.1 / 76.6 / 83.0 deg, clamped 79.3 /
-76.3 / 89.0 deg, loop gain under unity -3.04 / -14.38 / -25.67 dB;
-scitap_latch offset sigma 0.475 / 0.565 / 0.420 units; scitap_bias
-startup 9 / 9 / 9 chips (tt / ss_cold / ff_hot). Each: zero DRC errors in
-KLayout's deck and Magic's rules, and an LVS match.
+corner; scitap_rgc phase margin 77.6 / 77.5 / 84.8 deg, clamped 80.5 /
+77.6 / 89.9 deg, loop gain under unity -3.04 / -14.13 / -24.52 dB;
+scitap_latch offset sigma 0.374 / 0.465 / 0.355 units; scitap_bias
+startup 9 / 9 / 9 chips (tt / ss_cold / ff_hot); scitap_core flag_test
+0 / 0 / 0 chips on the assembled core's extraction. Each: zero DRC errors
+in KLayout's deck and Magic's rules, and an LVS match.
 
-Mean offset over the samples (DR3): +0.133, +0.142 and +0.138 units at
+Mean offset over the samples (DR3): +0.154, +0.158 and +0.142 units at
 tt, ss_cold and ff_hot. Start-up: the row's figure is read at flag, which
 the logic blanks for 5 chips after pd falls or reset ends; the decisions
 alternate from the first judged chip of both power-ups, and the row takes
@@ -158,16 +164,19 @@ supplies in 200 ns, then pd's release follows (design notes, S7): 9 chips
 after the ramp begins (the ramp and the reset take 3 chips) and 6 after
 pd falls at each corner, the row 9. Read at dec, the decisions are right
 from the 4th chip after the ramp begins at each corner and from the 2nd,
-4th and 2nd chip after pd falls (tt, ss_cold, ff_hot). Recovery: the
+3rd and 2nd chip after pd falls (tt, ss_cold, ff_hot). Recovery: the
 decision itself is the clock's (the latch decides 50 ns after the taps
-switch); the input's own settling to a quarter of the 1-unit overdrive
-takes 36.8 ns after the 40-unit step and 42.7 ns after the deepest clamps
-(deep_ns 56.62 ns), inside the 50 ns equalise phase. The model's noise
-estimate (.noise, for a clocked circuit an estimate) is 0.13 to 0.19 unit
+switch); on the assembled core the decision is 6.2 ns after the clock's
+fall (56.23 ns, 3.77 ns under the row: S8, design notes), and the input's
+own settling to a quarter of the 1-unit overdrive takes 35.2 ns after the
+40-unit step and 42.4 ns after the deepest clamps (deep_ns 56.22 ns),
+inside the 50 ns equalise phase. The model's noise
+estimate (.noise, for a clocked circuit an estimate) is 0.12 to 0.16 unit
 rms; detection uses a sample quantiser step of half the noise rms and a
 threshold of 26 units (doc/datasheet.md). The crossings of the ranges
 (`make crossings`, doc/crossings.md, with its date and commit) were run
-with the five blocks drawn and extracted: every row met at every crossing
+with the five blocks drawn and extracted, before the latch's regeneration
+was sped and the core assembled (not run again since): every row met at every crossing
 but the offset at x_ff_rc_high, which gave no figure (its 3 samples
 bisected to the same 0.1875 unit, and signoff takes no sigma of equal
 samples); 5 samples there gave sigma 0.177 unit, met (design notes,
@@ -175,8 +184,8 @@ crossings). The datasheet is `doc/datasheet.md`.
 
 ![flag test at tt](doc/flag_tt.png)
 
-The flag test at tt, from `make flag` (array, DAC, input stage and latch
-extracted, bias schematic, work tree of commit 60381ec's round): x - y on
+The flag test at tt, from `make flag` (the assembled core's extraction,
+work tree of commit f6d0699): x - y on
 the latch's input nets in mV, against the ideal window sum less the
 threshold in units (right axis, zero at the same height), with the
 decision instants. Below about -15 units the input stage clamps (the
@@ -200,7 +209,7 @@ core and logic on transistors), with its plot in `doc/flag_tt.png`:
     make flag
 
 The tests: the project's own pytest, then the sign-off, whole, of each
-configuration in `signoff/` (1768 s on 8 cores in the last run, within its aim of 30 minutes: see the design notes, simulation time):
+configuration in `signoff/` (2574 s on 8 cores in the last run, over its aim of 30 minutes: see the design notes, simulation time, and signoff/pending):
 
     make test
 
@@ -226,3 +235,5 @@ wirecap` (the extracted wiring capacitance).
   cut's and of later rounds, each with its severity, fix and the test or
   run that covers it, and the four planted faults.
 - `doc/crossings.md`: the crossing runs, written by `make crossings`.
+- `doc/scitap_core_pins.md`: the assembled core's 114 pins, side, place,
+  layer and width, written by `make pins` from its LEF.

@@ -94,7 +94,7 @@ lanes at the left.
 | pon0..pon44 | input | vccd level | P cell k, weight 2^i, of tap k is pon[3k+i]: steers it onto the wire (1) or its dump (0) |
 | non0..non44 | input | vccd level | N cells, the same indexing |
 | thr0..thr6 | input | vccd level | threshold in units, 0 to 127, sunk from the wire by N cells of 1 to 64 units |
-| dec | output | vdda level | the latch's decision, 1 when the window sum exceeds the threshold; settled 55.1 ns after clk rises (5 ns after it falls) at ss_cold, held by its SR stage to the next fall |
+| dec | output | vdda level | the latch's decision, 1 when the window sum exceeds the threshold; settled 6.2 ns after clk falls at ss_cold on the assembled core (56.23 ns after the taps switch at clk's rise; the route to its pin is 102 fF), held by its SR stage to the next fall |
 
 Every logic-level input is read on the vdda side by an inverter with an hvt
 PMOS, so vccd may sit 0.36 V above or below vdda (DR7 crossings,
@@ -157,45 +157,48 @@ power-down row at 85 C at each corner's process and supply.
 ## Results
 
 Figures from the whole sign-off run of `.ci/run` on a clean clone of
-commit 4067e22 (2026-12-24), from its spec/values.csv and its benches'
-logs. Source, in the last column: **X**, the five drawn blocks extracted
-(capacitance; the bias's parallel units merged, `scitap/merge.py`), joined
-in `scitap_core.sp` with its estimated wires between blocks (signoff
-labels the netlist "configured"); **O**, the offset bench: the extracted
-latch and input stage with one schematic tap and the array's extracted
-wiring capacitance as the wire's load. Minimum and maximum are over the
-three corners, typical is tt. Offsets are over 30 mismatch samples a
-corner (sigma with n - 1), the model's over 3; every other figure is the
-nominal sample. **M**: the error model, its parameters from block runs on
-X. The logic rows are logic simulation and the flow's own timing.
+commit 8f99960 (2026-12-24), from its spec/values.csv and its benches'
+logs. Source, in the last column: **C**, the assembled core's extraction
+(the five drawn blocks and the wiring between them, capacitance; parallel
+units merged, `scitap/merge.py`); **X**, the five blocks' extractions
+joined in `scitap_core.sp`, which has no wire loads (the loop bench adds
+the core's extracted wiring between blocks as capacitors); **O**, the
+offset bench: the extracted latch, input stage and bias with one
+schematic tap and the array's extracted wiring capacitance as the wire's
+load; signoff labels these netlists "configured". Minimum and maximum are
+over the three corners, typical is tt. Offsets are over 30 mismatch
+samples a corner (sigma with n - 1), the model's over 3; every other
+figure is the nominal sample. **M**: the error model, its parameters from
+block runs on X. The logic rows are logic simulation and the flow's own
+timing.
 
 | row (unit) | limit | min | typ (tt) | max | corners | source, bench |
 |---|---|---|---|---|---|---|
 | full scale, positive, error after trim (units) | -3 to 3 | -1.632 (ss_cold) | -0.250 | -0.250 (tt) | 3 | X, fullscale |
 | full scale, negative, error after trim (units) | -3 to 3 | -0.548 (ff_hot) | +0.080 | +1.460 (ss_cold) | 3 | X, fullscale |
-| comparator offset sigma (units) | at most 1 | 0.350 (ff_hot) | 0.402 | 0.441 (ss_cold) | 3 | O, offset |
-| comparator offset mean (units) | - | +0.133 (tt) | +0.133 | +0.142 (ss_cold) | 3 | O, offset |
-| comparator offset, lowest and highest sample (units) | - | -1.1875 (ss_cold) | -0.9375 to +0.9375 | +0.9375 (tt, ss_cold) | 3 | O, offset |
-| decision after a 40-unit opposite step (ns) | at most 60 | - | - | 56.61 | ss_cold only | X, recovery |
-| decision after the deepest clamps, -209 to +1 and +105 to -1 (ns) | - | - | - | 56.62 | ss_cold only | X, recovery |
-| input settled to a quarter of 1 unit after the 40-unit step; after the deepest clamps (ns) | - | - | - | 36.83; 42.70 | ss_cold only | X, recovery |
-| start-up, row figure (chips) | at most 16 | 9 | 9 | 9 | 3 | X, startup |
-| start-up after pd falls, on flag; on dec (chips) | - | 6; 2 (tt, ff_hot) | 6; 2 | 6; 4 (ss_cold) | 3 | X, startup |
-| start-up from 0 V, after the supply ramp begins, on flag; on dec (chips) | - | 9; 4 | 9; 4 | 9; 4 | 3 | X, startup |
-| bias lines within 1 % after pd falls (ns) | at most 400 | 273.2 (tt) | 273.2 | 340.1 (ff_hot) | 3 | X, blk_bias |
-| vdda current during boost, every cell dumped (uA) | - | 291.0 (ss_cold) | 446.2 | 622.7 (ff_hot) | 3 | X, blk_bias |
-| powered-down vdda current at 85 C (nA) | at most 500 | 34.4 (tt) | 34.4 | 41.9 (ss, 1.62 V) | 3 | X, pd |
-| mean vdda current at 10 Mcps (uA) | at most 320 | - | 222.5 | - | tt only | X, power |
-| flag test, wrong flags (chips) | 0 | 0 | 0 | 0 | 3 | X, flag |
-| wrong decisions, threshold 3 units from the sum | 0 | - | 0 | - | tt only | X, decide |
-| wrong decisions, threshold 6 units from the sum | 0 | 0 | 0 | 0 | 3 | X, decide |
-| loop phase margin, -16 to +16 units (deg) | at least 60 | 76.8 (tt) | 76.8 | 82.3 (ff_hot) | 3 | X, loop |
-| loop phase margin, clamped states (deg) | at least 60 | 70.7 (ss_cold) | 77.1 | 85.7 (ff_hot) | 3 | X, loop |
-| loop gain where it must stay under unity (dB) | at most 0 | -25.02 (ff_hot) | -5.07 | -1.24 (ss_cold) | 3 | X, loop |
-| loop unity-gain frequency at 0 units (MHz) | - | 48.0 (ss_cold) | 53.7 | 53.7 (tt) | 3 | X, loop |
-| summed current, model against transistors (% FS, 3 samples) | at most 2 | 0.040 (tt) | 0.051 | 0.556 (ff_hot) | 3 | M against X, model |
-| detection at 2 dB chip SNR (stretch, 3 samples) | at least 0.9 | 0.926 (ff_hot) | 0.930 | 0.933 (tt, ss_cold) | 3 | M, model |
-| false flags a chip at 2 dB chip SNR (stretch, 3 samples) | at most 1e-3 | 4.5e-4 (ss_cold, ff_hot) | 5.4e-4 | 5.4e-4 (tt) | 3 | M, model |
+| comparator offset sigma (units) | at most 1 | 0.375 (ff_hot) | 0.425 | 0.518 (ss_cold) | 3 | O, offset |
+| comparator offset mean (units) | - | +0.142 (ff_hot) | +0.154 | +0.158 (ss_cold) | 3 | O, offset |
+| comparator offset, lowest and highest sample (units) | - | -0.6875 (ss_cold) | -0.5625 to +1.4375 | +1.6875 (ss_cold) | 3 | O, offset |
+| decision after a 40-unit opposite step (ns) | at most 60 | - | - | 56.23 | ss_cold only | C, recovery |
+| decision after the deepest clamps, -209 to +1 and +105 to -1 (ns) | - | - | - | 56.22 | ss_cold only | C, recovery |
+| input settled to a quarter of 1 unit after the 40-unit step; after the deepest clamps (ns) | - | - | - | 35.23; 42.36 | ss_cold only | C, recovery |
+| start-up, row figure (chips) | at most 16 | 9 | 9 | 9 | 3 | C, startup |
+| start-up after pd falls, on flag; on dec (chips) | - | 6; 2 (tt, ff_hot) | 6; 2 | 6; 3 (ss_cold) | 3 | C, startup |
+| start-up from 0 V, after the supply ramp begins, on flag; on dec (chips) | - | 9; 4 | 9; 4 | 9; 4 | 3 | C, startup |
+| bias lines within 1 % after pd falls (ns) | at most 400 | 275.6 (tt) | 275.6 | 350.6 (ff_hot) | 3 | C, blk_bias |
+| vdda current during boost, every cell dumped (uA) | - | 286.0 (ss_cold) | 442.9 | 619.8 (ff_hot) | 3 | C, blk_bias |
+| powered-down vdda current at 85 C (nA) | at most 500 | 27.2 (tt) | 27.2 | 36.1 (ss, 1.62 V) | 3 | C, pd |
+| mean vdda current at 10 Mcps (uA) | at most 320 | - | 222.3 | - | tt only | C, power |
+| flag test, wrong flags (chips) | 0 | 0 | 0 | 0 | 3 | C, flag |
+| wrong decisions, threshold 3 units from the sum | 0 | - | 0 | - | tt only | C, decide |
+| wrong decisions, threshold 6 units from the sum | 0 | 0 | 0 | 0 | 3 | C, decide |
+| loop phase margin, -16 to +16 units (deg) | at least 60 | 77.1 (tt) | 77.1 | 82.5 (ff_hot) | 3 | X, loop |
+| loop phase margin, clamped states (deg) | at least 60 | 74.5 (ss_cold) | 78.3 | 88.0 (ff_hot) | 3 | X, loop |
+| loop gain where it must stay under unity (dB) | at most 0 | -24.21 (ff_hot) | -5.07 | -1.24 (ss_cold) | 3 | X, loop |
+| loop unity-gain frequency at 0 units (MHz) | - | 50.5 (ss_cold) | 56.7 | 56.7 (tt) | 3 | X, loop |
+| summed current, model against transistors (% FS, 3 samples) | at most 2 | 0.040 (tt) | 0.050 | 0.556 (ff_hot) | 3 | M against X, model |
+| detection at 2 dB chip SNR (stretch, 3 samples) | at least 0.9 | 0.927 (ff_hot) | 0.927 | 0.942 (ss_cold) | 3 | M, model |
+| false flags a chip at 2 dB chip SNR (stretch, 3 samples) | at most 1e-3 | 4.3e-4 (ss_cold) | 6.2e-4 | 6.9e-4 (ss_cold) | 3 | M, model |
 | logic bench and reset test, failures | 0 | - | 0 | - | - | logic, rtl |
 | logic: routing violations; worst setup and hold slack, slow and fast, 5 % derate (ns) | 0; at least 0 | - | 0; 5.306; 0.144 | - | - | logic, flow |
 
@@ -203,19 +206,21 @@ The drawn blocks' own configurations, same run, each on its extraction
 with the other blocks schematic: the array's full scale -0.177 / -1.380 /
 -0.158 (positive) and +0.090 / +1.387 / -0.438 (negative) units at tt /
 ss_cold / ff_hot; the DAC's wrong decisions at 6 units 0 at each corner;
-the input stage's phase margin 76.1 to 83.0 deg, clamped 76.3 to 89.0
+the input stage's phase margin 77.5 to 84.8 deg, clamped 77.6 to 89.9
 deg, loop gain under unity -3.04 dB at worst; the latch's offset sigma
-0.420 to 0.565 units; the bias's start-up row 9 chips at each corner.
-Each has zero DRC errors in KLayout's deck and Magic's rules and an LVS
-match.
+0.355 to 0.465 units; the bias's start-up row 9 chips at each corner; the
+assembled core's flag test 0 wrong flags at each corner on its own
+extraction. Each has zero DRC errors in KLayout's deck and Magic's rules
+and an LVS match, and the core's LEF passes signoff's lef check.
 
 The input's own settling after the 40-unit step at ss_cold (recovery
 bench, x - y within a quarter of the 1-unit overdrive's x - y of its value
 at the decision): 20.7 ns with every block schematic, 34.7 ns with the
-array, DAC, input stage and latch extracted (the run on 60381ec) and
-36.8 ns with the five blocks extracted (the run on 4067e22); after the
-deepest clamps 31.5, 40.3 and 42.7 ns (design notes, recovery), against
-the 50 ns equalise phase.
+array, DAC, input stage and latch extracted (the run on 60381ec), 36.8 ns
+with the five blocks extracted (the run on 4067e22) and 35.2 ns on the
+assembled core's extraction with the latch's regeneration sped (the run
+on 8f99960); after the deepest clamps 31.5, 40.3, 42.7 and 42.4 ns
+(design notes, recovery), against the 50 ns equalise phase.
 
 The offset bench's wire load is one tap (schematic), the other fourteen
 taps' wire switches and dumped currents, the dump diodes and the extracted
@@ -235,7 +240,7 @@ vdda, N to vssa), gates the latch clock and resets the latch and its SR
 stage, so `dec` is 0; the logic sets every tap and threshold output to 0
 (every cell to its dump) and holds `flag` at 0. The shift register keeps
 shifting on `clk` during pd, so the window is full when pd falls. The
-vdda current is then 36.2 to 39.4 nA at 85 C with `clk` running (pd
+vdda current is then 27.2 to 36.1 nA at 85 C with `clk` running (pd
 bench, above); the core gates the clock at the latch, and the logic needs
 it running to count the blanking after pd falls.
 
@@ -301,8 +306,8 @@ ss_cold from a long sleep.
 
 ![start-up at tt](startup_tt.png)
 
-Start-up at tt (`make startup_plot`: startup bench, tt, commit f43541e,
-array, DAC, input stage and latch extracted, bias schematic): vdda (and
+Start-up at tt (`make startup_plot`: startup bench, tt, the assembled
+core's extraction, work tree of 8f99960): vdda (and
 vccd with it) and pd as the deck drives them: the supplies ramp from 0 V
 at 50 ns, rst_n (from the logic's stimulus) is low for the first 3 chips,
 pd is high from 4.575 to 6.05 us; dec and flag; and for each judged chip
@@ -364,8 +369,8 @@ detection statistics (below).
 
 ![flag test at tt](flag_tt.png)
 
-The flag test at tt (`make flag`: flag bench, tt, array, DAC, input stage
-and latch extracted, bias schematic): x - y on the latch's input nets in
+The flag test at tt (`make flag`: flag bench, tt, the assembled core's
+extraction, work tree of f6d0699): x - y on the latch's input nets in
 mV, against the ideal window sum less the threshold in units (right axis,
 zero at the same height), with the decision instants; below -15 units or
 so the input stage runs clamped, so x - y stays near its floor at idle.
@@ -374,15 +379,17 @@ flag rises once, in the chip after the aligned window.
 ![offset at tt](offset_tt.png)
 
 The comparator's input offset at tt (`make offset_plot`: offset bench, tt,
-30 mismatch samples, the input stage and latch extracted, the seeds of the
-sign-off): the samples in bins of the bisection's 1/8 unit, their mean
-(+0.121 unit) and sigma (0.445 unit), as in the whole run on 60381ec, and the normal curve that the limit
-(sigma 1 unit) would allow about the same mean.
+30 mismatch samples, the latch, input stage and bias extracted, the seeds
+of the sign-off, work tree of 8f99960): the samples in bins of the
+bisection's 1/8 unit, their mean (+0.154 unit) and sigma (0.425 unit), as
+in the whole run on 8f99960, and the normal curve that the limit (sigma 1
+unit) would allow about the same mean.
 
 ![bias lines after pd at ss_cold](bias_startup_ss_cold.png)
 
 The bias lines after pd falls at ss_cold (`make bias_plot`: blk_bias,
-ss_cold, schematic bias, extracted array), with the 2 chips of boost.
+ss_cold, the assembled core's extraction, work tree of 8f99960; settled
+within 1 % in 319.3 ns), with the 2 chips of boost.
 
 Start-up and trim: in their sections above.
 
@@ -404,8 +411,8 @@ windows with random thresholds).
 
 The noise figure is an estimate: ngspice has no periodic noise analysis,
 so it is .noise at the operating point of the latch's equalise phase,
-integrated from 10 kHz to the input stage's noise bandwidth; 0.177 unit
-rms at tt (model bench, tt, sample 1).
+integrated from 10 kHz to the input stage's noise bandwidth; 0.151 unit
+rms at tt (model bench, tt, sample 1, the run on 8f99960).
 
 Detection statistics (model, seeded Monte Carlo, 20,000 echoes and
 1,180,000 other chips a run, so that 1e-3 false flags a chip is resolved
@@ -417,27 +424,27 @@ aligned one (the echo's sidelobes and noise alone).
 
 **Recommended for noisy echoes:** set the sample quantiser's step to half
 the noise rms (full scale 3.5 rms) and the threshold to 26 units; this
-gave detection 0.91 to 0.94 at 2 dB chip SNR with 3.3e-4 to 6.7e-4 false
-flags a chip (below).
+gave detection 0.927 to 0.942 at 2 dB chip SNR with 4.3e-4 to 6.9e-4
+false flags a chip (below).
 
 ![detection against chip SNR](detect_snr.png)
 
 Detection probability and false flags a chip against chip SNR (`make
 detect_plot`: model with the parameters of the model bench at tt, sample
-1, array, DAC, input stage and latch extracted, bias schematic; 10,000
-echoes a point).
+1, the five blocks extracted, work tree of 8f99960; 10,000 echoes a
+point).
 
-Figures of the model bench in the whole sign-off run on 60381ec (three
+Figures of the model bench in the whole sign-off run on 8f99960 (three
 mismatch samples a corner; **M** model, its parameters from block runs on
-X: the array, DAC, input stage and latch extracted, the bias schematic):
+X: the five blocks extracted, joined in `scitap_core.sp`):
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| model against transistors, worst of 24 patterns (% FS) | at most 2 | 0.036 to 0.039 | 0.223 to 0.282 | 0.265 to 0.349 | M against X, model |
-| detection probability at 2 dB chip SNR (stretch) | at least 0.9 | 0.914 to 0.936 | 0.917 to 0.941 | 0.911 to 0.931 | M, model |
-| false flags a chip at 2 dB chip SNR (stretch) | at most 1e-3 | 3.6e-4 to 5.8e-4 | 3.8e-4 to 6.7e-4 | 3.3e-4 to 5.2e-4 | M, model |
-| input-referred noise, .noise estimate (unit rms) | - | 0.171 to 0.179 | 0.135 to 0.147 | 0.181 to 0.186 | M (.noise on X), model |
-| 1-unit cells' own error, sigma (%) | - | 3.3 to 4.5 | 3.9 to 5.2 | 3.0 to 4.1 | X, model |
+| model against transistors, worst of 24 patterns (% FS) | at most 2 | 0.040 to 0.050 | 0.262 to 0.346 | 0.395 to 0.556 | M against X, model |
+| detection probability at 2 dB chip SNR (stretch) | at least 0.9 | 0.927 to 0.938 | 0.928 to 0.942 | 0.927 to 0.936 | M, model |
+| false flags a chip at 2 dB chip SNR (stretch) | at most 1e-3 | 4.5e-4 to 6.2e-4 | 4.3e-4 to 6.9e-4 | 4.4e-4 to 5.9e-4 | M, model |
+| input-referred noise, .noise estimate (unit rms) | - | 0.150 to 0.158 | 0.120 to 0.128 | 0.156 to 0.161 | M (.noise on X), model |
+| 1-unit cells' own error, sigma (%) | - | 2.7 to 4.0 | 3.2 to 4.6 | 2.5 to 3.7 | X, model |
 
 The model's largest error is at full positive scale, where it reads high:
 with every P cell on, the wire rises and the P cells give slightly less

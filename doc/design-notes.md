@@ -398,6 +398,48 @@ were simple stand-ins with the real ports, before the blocks were joined.
   forward; the earlier note that they start in the configuration's bench
   order was wrong (read in signoff's spec check, runs_of).
 
+- Whole runs of `.ci/run` with the core assembled (clean clones, 8 cores,
+  empty HOME).  On 07d784c: 2341 s, and two configurations failed: the
+  pd bench at tt (d_cosim's time reversal, below) and the array's planted
+  layout fault, whose build (`make gds`) now extracts the assembled core,
+  whose match refused the slip before the array's LVS could see it (the
+  fault now builds the array's GDS alone).  On 8f99960: 2574 s, every one
+  of the seven configurations SIGNOFF PASS.  Split: signoff/scitap.toml
+  2551 s on 8 cores (its rows 2183 s, its planted faults 367 s); beside it
+  two chains on 2 cores each: scitap_core 545 s (DRC 33 s, LVS 39 s, pex
+  38 s, lef 2 s, the flag test at three corners 545 s), scitap_bias 622 s,
+  scitap_array 162 s; scitap_dac 589 s, scitap_latch 897 s, scitap_rgc
+  312 s.  A run's own span (its deck to its log, or its folder's files,
+  up to 12 runs on the 8 cores): an offset sample 17 to 64 s (90 samples
+  from 26 to 479 s), fullscale 82 to 102 s, recovery 803 s, startup 518
+  to 536 s, pd 189 to 198 s, power 199 s, flag 276 to 324 s, decide 374
+  to 478 s, loop 256 to 286 s, model 328 to 924 s (run_seconds; ss_cold
+  sample 2, 924 s, fell back to gmin stepping at each of the cells'
+  operating points: attempt 6 below), rtl 22 s, flow 120 s, blk_bias 87
+  to 126 s.  Against a76bc06 (1814 s): the core's configuration (about
+  1,100 s of runs on its 2 cores), the core's extraction in place of the
+  blocks' in seven of the main configuration's benches, and the drawn
+  chains' runs, each 10 to 70 % longer with more beside them.  The aim of
+  30 minutes stands open (signoff/pending: ci_wall_time).
+- The model run, attempt 6.  ss_cold sample 2 of that run fell back to
+  gmin stepping at 91 operating points of model_cells despite nr and pm.
+  Its deck's first three operating points, run again by ngspice with
+  signoff's start-up file, nodesets added: every inner net of the bias,
+  or of the input stage, or of the latch, or of the bias and the input
+  stage: still back to gmin stepping; every inner net of the DAC (31), or
+  its seven cascode nodes, or its seven source nodes, or its three
+  power-down logic nodes (vsw, pdb_l, pdt_l): Newton alone, 28 to 32
+  iterations an operating point, the currents equal to their digits.
+  Kept: the DAC's three logic nodes in SEED_NETS (16 nodesets).  The
+  first six operating points of each of the nine samples of that run,
+  with them: none fell back (28 to 34 iterations each).  `signoff sim -j 2
+  signoff/scitap.toml model --corner ss_cold --samples 2` (two side by
+  side, the machine otherwise near idle): no operating point of
+  model_cells fell back, every printed figure of both samples equal to
+  8f99960's run to its last digit; the trim search and block runs took
+  297 s in each (trim search 44 and 39 s), against 924 s for sample 2 in
+  that run.
+
 - The pd bench on the assembled core: the first whole run with the core
   extracted (.ci/run on 07d784c) voided pd at tt (85 C): "Error: time
   reversal (1.75e-07->1.737519861e-07) in Icarus Shim VPI", after

@@ -324,7 +324,7 @@ Review of the drawn signal path
        with its parallel units merged (1,476 devices as 172)
      - the wall times that .ci/run prints: 1768 s on 8 cores for a
        clean clone of 4067e22 (README, design notes); with the assembled
-       core and its configuration added, 2574 s on 8f99960, over the aim
+       core and its configuration added, 1962 s on a345e1b, over the aim
        (signoff/pending, ci_wall_time, with the split in the design
        notes); the model run's own aim of 90 s is not met:
        signoff/pending, model_run_time

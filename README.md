@@ -121,6 +121,10 @@ stability_clamped, 32.8 to 53.6 deg; dac_dump_node by function_tt, 1
 wrong decision at tt; flag_blank_early by logic_bench, 1904 failures).
 `signoff/pending` holds no row of the specification: the project's aims
 for CI's wall time, the error model's run time and the core's area.
+The next whole run, on a345e1b (the DAC's nodes added to the model's
+nodesets, and these documents), gave every figure above to its last
+digit, all seven configurations SIGNOFF PASS, in 1962 s (the main
+configuration 1933 s: rows 1605 s, faults 328 s).
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
@@ -209,7 +213,7 @@ core and logic on transistors), with its plot in `doc/flag_tt.png`:
     make flag
 
 The tests: the project's own pytest, then the sign-off, whole, of each
-configuration in `signoff/` (2574 s on 8 cores in the last run, over its aim of 30 minutes: see the design notes, simulation time, and signoff/pending):
+configuration in `signoff/` (1962 s on 8 cores in the last run, on a345e1b, over its aim of 30 minutes: see the design notes, simulation time, and signoff/pending):
 
     make test
 

@@ -440,6 +440,14 @@ were simple stand-ins with the real ports, before the blocks were joined.
   297 s in each (trim search 44 and 39 s), against 924 s for sample 2 in
   that run.
 
+- Whole run of `.ci/run` on a clean clone of a345e1b (the DAC's nodes in
+  the nodesets; documents): 1962 s on 8 cores, all seven configurations
+  SIGNOFF PASS, every figure of 8f99960's run equal to its last digit.
+  Split: signoff/scitap.toml 1933 s (rows 1605 s, planted faults 328 s);
+  scitap_core 482 s, scitap_bias 491 s, scitap_array 120 s; scitap_dac
+  531 s, scitap_latch 805 s, scitap_rgc 273 s.  The nine model runs
+  298 to 437 s (run_seconds), none back in gmin stepping.  162 s over the
+  30-minute aim (signoff/pending: ci_wall_time).
 - The pd bench on the assembled core: the first whole run with the core
   extracted (.ci/run on 07d784c) voided pd at tt (85 C): "Error: time
   reversal (1.75e-07->1.737519861e-07) in Icarus Shim VPI", after

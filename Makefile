@@ -38,12 +38,9 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/$*.py $@
 build/gds/scitap_core.gds: $(filter-out build/gds/scitap_core.gds,$(GDS))
-build/extracted/scitap_bias.merged.spice: build/gds/scitap_bias.gds spice/scitap_bias.sp scitap/merge.py
-	signoff extract benches/extract.toml scitap_bias
-	$(PYTHON) -m scitap.merge build/extracted/scitap_bias.spice $@
-build/extracted/scitap_core.merged.spice: build/gds/scitap_core.gds $(wildcard spice/*.sp) scitap/merge.py
-	signoff extract benches/extract.toml scitap_core
-	$(PYTHON) -m scitap.merge build/extracted/scitap_core.spice $@
+build/extracted/%.merged.spice: build/gds/%.gds $(wildcard spice/*.sp) benches/extract.toml scitap/merge.py
+	signoff extract benches/extract.toml $*
+	$(PYTHON) -m scitap.merge build/extracted/$*.spice $@
 
 # the assembled core's LEF abstract, from its GDS by Magic (layout/lef.tcl):
 # the labelled edge metal as pins, in the .subckt line's order, all other

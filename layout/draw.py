@@ -10,7 +10,7 @@ LAYERS = {
     "hvtp": (78, 44), "lvtn": (125, 44), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
     "rpm": (86, 20), "polyres": (66, 13),
 }
-LABELS = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5)}
+LABELS = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
 # rules used in placing (um)
 GRID = 0.005
@@ -66,15 +66,17 @@ class Pen:
     def mcon(self, xc, yc):
         self.box("mcon", xc - CUT / 2, yc - CUT / 2, xc + CUT / 2, yc + CUT / 2)
 
-    def via(self, xc, yc):
+    def via(self, xc, yc, m1=(0.32, 0.32), m2=(0.32, 0.32)):
+        """via with its pads (width, height); square by default."""
         self.box("via", xc - 0.075, yc - 0.075, xc + 0.075, yc + 0.075)
-        self.box("m1", xc - 0.16, yc - 0.16, xc + 0.16, yc + 0.16)
-        self.box("m2", xc - 0.16, yc - 0.16, xc + 0.16, yc + 0.16)
+        self.box("m1", xc - m1[0] / 2, yc - m1[1] / 2, xc + m1[0] / 2, yc + m1[1] / 2)
+        self.box("m2", xc - m2[0] / 2, yc - m2[1] / 2, xc + m2[0] / 2, yc + m2[1] / 2)
 
-    def via2(self, xc, yc):
+    def via2(self, xc, yc, m2=(0.37, 0.37), m3=0.49):
+        """via2 with its metal-2 pad (width, height) and square metal-3 pad."""
         self.box("via2", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)
-        self.box("m2", xc - 0.185, yc - 0.185, xc + 0.185, yc + 0.185)
-        self.box("m3", xc - 0.245, yc - 0.245, xc + 0.245, yc + 0.245)
+        self.box("m2", xc - m2[0] / 2, yc - m2[1] / 2, xc + m2[0] / 2, yc + m2[1] / 2)
+        self.box("m3", xc - m3 / 2, yc - m3 / 2, xc + m3 / 2, yc + m3 / 2)
 
     def via3(self, xc, yc):
         self.box("via3", xc - 0.1, yc - 0.1, xc + 0.1, yc + 0.1)

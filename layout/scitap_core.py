@@ -75,15 +75,11 @@ class Core:
     def via1(self, x, y, m1=(0.32, 0.26), m2=(0.26, 0.32)):
         """via with its pads: 0.055 all round, 0.085 on two opposite sides
         (default: m1 long in x, m2 long in y, for m1 runs and m2 columns)."""
-        self.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-        self.box("m1", x - m1[0] / 2, y - m1[1] / 2, x + m1[0] / 2, y + m1[1] / 2)
-        self.box("m2", x - m2[0] / 2, y - m2[1] / 2, x + m2[0] / 2, y + m2[1] / 2)
+        self.pen.via(x, y, m1, m2)
 
     def via2(self, x, y, m2=(0.28, 0.37), m3=0.33):
         """via2 with m2 0.04 round and 0.085 on two sides, m3 0.065 round."""
-        self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.box("m2", x - m2[0] / 2, y - m2[1] / 2, x + m2[0] / 2, y + m2[1] / 2)
-        self.box("m3", x - m3 / 2, y - m3 / 2, x + m3 / 2, y + m3 / 2)
+        self.pen.via2(x, y, m2, m3)
 
     def via3(self, x, y):
         self.pen.via3(x, y)
@@ -100,8 +96,7 @@ class Core:
             self.via3(x, y)
 
     def label(self, metal, text, x, y):
-        spec = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}[metal]
-        self.pen.cell.shapes(self.layout.layer(*spec)).insert(db.Text(text, db.Trans(snap(x), snap(y))))
+        self.pen.label(metal, text, x, y)
 
     def place(self, block, code, x, y):
         trans = db.Trans(getattr(db.Trans, code), snap(x), snap(y))

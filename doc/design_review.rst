@@ -71,7 +71,9 @@ The plan
      - medium
      - every receiver of a logic input an inverter with an hvt PMOS
      - the crossing runs of pd, power and decide at vdda 1.98 / vdd_logic
-       1.62 V and the reverse (doc/crossings.md)
+       1.62 V and the reverse, at tt (doc/crossings.md); the pd current
+       fails at ff, 85 C with vccd 0.36 V below vdda, so the datasheet
+       holds vccd at or above vdda in power-down
    * - DR8
      - a 40-unit opposite step turns the common gate off; recovery fails
      - high

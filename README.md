@@ -144,7 +144,7 @@ configuration 1933 s: rows 1605 s, faults 328 s).
 | false_flags (per chip, model, stretch, worst of 3) | at most 1e-3 | 6.2e-4 | 6.9e-4 | 5.9e-4 | met |
 | logic_bench (failures, Icarus) | 0 | 0 | - | - | met |
 | logic_route, logic_setup, logic_hold (stock flow, slow and fast, 5 % derate) | 0, 0 ns, 0 ns | 0, 5.306 ns, 0.144 ns | - | - | met |
-| bias_settle (ns, project row) | at most 400 | 275.6 | 319.3 | 350.6 | met |
+| bias_settle (ns, project row, 2-chip boost) | at most 400 | 275.6 | 319.3 | 350.6 | met |
 | stability_clamped (deg, project row) | at least 60 | 78.3 | 74.5 | 88.0 | met |
 | loop_gain_under_unity (dB, project row) | at most 0 | -5.07 | -1.24 | -24.21 | met |
 

@@ -97,8 +97,13 @@ lanes at the left.
 | dec | output | vdda level | the latch's decision, 1 when the window sum exceeds the threshold; settled 6.2 ns after clk falls at ss_cold on the assembled core (56.23 ns after the taps switch at clk's rise; the route to its pin is 102 fF), held by its SR stage to the next fall |
 
 Every logic-level input is read on the vdda side by an inverter with an hvt
-PMOS, so vccd may sit 0.36 V above or below vdda (DR7 crossings,
-doc/crossings.md). dec swings to vdda and is read by the logic.
+PMOS, so vccd may sit up to 0.36 V above vdda (DR7 crossings,
+doc/crossings.md). With vccd 0.36 V below vdda the powered-down vdda
+current fails its 500 nA limit at ff and 85 C: the receivers in the taps,
+the DAC, the input stage and the bias are hvt pfets at L=0.15, which
+conduct there at a source-gate voltage of 0.36 V (the latch's are at
+L=0.5). Power-down figures hold with vccd at or above vdda. dec swings to
+vdda and is read by the logic.
 
 Pin places on the drawn core (486.865 x 163.420 um; positions are pin
 centres in um from the core's lower-left corner, along the edge; the full
@@ -143,7 +148,7 @@ script, not simulated.
 | quantity | range |
 |---|---|
 | vdda | 1.62 to 1.98 V |
-| vccd (logic) | the kit's 1.8 V logic supply; judged at 1.62 to 1.98 V, apart from vdda by up to 0.36 V in the crossing runs |
+| vccd (logic) | the kit's 1.8 V logic supply; judged at 1.62 to 1.98 V, apart from vdda by up to 0.36 V in the crossing runs; at or above vdda where power-down current counts |
 | temperature | -40 to 85 C |
 | chip rate | 10 Mcps (clk 10 MHz, 50 % duty, high first) |
 | iref | 5 uA, sunk by the core from a source on vdda |
@@ -185,7 +190,7 @@ timing.
 | start-up, row figure (chips) | at most 16 | 9 | 9 | 9 | 3 | C, startup |
 | start-up after pd falls, on flag; on dec (chips) | - | 6; 2 (tt, ff_hot) | 6; 2 | 6; 3 (ss_cold) | 3 | C, startup |
 | start-up from 0 V, after the supply ramp begins, on flag; on dec (chips) | - | 9; 4 | 9; 4 | 9; 4 | 3 | C, startup |
-| bias lines within 1 % after pd falls (ns) | at most 400 | 275.6 (tt) | 275.6 | 350.6 (ff_hot) | 3 | C, blk_bias |
+| bias lines within 1 % after pd falls, 2-chip boost (ns) | at most 400 | 275.6 (tt) | 275.6 | 350.6 (ff_hot) | 3 | C, blk_bias |
 | vdda current during boost, every cell dumped (uA) | - | 286.0 (ss_cold) | 442.9 | 619.8 (ff_hot) | 3 | C, blk_bias |
 | powered-down vdda current at 85 C (nA) | at most 500 | 27.2 (tt) | 27.2 | 36.1 (ss, 1.62 V) | 3 | C, pd |
 | mean vdda current at 10 Mcps (uA) | at most 320 | - | 222.3 | - | tt only | C, power |
@@ -240,15 +245,22 @@ vdda, N to vssa), gates the latch clock and resets the latch and its SR
 stage, so `dec` is 0; the logic sets every tap and threshold output to 0
 (every cell to its dump) and holds `flag` at 0. The shift register keeps
 shifting on `clk` during pd, so the window is full when pd falls. The
-vdda current is then 27.2 to 36.1 nA at 85 C with `clk` running (pd
-bench, above); the core gates the clock at the latch, and the logic needs
-it running to count the blanking after pd falls.
+vdda current is then 27.2 to 36.1 nA at 85 C with `clk` running and
+vccd equal to vdda (pd bench, above; vccd below vdda: Pins and supplies); the
+core gates the clock at the latch, and the logic needs it running to count
+the blanking after pd falls.
 
-Power-up from pd: lower `pd` (its timing against `clk` is free; the release
-is synchronised by two flip-flops, for boost and for the blanking). `boost` is high from the
-release for 2 to 3 chips, during which the bias draws 264 to 534 uA from
-vdda (blk_bias, every cell dumped); nr and the four bias lines are within
-1 % of their levels 252 to 301 ns after pd falls (blk_bias, three corners).
+Power-up from pd: lower `pd` at any phase of `clk` (the release is
+synchronised by two flip-flops, for boost and for the blanking). `boost` is
+high from the release for 2 to 3 chips, by pd's phase against `clk`. With a 2-chip boost
+(pd falling at a rising `clk` edge, as blk_bias drives it) the bias draws
+286.0 to 619.8 uA from vdda during boost (every cell dumped), and nr and
+the four bias lines are within 1 % of their levels 275.6 / 319.3 / 350.6 ns
+after pd falls at tt / ss_cold / ff_hot (blk_bias, results above). With a
+3-chip boost (pd falling just after a rising edge) the lines settle after
+boost ends, up to a chip later, past the project's 400 ns row at ff_hot.
+The start-up bench below lowers pd 49 ns before a rising edge, a boost of
+about 2.5 chips.
 `flag` stays 0 for the first 5 rising edges of `clk` after pd falls and
 then reports `dec`, one chip late: the first flag that carries a decision
 reports the 5th chip after the release (the first edge after pd falls

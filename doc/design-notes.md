@@ -1070,6 +1070,17 @@ chips, and flag is blanked 12 chips).
   the 205 uA are the boost currents themselves, the array keeps its own.
   In blk_bias (every cell dumped) vdda averages 379 uA (tt), 269 uA
   (ss_cold), 533 uA (ff_hot) during boost.
+- **The bias_settle row is for a 2-chip boost.** blk_bias drives boost as
+  an ideal pulse of 2 chips from pd's fall. The logic holds boost from the
+  release to the third rising edge after it: 2 chips when pd falls just
+  before a rising edge, 3 when just after one, and the lines settle after
+  boost ends. With the logic's own boost at about 2.8 chips, a run of the
+  extracted core outside the project's benches (not rerun in this tree)
+  put the lines past 400 ns at ff_hot. No requirement rests on it: flag
+  is blanked for 5 edges, and the start-up bench (pd falling 49 ns before
+  a rising edge, about 2.5 chips of boost) has dec right from the 3rd
+  chip. The datasheet's Power-up and both results tables name the 2-chip
+  boost; the circuit and the bench were not changed.
 
 ### Bias redrawn for start-up (R1)
 
@@ -1179,6 +1190,17 @@ Figures (schematic):
 - After the redraw (blk_cells_pd): 24.6 nA (tt), 22.0 nA (ss_cold), 19.4 nA
   (ff_hot); the bias's own share 1.3, 0.8 and 2.8 nA (12.2 nA at ff_hot
   before).
+- **vccd 0.36 V below vdda at ff, 85 C: over the 500 nA limit in pd.** The
+  receivers of the logic inputs in the taps, the DAC, the input stage and
+  the bias (pd, trims, boost) are hvt pfets at L=0.15, which conduct at a
+  source-gate voltage of 0.36 V at ff and 85 C, as the latch's did before
+  its failure 4 (Latch, below). The crossing run of pd at that supply
+  split was at tt only (86.9 nA, doc/crossings.md, commit 20303c6); the ff
+  point came from an operating point of the core outside the project's
+  benches, not rerun in this tree. The power-down row binds with vccd
+  equal to vdda, where it is met, so the datasheet and DR7 now hold vccd
+  at or above vdda where power-down current counts; the receivers were
+  not changed.
 
 ## Regulated cascode (scitap_rgc)
 

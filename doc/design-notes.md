@@ -448,6 +448,22 @@ were simple stand-ins with the real ports, before the blocks were joined.
   531 s, scitap_latch 805 s, scitap_rgc 273 s.  The nine model runs
   298 to 437 s (run_seconds), none back in gmin stepping.  162 s over the
   30-minute aim (signoff/pending: ci_wall_time).
+- Whole runs of `.ci/run` on clean clones of 3f842c5 (one via primitive,
+  every GDS equal) and of 1f61268 (documents alone), 8 cores, all seven
+  configurations SIGNOFF PASS both times: 1505 s (signoff/scitap.toml
+  1485 s; scitap_core 340, scitap_bias 383, scitap_array 107 s;
+  scitap_dac 354, scitap_latch 685, scitap_rgc 197 s) and 3356 s
+  (signoff/scitap.toml 3305 s: rows 2729 s, planted faults 575 s;
+  scitap_core 837, scitap_bias 980, scitap_array 229 s; scitap_dac 1021,
+  scitap_latch 1238, scitap_rgc 399 s).  The same runs took about twice
+  as long in the second: recovery at ss_cold 1194 s, the nine model runs
+  405 to 686 s (run_seconds).  Afterwards, on that clone with the machine
+  otherwise idle, `signoff sim signoff/scitap.toml model --corner tt`
+  (three samples side by side) took 518 s, 475 to 505 s a run, its
+  figures equal to the whole run's, against 242 to 297 s alone or two
+  side by side on a345e1b's day.  The wall time follows the machine's
+  speed on the day as much as the project; the aim stands open
+  (signoff/pending: ci_wall_time).
 - The pd bench on the assembled core: the first whole run with the core
   extracted (.ci/run on 07d784c) voided pd at tt (85 C): "Error: time
   reversal (1.75e-07->1.737519861e-07) in Icarus Shim VPI", after

@@ -121,10 +121,13 @@ stability_clamped, 32.8 to 53.6 deg; dac_dump_node by function_tt, 1
 wrong decision at tt; flag_blank_early by logic_bench, 1904 failures).
 `signoff/pending` holds no row of the specification: the project's aims
 for CI's wall time, the error model's run time and the core's area.
-The next whole run, on a345e1b (the DAC's nodes added to the model's
-nodesets, and these documents), gave every figure above to its last
-digit, all seven configurations SIGNOFF PASS, in 1962 s (the main
-configuration 1933 s: rows 1605 s, faults 328 s).
+The next whole runs, on a345e1b (the DAC's nodes added to the model's
+nodesets) and on 7728da4 (the same circuits and benches; layout script
+and documents since), gave every figure above and below to its last
+digit, the planted faults' too, all seven configurations SIGNOFF PASS,
+in 1962 s and 3491 s (the main configuration 1933 and 3456 s: rows 1605
+and 2900 s, faults 328 and 554 s); the second on a slower day (design
+notes, simulation time).
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|

@@ -463,7 +463,11 @@ were simple stand-ins with the real ports, before the blocks were joined.
   figures equal to the whole run's, against 242 to 297 s alone or two
   side by side on a345e1b's day.  The wall time follows the machine's
   speed on the day as much as the project; the aim stands open
-  (signoff/pending: ci_wall_time).
+  (signoff/pending: ci_wall_time).  The next, on 7728da4 (documents
+  alone), the same day: 3491 s (signoff/scitap.toml 3456 s: rows 2900 s,
+  planted faults 554 s; scitap_core 820, scitap_bias 1040, scitap_array
+  268 s; scitap_dac 921, scitap_latch 1453, scitap_rgc 474 s), every
+  figure equal to 8f99960's.
 - The pd bench on the assembled core: the first whole run with the core
   extracted (.ci/run on 07d784c) voided pd at tt (85 C): "Error: time
   reversal (1.75e-07->1.737519861e-07) in Icarus Shim VPI", after
